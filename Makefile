@@ -1,0 +1,38 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON := $(or $(PYTHON_EXE),python3)
+LEAVES := $(wildcard layout/leaf/*.tcl)
+
+# TEST CELLS
+CELLS := $(basename $(notdir $(wildcard layout/cells/*.tcl)))
+GDS := $(CELLS:%=build/gds/%.gds)
+
+# Cells with spirals get our own extraction, because Magic sees a spiral as wire.
+COILED := $(basename $(notdir $(shell grep -l inductor2 cells/*.spice)))
+EXTRACTED := $(COILED:%=build/extract/%.spice)
+
+.PHONY: all leaves check clean
+.SECONDARY:
+all: leaves
+
+leaves: $(GDS) $(EXTRACTED)
+
+build/extract/%.stub.gds: layout/cells/%.tcl layout/build.tcl $(LEAVES)
+	@mkdir -p build/log build/extract
+	@FORTANK_STUB=1 CELL=$* GDS=$@ $(MAGIC) layout/build.tcl </dev/null >build/log/$*.stub.log 2>&1 \
+	  || { tail -n 5 build/log/$*.stub.log; exit 1; }
+
+build/extract/%.spice: build/gds/%.gds build/extract/%.stub.gds cells/%.spice extract/own.py extract/stub_nets.tcl extract/coil_cap.tcl
+	@$(PYTHON) extract/own.py $* build/gds/$*.gds build/extract/$*.stub.gds cells/$*.spice $@
+
+build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LEAVES)
+	@mkdir -p build/log build/gds
+	@CELL=$* GDS=$@ $(MAGIC) layout/build.tcl </dev/null >build/log/$*.layout.log 2>&1 \
+	  || { tail -n 5 build/log/$*.layout.log; exit 1; }
+	@test -s $@ || { echo "layout: $* wrote no GDS"; exit 1; }
+	@$(PYTHON) layout/ind_pins.py $@
+
+clean:
+	rm -rf build

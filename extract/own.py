@@ -1,0 +1,256 @@
+"""Our own extraction of a cell that holds spirals, which Magic cannot extract as inductors.
+
+usage: own.py CELL GDS STUB_GDS SCHEMATIC OUT_SPICE
+
+Magic extracts the stub layout (each spiral reduced to its lead ends) flat
+with capacitance, and each spiral cell alone for its metal capacitance to
+substrate. Each spiral then becomes an inductor2 line with cpar = 0, sized
+from the drawn geometry as read here, with half of its metal capacitance on
+each terminal.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+HERE = Path(__file__).resolve().parent
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+IND, IND_PIN, IND_TEXT, TM1, TM2 = (27, 0), (27, 2), (27, 25), (126, 0), (134, 0)
+PIN_LAYERS = {"LA": ("metal7", TM2), "LB": ("metal6", TM1)}
+MAGIC_MINUTES = 10
+
+
+class ExtractionError(Exception):
+    pass
+
+
+# READING THE DRAWN SPIRAL
+
+def runs(region, line):
+    """The (start, end) intervals, in dbu, where a horizontal line crosses the region."""
+    cut = region & db.Region(line)
+    cut.merge()
+    return sorted((box.left, box.right) for box in (polygon.bbox() for polygon in cut.each()))
+
+
+def read_spiral(layout, cell):
+    """w, s, d, turns and lead (um) of the spiral drawn in cell, read along the horizontal centre line.
+
+    The turns are counted twice, as TopMetal2 pieces under the IND marker and as
+    crossings on each side of the centre line; the two counts must agree.
+    """
+    unit = layout.dbu
+    marker = db.Region(cell.begin_shapes_rec(layout.layer(*IND)))
+    marker.merge()
+    if marker.count() != 1:
+        raise ExtractionError(f"{cell.name} holds {marker.count()} IND markers, one is expected")
+    top_metal = db.Region(cell.begin_shapes_rec(layout.layer(*TM2))) & marker
+    top_metal.merge()
+    pieces = top_metal.count()
+    if pieces == 0:
+        raise ExtractionError(f"{cell.name} has no TopMetal2 under its IND marker")
+
+    extent = top_metal.bbox()
+    outer = extent.width()
+    centre = extent.top - outer // 2
+    crossings = runs(top_metal, db.Box(extent.left - 1, centre, extent.right + 1, centre + 1))
+    middle = (extent.left + extent.right) / 2
+    left = [run for run in crossings if run[1] <= middle]
+    right = [run for run in crossings if run[0] >= middle]
+    if len(left) != len(right) or len(left) != pieces:
+        raise ExtractionError(f"{cell.name}: {pieces} TopMetal2 pieces but {len(left)} and {len(right)} "
+                              "turns cross the centre line on the left and the right")
+    widths = [end - start for start, end in left + right]
+    spaces = [left[n + 1][0] - left[n][1] for n in range(len(left) - 1)]
+    spaces += [right[n + 1][0] - right[n][1] for n in range(len(right) - 1)]
+    inner = right[0][0] - left[-1][1]
+    if pieces == 1:
+        # One turn has no turn-to-turn space; its drawn s is the gap that breaks the ring.
+        flat = extent.top - outer + widths[0] // 2
+        ends = runs(top_metal, db.Box(extent.left - 1, flat, extent.right + 1, flat + 1))
+        if len(ends) != 2:
+            raise ExtractionError(f"{cell.name}: one turn should cross its lower flat twice, not {len(ends)} times")
+        spaces = [ends[1][0] - ends[0][1]]
+
+    # The leads run from the octagon's lower edge and from the underpass to the marker's lower edge.
+    octagon_bottom = extent.top - outer
+    marker_bottom = marker.bbox().bottom
+    lower_metal = db.Region(cell.begin_shapes_rec(layout.layer(*TM1))) & marker
+    lower_metal.merge()
+    pins = pin_boxes(layout, cell)
+    outer_lead = octagon_bottom - marker_bottom
+    underpass = lower_metal.interacting(db.Region(pins["LB"]))
+    if underpass.count() != 1:
+        raise ExtractionError(f"{cell.name}: the LB pin touches {underpass.count()} TopMetal1 leads, one is expected")
+    inner_lead = underpass.bbox().top - marker_bottom
+
+    return {
+        "w": min(widths) * unit,
+        "s": min(spaces) * unit,
+        "d": inner * unit,
+        "turns": pieces,
+        "lead": (outer_lead + inner_lead) * unit,
+    }
+
+
+def pin_boxes(layout, cell):
+    """{LA: box, LB: box} of the IND pins, in the cell's own dbu."""
+    boxes = [shape.box for shape in cell.shapes(layout.layer(*IND_PIN)).each() if shape.is_box()]
+    found = {}
+    for shape in cell.shapes(layout.layer(*IND_TEXT)).each():
+        if shape.is_text() and shape.text.string in PIN_LAYERS:
+            point = shape.text.position()
+            holding = [box for box in boxes if box.contains(point)]
+            if len(holding) != 1:
+                raise ExtractionError(f"{cell.name}: the {shape.text.string} text is not on one IND pin")
+            found[shape.text.string] = holding[0]
+    if set(found) != set(PIN_LAYERS):
+        raise ExtractionError(f"{cell.name}: IND pins {sorted(found)} found, LA and LB are expected")
+    return found
+
+
+def spirals(path, top_name):
+    """Every placed spiral: its cell, its sizes and where its terminals are in the top cell (um)."""
+    if not Path(path).is_file():
+        raise ExtractionError(f"no layout at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ExtractionError(f"cannot read {path}: {error}") from None
+    if not layout.has_cell(top_name):
+        raise ExtractionError(f"{path} has no cell {top_name}")
+    top = layout.cell(top_name)
+    coils = {index for index in [top.cell_index(), *top.called_cells()]
+             if not layout.cell(index).shapes(layout.layer(*IND)).is_empty()}
+    found = []
+    placements = [(top.cell_index(), db.ICplxTrans())] if top.cell_index() in coils else []
+    iterator = top.begin_instances_rec()
+    while not iterator.at_end():
+        if iterator.inst_cell().cell_index() in coils:
+            placements.append((iterator.inst_cell().cell_index(), iterator.trans() * iterator.inst_trans()))
+        iterator.next()
+    for number, (index, trans) in enumerate(placements):
+        cell = layout.cell(index)
+        sizes = read_spiral(layout, cell)
+        terminals = {}
+        for key, box in pin_boxes(layout, cell).items():
+            # A point on the lead just outside the marker, which the stub keeps too.
+            inside = db.Point(box.center().x, box.bottom + (box.height() // 4))
+            point = trans * inside
+            terminals[key] = (point.x * layout.dbu, point.y * layout.dbu)
+        found.append({"name": f"L{number + 1}", "cell": cell.name, "sizes": sizes, "terminals": terminals})
+    return found
+
+
+# MAGIC
+
+def magic(script, folder, **settings):
+    env = dict(os.environ, **{key: str(value) for key, value in settings.items()}, OUT=str(folder))
+    try:
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(HERE / script)],
+                             stdin=subprocess.DEVNULL, capture_output=True, text=True, env=env,
+                             timeout=MAGIC_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise ExtractionError(f"Magic did not finish {script} in {MAGIC_MINUTES} minutes") from None
+    (Path(folder) / f"{Path(script).stem}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise ExtractionError(f"Magic failed on {script}: {run.stderr.strip()[-400:]}")
+
+
+def elements(path):
+    """Netlist lines of a flat ext2spice file, without comments."""
+    if not Path(path).is_file():
+        raise ExtractionError(f"Magic wrote no netlist at {path}")
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if line and not line.startswith("*") and not line.lower().startswith((".end", ".subckt", ".option")):
+            lines.append(line)
+    return lines
+
+
+def farads(value):
+    match = re.fullmatch(r"([0-9.eE+-]+)([afpnum]?)", value)
+    if not match:
+        raise ExtractionError(f"cannot read the capacitance '{value}'")
+    return float(match[1]) * {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[match[2]]
+
+
+def substrate(folder, top):
+    text = (Path(folder) / f"{top}_flat.ext").read_text()
+    match = re.search(r'^substrate "([^"]+)"', text, re.M)
+    if not match:
+        raise ExtractionError(f"Magic's extraction of {top} names no substrate")
+    return match[1]
+
+
+# NETLIST
+
+def ports(schematic, cell):
+    if not Path(schematic).is_file():
+        raise ExtractionError(f"no schematic at {schematic}")
+    for line in Path(schematic).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise ExtractionError(f"{schematic} has no .subckt {cell}")
+
+
+def extract(cell, gds, stub_gds, schematic, out):
+    names = ports(schematic, cell)
+    coils = spirals(gds, cell)
+    if not coils:
+        raise ExtractionError(f"{cell} holds no spiral, so Magic's own extraction serves")
+    folder = (Path(out).parent / cell).resolve()
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+
+    pins = folder / "pins.txt"
+    pins.write_text("".join(f"{coil['name']}.{key} {PIN_LAYERS[key][0]} {x:.4f} {y:.4f}\n"
+                            for coil in coils for key, (x, y) in coil["terminals"].items()))
+    magic("stub_nets.tcl", folder, GDS=Path(stub_gds).resolve(), TOP=cell, PINS=pins)
+    nets = dict(line.split() for line in (folder / "nets.txt").read_text().splitlines())
+    ground = substrate(folder, cell)
+    magic("coil_cap.tcl", folder, GDS=Path(gds).resolve(), COILS=" ".join(sorted({coil["cell"] for coil in coils})))
+
+    lines = elements(folder / f"{cell}.stub.spice")
+    for coil in coils:
+        metal = sum(farads(line.split()[3]) for line in elements(folder / f"{coil['cell']}.coil.spice")
+                    if line[0] in "Cc")
+        if metal <= 0:
+            raise ExtractionError(f"Magic found no metal capacitance on {coil['cell']}")
+        size = coil["sizes"]
+        la, lb = nets[f"{coil['name']}.LA"], nets[f"{coil['name']}.LB"]
+        if la == lb:
+            raise ExtractionError(f"the terminals of {coil['name']} ({coil['cell']}) are shorted in the stub layout")
+        lines.append(f"X{coil['name']} {la} {lb} {ground} inductor2 w={size['w']:.4g}u s={size['s']:.4g}u "
+                     f"d={size['d']:.6g}u nr_r={size['turns']} lead={size['lead']:.6g}u cpar=0")
+        lines.append(f"C{coil['name']}a {la} {ground} {metal / 2:.6g}")
+        lines.append(f"C{coil['name']}b {lb} {ground} {metal / 2:.6g}")
+
+    missing = [name for name in names if not any(name in line.split()[1:] for line in lines)]
+    if missing:
+        raise ExtractionError(f"the extraction of {cell} has no net for the ports {' '.join(missing)}")
+    text = [f"* {cell}: own extraction, written by extract/own.py from {Path(gds).name} and {Path(stub_gds).name}",
+            f".subckt {cell} {' '.join(names)}", *lines, f".ends {cell}", ""]
+    Path(out).write_text("\n".join(text))
+
+
+def main(argv):
+    if len(argv) != 6:
+        raise SystemExit(__doc__.strip().splitlines()[2])
+    try:
+        extract(*argv[1:])
+    except ExtractionError as error:
+        Path(argv[5]).unlink(missing_ok=True)
+        raise SystemExit(f"own extraction: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

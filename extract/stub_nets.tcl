@@ -1,0 +1,39 @@
+# Run by Magic in batch. Extracts the stub layout of TOP (each spiral reduced
+# to its lead ends) flat with capacitance, and names the net at each spiral
+# terminal listed in PINS (lines of: key layer x y, in um).
+set status [catch {
+    drc off
+    gds read $env(GDS)
+    load $env(TOP)
+    flatten $env(TOP)_flat
+    load $env(TOP)_flat
+    cd $env(OUT)
+    extract all
+    ext2spice hierarchy off
+    ext2spice cthresh 0
+    ext2spice format ngspice
+    ext2spice -o $env(TOP).stub.spice
+
+    set handle [open $env(PINS)]
+    set pins [split [string trim [read $handle]] \n]
+    close $handle
+    set found [open nets.txt w]
+    foreach line $pins {
+        lassign $line key layer x y
+        box [expr {$x - 0.01}]um [expr {$y - 0.01}]um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
+        select clear
+        select area $layer
+        set node [getnode]
+        if {$node eq ""} {
+            error "no $layer under the spiral terminal $key at ($x, $y)"
+        }
+        puts $found "$key [lindex $node 0]"
+    }
+    close $found
+} message]
+
+if {$status} {
+    puts stderr "stub_nets: $message"
+    exit 1
+}
+quit -noprompt
