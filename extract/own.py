@@ -39,10 +39,12 @@ def runs(region, line):
 
 
 def read_spiral(layout, cell):
-    """w, s, d, turns and lead (um) of the spiral drawn in cell, read along the horizontal centre line.
+    """w, s, d, turns and lead (um) of the spiral drawn in cell.
 
-    The turns are counted twice, as TopMetal2 pieces under the IND marker and as
-    crossings on each side of the centre line; the two counts must agree.
+    Widths and spaces are read where the centre lines cross the left, right and
+    upper sides; the diagonals and the lower side, which holds the bridges, are
+    not read. The turns are counted as TopMetal2 pieces under the IND marker and
+    as crossings on each of those sides, and the counts must agree.
     """
     unit = layout.dbu
     marker = db.Region(cell.begin_shapes_rec(layout.layer(*IND)))
@@ -65,9 +67,17 @@ def read_spiral(layout, cell):
     if len(left) != len(right) or len(left) != pieces:
         raise ExtractionError(f"{cell.name}: {pieces} TopMetal2 pieces but {len(left)} and {len(right)} "
                               "turns cross the centre line on the left and the right")
-    widths = [end - start for start, end in left + right]
-    spaces = [left[n + 1][0] - left[n][1] for n in range(len(left) - 1)]
-    spaces += [right[n + 1][0] - right[n][1] for n in range(len(right) - 1)]
+    # Upper side as (start, end) counted down from the top, so that the outer turn comes first.
+    middle_x = (extent.left + extent.right) // 2
+    cut = top_metal & db.Region(db.Box(middle_x, centre, middle_x + 1, extent.top + 1))
+    cut.merge()
+    upper = sorted((extent.top - box.top, extent.top - box.bottom) for box in (polygon.bbox() for polygon in cut.each()))
+    if len(upper) != pieces:
+        raise ExtractionError(f"{cell.name}: {pieces} TopMetal2 pieces but {len(upper)} turns cross the upper centre line")
+    widths = [end - start for start, end in left + right + upper]
+    spaces = []
+    for side in (left, right, upper):
+        spaces += [side[n + 1][0] - side[n][1] for n in range(len(side) - 1)]
     inner = right[0][0] - left[-1][1]
     if pieces == 1:
         # One turn has no turn-to-turn space; its drawn s is the gap that breaks the ring.

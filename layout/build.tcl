@@ -1,5 +1,5 @@
-# Run by Magic in batch: CELL names a test cell or block under layout/cells/,
-# GDS names the file to write.
+# Run by Magic in batch: CELL names a test cell or block under layout/cells/
+# (or in CELL_FILE), GDS names the file to write.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set status [catch {
     drc off
@@ -9,7 +9,11 @@ set status [catch {
     set cell $env(CELL)
     set gds $env(GDS)
     file delete -force $gds
-    source $root/layout/cells/$cell.tcl
+    if {[info exists env(CELL_FILE)]} {
+        source $env(CELL_FILE)
+    } else {
+        source $root/layout/cells/$cell.tcl
+    }
     load $cell -silent
     $cell
     load $cell -silent

@@ -1,0 +1,4 @@
+proc spiral_unfit {} {
+    set coil [spiral w 5 s 2.1 d 50.615 turns 3 lead 20]
+    leaf::place $coil 0 0
+}
