@@ -13,9 +13,12 @@ GDS := $(CELLS:%=build/gds/%.gds)
 COILED := $(basename $(notdir $(shell grep -l inductor2 cells/*.spice)))
 EXTRACTED := $(COILED:%=build/extract/%.spice)
 
-.PHONY: all leaves check clean
+# Each step prints its time, so that CI shows where the minutes go.
+timed = start=$$(date +%s); $(2); status=$$?; echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all leaves signoff-leaves tests check clean
 .SECONDARY:
-all: leaves
+all: signoff-leaves
 
 leaves: $(GDS) $(EXTRACTED)
 
@@ -32,7 +35,27 @@ build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LEAVES)
 	@CELL=$* GDS=$@ $(MAGIC) layout/build.tcl </dev/null >build/log/$*.layout.log 2>&1 \
 	  || { tail -n 5 build/log/$*.layout.log; exit 1; }
 	@test -s $@ || { echo "layout: $* wrote no GDS"; exit 1; }
-	@$(PYTHON) layout/ind_pins.py $@
+	@$(PYTHON) layout/ind_pins.py $@ || { rm -f $@; exit 1; }
+
+signoff-leaves: leaves
+	@$(call timed,signoff leaves,signoff run signoff/leaves.toml)
+
+tests:
+	@$(call timed,unit tests,tclsh tests/all.tcl)
+
+check: tools
+	@$(call timed,leaf cells,$(MAKE) --no-print-directory leaves)
+	@$(MAKE) --no-print-directory tests
+	@$(MAKE) --no-print-directory signoff-leaves
+
+# TOOLS
+# The EDA tools come with the machine. Only what Debian packages is installed here.
+.PHONY: tools
+tools:
+	@for tool in magic ngspice klayout signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool, which the machine must provide"; exit 1; }; done
+	@command -v tclsh >/dev/null || apt-get install -y tcl
+	@$(PYTHON) -c "import klayout.db" || { echo "missing: the klayout module in $(PYTHON)"; exit 1; }
 
 clean:
 	rm -rf build

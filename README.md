@@ -1,0 +1,38 @@
+# Fortank
+
+Fortank sizes tuned cascode LNAs on the IHP SG13G2 PDK and carries them to a signed-off layout. It sizes from the equations of "A power efficient bandwidth regulation technique for a low-noise high-gain RF wideband amplifier" and from ngspice operating points, writes the SPICE netlist, and drives a Magic Tcl layout generator that tiles our own leaf cells. The first block is LNA10G, a single-stage inductively degenerated cascode LNA centred at 10 GHz.
+
+The sizing tool is not written yet. What exists now is the set of leaf cells that LNA10G will be tiled from, each on a test cell with a hand-written schematic, a short bench and our own extraction where Magic cannot serve.
+
+## Commands
+
+On a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make` | the main job on the default design; until the sizing tool exists, it builds every leaf test cell and signs them off |
+| `make check` | installs what is missing, builds the test cells, runs the unit tests and the whole sign-off of the leaves |
+
+`make leaves` builds the layouts (build/gds/) and our own extractions of the spiral cells (build/extract/) alone, and `make tests` runs the unit tests alone (`tclsh tests/all.tcl`, which ends with a line of passed and failed cases).
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, which the project needs and does not contain. `signoff run signoff/leaves.toml` judges the leaf cells: DRC and LVS with the kit's decks, extraction, the benches over the tt, ss and ff corners, and the planted faults under tests/faults/. Only a run whose last line reads SIGNOFF PASS is signed off. Items not met yet are listed in signoff/pending with their reason, and CI prints that list.
+
+signoff/lna10g.limits.toml and signoff/pending are copies of the locked specification of LNA10G and are never edited here, apart from dropping or narrowing pending rows as they are met.
+
+## Tools
+
+Magic, ngspice, KLayout with its Python module, tclsh and the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk) come with the machine, as does `signoff`. `make check` stops with a clear message when one of them is missing.
+
+## Leaf cells
+
+| leaf | test cell | bench figure |
+|---|---|---|
+| nmos_finger, tie_ring | nmos_array | gm at a fixed drain current, drain capacitance |
+| pmos_finger | pmos_array | on-resistance |
+| rppd_segment | rppd_res | resistance |
+| cmim_unit | cmim_array | capacitance |
+| spiral | spiral_1t, spiral_2t, spiral_3t, spiral_wide | series inductance at 10 GHz |
+
+The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1 bridges at 45 degrees, so that each turn is its own TopMetal2 piece and the kit's LVS deck reads its width, spacing, diameter and turns exactly. Its lumped model is models/inductor2.lib. Magic sees a spiral as plain wire, so the spiral cells are signed off on our own extraction (extract/own.py), in which each spiral becomes an inductor2 line sized from the drawn geometry, with the spiral's metal capacitance from Magic split between its two terminals.
