@@ -1,4 +1,5 @@
-# Runs every tests/*.test in its own tclsh and totals the results. A failing
+# Runs every tests/*.test in its own tclsh and every tests/test_*.py with
+# unittest, and totals the results. A failing
 # case named in tests/misses is printed as a listed miss and does not fail
 # the run; every other failure does.
 set here [file dirname [file normalize [info script]]]
@@ -35,6 +36,35 @@ foreach file [lsort [glob -nocomplain $here/*.test]] {
         }
     }
     if {$fail > 0 && [llength [regexp -all -inline {==== \S+ \S.* FAILED} $output]] != $fail} {
+        lappend broken $name
+    }
+}
+
+# PYTHON
+# unittest files, run verbose so that each case's name and result can be read.
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+foreach file [lsort [glob -nocomplain $here/test_*.py]] {
+    set name [file tail $file]
+    catch {exec $python -m unittest -v $file 2>@1} output
+    puts $output
+    if {![regexp {Ran (\d+) tests?} $output -> total]} {
+        lappend broken $name
+        continue
+    }
+    set counted 0
+    foreach {-> test result} [regexp -all -line -inline {^(test\w+) \(.*\) \.\.\. (ok|FAIL|ERROR|skipped)} $output] {
+        incr counted
+        if {$result eq "ok"} {
+            incr passed
+        } elseif {$result eq "skipped"} {
+            lappend broken "$name ($test was skipped)"
+        } elseif {$test in $misses} {
+            lappend missed $test
+        } else {
+            incr failed
+        }
+    }
+    if {$counted != $total} {
         lappend broken $name
     }
 }
