@@ -1,0 +1,102 @@
+Design review of LNA10G
+=======================
+
+The plan of LNA10G was reviewed twice before design work. This note keeps the
+cases that held, what was done about each and what covers it now. A case is
+closed only by a run that shows it, and each run is named.
+
+Spirals and the LVS deck
+------------------------
+
+The kit's LVS deck counts a spiral's turns as separate TopMetal2 pieces and
+takes its diameter from the extent of the TopMetal2 and TopMetal1 under the
+IND marker, less the turns. A classic spiral with one underpass is one piece,
+so it reads as one turn whatever it has.
+
+Our spiral breaks every turn on its lower flat and joins it to the next turn
+inward with a TopMetal1 bridge at 45 degrees. The inner end leaves under the
+turns on TopMetal1, and nothing reaches beyond the outer octagon's width. The
+deck then reads width, spacing, diameter and turns exactly, which
+``signoff run signoff/leaves.toml`` shows for every spiral test cell (lvs):
+
+=============  ====  =====  ======  =====  ===========
+test cell      w um  s um   d um    turns  area um2
+=============  ====  =====  ======  =====  ===========
+spiral_1t      5     2.1    90      1      15738
+spiral_2t      5     2.1    80      2      16810
+spiral_3t      5     2.1    90      3      23674
+spiral_wide    8     5      100     2      28046
+=============  ====  =====  ======  =====  ===========
+
+The deck also read 4 turns (w 5 um, d 60 um) and 3 turns of w 10 um at s 5 um
+exactly, in runs of the kit's run_lvs.py in net-only mode on layouts built for
+that trial. So every turn count from 1 to 4 can be used by the block, and no
+'tool:' row is needed. The spacing fault (one gap drawn at 1.9 um) fails drc,
+and the turns fault (spiral_2t drawn with 3 turns) fails lvs.
+
+Junction capacitance of repeated fingers
+----------------------------------------
+
+Each transistor is one instance with its total width and finger count, and
+the NMOS array's drain capacitance is compared on the schematic and on the
+extracted netlist by the nmos_array bench.
+
+Cases from the second review
+----------------------------
+
+The second review worked from the plan alone. Each case below was taken as
+far as the parts that exist allow.
+
+==  ==========================================  ===============  ==========================================
+#   case                                        state            what covers it
+==  ==========================================  ===============  ==========================================
+1   magnetic coupling between spirals is in     not built yet    rule below; needs the block layout
+    no simulation
+2   wiring inductance is left out of Ls         fixed for the    inductor2 ``lead``; our extraction reads
+                                                spiral leads     the drawn leads
+3   gain, match, noise and bandwidth use an     not built yet    rule below; needs the benches
+    ideal VDD
+4   inductor loss does not change with          fixed            inductor2 series R with tc1 = 3.8e-3
+    temperature
+5   K and B1 can pass on a block that           not built yet    rule below; needs the benches
+    oscillates inside
+==  ==========================================  ===============  ==========================================
+
+1. Coupling between spirals. Neighbouring spirals 30 um apart couple by about
+   k = 0.02, and 25 pH between Ltank and Lg can move Zin by about 19 ohm. The
+   block's layout must compute the mutual inductance of each spiral pair from
+   the drawn positions, both simulations must carry it as coupled inductors,
+   and the placement must be set from that result. Nothing is placed yet.
+
+2. Lead inductance. inductor2 has a ``lead`` parameter, the total length of
+   the straight leads, taken as one bar of the trace width and the TopMetal2
+   thickness. Our extraction reads both leads from the drawing (the outer lead
+   from the octagon to the marker edge, the underpass from the inner turn), and
+   the test cells' schematics carry the same length. spiral_1t reads 0.2676 nH
+   in ``signoff run signoff/leaves.toml``, where the octagon alone is 0.2410 nH
+   by the current-sheet expression (by hand), so its 44.75 um of leads add
+   11 %. The bar
+   expression gives about 0.6 to 0.75 nH/mm at w = 5 um, more than the 0.5
+   nH/mm of the case, and treating both leads as one bar overstates their sum
+   by up to about 17 %. The block's routes to M1 and VSS are not drawn yet, so
+   their inductance must be added by the same expression when they are.
+
+3. Supply impedance in the gain rows. The sp and noise benches must run with
+   the ideal supply and with 1 nH and 0.2 ohm, and report the worse of s21,
+   s11, nf and bw_ratio, as for K and B1. The benches are not written yet.
+
+4. Coil loss with temperature. The series R of inductor2 is stated for Q = 10
+   at 10 GHz and 27 C and carries TopMetal2's tc1 of 3.8e-3 per kelvin (TC1RSTM2
+   in the SG13G2 Process Specification, section 2.13). The model's own test
+   shows R at 125 C is 1.372 times R at 27 C, and the Q of spiral_2t falls from
+   10 at tt to 7.29 at ss (125 C) in
+   ``signoff sim signoff/leaves.toml spiral_2t --corner ss --schematic``. The case's
+   38 % assumed aluminium's 0.39 % per kelvin; the kit's figure gives 37 %.
+
+5. Oscillation behind K and B1. At every point, in both modes and with both
+   supplies, the stability bench must test for right-half-plane poles by AC
+   injection at M2's gate and at the inner VDD node, and fail the stability
+   figures where it finds one. The benches are not written yet.
+
+The locked pending list takes no new rows other than 'tool:' rows, so cases
+1, 3 and 5 are kept open here until their parts are built.
