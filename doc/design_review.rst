@@ -28,10 +28,11 @@ spiral_3t      5     2.1    90      3      23674
 spiral_wide    8     5      100     2      28046
 =============  ====  =====  ======  =====  ===========
 
-The deck also read 4 turns (w 5 um, d 60 um) and 3 turns of w 10 um at s 5 um
-exactly, in runs of the kit's run_lvs.py in net-only mode on layouts built for
-that trial. So every turn count from 1 to 4 can be used by the block, and no
-'tool:' row is needed. The spacing fault (one gap drawn at 1.9 um) fails drc,
+The block can therefore use 1, 2 and 3 turns at w = 5 um and 2 turns at
+w = 8 um, and no 'tool:' row is needed. Another turn count or size class gets
+its own test cell first. In one trial outside the sign-off (the kit's
+run_lvs.py in net-only mode on layouts that were not kept), the deck also read
+4 turns at w = 5 um and 3 turns at w = 10 um exactly. The spacing fault (one gap drawn at 1.9 um) fails drc,
 and the turns fault (spiral_2t drawn with 3 turns) fails lvs.
 
 Junction capacitance of repeated fingers
