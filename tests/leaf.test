@@ -7,7 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # The parameter checks run before anything is painted, so plain tclsh with
 # these stand-ins exercises them; painted calls are only counted.
 set painted 0
-foreach command {box paint label getcell load polygon} {
+foreach command {box paint label getcell load polygon select property erase} {
     proc $command args { incr ::painted }
 }
 proc cellname args { return parent }

@@ -87,9 +87,12 @@ proc leaf::port {text layer x1 y1 x2 y2} {
 }
 
 # Place a leaf cell with its origin at x, y (um) in the cell being edited.
+# getcell leaves the new instance selected, and a selected instance is what
+# "cellname list self" then names, so the selection is cleared.
 proc leaf::place {name x y {orient 0}} {
     box ${x}um ${y}um ${x}um ${y}um
     getcell $name $orient child 0 0
+    select clear
 }
 
 # Ports of a leaf cell, kept as {text layer x1 y1 x2 y2 ...} by the leaf
