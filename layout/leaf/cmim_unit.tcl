@@ -9,7 +9,9 @@ proc cmim_unit {args} {
         error "cmim_unit: w l = [expr {$w * $l}] um2 is over the 5625 um2 of one MIM (MIM.g)"
     }
     set name [leaf::cellname cmim_unit [list $w $l]]
+    set caller [cellname list self]
     if {![leaf::open $name]} {
+        load $caller -silent
         return $name
     }
 
@@ -25,5 +27,6 @@ proc cmim_unit {args} {
     leaf::rect mimcap 0 0 $w $l
     leaf::rect mimcc 0 0 $w $l
 
+    load $caller -silent
     return $name
 }

@@ -98,10 +98,21 @@ proc finger::draw {diffusion device column w l x bottom} {
     leaf::rect polycont $cut [expr {$low + $enclosure}] [expr {$cut + $contact}] [expr {$high - $enclosure}]
 }
 
+# The kit's thin-oxide devices take l from 0.13 um and w from 0.15 um.
+proc finger::check {leafname w l} {
+    if {$l < 0.13} {
+        error "$leafname: l = $l um is under the 0.13 um minimum gate length"
+    }
+    if {$w < 0.15} {
+        error "$leafname: w = $w um is under the 0.15 um minimum finger width"
+    }
+}
+
 proc nmos_finger {args} {
     set given [leaf::params nmos_finger {w l} {} $args]
     set w [dict get $given w]
     set l [dict get $given l]
+    finger::check nmos_finger $w $l
     set name [leaf::cellname nmos_finger [list $w $l]]
     set caller [cellname list self]
     if {[leaf::open $name]} {

@@ -21,6 +21,7 @@ proc pmos_finger {args} {
     set given [leaf::params pmos_finger {w l} {} $args]
     set w [dict get $given w]
     set l [dict get $given l]
+    finger::check pmos_finger $w $l
     set name [leaf::cellname pmos_finger [list $w $l]]
     set caller [cellname list self]
     if {[leaf::open $name]} {

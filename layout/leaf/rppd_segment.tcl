@@ -6,7 +6,9 @@ proc rppd_segment {args} {
         error "rppd_segment: w and l must be 0.5 um or more (Rppd.a), got w = $w, l = $l"
     }
     set name [leaf::cellname rppd_segment [list $w $l]]
+    set caller [cellname list self]
     if {![leaf::open $name]} {
+        load $caller -silent
         return $name
     }
 
@@ -43,5 +45,6 @@ proc rppd_segment {args} {
                  [expr {$w + $implant_over}] [expr {$top + $implant_over}]]
     property MASKHINTS_EXTBLOCK $box
 
+    load $caller -silent
     return $name
 }
