@@ -46,6 +46,7 @@ set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 foreach file [lsort [glob -nocomplain $here/test_*.py]] {
     set name [file tail $file]
     catch {exec $python -m unittest -v $file 2>@1} output
+    regsub {\nchild process exited abnormally$} $output {} output
     puts $output
     if {![regexp {Ran (\d+) tests?} $output -> total]} {
         lappend broken $name
