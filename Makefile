@@ -49,12 +49,16 @@ check: tools
 	@$(MAKE) --no-print-directory signoff-leaves
 
 # TOOLS
-# The EDA tools come with the machine. Only what Debian packages is installed here.
+# The EDA tools come with the machine. tclsh and GNU patch (which signoff uses
+# to plant faults) are Debian's and are installed where missing.
 .PHONY: tools
 tools:
 	@for tool in magic ngspice klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool, which the machine must provide"; exit 1; }; done
-	@command -v tclsh >/dev/null || apt-get install -y tcl
+	@missing=""; for pair in tclsh:tcl patch:patch; do \
+	  command -v $${pair%%:*} >/dev/null || missing="$$missing $${pair#*:}"; done; \
+	  [ -z "$$missing" ] || { apt-get update -q && apt-get install -y -q $$missing; } \
+	  || { echo "could not install$$missing"; exit 1; }
 	@$(PYTHON) -c "import klayout.db" || { echo "missing: the klayout module in $(PYTHON)"; exit 1; }
 
 clean:

@@ -35,13 +35,13 @@ The transistor benches measure the test cell beside one kit instance with the sc
 | l_spiral_3t (nH) | 1.651 to 1.825 | 1.738 | 1.738 | tt |
 | l_spiral_wide (nH) | 0.834 to 0.921 | 0.8775 | 0.8775 | tt |
 
-Each figure was compared once with a hand calculation. The rppd resistor is 4 x (260 ohm/sq x 4.6 / 1.012 + 2 x 35 ohm) = 5007 ohm at tt from the kit's sheet and end resistance, and the schematic bench reads 5007.3 ohm. The MIM array is 4 x (1.5 fF/um2 x 100 um2 + 0.04 fF/um x 40 um) = 606.4 fF, and the schematic bench reads 606.40 fF. The spiral limits are the current-sheet value of the octagon plus the straight-bar value of its leads, worked by hand and written in each row, and tests/inductor.test checks the bench's method against the hand value of spiral_2t's octagon (0.7087 nH) within 1 %.
+Each figure was compared once with a hand calculation. The rppd resistor is 4 x (260 ohm/sq x 4.6 / 1.012 + 2 x 35 ohm) = 5007 ohm at tt from the kit's sheet and end resistance, and `signoff sim signoff/leaves.toml rppd_res --corner tt --schematic` reads 5007.3 ohm. The MIM array is 4 x (1.5 fF/um2 x 100 um2 + 0.04 fF/um x 40 um) = 606.4 fF, and the same command for cmim_array reads 606.4 fF. The spiral limits are the current-sheet value of the octagon plus the straight-bar value of its leads, worked by hand and written in each row, and tests/inductor.test checks the bench's method against the hand value of spiral_2t's octagon (0.7087 nH) within 1 %.
 
 ## Drain capacitance of the transistors
 
 The drain junction of the NMOS array agrees with the schematic's single instance (nmos_junction, ratio 1.000), because the fingers share their diffusion at the kit model's own spacing, so the extracted area and perimeter equal those that the model computes for w = 16 um and ng = 8.
 
-The whole drain capacitance is 42 % higher on the extracted netlist, and that row is printed only. The netlist that signoff simulates holds one device for each finger, and the kit's outer fringe capacitance (cfrw = 2e-16/ng in sg13g2_moslv_parm.lib) then counts once for each finger instead of once for the device. That is 2.8 fF on 16 um. Magic's drain wiring adds 2.9 fF, and the extracted devices' pre_layout = 0 takes 1.8 fF of overlap off. At M2's size (96 um in 48 fingers) a scratch cell outside the sign-off gave 53.3 fF on the schematic and 78.9 fF extracted. The block's tank and input match must therefore be re-centred on the extracted netlist, as the plan's step 8 does, and the same fringe lands on Cgs of M1.
+The whole drain capacitance is 42 % higher on the extracted netlist, and that row is printed only. The netlist that signoff simulates holds one device for each finger, and the kit's outer fringe capacitance (cfrw = 2e-16/ng in sg13g2_moslv_parm.lib) then counts once for each finger instead of once for the device. That is 2.8 fF on 16 um. Magic's drain wiring adds 2.9 fF, and the extracted devices' pre_layout = 0 takes 1.8 fF of overlap off. At M2's size (96 um in 48 fingers) a scratch cell outside the sign-off, run with `signoff sim` on a configuration that was not kept, gave 53.3 fF on the schematic and 78.9 fF extracted. The block's tank and input match must therefore be re-centred on the extracted netlist, as the plan's step 8 does, and the same fringe lands on Cgs of M1.
 
 ## Spiral model and extraction
 
@@ -54,6 +54,6 @@ models/inductor2.lib is a lumped estimate. L comes from the current-sheet expres
 | spiral_3t | 17.6 | 24.5 |
 | spiral_wide | 20.7 | 29.2 |
 
-The model values come from ngspice on the model alone, and the Magic values from build/extract/*.spice of the same sign-off run. The difference, mostly fringe, is one more reason why the block is re-centred after extraction.
+The model values come from ngspice runs on the model alone (the bench method of tests/inductor.test with cpar = 1, in a script that was not kept), and the Magic values from build/extract/*.spice of the same sign-off run. The difference, mostly fringe, is one more reason why the block is re-centred after extraction.
 
 Our extraction reads the spiral's width and spacing where the centre lines cross its left, right and upper sides. A spacing or width changed elsewhere on a side is not seen by it, which the listed miss test_space_cut_off_centre shows. The kit's LVS deck, which signoff runs, reads the least spacing and width over the whole spiral.
