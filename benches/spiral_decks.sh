@@ -3,7 +3,7 @@
 # signoff takes the cell from the deck's own instance line.
 set -e
 cd "$(dirname "$0")"
-for cell in spiral_1t spiral_3t spiral_wide; do
+for cell in spiral_1t spiral_3t spiral_wide spiral_ls; do
     sed -e "1s/.*/Spiral test cell $cell, series branch at 10 GHz (written by benches\/spiral_decks.sh from spiral.sp)/" \
         -e "s/^Xdut la lb 0 spiral_2t$/Xdut la lb 0 $cell/" spiral.sp > "$cell.sp"
     grep -q "^Xdut la lb 0 $cell\$" "$cell.sp"
