@@ -16,7 +16,7 @@ EXTRACTED := $(COILED:%=build/extract/%.spice)
 # Each step prints its time, so that CI shows where the minutes go.
 timed = start=$$(date +%s); $(2); status=$$?; echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all leaves signoff-leaves tests check clean
+.PHONY: all leaves signoff-leaves tests check clean em
 .SECONDARY:
 all: signoff-leaves
 
@@ -60,6 +60,43 @@ tools:
 	  [ -z "$$missing" ] || { apt-get update -q && apt-get install -y -q $$missing; } \
 	  || { echo "could not install$$missing"; exit 1; }
 	@$(PYTHON) -c "import klayout.db" || { echo "missing: the klayout module in $(PYTHON)"; exit 1; }
+
+# FIELD SOLVE
+# Outside CI. Palace, gds2palace and scikit-rf are installed from the registry
+# into a virtual environment under build/em, and the solves run one at a time,
+# each on every core.
+EM_VENV := build/em/venv
+EM_PYTHON := $(EM_VENV)/bin/python
+EM_MESH ?= 2
+EM_CORES ?= $(shell nproc)
+EM_BARS := TopMetal2_30 TopMetal2_60 TopMetal1_30 TopMetal1_60
+EM_SOLVED := $(COILED:%=build/em/results/%/port-S.csv) $(EM_BARS:%=build/em/results/bar_%/port-S.csv)
+
+em: models/spiral_em.csv
+
+$(EM_VENV)/installed: em/requirements.txt
+	@rm -rf $(EM_VENV)
+	@python3 -m venv $(EM_VENV)
+	@$(EM_VENV)/bin/pip install -q --no-deps -r em/requirements.txt
+	@touch $@
+
+build/em/cells/bar_%.gds: em/prepare.py
+	@$(PYTHON) em/prepare.py bar $(word 1,$(subst _, ,$*)) 5 $(word 2,$(subst _, ,$*)) $@
+
+build/em/cells/%.gds: build/gds/%.gds em/prepare.py
+	@$(PYTHON) em/prepare.py spiral $* $< $@
+
+build/em/results/%/port-S.csv: build/em/cells/%.gds em/solve.py $(EM_VENV)/installed
+	@echo "em: solving $* on $(EM_CORES) cores"
+	@PATH=$(CURDIR)/$(EM_VENV)/bin:$$PATH $(EM_PYTHON) em/solve.py $< build/em/results/$* $(EM_MESH) $(EM_CORES) \
+	  > build/em/$*.log 2>&1 || { tail -n 5 build/em/$*.log; exit 1; }
+	@tail -n 1 build/em/$*.log
+
+.NOTPARALLEL: $(EM_SOLVED)
+
+models/spiral_em.csv: $(EM_SOLVED) em/reduce.py em/crosscheck.py
+	@$(EM_PYTHON) em/crosscheck.py build/em/results
+	@$(EM_PYTHON) em/reduce.py build/em/results build/em/cells $@
 
 clean:
 	rm -rf build

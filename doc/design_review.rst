@@ -26,6 +26,7 @@ spiral_1t      5     2.1    90      1      15738
 spiral_2t      5     2.1    80      2      16810
 spiral_3t      5     2.1    90      3      23674
 spiral_wide    8     5      100     2      28046
+spiral_ls      5     2.1    75      1      14494
 =============  ====  =====  ======  =====  ===========
 
 The block can therefore use 1, 2 and 3 turns at w = 5 um and 2 turns at

@@ -1,0 +1,121 @@
+"""Prints today's spiral model beside the de-embedded field solve, as Markdown tables.
+
+usage: compare.py SOLVE_CSV
+
+Each spiral test cell's schematic instance of inductor2 is simulated in
+ngspice at 27 C with port 2 grounded, and reduced with the same code as the
+solve (em/reduce.py), so both sides of the table are read alike.
+"""
+
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "em"))
+import reduce  # noqa: E402
+
+MODEL_LAST_GHZ = 200
+DECK = """* {cell}: today's inductor2 model, two-port admittance
+.include {library}
+.temp 27
+.options num_threads=1
+{instance}
+vla la 0 dc 0 ac 1
+vlb lb 0 dc 0
+.control
+set num_threads=1
+ac lin {points} 1g {last}g
+let y11 = -i(vla)
+let y21 = -i(vlb)
+wrdata {out} real(y11) imag(y11) real(y21) imag(y21)
+.endc
+.end
+"""
+
+
+class CompareError(Exception):
+    pass
+
+
+def instance(path):
+    if not Path(path).is_file():
+        raise CompareError(f"no schematic at {path}")
+    lines = [line for line in Path(path).read_text().splitlines() if re.match(r"^X\S+\s.*\binductor2\b", line)]
+    if len(lines) != 1:
+        raise CompareError(f"{path} holds {len(lines)} inductor2 instances, one is expected")
+    words = lines[0].split()
+    words[1:4] = ["la", "lb", "0"]
+    return " ".join(words)
+
+
+def model(cell, schematic=None):
+    """Frequencies (Hz) and Y11 and Y21 of the cell's inductor2 instance."""
+    schematic = schematic or ROOT / "cells" / f"{cell}.spice"
+    with tempfile.TemporaryDirectory() as folder:
+        out = Path(folder) / "y.txt"
+        deck = Path(folder) / "deck.sp"
+        points = int((MODEL_LAST_GHZ - 1) / 0.5) + 1
+        deck.write_text(DECK.format(cell=cell, library=ROOT / "models/inductor2.lib", instance=instance(schematic),
+                                    points=points, last=MODEL_LAST_GHZ, out=out))
+        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+        if run.returncode != 0 or not out.is_file():
+            raise CompareError(f"ngspice failed on {cell}: {run.stdout[-300:]} {run.stderr[-300:]}")
+        table = np.loadtxt(out)
+    hertz = table[:, 0]
+    y = np.zeros((len(hertz), 2, 2), complex)
+    # wrdata writes the frequency before every vector
+    y[:, 0, 0] = table[:, 1] + 1j * table[:, 3]
+    y[:, 1, 0] = table[:, 5] + 1j * table[:, 7]
+    return hertz, y
+
+
+def solve(path):
+    rows = {}
+    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    names = lines[0].split(",")
+    for line in lines[1:]:
+        row = dict(zip(names, line.split(",")))
+        rows.setdefault(row["cell"], {})[row["ghz"]] = row
+    return rows
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit(__doc__.strip().splitlines()[2])
+    solved = solve(argv[1])
+    cells = sorted(cell for cell in solved if cell.startswith("spiral_"))
+    if not cells:
+        raise SystemExit(f"em compare: no spiral in {argv[1]}")
+    print("| test cell | model L (nH) | solved L at 1, 10, 20 GHz (nH) | model over solve at 1, 10, 20 GHz |")
+    print("|---|---|---|---|")
+    quality = []
+    for cell in cells:
+        hertz, y = model(cell)
+        inductance, _ = reduce.series(hertz, y)
+        ours = [reduce.at(hertz, inductance, ghz) * 1e9 for ghz in (1, 10, 20)]
+        theirs = [float(solved[cell][str(ghz)]["l_nh"]) for ghz in (1, 10, 20)]
+        ratios = ", ".join(f"{(mine / solve_value - 1) * 100:+.1f} %" for mine, solve_value in zip(ours, theirs))
+        print(f"| {cell} | {ours[0]:.4f} | {', '.join(f'{value:.4f}' for value in theirs)} | {ratios} |")
+        resonance = reduce.self_resonance(hertz, y)
+        solved_resonance = solved[cell]["1"]["srf_ghz"]
+        quality.append((cell, reduce.figures(hertz, y)[10][2], float(solved[cell]["10"]["q"]),
+                        resonance / 1e9 if resonance else None, float(solved_resonance) if solved_resonance else None))
+    print()
+    print("| test cell | model Q at 10 GHz | solved Q at 10 GHz | model self-resonance (GHz) | solved self-resonance (GHz) |")
+    print("|---|---|---|---|---|")
+    for cell, mine, theirs, resonance, solved_resonance in quality:
+        model_text = f"{resonance:.1f}" if resonance else f"above {MODEL_LAST_GHZ}"
+        solve_text = f"{solved_resonance:.1f}" if solved_resonance else "above the sweep"
+        print(f"| {cell} | {mine:.1f} | {theirs:.1f} | {model_text} | {solve_text} |")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except CompareError as error:
+        raise SystemExit(f"em compare: {error}")

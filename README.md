@@ -15,6 +15,8 @@ On a fresh machine:
 
 `make leaves` builds the layouts (build/gds/) and our own extractions of the spiral cells (build/extract/) alone, and `make tests` runs the unit tests alone (`tclsh tests/all.tcl`, which ends with a line of passed and failed cases).
 
+`make em` solves every spiral test cell and four straight bars in the field solver and writes models/spiral_em.csv, the reference that the spiral model is held to (doc/spiral_em.md). It runs outside CI, takes about half an hour on 8 cores and up to 11 GiB, and installs the solver with pinned versions (em/requirements.txt) into a virtual environment under build/em. `EM_CORES` and `EM_MESH` (um at the metal edges, default 2) set its cores and mesh.
+
 ## Sign-off
 
 Sign-off is the machine's `signoff` command, which the project needs and does not contain. `signoff run signoff/leaves.toml` judges the leaf cells: DRC and LVS with the kit's decks, extraction, the benches over the tt, ss and ff corners, and the planted faults under tests/faults/. Only a run whose last line reads SIGNOFF PASS is signed off. Items not met yet are listed in signoff/pending with their reason, and CI prints that list.
@@ -33,6 +35,6 @@ Magic, ngspice, KLayout with its Python module, tclsh and the IHP SG13G2 PDK und
 | pmos_finger | pmos_array | on-resistance |
 | rppd_segment | rppd_res | resistance |
 | cmim_unit | cmim_array | capacitance |
-| spiral | spiral_1t, spiral_2t, spiral_3t, spiral_wide | series inductance at 10 GHz |
+| spiral | spiral_1t, spiral_2t, spiral_3t, spiral_wide, spiral_ls | series inductance at 10 GHz |
 
 The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1 bridges at 45 degrees, so that each turn is its own TopMetal2 piece and the kit's LVS deck reads its width, spacing, diameter and turns exactly. Its lumped model is models/inductor2.lib. Magic sees a spiral as plain wire, so the spiral cells are signed off on our own extraction (extract/own.py), in which each spiral becomes an inductor2 line sized from the drawn geometry, with the spiral's metal capacitance from Magic split between its two terminals.

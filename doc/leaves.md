@@ -14,8 +14,9 @@ LNA10G is tiled from six leaf cells, each drawn by a Magic Tcl proc under layout
 | spiral_2t | spiral, tie_ring | LA LB VSS | w 5 um, s 2.1 um, d 80 um, 2 turns | 16810 | 16.4 |
 | spiral_3t | spiral, tie_ring | LA LB VSS | w 5 um, s 2.1 um, d 90 um, 3 turns | 23674 | 25.4 |
 | spiral_wide | spiral, tie_ring | LA LB VSS | w 8 um, s 5 um, d 100 um, 2 turns | 28046 | 30.5 |
+| spiral_ls | spiral, tie_ring | LA LB VSS | w 5 um, s 2.1 um, d 75 um, 1 turn, 40 um leads | 14494 | 10.8 |
 
-A spiral test cell's area includes its substrate tie, placed 30 um to the left of the spiral. Every spiral has 20 um of lead between its octagon and the lower edge of its IND marker.
+A spiral test cell's area includes its substrate tie, placed 30 um to the left of the spiral. Every spiral has 20 um of lead between its octagon and the lower edge of its IND marker, except spiral_ls. That cell stands for the class that Ls needs (one turn of about 0.2 nH), whose 30 um of clear space forces 40 um of lead. The spiral_ls rows come from the run of `signoff run signoff/leaves.toml` on the tree of commit 7761a5a, which ended SIGNOFF PASS.
 
 ## Figures
 
@@ -34,6 +35,7 @@ The transistor benches measure the test cell beside one kit instance with the sc
 | l_spiral_2t (nH) | 0.704 to 0.778 | 0.7410 | 0.7410 | tt |
 | l_spiral_3t (nH) | 1.651 to 1.825 | 1.738 | 1.738 | tt |
 | l_spiral_wide (nH) | 0.834 to 0.921 | 0.8775 | 0.8775 | tt |
+| l_spiral_ls (nH) | 0.242 to 0.267 | 0.2545 | 0.2545 | tt |
 
 Each figure was compared once with a hand calculation. The rppd resistor is 4 x (260 ohm/sq x 4.6 / 1.012 + 2 x 35 ohm) = 5007 ohm at tt from the kit's sheet and end resistance, and `signoff sim signoff/leaves.toml rppd_res --corner tt --schematic` reads 5007.3 ohm. The MIM array is 4 x (1.5 fF/um2 x 100 um2 + 0.04 fF/um x 40 um) = 606.4 fF, and the same command for cmim_array reads 606.4 fF. The spiral limits are the current-sheet value of the octagon plus the straight-bar value of its leads, worked by hand and written in each row, and tests/inductor.test checks the bench's method against the hand value of spiral_2t's octagon (0.7087 nH) within 1 %.
 
