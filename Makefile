@@ -16,7 +16,7 @@ EXTRACTED := $(COILED:%=build/extract/%.spice)
 # Each step prints its time, so that CI shows where the minutes go.
 timed = start=$$(date +%s); $(2); status=$$?; echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all leaves signoff-leaves tests check clean em
+.PHONY: all leaves signoff-leaves tests check clean em em-mesh em-compare
 .SECONDARY:
 all: signoff-leaves
 
@@ -97,6 +97,16 @@ build/em/results/%/port-S.csv: build/em/cells/%.gds em/solve.py $(EM_VENV)/insta
 models/spiral_em.csv: $(EM_SOLVED) em/reduce.py em/crosscheck.py
 	@$(EM_PYTHON) em/crosscheck.py build/em/results
 	@$(EM_PYTHON) em/reduce.py build/em/results build/em/cells $@
+
+# The mesh check solves spiral_1t once more at 1 um at the metal edges.
+em-mesh: build/em/results/spiral_1t/port-S.csv
+	@PATH=$(CURDIR)/$(EM_VENV)/bin:$$PATH $(EM_PYTHON) em/solve.py build/em/cells/spiral_1t.gds \
+	  build/em/mesh/spiral_1t 1 $(EM_CORES) > build/em/mesh.log 2>&1 || { tail -n 5 build/em/mesh.log; exit 1; }
+	@$(PYTHON) em/meshcheck.py build/em/results/spiral_1t build/em/mesh/spiral_1t
+
+# Today's model beside the committed solve.
+em-compare:
+	@$(PYTHON) em/compare.py models/spiral_em.csv
 
 clean:
 	rm -rf build

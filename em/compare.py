@@ -75,47 +75,61 @@ def model(cell, schematic=None):
 
 
 def solve(path):
+    if not Path(path).is_file():
+        raise CompareError(f"no solve table at {path}")
+    lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+    if not lines or lines[0].split(",") != list(reduce.COLUMNS):
+        raise CompareError(f"{path} is not a table written by em/reduce.py")
     rows = {}
-    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
-    names = lines[0].split(",")
     for line in lines[1:]:
-        row = dict(zip(names, line.split(",")))
+        row = dict(zip(reduce.COLUMNS, line.split(",")))
         rows.setdefault(row["cell"], {})[row["ghz"]] = row
     return rows
 
 
-def main(argv):
-    if len(argv) != 2:
-        raise SystemExit(__doc__.strip().splitlines()[2])
-    solved = solve(argv[1])
+def solved_value(rows, cell, ghz, column):
+    try:
+        text = rows[cell][str(ghz)][column]
+        return float(text) if text else None
+    except (KeyError, ValueError):
+        raise CompareError(f"the solve table has no readable {column} of {cell} at {ghz} GHz") from None
+
+
+def tables(path):
+    solved = solve(path)
     cells = sorted(cell for cell in solved if cell.startswith("spiral_"))
     if not cells:
-        raise SystemExit(f"em compare: no spiral in {argv[1]}")
-    print("| test cell | model L (nH) | solved L at 1, 10, 20 GHz (nH) | model over solve at 1, 10, 20 GHz |")
-    print("|---|---|---|---|")
+        raise CompareError(f"no spiral in {path}")
+    lines = ["| test cell | model L (nH) | solved L at 1, 10, 20 GHz (nH) | model over solve at 1, 10, 20 GHz |",
+             "|---|---|---|---|"]
     quality = []
     for cell in cells:
         hertz, y = model(cell)
         inductance, _ = reduce.series(hertz, y)
         ours = [reduce.at(hertz, inductance, ghz) * 1e9 for ghz in (1, 10, 20)]
-        theirs = [float(solved[cell][str(ghz)]["l_nh"]) for ghz in (1, 10, 20)]
-        ratios = ", ".join(f"{(mine / solve_value - 1) * 100:+.1f} %" for mine, solve_value in zip(ours, theirs))
-        print(f"| {cell} | {ours[0]:.4f} | {', '.join(f'{value:.4f}' for value in theirs)} | {ratios} |")
+        theirs = [solved_value(solved, cell, ghz, "l_nh") for ghz in (1, 10, 20)]
+        ratios = ", ".join(f"{(mine / value - 1) * 100:+.1f} %" for mine, value in zip(ours, theirs))
+        lines.append(f"| {cell} | {ours[0]:.4f} | {', '.join(f'{value:.4f}' for value in theirs)} | {ratios} |")
         resonance = reduce.self_resonance(hertz, y)
-        solved_resonance = solved[cell]["1"]["srf_ghz"]
-        quality.append((cell, reduce.figures(hertz, y)[10][2], float(solved[cell]["10"]["q"]),
-                        resonance / 1e9 if resonance else None, float(solved_resonance) if solved_resonance else None))
-    print()
-    print("| test cell | model Q at 10 GHz | solved Q at 10 GHz | model self-resonance (GHz) | solved self-resonance (GHz) |")
-    print("|---|---|---|---|---|")
+        quality.append((cell, reduce.figures(hertz, y)[10][2], solved_value(solved, cell, 10, "q"),
+                        resonance / 1e9 if resonance else None, solved_value(solved, cell, 1, "srf_ghz")))
+    lines += ["", "| test cell | model Q at 10 GHz | solved Q at 10 GHz | model self-resonance (GHz) | "
+              "solved self-resonance (GHz) |", "|---|---|---|---|---|"]
     for cell, mine, theirs, resonance, solved_resonance in quality:
         model_text = f"{resonance:.1f}" if resonance else f"above {MODEL_LAST_GHZ}"
         solve_text = f"{solved_resonance:.1f}" if solved_resonance else "above the sweep"
-        print(f"| {cell} | {mine:.1f} | {theirs:.1f} | {model_text} | {solve_text} |")
+        lines.append(f"| {cell} | {mine:.1f} | {theirs:.1f} | {model_text} | {solve_text} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit(__doc__.strip().splitlines()[2])
+    try:
+        print(tables(argv[1]))
+    except (CompareError, reduce.ReduceError) as error:
+        raise SystemExit(f"em compare: {error}")
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except CompareError as error:
-        raise SystemExit(f"em compare: {error}")
+    main(sys.argv)

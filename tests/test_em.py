@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "em"))
 import compare  # noqa: E402
+import meshcheck  # noqa: E402
 import prepare  # noqa: E402
 import reduce  # noqa: E402
 
@@ -318,6 +319,59 @@ class ModelSide(unittest.TestCase):
     def test_refused_size_fails(self):
         with self.assertRaises(compare.CompareError):
             compare.model("negative_width", ROOT / "tests/cases/em/negative_width.spice")
+
+
+class CompareTable(unittest.TestCase):
+    def table(self, rows):
+        path = Path(tempfile.mkdtemp()) / "solve.csv"
+        path.write_text("# made up for a test\n" + ",".join(reduce.COLUMNS) + "\n" + "\n".join(rows) + "\n")
+        return path
+
+    def rows(self, inductance):
+        return [f"spiral_2t,{ghz},{inductance},1,10,{inductance},1,12.5,,48.2" for ghz in reduce.TABLE_GHZ]
+
+    def test_model_over_solve(self):
+        # Today's model reads 0.7410 nH, so a solve of 0.6737 nH puts it 10.0 % high.
+        text = compare.tables(self.table(self.rows(0.6737)))
+        self.assertIn("| spiral_2t | 0.7410 | 0.6737, 0.6737, 0.6737 | +10.0 %, +10.0 %, +10.0 % |", text)
+        self.assertIn("| spiral_2t | 9.9 | 12.5 | 83.2 | 48.2 |", text)
+
+    def test_missing_frequency_fails(self):
+        with self.assertRaises(compare.CompareError):
+            compare.tables(self.table(self.rows(0.6737)[:2]))
+
+    def test_foreign_table_fails(self):
+        path = Path(tempfile.mkdtemp()) / "solve.csv"
+        path.write_text("cell,l\nspiral_2t,0.7\n")
+        with self.assertRaises(compare.CompareError):
+            compare.tables(path)
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(compare.CompareError):
+            compare.tables(Path(tempfile.mkdtemp()) / "none.csv")
+
+
+class MeshCheck(unittest.TestCase):
+    def solved(self, mesh, henry):
+        folder = Path(tempfile.mkdtemp())
+        reduce.write_palace(folder / "port-S.csv", HERTZ, reduce.scattering(coil(henry=henry)))
+        (folder / "run.json").write_text(json.dumps({"mesh_um": mesh, "cores": 8, "seconds": 60,
+                                                     "peak_gib": 1.0, "unknowns": "1000"}))
+        return folder
+
+    def test_change_is_fine_over_coarse(self):
+        text = meshcheck.table(self.solved(2, 0.5e-9), self.solved(1, 0.49e-9))
+        self.assertIn("| 1 | 0.5000 | 0.4900 | -2.00 % |", text)
+
+    def test_fine_first_fails(self):
+        with self.assertRaises(reduce.ReduceError):
+            meshcheck.table(self.solved(1, 0.49e-9), self.solved(2, 0.5e-9))
+
+    def test_missing_record_fails(self):
+        folder = self.solved(1, 0.49e-9)
+        (folder / "run.json").unlink()
+        with self.assertRaises(reduce.ReduceError):
+            meshcheck.table(self.solved(2, 0.5e-9), folder)
 
 
 class Prepare(unittest.TestCase):

@@ -1,0 +1,119 @@
+# Field solve of the spiral test cells
+
+The spiral model (models/inductor2.lib) is the one part of LNA10G that sign-off cannot check, because our own extraction stitches in the same model as the schematic. Every spiral test cell is therefore solved in the field solver Palace, and the result is kept as models/spiral_em.csv, the reference that the model is held to. `make em` writes that table. It runs outside CI.
+
+## Set-up
+
+`make em` installs palace-solver 0.18.1.post5 (Palace as a binary wheel with its own MPI), gds2palace 0.9.2 and scikit-rf 2.2.0 from the registry into a virtual environment under build/em, with every version pinned in em/requirements.txt. For each test cell, em/prepare.py writes a solver layout from the signed-off GDS, em/solve.py builds the Palace model with gds2palace and solves it, and em/reduce.py turns the S-parameters into the table. em/crosscheck.py converts every solved table a second time with scikit-rf and stops the run if the series inductance differs by more than 1e-6.
+
+The solver layout keeps TopMetal1, TopVia2 and TopMetal2 only. Each port is a vertical sheet from a lead end (the lower edge of the cell's IND pin, 1 um past the IND marker) down to a ground patch on the SUBGND sheet at the top of the epitaxial layer. The patch reaches 2 um around both lead ends and lies under nothing else, so the substrate under the coil is the kit's lossy silicon, grounded at the patch.
+
+| setting | value |
+|---|---|
+| stack | gds2palace's SG13G2_FEM_200um.xml, unchanged |
+| conductor model | solve_inside_skin (metal meshed as a volume with skin layers) |
+| mesh at the metal edges | 2 um, second-order elements, no adaptive refinement |
+| boundary | absorbing, 100 um around the layout |
+| sweep | 1 to 60 GHz in 0.5 GHz steps, adaptive, tolerance 1e-3 |
+| error estimator | its flux projection gets no iterations (EstimatorMaxIts = 0) |
+
+Palace computes an error estimate at every solved frequency whether or not the mesh is refined. The estimate only drives adaptive refinement, which is not used here, so its projection is given no iterations and Palace warns once per sample that it did not converge.
+
+## Stack
+
+The stack was read against the SG13G2 Process Specification (Rev. 1.2), sections 1.1 (cross-sections), 2.13 (sheet resistances), 2.14 (via resistances) and 2.16 (layer thicknesses).
+
+| quantity | stack | process specification |
+|---|---|---|
+| TopMetal2 thickness | 3.0 um | TTM2 3000 nm |
+| TopVia2 height | 2.8 um | TILTM2 2800 nm |
+| TopMetal1 thickness | 2.0 um | TTM1 2000 nm |
+| TopVia1 height | 0.8503 um | TILDTM1 850 nm |
+| Metal5 to Activ | 0.49, 0.54, 0.42 and 0.64 um steps | the same (TMET2 to TMET5, TILD1 to TILD4, TMET1, TILD0) |
+| oxide over TopMetal2, passivation | 1.5 um SiO2, 0.4 um at a permittivity of 6.6 | TPASS1 1500 nm, TPASS2 400 nm, 6.6 in figure 1.1.1 |
+| oxide permittivity | 4.1 | 4.1 +/- 0.1 |
+| TopMetal2 conductivity | 3.03e7 S/m, 11.0 mohm/sq at 3 um | RSTM2 11 mohm/sq (7.5 to 14.5) |
+| TopMetal1 conductivity | 2.78e7 S/m, 18.0 mohm/sq at 2 um | RSTM1 18 mohm/sq (15 to 21) |
+| TopVia2 conductivity | 3.143e6 S/m, 1.10 ohm for one 0.9 um via | RTV2 1.1 ohm (0.5 to 2.2) |
+| epitaxial layer | 3.75 um, 5 S/m | 3750 nm, 20 ohm cm in figure 1.1.2 |
+| substrate | 180.12 um, 2 S/m | 50 ohm cm (RSBLK), 750 um in figure 1.1.2 |
+
+The stack differs from the specification in four ways. The substrate is 180 um thick instead of 750 um, with the absorbing boundary below it. TopVia1 is 0.3 nm taller, which does not matter here. The metals carry their target sheet resistance only, so the solve is a typical-process figure. The drawn widths are solved as drawn, while the specification gives TopMetal2 lines 0.14 um narrower (DWTM2) and TopMetal1 lines 0.1 um narrower (DWTM1).
+
+## Ports and de-embedding
+
+A port sheet adds inductance that the model does not have. Straight 5 um bars of TopMetal2 and TopMetal1, 30 um and 60 um long, were solved with the same ports, one at each end over a ground patch under the whole bar. Their series inductance (-Im(1/Y21)/omega at 1 GHz) is taken as twice the port plus the line, so two lengths give both.
+
+| bar | length (um) | solved L at 1 GHz (nH) |
+|---|---|---|
+| TopMetal2, 5 um | 30 | 0.028514 |
+| TopMetal2, 5 um | 60 | 0.050774 |
+| TopMetal1, 5 um | 30 | 0.020083 |
+| TopMetal1, 5 um | 60 | 0.037297 |
+
+| metal | one port (pH) | line (pH/um) |
+|---|---|---|
+| TopMetal2 | 3.13 | 0.742 |
+| TopMetal1 | 1.43 | 0.574 |
+
+A spiral therefore loses 3.13 + 0.74 pH at its TopMetal2 lead and 1.43 + 0.57 pH at its TopMetal1 lead, 5.9 pH in all, or 2.6 % of spiral_1t and 3.0 % of spiral_ls. The flat-strip expression that gds2palace's own post-processing uses gives 4.7 and 2.1 pH for sheets of these heights in free space. The fitted ports are lower, because their return runs in the ground patch right under them.
+
+Each spiral is de-embedded to its IND marker edge, where the model's leads end. For each lead the port inductance of its metal and 1 um of line of the same metal are removed in series with the port (Z' = Z - j omega diag(L1, L2)). The bars are 5 um wide, and spiral_wide's 8 um leads are de-embedded with the same figures. The flat-strip expression puts the ports of an 8 um lead 1.4 pH below those of a 5 um lead, 0.2 % of spiral_wide's inductance.
+
+## Mesh check
+
+MESHCHECK
+
+## Solved figures
+
+The figures below are read from models/spiral_em.csv as written by the `make em` run on commit COMMIT, rounded. That table holds, for every spiral test cell and bar at 1, 5, 10, 15, 20 and 30 GHz, the series inductance and resistance (-1/Y21), the single-ended Q (1/Y11 with port 2 grounded) and the self-resonance (the lowest frequency at which port 1 turns from inductive to capacitive with port 2 grounded), each raw and de-embedded. An empty self-resonance lies above the sweep's 60 GHz.
+
+| test cell | L raw at 1 GHz (nH) | L at 1, 10, 20 GHz (nH) | R at 10 GHz (ohm) | Q at 10 GHz | self-resonance (GHz) |
+|---|---|---|---|---|---|
+| spiral_1t | 0.2286 | 0.2228, 0.2182, 0.2158 | 1.491 | 9.1 | above 60 |
+| spiral_2t | 0.6579 | 0.6520, 0.6481, 0.6923 | 3.603 | 11.0 | 55.5 |
+| spiral_3t | 1.5837 | 1.5778, 1.6674, 2.2625 | 7.652 | 12.4 | 31.6 |
+| spiral_wide | 0.8026 | 0.7967, 0.7896, 0.8508 | 2.708 | 17.0 | 51.2 |
+| spiral_ls | 0.2041 | 0.1983, 0.1937, 0.1912 | 1.486 | 8.1 | above 60 |
+
+The one-turn coils lose 3 to 4 % of their inductance from 1 to 20 GHz, and the larger coils gain it toward their self-resonance, spiral_3t 5.7 % from 1 to 10 GHz. The raw figures of spiral_2t, spiral_3t and spiral_wide at 10 GHz (0.6540, 1.6731 and 0.7955 nH, Q of 11.1, 12.4 and 17.1) agree with the plan's earlier trial solve (0.653, 1.668 and 0.793 nH, Q of 11.0, 12.3 and 17.0) within 0.4 % in L.
+
+Both one-turn classes fall below a Q of 10 at 10 GHz, spiral_1t at 9.1 and spiral_ls at 8.1. Their rings are short, so their inductance is small for the resistance of ring and leads.
+
+## Today's model against the solve
+
+`make em-compare` (em/compare.py) simulates each test cell's schematic instance of today's inductor2 in ngspice at 27 C, reduces it with the same code as the solve and prints it beside models/spiral_em.csv. Its output on commit COMMIT:
+
+| test cell | model L (nH) | solved L at 1, 10, 20 GHz (nH) | model over solve at 1, 10, 20 GHz |
+|---|---|---|---|
+| spiral_1t | 0.2676 | 0.2228, 0.2182, 0.2158 | +20.1 %, +22.7 %, +24.0 % |
+| spiral_2t | 0.7410 | 0.6520, 0.6481, 0.6923 | +13.7 %, +14.3 %, +7.0 % |
+| spiral_3t | 1.7380 | 1.5778, 1.6674, 2.2625 | +10.2 %, +4.2 %, -23.2 % |
+| spiral_ls | 0.2545 | 0.1983, 0.1937, 0.1912 | +28.4 %, +31.4 %, +33.1 % |
+| spiral_wide | 0.8775 | 0.7967, 0.7896, 0.8508 | +10.1 %, +11.1 %, +3.1 % |
+
+| test cell | model Q at 10 GHz | solved Q at 10 GHz | model self-resonance (GHz) | solved self-resonance (GHz) |
+|---|---|---|---|---|
+| spiral_1t | 10.0 | 9.1 | 192.9 | above the sweep |
+| spiral_2t | 9.9 | 11.0 | 83.2 | 55.5 |
+| spiral_3t | 9.4 | 12.4 | 40.7 | 31.6 |
+| spiral_ls | 10.0 | 8.1 | above 200 | above the sweep |
+| spiral_wide | 9.6 | 17.0 | 52.8 | 51.2 |
+
+Today's model misses the solve everywhere. Its inductance is 10 to 28 % high at 1 GHz, most on the one-turn classes, whose leads it takes as one bar. It has no capacitance between its terminals, so its inductance does not rise toward self-resonance: spiral_3t is 4.2 % high at 10 GHz and 23 % low at 20 GHz, and the self-resonance of spiral_2t and spiral_3t lies 50 % and 29 % above the solve. Its stated Q of 10 lies above the solve for spiral_1t (9.1) and spiral_ls (8.1) and below it for the other classes. The next step holds the model to this table, and until then the field-solve row stays in signoff/pending.
+
+## Time and memory
+
+Every solve ran alone on all 8 cores of this machine, 8 MPI ranks of one thread each. The times are Palace's own run, without the model and mesh building that precedes it, and the memory is the summed resident size of the solver ranks, sampled once a second. The whole `make em` run on commit COMMIT took 37 minutes, including the installation.
+
+| layout | unknowns | solve time (s) | peak memory (GiB) |
+|---|---|---|---|
+| spiral_1t | 251,850 | 179 | 3.6 |
+| spiral_2t | 424,060 | 405 | 6.8 |
+| spiral_3t | 698,874 | 569 | 10.9 |
+| spiral_wide | 704,412 | 584 | 10.5 |
+| spiral_ls | 245,214 | 171 | 3.9 |
+| bar_TopMetal2_30 | 45,944 | 21 | 1.2 |
+| bar_TopMetal2_60 | 66,180 | 33 | 1.4 |
+| bar_TopMetal1_30 | 42,914 | 20 | 1.1 |
+| bar_TopMetal1_60 | 62,434 | 30 | 1.4 |
