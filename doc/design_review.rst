@@ -102,3 +102,24 @@ far as the parts that exist allow.
 
 The locked pending list takes no new rows other than 'tool:' rows, so cases
 1, 3 and 5 are kept open here until their parts are built.
+
+Field solve of the spirals
+--------------------------
+
+The review of the spiral-model change found five ways to meet a 3 % goal with
+a wrong model. Two of them are settled by the field solve itself, whose set-up
+and figures are in the field solve note (doc/spiral_em.md, from the
+``make em`` run that it names).
+
+==  ==========================================  ===============  ==========================================
+#   case                                        state            what covers it
+==  ==========================================  ===============  ==========================================
+14  the solver's ports are 3 to 4 % of a        de-embedded      straight bars of 30 and 60 um on both
+    0.2 nH coil                                                  metals; 5.9 pH removed from each spiral
+15  Q = 10 is not shown for the one-turn        solved, model    spiral_1t solves to Q = 9.1 and spiral_ls
+    class                                       not changed yet  to 8.1 at 10 GHz
+==  ==========================================  ===============  ==========================================
+
+Cases 11, 12 and 13 (a static model held at 10 GHz, one cpar for every class,
+the one-bar lead term) wait for the model change, and the field-solve row
+stays in signoff/pending until the model meets the solve.

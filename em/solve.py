@@ -8,7 +8,6 @@ of the solver ranks) and the solver's log.
 """
 
 import json
-import os
 import shutil
 import subprocess
 import sys

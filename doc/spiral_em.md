@@ -17,7 +17,7 @@ The solver layout keeps TopMetal1, TopVia2 and TopMetal2 only. Each port is a ve
 | sweep | 1 to 60 GHz in 0.5 GHz steps, adaptive, tolerance 1e-3 |
 | error estimator | its flux projection gets no iterations (EstimatorMaxIts = 0) |
 
-Palace computes an error estimate at every solved frequency whether or not the mesh is refined. The estimate only drives adaptive refinement, which is not used here, so its projection is given no iterations and Palace warns once per sample that it did not converge.
+Palace computes an error estimate at every solved frequency whether or not the mesh is refined. The estimate only drives adaptive refinement, which is not used here, so its projection is given no iterations and Palace warns at every sample that it did not converge. In a scratch run outside `make em`, whose script was not kept, spiral_1t took 446 s with the estimator at Palace's default and 179 s without it, and the two sets of S-parameters agreed within 3e-13.
 
 ## Stack
 
@@ -62,7 +62,22 @@ Each spiral is de-embedded to its IND marker edge, where the model's leads end. 
 
 ## Mesh check
 
-MESHCHECK
+`make em-mesh` solves spiral_1t once more with 1 um at the metal edges and prints the raw figures of both meshes (em/meshcheck.py). Its output on commit 9e49295:
+
+| GHz | L at 2 um (nH) | L at 1 um (nH) | change | Q at 2 um | Q at 1 um | change |
+|---|---|---|---|---|---|---|
+| 1 | 0.2286 | 0.2295 | +0.40 % | 1.32 | 1.32 | +0.0 % |
+| 5 | 0.2267 | 0.2277 | +0.40 % | 5.77 | 5.79 | +0.3 % |
+| 10 | 0.2241 | 0.2251 | +0.44 % | 9.37 | 9.47 | +1.1 % |
+| 15 | 0.2224 | 0.2235 | +0.49 % | 11.89 | 12.06 | +1.4 % |
+| 20 | 0.2217 | 0.2228 | +0.51 % | 13.89 | 14.12 | +1.7 % |
+| 30 | 0.2220 | 0.2231 | +0.52 % | 16.90 | 17.25 | +2.1 % |
+
+2 um: 251850 unknowns, 179 s on 8 cores, 3.61 GiB
+
+1 um: 613842 unknowns, 555 s on 8 cores, 9.66 GiB
+
+The finer mesh raises L by 0.4 to 0.5 % and Q by 1.1 % at 10 GHz, at 2.4 times the unknowns, 3.1 times the time and 2.7 times the memory. The 2 um mesh is kept. Its Q reads slightly low, which errs on the safe side for a stated Q.
 
 ## Solved figures
 
