@@ -72,7 +72,6 @@ EM_CORES ?= $(shell nproc)
 EM_BARS := TopMetal2_30 TopMetal2_60 TopMetal1_30 TopMetal1_60
 EM_SOLVED := $(COILED:%=build/em/results/%/port-S.csv) $(EM_BARS:%=build/em/results/bar_%/port-S.csv)
 
-em: models/spiral_em.csv
 
 $(EM_VENV)/installed: em/requirements.txt
 	@rm -rf $(EM_VENV)
@@ -94,9 +93,11 @@ build/em/results/%/port-S.csv: build/em/cells/%.gds em/solve.py $(EM_VENV)/insta
 
 .NOTPARALLEL: $(EM_SOLVED)
 
-models/spiral_em.csv: $(EM_SOLVED) em/reduce.py em/crosscheck.py
+# The table is committed, so it is written anew from whatever solves are in
+# build/em, and a clean clone solves them all.
+em: $(EM_SOLVED)
 	@$(EM_PYTHON) em/crosscheck.py build/em/results
-	@$(EM_PYTHON) em/reduce.py build/em/results build/em/cells $@
+	@$(EM_PYTHON) em/reduce.py build/em/results build/em/cells models/spiral_em.csv
 
 # The mesh check solves spiral_1t once more at 1 um at the metal edges.
 em-mesh: build/em/results/spiral_1t/port-S.csv
