@@ -72,7 +72,6 @@ EM_CORES ?= $(shell nproc)
 EM_BARS := TopMetal2_30 TopMetal2_60 TopMetal1_30 TopMetal1_60
 EM_SOLVED := $(COILED:%=build/em/results/%/port-S.csv) $(EM_BARS:%=build/em/results/bar_%/port-S.csv)
 
-
 $(EM_VENV)/installed: em/requirements.txt
 	@rm -rf $(EM_VENV)
 	@python3 -m venv $(EM_VENV)

@@ -15,7 +15,7 @@ On a fresh machine:
 
 `make leaves` builds the layouts (build/gds/) and our own extractions of the spiral cells (build/extract/) alone, and `make tests` runs the unit tests alone (`tclsh tests/all.tcl`, which ends with a line of passed and failed cases).
 
-`make em` solves every spiral test cell and four straight bars in the field solver and writes models/spiral_em.csv, the reference that the spiral model is held to (doc/spiral_em.md). It runs outside CI, took 37 minutes on 8 cores and at most 10.9 GiB in the run that doc/spiral_em.md names, and installs the solver with pinned versions (em/requirements.txt) into a virtual environment under build/em. `EM_CORES` and `EM_MESH` (um at the metal edges, default 2) set its cores and mesh.
+`make em` solves every spiral test cell and four straight bars in the field solver and writes models/spiral_em.csv, the reference that the spiral model is held to (doc/spiral_em.md). It runs outside CI, took 33 minutes on 8 cores and at most 10.9 GiB in the run that doc/spiral_em.md names, and installs the solver with pinned versions (em/requirements.txt) into a virtual environment under build/em. `EM_CORES` and `EM_MESH` (um at the metal edges, default 2) set its cores and mesh.
 
 ## Sign-off
 

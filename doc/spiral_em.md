@@ -17,7 +17,7 @@ The solver layout keeps TopMetal1, TopVia2 and TopMetal2 only. Each port is a ve
 | sweep | 1 to 60 GHz in 0.5 GHz steps, adaptive, tolerance 1e-3 |
 | error estimator | its flux projection gets no iterations (EstimatorMaxIts = 0) |
 
-Palace computes an error estimate at every solved frequency whether or not the mesh is refined. The estimate only drives adaptive refinement, which is not used here, so its projection is given no iterations and Palace warns at every sample that it did not converge. In a scratch run outside `make em`, whose script was not kept, spiral_1t took 446 s with the estimator at Palace's default and 179 s without it, and the two sets of S-parameters agreed within 3e-13.
+Palace computes an error estimate at every solved frequency whether or not the mesh is refined. The estimate only drives adaptive refinement, which is not used here, so its projection is given no iterations and Palace warns at every sample that it did not converge. In a scratch run outside `make em`, whose script was not kept, spiral_1t took 446 s with the estimator at Palace's default, against 179 s without it in the first `make em` run, and the two sets of S-parameters agreed within 3e-13.
 
 ## Stack
 
@@ -62,7 +62,7 @@ Each spiral is de-embedded to its IND marker edge, where the model's leads end. 
 
 ## Mesh check
 
-`make em-mesh` solves spiral_1t once more with 1 um at the metal edges and prints the raw figures of both meshes (em/meshcheck.py). Its output on commit 9e49295:
+`make em-mesh` solves spiral_1t once more with 1 um at the metal edges and prints the raw figures of both meshes (em/meshcheck.py). Its output on commit 9e49295, against the 2 um solve of the first `make em` run:
 
 | GHz | L at 2 um (nH) | L at 1 um (nH) | change | Q at 2 um | Q at 1 um | change |
 |---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The finer mesh raises L by 0.4 to 0.5 % and Q by 1.1 % at 10 GHz, at 2.4 times t
 
 ## Solved figures
 
-The figures below are read from models/spiral_em.csv as written by the `make em` run on commit COMMIT, rounded. That table holds, for every spiral test cell and bar at 1, 5, 10, 15, 20 and 30 GHz, the series inductance and resistance (-1/Y21), the single-ended Q (1/Y11 with port 2 grounded) and the self-resonance (the lowest frequency at which port 1 turns from inductive to capacitive with port 2 grounded), each raw and de-embedded. An empty self-resonance lies above the sweep's 60 GHz.
+The figures below are read from models/spiral_em.csv as written by `make em` on a clean clone of commit 52209df, rounded. A first run on the working tree before that commit wrote the same table to the last digit. That table holds, for every spiral test cell and bar at 1, 5, 10, 15, 20 and 30 GHz, the series inductance and resistance (-1/Y21), the single-ended Q (1/Y11 with port 2 grounded) and the self-resonance (the lowest frequency at which port 1 turns from inductive to capacitive with port 2 grounded), each raw and de-embedded. An empty self-resonance lies above the sweep's 60 GHz.
 
 | test cell | L raw at 1 GHz (nH) | L at 1, 10, 20 GHz (nH) | R at 10 GHz (ohm) | Q at 10 GHz | self-resonance (GHz) |
 |---|---|---|---|---|---|
@@ -97,7 +97,7 @@ Both one-turn classes fall below a Q of 10 at 10 GHz, spiral_1t at 9.1 and spira
 
 ## Today's model against the solve
 
-`make em-compare` (em/compare.py) simulates each test cell's schematic instance of today's inductor2 in ngspice at 27 C, reduces it with the same code as the solve and prints it beside models/spiral_em.csv. Its output on commit COMMIT:
+`make em-compare` (em/compare.py) simulates each test cell's schematic instance of today's inductor2 in ngspice at 27 C, reduces it with the same code as the solve and prints it beside models/spiral_em.csv. Its output with the table of commit 52209df:
 
 | test cell | model L (nH) | solved L at 1, 10, 20 GHz (nH) | model over solve at 1, 10, 20 GHz |
 |---|---|---|---|
@@ -119,16 +119,16 @@ Today's model misses the solve everywhere. Its inductance is 10 to 28 % high at 
 
 ## Time and memory
 
-Every solve ran alone on all 8 cores of this machine, 8 MPI ranks of one thread each. The times are Palace's own run, without the model and mesh building that precedes it, and the memory is the summed resident size of the solver ranks, sampled once a second. The whole `make em` run on commit COMMIT took 37 minutes, including the installation.
+Every solve ran alone on all 8 cores of this machine, 8 MPI ranks of one thread each. The times are Palace's own run, without the model and mesh building that precedes it, and the memory is the summed resident size of the solver ranks, sampled once a second. The figures are those of `make em` on a clean clone of commit 52209df, which took 1997 s (33 minutes) in all, including the installation and the mesh building.
 
 | layout | unknowns | solve time (s) | peak memory (GiB) |
 |---|---|---|---|
-| spiral_1t | 251,850 | 179 | 3.6 |
-| spiral_2t | 424,060 | 405 | 6.8 |
-| spiral_3t | 698,874 | 569 | 10.9 |
-| spiral_wide | 704,412 | 584 | 10.5 |
-| spiral_ls | 245,214 | 171 | 3.9 |
-| bar_TopMetal2_30 | 45,944 | 21 | 1.2 |
-| bar_TopMetal2_60 | 66,180 | 33 | 1.4 |
-| bar_TopMetal1_30 | 42,914 | 20 | 1.1 |
-| bar_TopMetal1_60 | 62,434 | 30 | 1.4 |
+| spiral_1t | 251,850 | 191 | 4.1 |
+| spiral_2t | 424,060 | 410 | 6.5 |
+| spiral_3t | 698,874 | 536 | 10.9 |
+| spiral_wide | 704,412 | 509 | 10.3 |
+| spiral_ls | 245,214 | 164 | 3.9 |
+| bar_TopMetal2_30 | 45,944 | 22 | 1.2 |
+| bar_TopMetal2_60 | 66,180 | 34 | 1.5 |
+| bar_TopMetal1_30 | 42,914 | 18 | 1.1 |
+| bar_TopMetal1_60 | 62,434 | 29 | 1.4 |
