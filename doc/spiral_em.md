@@ -6,7 +6,7 @@ The spiral model (models/inductor2.lib) is the one part of LNA10G that sign-off 
 
 `make em` installs palace-solver 0.18.1.post5 (Palace as a binary wheel with its own MPI), gds2palace 0.9.2 and scikit-rf 2.2.0 from the registry into a virtual environment under build/em, with every version pinned in em/requirements.txt. For each test cell, em/prepare.py writes a solver layout from the signed-off GDS, em/solve.py builds the Palace model with gds2palace and solves it, and em/reduce.py turns the S-parameters into the table. em/crosscheck.py converts every solved table a second time with scikit-rf and stops the run if the series inductance differs by more than 1e-6.
 
-The solver layout keeps TopMetal1, TopVia2 and TopMetal2 only. Each port is a vertical sheet from a lead end (the lower edge of the cell's IND pin, 1 um past the IND marker) down to a ground patch on the SUBGND sheet at the top of the epitaxial layer. The patch reaches 2 um around both lead ends and lies under nothing else, so the substrate under the coil is the kit's lossy silicon, grounded at the patch.
+The solver layout keeps TopMetal1, TopVia2 and TopMetal2 only. Each port is a vertical sheet from a lead end (the lower edge of the cell's IND pin, 1 um past the IND marker) down to a ground patch on the SUBGND sheet at the top of the epitaxial layer. The patch reaches 2 um around both lead ends and lies under nothing else, so the substrate under the coil is the stack's lossy silicon, grounded at the patch.
 
 | setting | value |
 |---|---|
@@ -56,7 +56,7 @@ A port sheet adds inductance that the model does not have. Straight 5 um bars of
 | TopMetal2 | 3.13 | 0.742 |
 | TopMetal1 | 1.43 | 0.574 |
 
-A spiral therefore loses 3.13 + 0.74 pH at its TopMetal2 lead and 1.43 + 0.57 pH at its TopMetal1 lead, 5.9 pH in all, or 2.6 % of spiral_1t and 3.0 % of spiral_ls. The flat-strip expression that gds2palace's own post-processing uses gives 4.7 and 2.1 pH for sheets of these heights in free space. The fitted ports are lower, because their return runs in the ground patch right under them.
+A spiral therefore loses 3.13 + 0.74 pH at its TopMetal2 lead and 1.43 + 0.57 pH at its TopMetal1 lead, 5.9 pH in all, or 2.6 % of spiral_1t and 3.0 % of spiral_ls. The flat-strip expression that gds2palace's own post-processing uses gives 4.7 and 2.1 pH for sheets of these heights in free space. The fitted ports are lower than that free-space figure, and the fit is what is removed.
 
 Each spiral is de-embedded to its IND marker edge, where the model's leads end. For each lead the port inductance of its metal and 1 um of line of the same metal are removed in series with the port (Z' = Z - j omega diag(L1, L2)). The bars are 5 um wide, and spiral_wide's 8 um leads are de-embedded with the same figures. The flat-strip expression puts the ports of an 8 um lead 1.4 pH below those of a 5 um lead, 0.2 % of spiral_wide's inductance.
 
