@@ -184,6 +184,9 @@ def reduce(results, prepared, out):
         cells.append((folder.name, description, hertz, y))
     if not any(description["kind"] == "spiral" for _, description, _, _ in cells):
         raise ReduceError(f"no spiral among the solved layouts under {results}")
+    last = {name: hertz[-1] for name, _, hertz, _ in cells}
+    if len(set(last.values())) != 1:
+        raise ReduceError(f"the solves end their sweeps at different frequencies: {last}")
     fits = port_fit(bars)
 
     rows = []
@@ -211,8 +214,8 @@ def reduce(results, prepared, out):
     def cell(value):
         return f"{value:.5g}" if isinstance(value, float) else str(value)
 
-    text = ["# written by make em (em/reduce.py) from the Palace solves under build/em/results; "
-            f"sweep to {hertz[-1] / 1e9:g} GHz, an empty srf means none below it",
+    text = [f"# written by make em (em/reduce.py) from the Palace solves under {results}; "
+            f"sweep to {cells[0][2][-1] / 1e9:g} GHz, an empty srf means none below it",
             ",".join(COLUMNS)]
     text += [",".join(cell(value) for value in row) for row in rows]
     Path(out).write_text("\n".join(text) + "\n")

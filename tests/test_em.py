@@ -287,6 +287,14 @@ class Table(unittest.TestCase):
         with self.assertRaises(reduce.ReduceError):
             self.rows()
 
+    def test_shorter_sweep_fails(self):
+        # The empty self-resonance of a cell means none below the common sweep end.
+        short = HERTZ <= 40e9
+        reduce.write_palace(self.results / "spiral_x" / "port-S.csv", HERTZ[short],
+                            reduce.scattering(coil()[short]))
+        with self.assertRaises(reduce.ReduceError):
+            self.rows()
+
     def test_empty_folder_fails(self):
         with self.assertRaises(reduce.ReduceError):
             reduce.reduce(Path(tempfile.mkdtemp()), self.prepared, self.results / "table.csv")
