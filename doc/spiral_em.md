@@ -42,7 +42,7 @@ The stack differs from the specification in four ways. The substrate is 180 um t
 
 ## Ports and de-embedding
 
-A port sheet adds inductance that the model does not have. Straight 5 um bars of TopMetal2 and TopMetal1, 30 um and 60 um long, were solved with the same ports, one at each end over a ground patch under the whole bar. Their series inductance (-Im(1/Y21)/omega at 1 GHz) is taken as twice the port plus the line, so two lengths give both.
+A port sheet adds inductance that the model does not have. Straight 5 um bars of TopMetal2 and TopMetal1, 30 um and 60 um long, were solved with the same ports, one at each end over a ground patch under the whole bar. Their series inductance (-Im(1/Y21)/omega at 1 GHz) is taken as twice the port plus the line, so two lengths give both. The figures below come from `make em` on a clean clone of commit 52209df, the run named under Solved figures.
 
 | bar | length (um) | solved L at 1 GHz (nH) |
 |---|---|---|
