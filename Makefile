@@ -27,7 +27,7 @@ build/extract/%.stub.gds: layout/cells/%.tcl layout/build.tcl $(LEAVES)
 	@FORTANK_STUB=1 CELL=$* GDS=$@ $(MAGIC) layout/build.tcl </dev/null >build/log/$*.stub.log 2>&1 \
 	  || { tail -n 5 build/log/$*.stub.log; exit 1; }
 
-build/extract/%.spice: build/gds/%.gds build/extract/%.stub.gds cells/%.spice extract/own.py extract/stub_nets.tcl extract/coil_cap.tcl
+build/extract/%.spice: build/gds/%.gds build/extract/%.stub.gds cells/%.spice extract/own.py extract/stub_nets.tcl extract/coil_cap.tcl fortank/spiral.tcl
 	@$(PYTHON) extract/own.py $* build/gds/$*.gds build/extract/$*.stub.gds cells/$*.spice $@
 
 build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LEAVES)

@@ -5,8 +5,10 @@ usage: own.py CELL GDS STUB_GDS SCHEMATIC OUT_SPICE
 Magic extracts the stub layout (each spiral reduced to its lead ends) flat
 with capacitance, and each spiral cell alone for its metal capacitance to
 substrate. Each spiral then becomes an inductor2 line with cpar = 0, sized
-from the drawn geometry as read here, with half of its metal capacitance on
-each terminal.
+from the drawn geometry as read here and valued by fortank/spiral.tcl, with
+half of its metal capacitance on each terminal. A drawn spiral must have a
+schematic inductor2 with its w, s and d whose turns and leads agree within
+1 %, because the kit's LVS deck does not compare the leads.
 """
 
 import os
@@ -19,10 +21,16 @@ from pathlib import Path
 import klayout.db as db
 
 HERE = Path(__file__).resolve().parent
+MODEL = HERE.parent / "fortank" / "spiral.tcl"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 IND, IND_PIN, IND_TEXT, TM1, TM2 = (27, 0), (27, 2), (27, 25), (126, 0), (134, 0)
 PIN_LAYERS = {"LA": ("metal7", TM2), "LB": ("metal6", TM1)}
 MAGIC_MINUTES = 10
+AGREE = 0.01
+# The kit's fill-obstruction layers (datatype 23), which Magic reads back as
+# tiles beside the metal. They are no conductor, yet they hid most of the
+# fringe from Magic (spiral_1t: 10.4 fF with them, 29.1 fF without).
+FILL_OBSTRUCTION = 23
 
 
 class ExtractionError(Exception):
@@ -39,7 +47,7 @@ def runs(region, line):
 
 
 def read_spiral(layout, cell):
-    """w, s, d, turns and lead (um) of the spiral drawn in cell.
+    """w, s, d, turns and both leads (um) of the spiral drawn in cell.
 
     Widths and spaces are read where the centre lines cross the left, right and
     upper sides; the diagonals and the lower side, which holds the bridges, are
@@ -104,7 +112,8 @@ def read_spiral(layout, cell):
         "s": min(spaces) * unit,
         "d": inner * unit,
         "turns": pieces,
-        "lead": (outer_lead + inner_lead) * unit,
+        "lead_a": outer_lead * unit,
+        "lead_b": inner_lead * unit,
     }
 
 
@@ -200,6 +209,87 @@ def substrate(folder, top):
     return match[1]
 
 
+# MODEL
+
+def model_words(sizes):
+    """The inductor2 parameters that fortank/spiral.tcl gives the drawn sizes."""
+    arguments = [f"{sizes[key]:.6g}" for key in ("w", "s", "d")] + [str(sizes["turns"])] + \
+        [f"{sizes[key]:.6g}" for key in ("lead_a", "lead_b")]
+    try:
+        run = subprocess.run(["tclsh", str(MODEL), "instance", *arguments], capture_output=True, text=True,
+                             timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ExtractionError(f"the spiral model did not run: {error}") from None
+    words = run.stdout.split()
+    if run.returncode != 0 or not words or not all(re.fullmatch(r"\w+=\S+", word) for word in words):
+        raise ExtractionError(f"the spiral model refused {' '.join(arguments)}: {run.stderr.strip()[-300:]}")
+    return words
+
+
+# SCHEMATIC
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumk]?)", text.lower())
+    if not match:
+        raise ExtractionError(f"cannot read the value '{text}'")
+    try:
+        value = float(match[1])
+    except ValueError:
+        raise ExtractionError(f"cannot read the value '{text}'") from None
+    return value * {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+                    "meg": 1e6}[match[2]]
+
+
+def schematic_coils(schematic, cell):
+    """Each inductor2 instance of the cell's schematic: its name and its values, lengths in um."""
+    inside, coils = False, []
+    for line in Path(schematic).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            inside = words[1] == cell
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and len(words) > 4 and words[0][0] in "Xx" and words[4] == "inductor2":
+            values = {}
+            for word in words[5:]:
+                key, _, text = word.partition("=")
+                values[key] = number(text)
+            for key in ("w", "s", "d", "lead_a", "lead_b"):
+                if key not in values:
+                    raise ExtractionError(f"{words[0]} in {schematic} gives no {key}")
+                values[key] *= 1e6
+            if "nr_r" not in values or "ls" not in values:
+                raise ExtractionError(f"{words[0]} in {schematic} gives no nr_r or ls")
+            coils.append({"name": words[0], **values})
+    return coils
+
+
+def close(first, second):
+    return abs(first - second) <= AGREE * abs(second)
+
+
+def pair(coils, schematic, cell):
+    """Each drawn spiral's schematic instance, refusing one whose turns or leads differ from the drawing."""
+    free = schematic_coils(schematic, cell)
+    for coil in coils:
+        drawn = coil["sizes"]
+        shaped = [other for other in free if all(close(other[key], drawn[key]) for key in ("w", "s", "d"))]
+        if not shaped:
+            raise ExtractionError(f"{coil['name']} ({coil['cell']}): no schematic inductor2 of {cell} has the drawn "
+                                  f"w = {drawn['w']:.4g} um, s = {drawn['s']:.4g} um and d = {drawn['d']:.6g} um")
+        agreeing = [other for other in shaped if close(other["nr_r"], drawn["turns"])
+                    and close(other["lead_a"], drawn["lead_a"]) and close(other["lead_b"], drawn["lead_b"])]
+        if not agreeing:
+            other = shaped[0]
+            raise ExtractionError(
+                f"{coil['name']} ({coil['cell']}) is drawn with {drawn['turns']} turns and leads of "
+                f"{drawn['lead_a']:.6g} and {drawn['lead_b']:.6g} um, but {other['name']} in the schematic has "
+                f"{other['nr_r']:g} turns and leads of {other['lead_a']:.6g} and {other['lead_b']:.6g} um "
+                f"(more than {AGREE:.0%} apart)")
+        coil["schematic"] = agreeing[0]
+        free.remove(agreeing[0])
+
+
 # NETLIST
 
 def ports(schematic, cell):
@@ -217,6 +307,7 @@ def extract(cell, gds, stub_gds, schematic, out):
     coils = spirals(gds, cell)
     if not coils:
         raise ExtractionError(f"{cell} holds no spiral, so Magic's own extraction serves")
+    pair(coils, schematic, cell)
     folder = (Path(out).parent / cell).resolve()
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -227,7 +318,14 @@ def extract(cell, gds, stub_gds, schematic, out):
     magic("stub_nets.tcl", folder, GDS=Path(stub_gds).resolve(), TOP=cell, PINS=pins)
     nets = dict(line.split() for line in (folder / "nets.txt").read_text().splitlines())
     ground = substrate(folder, cell)
-    magic("coil_cap.tcl", folder, GDS=Path(gds).resolve(), COILS=" ".join(sorted({coil["cell"] for coil in coils})))
+    bare = folder / "coils.gds"
+    layout = db.Layout()
+    layout.read(str(gds))
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == FILL_OBSTRUCTION:
+            layout.clear_layer(index)
+    layout.write(str(bare))
+    magic("coil_cap.tcl", folder, GDS=bare, COILS=" ".join(sorted({coil["cell"] for coil in coils})))
 
     lines = elements(folder / f"{cell}.stub.spice")
     for coil in coils:
@@ -235,12 +333,15 @@ def extract(cell, gds, stub_gds, schematic, out):
                     if line[0] in "Cc")
         if metal <= 0:
             raise ExtractionError(f"Magic found no metal capacitance on {coil['cell']}")
-        size = coil["sizes"]
         la, lb = nets[f"{coil['name']}.LA"], nets[f"{coil['name']}.LB"]
         if la == lb:
             raise ExtractionError(f"the terminals of {coil['name']} ({coil['cell']}) are shorted in the stub layout")
-        lines.append(f"X{coil['name']} {la} {lb} {ground} inductor2 w={size['w']:.4g}u s={size['s']:.4g}u "
-                     f"d={size['d']:.6g}u nr_r={size['turns']} lead={size['lead']:.6g}u cpar=0")
+        words = model_words(coil["sizes"])
+        drawn_ls = number(dict(word.split("=") for word in words)["ls"])
+        if not close(coil["schematic"]["ls"], drawn_ls):
+            raise ExtractionError(f"{coil['schematic']['name']} in the schematic has ls = {coil['schematic']['ls']:.4g}, "
+                                  f"but the model gives {drawn_ls:.4g} for the drawing, so the schematic is stale")
+        lines.append(f"X{coil['name']} {la} {lb} {ground} inductor2 {' '.join(words)} cpar=0")
         lines.append(f"C{coil['name']}a {la} {ground} {metal / 2:.6g}")
         lines.append(f"C{coil['name']}b {lb} {ground} {metal / 2:.6g}")
 

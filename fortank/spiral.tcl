@@ -1,0 +1,536 @@
+# Lumped model of our octagonal spiral leaf, computed from its drawn sizes.
+#
+# Called as a script it prints the inductor2 instance parameters:
+#   tclsh fortank/spiral.tcl instance W S D TURNS LEAD_A LEAD_B
+#   tclsh fortank/spiral.tcl leads W S D TURNS LEAD
+# Lengths are in um. LEAD_A runs from the LA terminal to the octagon's lower
+# edge, LEAD_B from the LB terminal to the top of the underpass, and LEAD is
+# the leaf's own lead parameter.
+
+namespace eval spiral {
+    variable grid 0.005
+
+    # CONSTANTS
+    variable mu0 1.25663706e-6
+    variable eps0 8.85418782e-12
+
+    # KIT STACK
+    # Heights over the substrate and thicknesses from the SG13G2 Process
+    # Specification, section 2.17 (TopMetal2 bottom 11.23 um, TopMetal1 bottom
+    # 6.43 um, both in SiO2 of relative permittivity 4.1).
+    variable oxide 4.1
+    variable metal {
+        tm2 {height 11.23 thickness 3.0 sheet 0.011 fringe 31.175e-18}
+        tm1 {height 6.43 thickness 2.0 sheet 0.018 fringe 37.383e-18}
+    }
+
+    # TopMetal2 over TopMetal1 at a crossing: area (aF/um2), TopMetal2 edge
+    # and TopMetal1 edge (aF/um), from the kit's Magic extraction rules.
+    variable crossing_area 12.965e-18
+    variable crossing_upper_edge 44.735e-18
+    variable crossing_lower_edge 33.071e-18
+
+    # An edge that faces a neighbouring turn keeps half its fringe, as the
+    # kit's Magic rules count it. A 2D field solution of the stack leaves it
+    # about 0.15, so this is our extraction's capacitance, not a field solution.
+    variable facing_fringe 0.5
+
+    # Lateral capacitance per um between TopMetal2 turns, to the neighbour
+    # and to the turn beyond it, for each cross-section in use: w, s, then
+    # both figures from a 2D field solution of the stack (em/lateral.py,
+    # silicon as a dielectric above 10 GHz).
+    variable sections {
+        {5 2.1} 84.3e-18 8.1e-18
+        {8 5} 55.5e-18 6.3e-18
+    }
+
+    # Silicon under the coil, as the kit's field-solver stack has it.
+    variable silicon_permittivity 11.9
+    variable silicon_resistivity 0.5    ;# ohm m, 50 ohm cm
+    variable silicon_depth 184.0        ;# um, bulk and epitaxial layer
+
+    # Series R over the drawn DC resistance at 10 GHz and 27 C, one factor per
+    # class, each at or above the largest ratio that the class's field solves
+    # show, so that the stated Q never exceeds a solved one.
+    variable ac_factor {
+        1 narrow 1.90
+        2 narrow 2.40
+        3 narrow 2.95
+        2 wide 2.25
+    }
+}
+
+# GEOMETRY
+# The same derived lengths as layout/leaf/spiral.tcl draws.
+
+proc spiral::snap_down {value} {
+    variable grid
+    return [expr {floor($value / $grid + 1e-6) * $grid}]
+}
+
+proc spiral::snap_up {value} {
+    variable grid
+    return [expr {ceil($value / $grid - 1e-6) * $grid}]
+}
+
+proc spiral::check {w s d turns} {
+    foreach {name value} [list w $w s $s d $d] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "spiral: $name = '$value' is not a positive length"
+        }
+    }
+    if {![string is integer -strict $turns] || $turns < 1} {
+        error "spiral: turns = '$turns' is not a whole count of one or more"
+    }
+}
+
+proc spiral::frame {w s d turns} {
+    check $w $s $d $turns
+    set pitch [expr {$w + $s}]
+    set outer [expr {$d + 2 * $turns * $w + 2 * ($turns - 1) * $s}]
+    set chamfer [snap_down [expr {(1 - sqrt(0.5)) * $outer}]]
+    set width_step [snap_down [expr {(2 - sqrt(2)) * $w}]]
+    set space_step [snap_down [expr {(2 - sqrt(2)) * $s}]]
+    set gap [expr {$turns > 1 ? $pitch : $s}]
+    set pad [expr {max($w, 2.0)}]
+    set band [expr {min($w, [snap_down [expr {$pitch - 2.35}]])}]
+    set last [expr {$turns - 1}]
+    set last_offset [expr {$last * $pitch}]
+    set last_chamfer [expr {$chamfer - $last * ($width_step + $space_step)}]
+    set under_left [snap_up [expr {$last_offset + $last_chamfer + 0.5}]]
+    set under_right [expr {$under_left + $w}]
+    set left [expr {$under_right + 2.0 + $pad}]
+    set right [expr {$left + $gap}]
+    if {$last_chamfer - $width_step <= 0 || $d <= 2 * ($last_chamfer - $width_step)
+            || $right + $pad + 0.5 > $outer - $last_offset - $last_chamfer} {
+        error "spiral: $turns turns of w = $w um and s = $s um do not fit an inner diameter of $d um"
+    }
+    if {$turns > 1 && $band < 2.35} {
+        error "spiral: w + s = $pitch um leaves no room for the TopMetal1 bridges between turns"
+    }
+    return [dict create w $w s $s d $d turns $turns pitch $pitch outer $outer chamfer $chamfer \
+        width_step $width_step space_step $space_step gap $gap pad $pad band $band last $last \
+        last_offset $last_offset under_left $under_left under_right $under_right left $left right $right]
+}
+
+# Lead lengths that the leaf draws for its lead parameter.
+proc spiral::leads {w s d turns lead} {
+    set frame [frame $w $s $d $turns]
+    return [list $lead [expr {$lead + [dict get $frame last_offset] + [dict get $frame band]}]]
+}
+
+# Centre lines of the current path from LA to LB, in order, each as
+# {x0 y0 x1 y1 metal width turn}; turn is -1 off the winding.
+proc spiral::path {w s d turns lead_a lead_b} {
+    set frame [frame $w $s $d $turns]
+    dict with frame {}
+    foreach {name value} [list lead_a $lead_a lead_b $lead_b] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "spiral: $name = '$value' is not a length"
+        }
+    }
+    set top [expr {$last_offset + $band}]
+    if {$lead_b < $top} {
+        error "spiral: lead_b = $lead_b um is shorter than the underpass ($top um)"
+    }
+    set segments {}
+    set xa [expr {$right + $w / 2.0}]
+    lappend segments [list $xa [expr {-$lead_a}] $xa [expr {$w / 2.0}] tm2 $w -1]
+
+    for {set turn 0} {$turn < $turns} {incr turn} {
+        set low [expr {$turn * $pitch}]
+        set high [expr {$outer - $low}]
+        set cut [expr {$chamfer - $turn * ($width_step + $space_step)}]
+        set lc [expr {$low + $w / 2.0}]
+        set hc [expr {$high - $w / 2.0}]
+        set cc [expr {$cut - $width_step / 2.0}]
+        set start [expr {$turn == 0 ? $right + $w / 2.0 : $right + $pad / 2.0}]
+        set end [expr {$turn < $last ? $left - $pad / 2.0 : $under_left + $w / 2.0}]
+        set points [list $start $lc  [expr {$hc - $cc}] $lc  $hc [expr {$lc + $cc}] \
+            $hc [expr {$hc - $cc}]  [expr {$hc - $cc}] $hc  [expr {$lc + $cc}] $hc \
+            $lc [expr {$hc - $cc}]  $lc [expr {$lc + $cc}]  [expr {$lc + $cc}] $lc  $end $lc]
+        foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
+            if {hypot($x1 - $x0, $y1 - $y0) > 1e-6} {
+                lappend segments [list $x0 $y0 $x1 $y1 tm2 $w $turn]
+            }
+        }
+
+        # BRIDGE to the next turn on TopMetal1
+        if {$turn < $last} {
+            set from [expr {$low + $band / 2.0}]
+            set to [expr {$low + $pitch + $band / 2.0}]
+            set diagonal [expr {$band / sqrt(2)}]
+            lappend segments [list [expr {$left - $pad / 2.0}] $from $left $from tm1 $band -1]
+            lappend segments [list $left $from $right $to tm1 $diagonal -1]
+            lappend segments [list $right $to [expr {$right + $pad / 2.0}] $to tm1 $band -1]
+        }
+    }
+
+    set xb [expr {$under_left + $w / 2.0}]
+    lappend segments [list $xb [expr {$top - $band / 2.0}] $xb [expr {$top - $lead_b}] tm1 $w -1]
+    return $segments
+}
+
+# INDUCTANCE
+# Partial-inductance sum over the centre lines, after Greenhouse, "Design of
+# planar rectangular microelectronic inductors" (IEEE Trans. PHP, 1974),
+# with the 45 degree pairs that an octagon adds.
+
+proc spiral::self_inductance {length width thickness} {
+    variable mu0
+    set l [expr {$length * 1e-6}]
+    set sum [expr {($width + $thickness) * 1e-6}]
+    return [expr {$mu0 / (2 * acos(-1)) * $l * (log(2 * $l / $sum) + 0.50049 + $sum / (3 * $l))}]
+}
+
+# Double integral of 1/r over two collinear-direction filaments at distance d (um).
+proc spiral::parallel_integral {a0 a1 b0 b1 d} {
+    set total 0.0
+    foreach {u sign} [list [expr {$a1 - $b0}] 1 [expr {$a1 - $b1}] -1 [expr {$a0 - $b0}] -1 [expr {$a0 - $b1}] 1] {
+        set root [expr {sqrt($u * $u + $d * $d)}]
+        set total [expr {$total + $sign * (abs($u) * log((abs($u) + $root) / $d) - $root)}]
+    }
+    return $total
+}
+
+# The same for two rays from one vertex with cos of the angle between them.
+proc spiral::vertex_integral {a b cosine} {
+    if {$a <= 0 || $b <= 0} {
+        return 0.0
+    }
+    set r [expr {sqrt(max($a * $a + $b * $b - 2 * $a * $b * $cosine, 0.0))}]
+    set x [expr {$b / ($a + $r)}]
+    set y [expr {$a / ($b + $r)}]
+    return [expr {$a * log((1 + $x) / (1 - $x)) + $b * log((1 + $y) / (1 - $y))}]
+}
+
+proc spiral::signed_vertex {s t cosine} {
+    set sign [expr {($s < 0) != ($t < 0) ? -1 : 1}]
+    return [expr {$sign * [vertex_integral [expr {abs($s)}] [expr {abs($t)}] [expr {$sign * $cosine}]]}]
+}
+
+proc spiral::gauss {} {
+    return {-0.9324695142 0.1713244924 -0.6612093865 0.3607615730 -0.2386191861 0.4679139346
+             0.2386191861 0.4679139346 0.6612093865 0.3607615730 0.9324695142 0.1713244924}
+}
+
+proc spiral::mutual {first second} {
+    variable mu0
+    variable metal
+    lassign $first ax0 ay0 ax1 ay1 ametal awidth
+    lassign $second bx0 by0 bx1 by1 bmetal bwidth
+    set alength [expr {hypot($ax1 - $ax0, $ay1 - $ay0)}]
+    set blength [expr {hypot($bx1 - $bx0, $by1 - $by0)}]
+    set aux [expr {($ax1 - $ax0) / $alength}]
+    set auy [expr {($ay1 - $ay0) / $alength}]
+    set bux [expr {($bx1 - $bx0) / $blength}]
+    set buy [expr {($by1 - $by0) / $blength}]
+    set cosine [expr {$aux * $bux + $auy * $buy}]
+    set sine [expr {$aux * $buy - $auy * $bux}]
+    set height [expr {[dict get $metal $ametal height] + [dict get $metal $ametal thickness] / 2.0
+        - [dict get $metal $bmetal height] - [dict get $metal $bmetal thickness] / 2.0}]
+    set scale [expr {$mu0 / (4 * acos(-1)) * 1e-6}]
+
+    if {abs($sine) < 1e-9} {
+        set b0 [expr {($bx0 - $ax0) * $aux + ($by0 - $ay0) * $auy}]
+        set b1 [expr {($bx1 - $ax0) * $aux + ($by1 - $ay0) * $auy}]
+        set apart [expr {abs(($bx0 - $ax0) * $auy - ($by0 - $ay0) * $aux)}]
+        # Side by side on one metal the strips' mean distance is a little
+        # under the centre distance (Grover's series for two thin strips).
+        if {$ametal eq $bmetal && $apart > max($awidth, $bwidth)} {
+            set ratio [expr {($awidth + $bwidth) / (2.0 * $apart)}]
+            set apart [expr {$apart * exp(-$ratio ** 2 / 12.0 - $ratio ** 4 / 60.0)}]
+        }
+        set distance [expr {max(hypot($apart, $height), 1e-3)}]
+        set integral [parallel_integral 0.0 $alength [expr {min($b0, $b1)}] [expr {max($b0, $b1)}] $distance]
+        return [expr {$scale * $cosine * $integral}]
+    }
+
+    if {abs($height) < 1e-9} {
+        # Coplanar: measure both from the crossing point of the two lines.
+        set dx [expr {$bx0 - $ax0}]
+        set dy [expr {$by0 - $ay0}]
+        set sigma [expr {($dx * $buy - $dy * $bux) / $sine}]
+        set tau [expr {($dx * $auy - $dy * $aux) / $sine}]
+        # A shared corner lands a rounding error off zero, which the
+        # logarithms below would blow up.
+        foreach {name value} [list s0 [expr {-$sigma}] s1 [expr {$alength - $sigma}] \
+                t0 [expr {-$tau}] t1 [expr {$blength - $tau}]] {
+            set $name [expr {abs($value) < 1e-9 ? 0.0 : $value}]
+        }
+        set integral [expr {[signed_vertex $s1 $t1 $cosine] - [signed_vertex $s0 $t1 $cosine]
+            - [signed_vertex $s1 $t0 $cosine] + [signed_vertex $s0 $t0 $cosine]}]
+        return [expr {$scale * $cosine * $integral}]
+    }
+
+    # TopMetal1 against TopMetal2 at an angle: Gauss-Legendre on pieces.
+    set apieces [expr {max(1, int(ceil($alength / 10.0)))}]
+    set bpieces [expr {max(1, int(ceil($blength / 10.0)))}]
+    set apoints {}
+    for {set piece 0} {$piece < $apieces} {incr piece} {
+        foreach {x weight} [gauss] {
+            set along [expr {($piece + ($x + 1) / 2.0) * $alength / $apieces}]
+            lappend apoints [expr {$ax0 + $aux * $along}] [expr {$ay0 + $auy * $along}] \
+                [expr {$weight / 2.0 * $alength / $apieces}]
+        }
+    }
+    set integral 0.0
+    for {set piece 0} {$piece < $bpieces} {incr piece} {
+        foreach {x weight} [gauss] {
+            set along [expr {($piece + ($x + 1) / 2.0) * $blength / $bpieces}]
+            set px [expr {$bx0 + $bux * $along}]
+            set py [expr {$by0 + $buy * $along}]
+            set bweight [expr {$weight / 2.0 * $blength / $bpieces}]
+            foreach {qx qy aweight} $apoints {
+                set integral [expr {$integral + $aweight * $bweight
+                    / sqrt(($px - $qx) ** 2 + ($py - $qy) ** 2 + $height ** 2)}]
+            }
+        }
+    }
+    return [expr {$scale * $cosine * $integral}]
+}
+
+# Each segment's share of the voltage: its own partial inductance plus its
+# mutual with every other segment, in henry.
+proc spiral::shares {segments} {
+    variable metal
+    set count [llength $segments]
+    set shares [lrepeat $count 0.0]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $segments $i] x0 y0 x1 y1 name width
+        set self [self_inductance [expr {hypot($x1 - $x0, $y1 - $y0)}] $width [dict get $metal $name thickness]]
+        lset shares $i [expr {[lindex $shares $i] + $self}]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set m [mutual [lindex $segments $i] [lindex $segments $j]]
+            lset shares $i [expr {[lindex $shares $i] + $m}]
+            lset shares $j [expr {[lindex $shares $j] + $m}]
+        }
+    }
+    return $shares
+}
+
+proc spiral::inductance {w s d turns lead_a lead_b} {
+    return [tcl::mathop::+ {*}[shares [path $w $s $d $turns $lead_a $lead_b]]]
+}
+
+# CAPACITANCE
+
+# Octagon ring of one turn: outer and inner centre-free outlines as
+# perimeter and area, um and um2.
+proc spiral::octagon {size chamfer} {
+    set side [expr {$size - 2 * $chamfer}]
+    return [list [expr {4 * $side + 4 * sqrt(2) * $chamfer}] [expr {$size * $size - 2 * $chamfer * $chamfer}]]
+}
+
+# Lateral capacitance per um of TopMetal2 turns of one cross-section, to the
+# neighbouring turn and to the turn beyond it.
+proc spiral::lateral {w s} {
+    variable sections
+    foreach {section adjacent next} $sections {
+        lassign $section width space
+        if {abs($width - $w) < 1e-6 && abs($space - $s) < 1e-6} {
+            return [list $adjacent $next]
+        }
+    }
+    error "spiral: no 2D field solution for turns of w = $w um at s = $s um, so their lateral capacitance is unknown"
+}
+
+proc spiral::capacitances {w s d turns lead_a lead_b segments shares} {
+    variable eps0
+    variable oxide
+    variable metal
+    variable crossing_area
+    variable crossing_upper_edge
+    variable crossing_lower_edge
+    variable facing_fringe
+    set frame [frame $w $s $d $turns]
+    dict with frame {}
+    set total [tcl::mathop::+ {*}$shares]
+
+    # Voltage, as a fraction of the whole, at the start of each segment and
+    # the drop across each turn.
+    set at {}
+    set left_over 1.0
+    set drop [lrepeat $turns 0.0]
+    foreach segment $segments share $shares {
+        lappend at $left_over
+        set left_over [expr {$left_over - $share / $total}]
+        set turn [lindex $segment 6]
+        if {$turn >= 0} {
+            lset drop $turn [expr {[lindex $drop $turn] + $share / $total}]
+        }
+    }
+
+    # TURN TO TURN
+    # Turns face each other around the whole ring but the break, across the
+    # voltage of the path between them: about one mean turn to the neighbour
+    # and two to the turn beyond.
+    lassign [lateral $w $s] adjacent next
+    set turn_to_turn 0.0
+    set facing 0.0
+    for {set turn 0} {$turn < $last} {incr turn} {
+        set size [expr {$outer - 2 * $turn * $pitch - 2 * $w - $s}]
+        set cut [expr {$chamfer - $turn * ($width_step + $space_step) - $width_step - $space_step / 2.0}]
+        set length [expr {[lindex [octagon $size $cut] 0] - ($right - $left + $pad)}]
+        set facing [expr {$facing + 2 * $length}]
+        set across [expr {([lindex $drop $turn] + [lindex $drop $turn+1]) / 2.0}]
+        set turn_to_turn [expr {$turn_to_turn + $adjacent * $length * $across ** 2}]
+        if {$turn + 2 < $turns} {
+            set middle [expr {$outer - 2 * ($turn + 1) * $pitch - $w}]
+            set middle_cut [expr {$chamfer - ($turn + 1) * ($width_step + $space_step) - $width_step / 2.0}]
+            set length [expr {[lindex [octagon $middle $middle_cut] 0] - ($right - $left + $pad)}]
+            set across [expr {([lindex $drop $turn] + 2 * [lindex $drop $turn+1] + [lindex $drop $turn+2]) / 2.0}]
+            set turn_to_turn [expr {$turn_to_turn + $next * $length * $across ** 2}]
+        }
+    }
+
+    # CROSSINGS
+    # The underpass, at the voltage of LB's lead where it passes, runs under
+    # the end of every turn but the innermost.
+    set crossing [expr {$crossing_area * $w * $w + 2 * $w * ($crossing_upper_edge + $crossing_lower_edge)}]
+    set crossings 0.0
+    set lead_index [expr {[llength $segments] - 1}]
+    set lead_top [lindex $at $lead_index]
+    set lead_span [expr {$lead_b - $band / 2.0}]
+    for {set turn 0} {$turn < $last} {incr turn} {
+        set end_index [lsearch -index 6 -all $segments $turn]
+        set end_voltage [expr {[lindex $at [lindex $end_index end]] - [lindex $shares [lindex $end_index end]] / $total}]
+        set under [expr {$lead_top * ($lead_span - ($last_offset - $turn * $pitch)) / $lead_span}]
+        set crossings [expr {$crossings + $crossing * ($end_voltage - $under) ** 2}]
+    }
+
+    # LEADS
+    # The two leads run side by side, LA on TopMetal2 and LB on TopMetal1,
+    # as two wires over the substrate with their images (equivalent radius a
+    # quarter of width plus thickness).
+    set tm2 [dict get $metal tm2]
+    set tm1 [dict get $metal tm1]
+    set upper [expr {[dict get $tm2 height] + [dict get $tm2 thickness] / 2.0}]
+    set lower [expr {[dict get $tm1 height] + [dict get $tm1 thickness] / 2.0}]
+    set apart [expr {hypot($under_left - $right, $upper - $lower)}]
+    set image [expr {hypot($under_left - $right, $upper + $lower)}]
+    set p11 [expr {log(2 * $upper / (($w + [dict get $tm2 thickness]) / 4.0))}]
+    set p22 [expr {log(2 * $lower / (($w + [dict get $tm1 thickness]) / 4.0))}]
+    set p12 [expr {log($image / $apart)}]
+    set per_length [expr {2 * acos(-1) * $eps0 * $oxide * 1e-6 * $p12 / ($p11 * $p22 - $p12 ** 2)}]
+    set side_by_side [expr {min($lead_a, $lead_b - $last_offset - $band)}]
+    set lead_a_voltage [expr {1.0 - [lindex $shares 0] / $total / 2.0}]
+    set lead_b_voltage [expr {[lindex $shares end] / $total / 2.0}]
+    set leads [expr {$per_length * $side_by_side * ($lead_a_voltage - $lead_b_voltage) ** 2}]
+
+    # SUBSTRATE
+    # Plate at each metal's own height and fringe on every outline edge.
+    set plate2 [expr {$eps0 * $oxide / ([dict get $tm2 height] * 1e-6) * 1e-12}]
+    set plate1 [expr {$eps0 * $oxide / ([dict get $tm1 height] * 1e-6) * 1e-12}]
+    set coil_area 0.0
+    set coil_edge 0.0
+    for {set turn 0} {$turn < $turns} {incr turn} {
+        set size [expr {$outer - 2 * $turn * $pitch}]
+        set cut [expr {$chamfer - $turn * ($width_step + $space_step)}]
+        lassign [octagon $size $cut] outside_edge outside_area
+        lassign [octagon [expr {$size - 2 * $w}] [expr {$cut - $width_step}]] inside_edge inside_area
+        set coil_area [expr {$coil_area + $outside_area - $inside_area - $w * ($right - $left)}]
+        set coil_edge [expr {$coil_edge + $outside_edge + $inside_edge - 2 * ($right - $left) + 2 * $w}]
+    }
+    set bridge_area [expr {$last * (2 * $pad * $band + ($right - $left) * $band)}]
+    set bridge_edge [expr {$last * (2 * ($pad + $band) + 2 * ($right - $left) * sqrt(2))}]
+    set open_edge [expr {$coil_edge - $facing - $w}]
+    set coil [expr {$plate2 * $coil_area + [dict get $tm2 fringe] * ($open_edge
+        + $facing * $facing_fringe)
+        + $plate1 * $bridge_area + [dict get $tm1 fringe] * $bridge_edge}]
+    set lead_a_c [expr {$plate2 * $w * $lead_a + [dict get $tm2 fringe] * (2 * $lead_a + $w)}]
+    set lead_b_c [expr {$plate1 * $w * $lead_b + [dict get $tm1 fringe] * (2 * $lead_b + 2 * $w)}]
+    set ca [expr {$coil / 2 + $lead_a_c}]
+    set cb [expr {$coil / 2 + $lead_b_c}]
+
+    # SILICON
+    # Each terminal's half of the octagon's footprint, through the silicon's
+    # depth to ground, as in the single-pi model of Yue and Wong, "Physical
+    # modeling of spiral inductors on silicon" (IEEE TED, 2000).
+    variable silicon_permittivity
+    variable silicon_resistivity
+    variable silicon_depth
+    set footprint [expr {[lindex [octagon $outer $chamfer] 1] / 2.0 * 1e-12}]
+    set csi [expr {$eps0 * $silicon_permittivity * $footprint / ($silicon_depth * 1e-6)}]
+    set rsi [expr {$silicon_resistivity * $silicon_depth * 1e-6 / $footprint}]
+
+    # The silicon surface under the coil floats between the winding's
+    # voltages, so it couples the two terminals: the whole oxide C over a
+    # floating plate held by the silicon's C, with a linear voltage along the
+    # winding.
+    set oxide_total [expr {$ca + $cb}]
+    set coupling [expr {max(0.0, $oxide_total ** 2 / (4 * ($oxide_total + 2 * $csi)) - $oxide_total / 6.0)}]
+
+    return [dict create cp [expr {$turn_to_turn + $crossings + $leads}] cps $coupling ca $ca cb $cb \
+        csa $csi csb $csi rsa $rsi rsb $rsi turn_to_turn $turn_to_turn crossings $crossings leads $leads]
+}
+
+# LOSS
+
+proc spiral::dc_resistance {segments} {
+    variable metal
+    set total 0.0
+    foreach segment $segments {
+        lassign $segment x0 y0 x1 y1 name width
+        set total [expr {$total + [dict get $metal $name sheet] * hypot($x1 - $x0, $y1 - $y0) / $width}]
+    }
+    return $total
+}
+
+proc spiral::class {w turns} {
+    variable ac_factor
+    set kind [expr {$w > 5.0 ? "wide" : "narrow"}]
+    foreach {count name factor} $ac_factor {
+        if {$count == $turns && $name eq $kind} {
+            return $factor
+        }
+    }
+    error "spiral: no field-solved class for $turns turns of w = $w um, so it has no stated AC factor"
+}
+
+# MODEL
+
+proc spiral::model {w s d turns lead_a lead_b} {
+    set segments [path $w $s $d $turns $lead_a $lead_b]
+    set shares [shares $segments]
+    set ls [tcl::mathop::+ {*}$shares]
+    set rdc [dc_resistance $segments]
+    set model [dict create ls $ls rdc $rdc rs [expr {$rdc * [class $w $turns]}]]
+    return [dict merge $model [capacitances $w $s $d $turns $lead_a $lead_b $segments $shares]]
+}
+
+# The inductor2 instance parameters, sizes first.
+proc spiral::instance {w s d turns lead_a lead_b} {
+    set model [model $w $s $d $turns $lead_a $lead_b]
+    set words [list w=${w}u s=${s}u d=${d}u nr_r=$turns lead_a=${lead_a}u lead_b=${lead_b}u]
+    foreach name {ls rs cp cps ca cb csa csb rsa rsb} {
+        lappend words $name=[format %.6g [dict get $model $name]]
+    }
+    return [join $words]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set status [catch {
+        switch -- [lindex $argv 0] {
+            instance {
+                if {[llength $argv] != 7} {
+                    error "usage: spiral.tcl instance W S D TURNS LEAD_A LEAD_B"
+                }
+                puts [spiral::instance {*}[lrange $argv 1 end]]
+            }
+            leads {
+                if {[llength $argv] != 6} {
+                    error "usage: spiral.tcl leads W S D TURNS LEAD"
+                }
+                puts [spiral::leads {*}[lrange $argv 1 end]]
+            }
+            default {
+                error "usage: spiral.tcl instance|leads ..."
+            }
+        }
+    } message]
+    if {$status} {
+        puts stderr $message
+        exit 1
+    }
+}
