@@ -79,64 +79,72 @@ proc bench_figures {model sizes {temperature 27}} {
     return $figures
 }
 
-# INDUCTANCE
-# Hand calculation for w 5, s 2.1, d 80 um and 2 turns:
-#   d_out = 80 + 2 x 2 x 5 + 2 x 1 x 2.1 = 104.2 um
-#   d_avg = (104.2 + 80) / 2 = 92.1 um
-#   rho = (104.2 - 80) / (104.2 + 80) = 0.13138
-#   bracket = ln(2.29 / 0.13138) + 0.19 x 0.13138^2 = 2.85822 + 0.00328 = 2.86150
-#   L = mu0 x 2^2 x 92.1 um x 1.07 / 2 x 2.86150 = 0.7087 nH
-test inductor-1.1 {two-turn spiral against the hand value} -body {
-    dict get [bench_figures $model {w 5u s 2.1u d 80u nr_r 2}] l_nh
-} -match within -result {0.7087 0.01}
+# ELEMENTS
+# Round element values, so that the hand figures below are easy to follow.
+set values {w 5u s 2.1u d 80u nr_r 2 lead_a 20u lead_b 31.85u ls 1n rs 5 cp 10f cps 5f
+    ca 20f cb 20f csa 3f csb 3f rsa 20k rsb 20k}
 
-test inductor-1.2 {capacitance to substrate leaves the series branch alone} -body {
-    set with [dict get [bench_figures $model {w 5u s 2.1u d 80u nr_r 2 cpar 1}] l_nh]
-    set without [dict get [bench_figures $model {w 5u s 2.1u d 80u nr_r 2 cpar 0}] l_nh]
-    expr {$with / $without}
-} -match within -result {1 0.001}
+proc with {args} {
+    return [dict merge $::values $args]
+}
 
-test inductor-1.3 {stated Q of 10 at 27 C} -body {
-    dict get [bench_figures $model {w 5u s 2.1u d 80u nr_r 2}] q
-} -match within -result {10 0.005}
+# Without capacitance across, the bench reads ls and rs exactly.
+test inductor-1.1 {series branch alone} -body {
+    set figures [bench_figures $model [with cp 0 cps 0]]
+    list [dict get $figures l_nh] [dict get $figures r_ohm]
+} -match glob -result {1.00000* 5.00000*}
+
+# Hand calculation at 10 GHz, lb shorted, with cp + cps = 15 fF across:
+#   1 / (5 + j 62.832) = 1.2585e-3 - j 15.815e-3 S
+#   j 2 pi 10 GHz x 15 fF = j 0.9425e-3 S, sum 1.2585e-3 - j 14.872e-3 S
+#   1 / sum = 5.650 + j 66.76 ohm, so L = 66.76 / 62.832 = 1.0625 nH and Q = 11.82
+test inductor-1.2 {capacitance across raises the series inductance} -body {
+    set figures [bench_figures $model $values]
+    list [dict get $figures l_nh] [dict get $figures q]
+} -match glob -result {1.062* 1.18*e+01}
+
+# cpar = 0 leaves cp = 10 fF across: 1.2585e-3 - j 15.187e-3 S, so L = 65.40 / 62.832 = 1.0409 nH.
+test inductor-1.3 {the extracted netlist's cpar = 0 drops the coupling through the substrate} -body {
+    dict get [bench_figures $model [with cpar 0]] l_nh
+} -match within -result {1.0409 0.001}
+
+test inductor-1.4 {capacitance to substrate leaves the series branch alone} -body {
+    set small [dict get [bench_figures $model [with ca 5f cb 5f]] l_nh]
+    set large [dict get [bench_figures $model [with ca 50f cb 50f]] l_nh]
+    expr {$large / $small}
+} -match within -result {1 0.0001}
 
 # TEMPERATURE
 # TC1RSTM2 is 3800 ppm/K, so R rises by 1 + 3.8e-3 x 98 = 1.3724 from 27 to 125 C.
 test inductor-2.1 {series R at 125 C over 27 C} -body {
-    set cold [dict get [bench_figures $model {w 5u s 2.1u d 80u nr_r 2} 27] r_ohm]
-    set hot [dict get [bench_figures $model {w 5u s 2.1u d 80u nr_r 2} 125] r_ohm]
+    set cold [dict get [bench_figures $model [with cp 0 cps 0] 27] r_ohm]
+    set hot [dict get [bench_figures $model [with cp 0 cps 0] 125] r_ohm]
     expr {$hot / $cold}
-} -match within -result {1.3724 0.005}
+} -match within -result {1.3724 0.001}
 
-# LEADS
-# Hand calculation for one 100 um bar, w 5 um and TopMetal2 3 um thick:
-#   ln(2 x 100 / (5 + 3)) + 0.50049 + (5 + 3) / (3 x 100) = 3.21888 + 0.50049 + 0.02667 = 3.74603
-#   2e-7 H/m x 100 um x 3.74603 = 74.92 pH
-test inductor-3.1 {100 um of leads adds the bar inductance} -body {
-    set bare [dict get [bench_figures $model {w 5u s 2.1u d 80u nr_r 2}] l_nh]
-    set leaded [dict get [bench_figures $model {w 5u s 2.1u d 80u nr_r 2 lead 100u}] l_nh]
-    expr {$leaded - $bare}
-} -match within -result {0.07492 0.02}
-
-# REFUSED SIZES
-test inductor-4.1 {one turn is the least that measures} -body {
-    expr {[dict get [bench_figures $model {w 5u s 2.1u d 90u nr_r 1}] l_nh] > 0}
-} -result 1
-
-test inductor-4.2 {zero turns fail the measurement} -body {
-    bench_figures $model {w 5u s 2.1u d 80u nr_r 0}
+# REFUSED INSTANCES
+test inductor-3.1 {an instance without the computed values fails the measurement} -body {
+    bench_figures $model {w 5u s 2.1u d 80u nr_r 2 lead_a 20u lead_b 31.85u}
 } -returnCodes error -match glob -result {ngspice refused the run: *}
 
-test inductor-4.3 {a negative inner diameter fails the measurement} -body {
-    bench_figures $model {w 5u s 2.1u d -50u nr_r 2}
+test inductor-3.2 {zero turns fail the measurement} -body {
+    bench_figures $model [with nr_r 0]
 } -returnCodes error -match glob -result {ngspice refused the run: *}
 
-test inductor-4.4 {a part turn fails the measurement} -body {
-    bench_figures $model {w 5u s 2.1u d 80u nr_r 1.5}
+test inductor-3.3 {a negative inner diameter fails the measurement} -body {
+    bench_figures $model [with d -50u]
 } -returnCodes error -match glob -result {ngspice refused the run: *}
 
-test inductor-4.5 {a missing model file fails the helper} -body {
-    bench_figures [file join $root models absent.lib] {w 5u s 2.1u d 80u nr_r 2}
+test inductor-3.4 {a part turn fails the measurement} -body {
+    bench_figures $model [with nr_r 1.5]
+} -returnCodes error -match glob -result {ngspice refused the run: *}
+
+test inductor-3.5 {a negative capacitance across fails the measurement} -body {
+    bench_figures $model [with cp -1f]
+} -returnCodes error -match glob -result {ngspice refused the run: *}
+
+test inductor-3.6 {a missing model file fails the helper} -body {
+    bench_figures [file join $root models absent.lib] $values
 } -returnCodes error -match glob -result {inductor model not found: *absent.lib}
 
 cleanupTests

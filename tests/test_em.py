@@ -2,6 +2,7 @@ import contextlib
 import json
 import math
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -301,20 +302,24 @@ class Table(unittest.TestCase):
 
 
 class ModelSide(unittest.TestCase):
-    """Today's model as the comparison simulates it, against the signed-off spiral bench."""
+    """The model as the comparison simulates it, against the spiral bench run on its own."""
+
+    def bench(self, cell):
+        # benches/spiral.sp with the model and the schematic in front of it, as signoff runs it
+        lines = (ROOT / "benches/spiral.sp").read_text().splitlines()
+        deck = [lines[0], f".include {ROOT / 'models/inductor2.lib'}", f".include {ROOT / 'cells' / (cell + '.spice')}"]
+        deck += [line.replace("spiral_2t", cell) if line.startswith("Xdut") else line for line in lines[1:]]
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "deck.sp").write_text("\n".join(deck) + "\n")
+            run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        found = [line.split("=")[1] for line in run.stdout.splitlines() if line.startswith("l_nh =")]
+        self.assertEqual(len(found), 1, run.stdout[-500:])
+        return float(found[0])
 
     def test_agrees_with_the_bench(self):
-        # benches/spiral.sp reads 0.7410 nH for spiral_2t at 10 GHz in the leaves sign-off.
-        hertz, y = compare.model("spiral_2t")
+        hertz, y = compare.model("spiral_3t")
         inductance, _ = reduce.series(hertz, y)
-        self.assertAlmostEqual(reduce.at(hertz, inductance, 10) * 1e9, 0.7410, delta=0.0005)
-
-    def test_stated_quality(self):
-        # Series R is set for Q = 10 at 10 GHz, so the series branch alone reads exactly 10 there.
-        hertz, y = compare.model("spiral_2t")
-        inductance, resistance = reduce.series(hertz, y)
-        omega = 2 * math.pi * 10e9
-        self.assertAlmostEqual(omega * reduce.at(hertz, inductance, 10) / reduce.at(hertz, resistance, 10), 10, places=3)
+        self.assertAlmostEqual(reduce.at(hertz, inductance, 10) * 1e9 / self.bench("spiral_3t"), 1, delta=0.0005)
 
     def test_missing_schematic_fails(self):
         with self.assertRaises(compare.CompareError):
@@ -339,10 +344,10 @@ class CompareTable(unittest.TestCase):
         return [f"spiral_2t,{ghz},{inductance},1,10,{inductance},1,12.5,,48.2" for ghz in reduce.TABLE_GHZ]
 
     def test_model_over_solve(self):
-        # Today's model reads 0.7410 nH, so a solve of 0.6737 nH puts it 10.0 % high.
+        # The model of spiral_2t reads 0.6383, 0.6520 and 0.6985 nH at 1, 10 and 20 GHz.
         text = compare.tables(self.table(self.rows(0.6737)))
-        self.assertIn("| spiral_2t | 0.7410 | 0.6737, 0.6737, 0.6737 | +10.0 %, +10.0 %, +10.0 % |", text)
-        self.assertIn("| spiral_2t | 9.9 | 12.5 | 83.2 | 48.2 |", text)
+        self.assertIn("| spiral_2t | 0.6383 | 0.6737, 0.6737, 0.6737 | -5.3 %, -3.2 %, +3.7 % |", text)
+        self.assertIn("| spiral_2t | 10.6 | 12.5 | 60.3 | 48.2 |", text)
 
     def test_missing_frequency_fails(self):
         with self.assertRaises(compare.CompareError):
@@ -357,6 +362,78 @@ class CompareTable(unittest.TestCase):
     def test_missing_table_fails(self):
         with self.assertRaises(compare.CompareError):
             compare.tables(Path(tempfile.mkdtemp()) / "none.csv")
+
+
+class HoldToSolve(unittest.TestCase):
+    """The model of every test cell against the committed field-solve table."""
+
+    TABLE = ROOT / "models/spiral_em.csv"
+
+    @classmethod
+    def setUpClass(cls):
+        hertz, y = compare.model("spiral_3t")
+        inductance, _ = reduce.series(hertz, y)
+        cls.inductance = {ghz: reduce.at(hertz, inductance, ghz) * 1e9 for ghz in compare.HOLD_GHZ}
+        cls.resonance = reduce.self_resonance(hertz, y) / 1e9
+        cls.quality = reduce.figures(hertz, y)[10][2]
+
+    def planted(self, column, ghz, value):
+        """The committed table with one figure of spiral_3t replaced."""
+        lines = self.TABLE.read_text().splitlines()
+        out = []
+        for line in lines:
+            words = line.split(",")
+            if words[0] == "spiral_3t" and (column == "srf_ghz" or words[1] == str(ghz)):
+                words[reduce.COLUMNS.index(column)] = value
+            out.append(",".join(words))
+        path = Path(tempfile.mkdtemp()) / "spiral_em.csv"
+        path.write_text("\n".join(out) + "\n")
+        return compare.hold(path)
+
+    def test_committed_table_holds(self):
+        self.assertEqual(compare.hold(self.TABLE), [])
+
+    def test_model_high_fails(self):
+        for ghz in compare.HOLD_GHZ:
+            found = self.planted("l_nh", ghz, f"{self.inductance[ghz] / 1.031:.6g}")
+            self.assertEqual(len(found), 1, ghz)
+            self.assertIn(f"at {ghz} GHz", found[0])
+
+    def test_model_low_fails(self):
+        for ghz in compare.HOLD_GHZ:
+            found = self.planted("l_nh", ghz, f"{self.inductance[ghz] / 0.969:.6g}")
+            self.assertEqual(len(found), 1, ghz)
+
+    def test_model_just_within_holds(self):
+        for ghz in compare.HOLD_GHZ:
+            self.assertEqual(self.planted("l_nh", ghz, f"{self.inductance[ghz] / 1.029:.6g}"), [])
+            self.assertEqual(self.planted("l_nh", ghz, f"{self.inductance[ghz] / 0.971:.6g}"), [])
+
+    def test_resonance_off_fails(self):
+        self.assertEqual(len(self.planted("srf_ghz", 1, f"{self.resonance / 1.105:.6g}")), 1)
+        self.assertEqual(len(self.planted("srf_ghz", 1, f"{self.resonance / 0.895:.6g}")), 1)
+        self.assertEqual(self.planted("srf_ghz", 1, f"{self.resonance / 1.095:.6g}"), [])
+
+    def test_resonance_where_the_solve_has_none_fails(self):
+        self.assertEqual(len(self.planted("srf_ghz", 1, "")), 1)
+
+    def test_quality_above_solve_fails(self):
+        self.assertEqual(len(self.planted("q", 10, f"{self.quality - 0.01:.6g}")), 1)
+        self.assertEqual(self.planted("q", 10, f"{self.quality + 0.01:.6g}"), [])
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(compare.CompareError):
+            compare.hold(Path(tempfile.mkdtemp()) / "none.csv")
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(compare.CompareError):
+            self.planted("l_nh", 10, "0.6x")
+
+    def test_table_without_sweep_end_fails(self):
+        path = Path(tempfile.mkdtemp()) / "spiral_em.csv"
+        path.write_text("\n".join(self.TABLE.read_text().splitlines()[1:]) + "\n")
+        with self.assertRaises(compare.CompareError):
+            compare.hold(path)
 
 
 class MeshCheck(unittest.TestCase):

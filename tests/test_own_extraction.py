@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -16,7 +17,8 @@ PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 
 # Three turns of w 5 um and s 2.1 um, as tests/cases/layout/spiral_fit.tcl draws them. The leads are
 # 20 um from the octagon and 20 um plus two pitches and the 4.75 um bridge pad from the inner turn.
-FIT = {"w": 5.0, "s": 2.1, "d": 50.62, "turns": 3, "lead": 58.95}
+FIT = {"w": 5.0, "s": 2.1, "d": 50.62, "turns": 3, "lead_a": 20.0, "lead_b": 38.95}
+COILED = ["spiral_1t", "spiral_2t", "spiral_3t", "spiral_wide", "spiral_ls"]
 
 
 def build(case, stub=False, pins=True):
@@ -40,7 +42,7 @@ def sizes(case):
 class Reader(unittest.TestCase):
     def assertSizes(self, read, expected):
         self.assertEqual(read["turns"], expected["turns"])
-        for key in ("w", "s", "d", "lead"):
+        for key in ("w", "s", "d", "lead_a", "lead_b"):
             self.assertAlmostEqual(read[key], expected[key], places=3, msg=key)
 
     def test_exact(self):
@@ -94,38 +96,120 @@ class Reader(unittest.TestCase):
             own.spirals(gds, "spiral_fit")
 
 
+def terminal_faults(lines):
+    """Each spiral whose two metal capacitors are not on the two terminals of its own inductor2 line."""
+    faults = []
+    coils = [line.split() for line in lines if line.startswith("XL")]
+    if not coils:
+        return ["no inductor2 line"]
+    for words in coils:
+        name = words[0][1:]
+        caps = [line.split() for line in lines if line.startswith(f"C{name}a ") or line.startswith(f"C{name}b ")]
+        terminals = sorted(cap[1] for cap in caps)
+        if len(caps) != 2 or terminals != sorted(words[1:3]) or words[1] == words[2]:
+            faults.append(f"{name}: capacitors on {terminals}, terminals {words[1:3]}")
+    return faults
+
+
 class Netlist(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.gds, cls.stub = build("spiral_pair"), build("spiral_pair", stub=True)
+
+    def extract(self, schematic):
+        out = SCRATCH / f"{Path(schematic).stem}.out.spice"
+        own.extract("spiral_pair", self.gds, self.stub, schematic, out)
+        return out.read_text().splitlines()
+
     def test_two_spirals(self):
-        gds, stub = build("spiral_pair"), build("spiral_pair", stub=True)
-        out = SCRATCH / "spiral_pair.spice"
-        own.extract("spiral_pair", gds, stub, CASES / "spiral_pair.spice", out)
-        lines = out.read_text().splitlines()
+        lines = self.extract(CASES / "spiral_pair.spice")
         self.assertIn(".subckt spiral_pair LA LB VSS", lines)
         coils = sorted(line for line in lines if line.startswith("XL"))
         self.assertEqual(len(coils), 2)
         labelled = [line for line in coils if line.split()[1:4] == ["LA", "LB", "VSS"]]
         self.assertEqual(len(labelled), 1)
-        self.assertIn("d=50.62u nr_r=3", labelled[0])
+        self.assertIn("d=50.62u nr_r=3 lead_a=20u lead_b=38.95u", labelled[0])
         self.assertTrue(labelled[0].endswith("cpar=0"))
         other = [line for line in coils if line not in labelled][0]
-        self.assertNotEqual(other.split()[1], other.split()[2])
         self.assertIn("d=80u nr_r=2", other)
-        # Each spiral's metal capacitance is split evenly over its terminals.
+        # Each spiral's metal capacitance is split evenly over its own two terminals.
+        self.assertEqual(terminal_faults(lines), [])
         halves = [line.split() for line in lines if line.startswith("CL")]
         self.assertEqual(len(halves), 4)
         for first, second in zip(halves[::2], halves[1::2]):
             self.assertEqual(first[3], second[3])
             self.assertGreater(float(first[3]), 1e-15)
 
+    def test_terminal_check_sees_one_terminal(self):
+        lines = (CASES / "spiral_pair_one_terminal.spice").read_text().splitlines()
+        self.assertEqual(len(terminal_faults(lines)), 1)
+
+    def test_terminal_check_needs_a_coil(self):
+        self.assertEqual(terminal_faults([".subckt empty A", ".ends empty"]), ["no inductor2 line"])
+
+    def test_lead_off_is_refused(self):
+        with self.assertRaisesRegex(own.ExtractionError, "leads of 20 and 31.85 um, but XL2 .* leads of 20.21"):
+            self.extract(CASES / "spiral_pair_lead_off.spice")
+
+    def test_lead_within_passes(self):
+        self.assertEqual(terminal_faults(self.extract(CASES / "spiral_pair_lead_within.spice")), [])
+
+    def test_turns_off_is_refused(self):
+        with self.assertRaisesRegex(own.ExtractionError, "drawn with 3 turns .* XL1 in the schematic has 2 turns"):
+            self.extract(CASES / "spiral_pair_turns_off.spice")
+
+    def test_stale_values_are_refused(self):
+        with self.assertRaisesRegex(own.ExtractionError, "the schematic is stale"):
+            self.extract(CASES / "spiral_pair_stale.spice")
+
     def test_missing_schematic(self):
         with self.assertRaisesRegex(own.ExtractionError, "no schematic"):
-            own.extract("spiral_pair", build("spiral_pair"), build("spiral_pair", stub=True),
-                        CASES / "absent.spice", SCRATCH / "absent.spice")
+            own.extract("spiral_pair", self.gds, self.stub, CASES / "absent.spice", SCRATCH / "absent.spice")
 
     def test_no_spiral(self):
         with self.assertRaisesRegex(own.ExtractionError, "holds no spiral"):
-            own.extract("spiral_pair", build("spiral_pair", stub=True), build("spiral_pair", stub=True),
-                        CASES / "spiral_pair.spice", SCRATCH / "stub_only.spice")
+            own.extract("spiral_pair", self.stub, self.stub, CASES / "spiral_pair.spice", SCRATCH / "stub_only.spice")
+
+
+class Substrate(unittest.TestCase):
+    """The model's capacitance to substrate against what our extraction carries, for every test cell.
+
+    Reads build/extract, which make leaves writes before the tests in make check.
+    """
+
+    def test_within_ten_percent(self):
+        for cell in COILED:
+            with self.subTest(cell=cell):
+                extracted = ROOT / "build" / "extract" / f"{cell}.spice"
+                self.assertTrue(extracted.is_file(), f"{extracted} is missing; run make leaves first")
+                metal = sum(own.farads(line.split()[3]) for line in extracted.read_text().splitlines()
+                            if line.startswith("CL1"))
+                words = [line for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines()
+                         if line.startswith("XL1")][0].split()
+                values = dict(word.split("=") for word in words if "=" in word)
+                model = float(values["ca"]) + float(values["cb"])
+                self.assertLessEqual(abs(model / metal - 1), 0.10, f"model {model:.4g} F, extraction {metal:.4g} F")
+
+
+class Generated(unittest.TestCase):
+    """The committed spiral decks and schematics equal fresh copies from their scripts."""
+
+    def test_spiral_decks(self):
+        folder = Path(tempfile.mkdtemp())
+        subprocess.run(["sh", str(ROOT / "benches" / "spiral_decks.sh"), str(folder)], check=True, timeout=60)
+        written = sorted(path.name for path in folder.iterdir())
+        self.assertEqual(written, ["spiral_1t.sp", "spiral_3t.sp", "spiral_ls.sp", "spiral_wide.sp"])
+        for name in written:
+            self.assertEqual((folder / name).read_text(), (ROOT / "benches" / name).read_text(), name)
+
+    def test_spiral_schematics(self):
+        folder = Path(tempfile.mkdtemp())
+        subprocess.run(["tclsh", str(ROOT / "cells" / "spirals.tcl"), str(folder)], check=True, timeout=120)
+        for cell in COILED:
+            self.assertEqual((folder / "cells" / f"{cell}.spice").read_text(),
+                             (ROOT / "cells" / f"{cell}.spice").read_text(), cell)
+        self.assertEqual((folder / "tests/cases/spiral_pair.spice").read_text(),
+                         (CASES / "spiral_pair.spice").read_text())
 
 
 if __name__ == "__main__":
