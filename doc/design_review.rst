@@ -107,19 +107,41 @@ Field solve of the spirals
 --------------------------
 
 The review of the spiral-model change found five ways to meet a 3 % goal with
-a wrong model. Two of them are settled by the field solve itself, whose set-up
-and figures are in the field solve note (doc/spiral_em.md, from the
-``make em`` run that it names).
+a wrong model. The field solve and the model built on it settle all five. The
+set-up, the model and every figure below are in the field solve note
+(doc/spiral_em.md), from the ``make em`` run on 52209df and ``make
+em-compare`` on this tree.
 
 ==  ==========================================  ===============  ==========================================
 #   case                                        state            what covers it
 ==  ==========================================  ===============  ==========================================
+11  a static model held to an L at 10 GHz       fixed            capacitance between the terminals from the
+                                                                 drawing; model within 3 % at 1, 10 and
+                                                                 20 GHz and self-resonance within 10 % on
+                                                                 every test cell, held in CI by
+                                                                 tests/test_em.py
+12  no single cpar meets 10 % on every class    fixed            plate and fringe for each instance, coil
+                                                                 and leads at their own heights; within
+                                                                 2.5 % of our extraction on every test
+                                                                 cell (tests/test_own_extraction.py)
+13  the one-bar lead term breaks 3 % on the     fixed            partial-inductance sum with both leads as
+    Ls class                                                     separate bars; spiral_ls within 2.6 % of
+                                                                 its solve; lead pair by hand in
+                                                                 tests/spiral.test
 14  the solver's ports are 3 to 4 % of a        de-embedded      straight bars of 30 and 60 um on both
     0.2 nH coil                                                  metals; 5.9 pH removed from each spiral
-15  Q = 10 is not shown for the one-turn        solved, model    spiral_1t solves to Q = 9.1 and spiral_ls
-    class                                       not changed yet  to 8.1 at 10 GHz
+15  Q = 10 is not shown for the one-turn        fixed            series R from the drawn DC resistance
+    class                                                        times an AC factor for each class; Q at
+                                                                 10 GHz at or below the solve on every test
+                                                                 cell (spiral_1t 9.0 against 9.1)
 ==  ==========================================  ===============  ==========================================
 
-Cases 11, 12 and 13 (a static model held at 10 GHz, one cpar for every class,
-the one-bar lead term) wait for the model change, and the field-solve row
-stays in signoff/pending until the model meets the solve.
+The model meets the solve, and the field-solve row is off signoff/pending.
+
+Two holes that a fault draw (seed 20261223) found in our extraction are
+closed as well. Our extraction now refuses a spiral whose schematic turns or
+leads differ from the drawing by more than 1 %, or whose schematic values are
+stale, and the two-spiral test checks that each spiral's two capacitors sit
+on the two terminals of its own inductor2 line. Because the refusal would end
+the build, the spacing and turns faults of signoff/leaves.toml rebuild only
+the layout of spiral_2t.

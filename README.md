@@ -37,4 +37,4 @@ Magic, ngspice, KLayout with its Python module, tclsh and the IHP SG13G2 PDK und
 | cmim_unit | cmim_array | capacitance |
 | spiral | spiral_1t, spiral_2t, spiral_3t, spiral_wide, spiral_ls | series inductance at 10 GHz |
 
-The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1 bridges at 45 degrees, so that each turn is its own TopMetal2 piece and the kit's LVS deck reads its width, spacing, diameter and turns exactly. Its lumped model is models/inductor2.lib. Magic sees a spiral as plain wire, so the spiral cells are signed off on our own extraction (extract/own.py), in which each spiral becomes an inductor2 line sized from the drawn geometry, with the spiral's metal capacitance from Magic split between its two terminals.
+The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1 bridges at 45 degrees, so that each turn is its own TopMetal2 piece and the kit's LVS deck reads its width, spacing, diameter and turns exactly. Its lumped model is models/inductor2.lib, whose element values fortank/spiral.tcl computes from the drawn sizes (a partial-inductance sum, the capacitance between the terminals, oxide and silicon to substrate, and a series R for each solved class). The model lies within 3 % of the field solve at 1, 10 and 20 GHz on every test cell (doc/spiral_em.md). cells/spirals.tcl writes the spiral test cells' schematics with it. Magic sees a spiral as plain wire, so the spiral cells are signed off on our own extraction (extract/own.py), in which each spiral becomes an inductor2 line valued by the same code from the drawn geometry, with the spiral's metal capacitance from Magic split between its two terminals. Our extraction refuses a spiral whose schematic turns or leads differ from the drawing by more than 1 %.

@@ -95,27 +95,61 @@ The one-turn coils lose 3 to 4 % of their inductance from 1 to 20 GHz, and the l
 
 Both one-turn classes fall below a Q of 10 at 10 GHz, spiral_1t at 9.1 and spiral_ls at 8.1. Their rings are short, so their inductance is small for the resistance of ring and leads.
 
-## Today's model against the solve
+## The model
 
-`make em-compare` (em/compare.py) simulates each test cell's schematic instance of today's inductor2 in ngspice at 27 C, reduces it with the same code as the solve and prints it beside models/spiral_em.csv. Its output with the table of commit 52209df:
+fortank/spiral.tcl computes every element of inductor2 from w, s, d, the turns and the two leads (LA from its terminal to the octagon's lower edge, LB from its terminal to the top of the underpass). cells/spirals.tcl writes the test cells' schematics with it, and extract/own.py calls it for each drawn spiral, so the schematic and our extraction carry the same values. The Tcl file is the one implementation that the sizing core's spiral synthesis is to use.
+
+| element | from |
+|---|---|
+| ls | partial-inductance sum over the centre lines of every drawn segment: the sides of each turn, the TopMetal1 bridges, and both leads as separate bars (Greenhouse, "Design of planar rectangular microelectronic inductors", with the 45 degree pairs of the octagon in closed form and TopMetal1 against TopMetal2 at an angle by Gauss-Legendre) |
+| rs | drawn DC resistance (TopMetal2 11, TopMetal1 18 mohm/sq) times the class's AC factor, at 27 C, with TC1 of TopMetal2 |
+| cp | turn to turn (to the neighbour and to the turn beyond it, per um from em/lateral.py), the underpass crossings (kit's Magic coefficients for TopMetal2 over TopMetal1), and the lead pair as two wires over the substrate, each weighted by the square of its voltage as a share of the whole, which comes from the same partial inductances |
+| ca, cb | plate at each metal's own height plus fringe on every outline edge (the kit's Magic perimeter coefficients), the coil split evenly and each lead on its own terminal |
+| csa, csb, rsa, rsb | the silicon under each half of the octagon's footprint, 184 um deep at 50 ohm cm and relative permittivity 11.9, as in the single-pi model of Yue and Wong ("Physical modeling of spiral inductors on silicon") |
+| cps | the silicon surface under the coil floats between the winding's voltages and couples the terminals through the oxide: with C the whole oxide capacitance and Csi that of the silicon, C^2 / (4 (C + Csi)) - C / 6 for a linear voltage along the winding |
+
+The extracted netlist sets cpar = 0, which drops ca, cb and cps, because Magic carries the metal capacitance there as capacitors to VSS. Its series inductance at 10 GHz is therefore a little below the schematic's (spiral_3t 1.638 nH extracted, 1.685 nH schematic).
+
+Two figures of the model come from our own studies rather than from the kit.
+
+- Lateral capacitance per um (em/lateral.py, a 2D finite-difference solution of the cross-section on a grid of about 0.25 um, silicon as a dielectric): 84.3 aF/um to the neighbouring turn and 8.1 aF/um to the turn beyond it at w = 5 um and s = 2.1 um, 55.5 and 6.3 aF/um at w = 8 um and s = 5 um. The grid error was not measured. Aligning the grid to the strip edges gave 91 aF/um for the first figure in a trial that is not kept.
+- Class AC factors, the series resistance of the solve at 10 GHz over the drawn DC resistance, rounded up: 1.90 for one turn (spiral_1t 1.884, spiral_ls 1.862), 2.40 for two turns (2.398), 2.95 for three turns (2.921) and 2.25 for two wide turns (2.212). A spiral of another turn count or cross-section is refused until a test cell of its class is solved.
+
+An edge that faces a neighbouring turn keeps half of its fringe, as Magic counts it. A 2D solution leaves it about 0.15, so ca and cb are our extraction's capacitance, not the field's.
+
+Our extraction used to read the coil's GDS back into Magic with the kit's fill-obstruction layers (datatype 23) on, and Magic then counted almost no fringe: spiral_1t read 10.4 fF with them and 29.1 fF without. extract/own.py now drops those layers before the coil's own extraction. A fit of each port's shunt admittance from 1 to 12 GHz to an oxide capacitor in series with a silicon RC gives 28.2 fF of oxide capacitance for spiral_1t and 27.2 fF for spiral_ls, which agrees with the extraction without them (that fit was a run outside the repository and is not kept).
+
+## Model against the solve
+
+`make em-compare` (em/compare.py) simulates each test cell's schematic instance of inductor2 in ngspice at 27 C, reduces it with the same code as the solve and prints it beside models/spiral_em.csv. Its output with the table of commit 52209df:
 
 | test cell | model L (nH) | solved L at 1, 10, 20 GHz (nH) | model over solve at 1, 10, 20 GHz |
 |---|---|---|---|
-| spiral_1t | 0.2676 | 0.2228, 0.2182, 0.2158 | +20.1 %, +22.7 %, +24.0 % |
-| spiral_2t | 0.7410 | 0.6520, 0.6481, 0.6923 | +13.7 %, +14.3 %, +7.0 % |
-| spiral_3t | 1.7380 | 1.5778, 1.6674, 2.2625 | +10.2 %, +4.2 %, -23.2 % |
-| spiral_ls | 0.2545 | 0.1983, 0.1937, 0.1912 | +28.4 %, +31.4 %, +33.1 % |
-| spiral_wide | 0.8775 | 0.7967, 0.7896, 0.8508 | +10.1 %, +11.1 %, +3.1 % |
+| spiral_1t | 0.2177 | 0.2228, 0.2182, 0.2158 | -2.3 %, -0.1 %, +1.5 % |
+| spiral_2t | 0.6383 | 0.6520, 0.6481, 0.6923 | -2.1 %, +0.6 %, +0.9 % |
+| spiral_3t | 1.5564 | 1.5778, 1.6674, 2.2625 | -1.4 %, +1.1 %, -0.7 % |
+| spiral_ls | 0.1948 | 0.1983, 0.1937, 0.1912 | -1.7 %, +0.8 %, +2.6 % |
+| spiral_wide | 0.7789 | 0.7967, 0.7896, 0.8508 | -2.2 %, +1.4 %, +2.7 % |
 
 | test cell | model Q at 10 GHz | solved Q at 10 GHz | model self-resonance (GHz) | solved self-resonance (GHz) |
 |---|---|---|---|---|
-| spiral_1t | 10.0 | 9.1 | 192.9 | above the sweep |
-| spiral_2t | 9.9 | 11.0 | 83.2 | 55.5 |
-| spiral_3t | 9.4 | 12.4 | 40.7 | 31.6 |
-| spiral_ls | 10.0 | 8.1 | above 200 | above the sweep |
-| spiral_wide | 9.6 | 17.0 | 52.8 | 51.2 |
+| spiral_1t | 9.0 | 9.1 | 173.8 | above the sweep |
+| spiral_2t | 10.6 | 11.0 | 60.3 | 55.5 |
+| spiral_3t | 10.6 | 12.4 | 31.8 | 31.6 |
+| spiral_ls | 8.0 | 8.1 | 182.7 | above the sweep |
+| spiral_wide | 16.1 | 17.0 | 50.0 | 51.2 |
 
-Today's model misses the solve everywhere. Its inductance is 10 to 28 % high at 1 GHz, most on the one-turn classes, whose leads it takes as one bar. It has no capacitance between its terminals, so its inductance does not rise toward self-resonance: spiral_3t is 4.2 % high at 10 GHz and 23 % low at 20 GHz, and the self-resonance of spiral_2t and spiral_3t lies 50 % and 29 % above the solve. Its stated Q of 10 lies above the solve for spiral_1t (9.1) and spiral_ls (8.1) and below it for the other classes. The next step holds the model to this table, and until then the field-solve row stays in signoff/pending.
+Every test cell's series inductance lies within 3 % of the de-embedded solve at 1, 10 and 20 GHz, the self-resonance within 10 % (spiral_2t is the nearest to its bound at +8.6 %), and each class's Q at 10 GHz at or below the solved one. The static sum lies 1.4 to 2.3 % under the 1 GHz solve on every cell. tests/test_em.py holds the model to the committed table in CI (`em/compare.py models/spiral_em.csv --hold` prints the same check), and fails when one figure of spiral_3t is planted 3.1 % off either way.
+
+The model's capacitance to substrate (ca + cb) against what our extraction carries (the two halves of Magic's metal capacitance of the coil cell, `make leaves` on this tree), checked by tests/test_own_extraction.py:
+
+| test cell | model (fF) | extraction (fF) | model over extraction |
+|---|---|---|---|
+| spiral_1t | 29.4 | 29.1 | +0.8 % |
+| spiral_2t | 45.5 | 45.6 | -0.3 % |
+| spiral_3t | 72.5 | 72.7 | -0.3 % |
+| spiral_wide | 68.8 | 70.5 | -2.5 % |
+| spiral_ls | 29.1 | 28.9 | +0.8 % |
 
 ## Time and memory
 
