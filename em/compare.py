@@ -1,6 +1,11 @@
-"""Prints today's spiral model beside the de-embedded field solve, as Markdown tables.
+"""Prints the spiral model beside the de-embedded field solve, as Markdown tables.
 
-usage: compare.py SOLVE_CSV
+usage: compare.py SOLVE_CSV [--hold]
+
+With --hold it prints each miss of the model against the solve instead, and
+fails when there is one: series L within 3 % at 1, 10 and 20 GHz,
+self-resonance within 10 % (or none below the sweep's end where the solve
+has none), and Q at 10 GHz at or below the solved Q.
 
 Each spiral test cell's schematic instance of inductor2 is simulated in
 ngspice at 27 C with port 2 grounded, and reduced with the same code as the
@@ -20,7 +25,10 @@ sys.path.insert(0, str(ROOT / "em"))
 import reduce  # noqa: E402
 
 MODEL_LAST_GHZ = 200
-DECK = """* {cell}: today's inductor2 model, two-port admittance
+HOLD_GHZ = (1, 10, 20)
+HOLD_L = 0.03
+HOLD_RESONANCE = 0.10
+DECK = """* {cell}: inductor2 model, two-port admittance
 .include {library}
 .temp 27
 .options num_threads=1
@@ -95,6 +103,53 @@ def solved_value(rows, cell, ghz, column):
         raise CompareError(f"the solve table has no readable {column} of {cell} at {ghz} GHz") from None
 
 
+def sweep_end(path):
+    first = Path(path).read_text().splitlines()[0]
+    match = re.search(r"sweep to (\d+(?:\.\d+)?) GHz", first)
+    if not match:
+        raise CompareError(f"{path} does not say where its sweep ends")
+    return float(match[1])
+
+
+def misses(cell, hertz, y, solved, last_ghz):
+    """The ways in which one cell's model misses its solve, as sentences."""
+    found = []
+    inductance, _ = reduce.series(hertz, y)
+    for ghz in HOLD_GHZ:
+        mine = reduce.at(hertz, inductance, ghz) * 1e9
+        theirs = solved_value(solved, cell, ghz, "l_nh")
+        if theirs is None or not abs(mine / theirs - 1) <= HOLD_L:
+            found.append(f"{cell}: series L {mine:.4f} nH at {ghz} GHz against {theirs} nH solved")
+    resonance = reduce.self_resonance(hertz, y)
+    resonance = resonance / 1e9 if resonance else None
+    theirs = solved_value(solved, cell, 1, "srf_ghz")
+    if theirs is None:
+        if resonance is not None and resonance <= last_ghz:
+            found.append(f"{cell}: self-resonance {resonance:.1f} GHz, none below {last_ghz:g} GHz solved")
+    elif resonance is None or not abs(resonance / theirs - 1) <= HOLD_RESONANCE:
+        found.append(f"{cell}: self-resonance {resonance} GHz against {theirs:.1f} GHz solved")
+    mine = reduce.figures(hertz, y)[10][2]
+    theirs = solved_value(solved, cell, 10, "q")
+    if theirs is None or not mine <= theirs:
+        found.append(f"{cell}: Q {mine:.2f} at 10 GHz above {theirs} solved")
+    return found
+
+
+def hold(path, schematics=None):
+    """Every miss of the test cells' models against the solve table at path."""
+    solved = solve(path)
+    last = sweep_end(path)
+    cells = sorted(cell for cell in solved if cell.startswith("spiral_"))
+    if not cells:
+        raise CompareError(f"no spiral in {path}")
+    found = []
+    for cell in cells:
+        schematic = (schematics or {}).get(cell)
+        hertz, y = model(cell, schematic)
+        found += misses(cell, hertz, y, solved, last)
+    return found
+
+
 def tables(path):
     solved = solve(path)
     cells = sorted(cell for cell in solved if cell.startswith("spiral_"))
@@ -123,10 +178,16 @@ def tables(path):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] != "--hold"):
         raise SystemExit(__doc__.strip().splitlines()[2])
     try:
-        print(tables(argv[1]))
+        if len(argv) == 3:
+            found = hold(argv[1])
+            print("\n".join(found) if found else "the model holds to every solved test cell")
+            if found:
+                raise SystemExit(1)
+        else:
+            print(tables(argv[1]))
     except (CompareError, reduce.ReduceError) as error:
         raise SystemExit(f"em compare: {error}")
 

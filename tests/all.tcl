@@ -65,7 +65,17 @@ foreach file [lsort [glob -nocomplain $here/test_*.py]] {
             incr failed
         }
     }
-    if {$counted != $total} {
+    # A class whose setUpClass fails runs none of its cases, and unittest
+    # reports that only in its summary line, so the summary is held to the
+    # cases read above.
+    set unsound 0
+    if {[regexp {FAILED \(([^)]*)\)} $output -> summary]} {
+        foreach {-> count} [regexp -all -inline {(?:failures|errors)=(\d+)} $summary] {
+            incr unsound $count
+        }
+    }
+    set bad [llength [regexp -all -line -inline {^test\w+ \(.*\) \.\.\. (?:FAIL|ERROR)$} $output]]
+    if {$counted != $total || $unsound != $bad} {
         lappend broken $name
     }
 }
