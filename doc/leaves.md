@@ -1,6 +1,6 @@
 # Leaf cells of LNA10G
 
-LNA10G is tiled from six leaf cells, each drawn by a Magic Tcl proc under layout/leaf/ with our own paint commands. Every leaf is signed off on a test cell with a hand-written schematic under cells/ before a block uses it. The figures below come from `signoff run signoff/leaves.toml` on commit bdeb9c6, which ended SIGNOFF PASS, and from its spec/table.md.
+LNA10G is tiled from six leaf cells, each drawn by a Magic Tcl proc under layout/leaf/ with our own paint commands. Every leaf is signed off on a test cell with a schematic under cells/ before a block uses it. The spiral cells' schematics are written by cells/spirals.tcl, the others by hand. The figures below come from `signoff run signoff/leaves.toml` on commit bdeb9c6, which ended SIGNOFF PASS, and from its spec/table.md.
 
 ## Test cells
 
@@ -31,13 +31,13 @@ The transistor benches measure the test cell beside one kit instance with the sc
 | pmos_coff, off drain capacitance, ratio (stretch) | 0.95 to 1.05 | 1.187 | 1.203 | ss |
 | rppd_r (ohm) | 4250 to 5750 | 4512 | 5561 | ss |
 | cmim_c (fF) | 515 to 697 | 553.1 | 673.5 | ss |
-| l_spiral_1t (nH) | 0.254 to 0.281 | 0.2676 | 0.2676 | tt |
-| l_spiral_2t (nH) | 0.704 to 0.778 | 0.7410 | 0.7410 | tt |
-| l_spiral_3t (nH) | 1.651 to 1.825 | 1.738 | 1.738 | tt |
-| l_spiral_wide (nH) | 0.834 to 0.921 | 0.8775 | 0.8775 | tt |
-| l_spiral_ls (nH) | 0.242 to 0.267 | 0.2545 | 0.2545 | tt |
+| l_spiral_1t (nH) | 0.2117 to 0.2247 | 0.21782 | 0.21782 | ss |
+| l_spiral_2t (nH) | 0.6287 to 0.6675 | 0.64788 | 0.64799 | ss |
+| l_spiral_3t (nH) | 1.6174 to 1.7174 | 1.6381 | 1.6389 | ss |
+| l_spiral_wide (nH) | 0.766 to 0.8132 | 0.79133 | 0.79138 | ff |
+| l_spiral_ls (nH) | 0.1879 to 0.1995 | 0.19494 | 0.19494 | ff |
 
-Each figure was compared once with a hand calculation. The rppd resistor is 4 x (260 ohm/sq x 4.6 / 1.012 + 2 x 35 ohm) = 5007 ohm at tt from the kit's sheet and end resistance, and `signoff sim signoff/leaves.toml rppd_res --corner tt --schematic` reads 5007.3 ohm. The MIM array is 4 x (1.5 fF/um2 x 100 um2 + 0.04 fF/um x 40 um) = 606.4 fF, and the same command for cmim_array reads 606.4 fF. The spiral limits are the current-sheet value of the octagon plus the straight-bar value of its leads, worked by hand and written in each row, and tests/inductor.test checks the bench's method against the hand value of spiral_2t's octagon (0.7087 nH) within 1 %.
+Each figure was compared once with a hand calculation. The rppd resistor is 4 x (260 ohm/sq x 4.6 / 1.012 + 2 x 35 ohm) = 5007 ohm at tt from the kit's sheet and end resistance, and `signoff sim signoff/leaves.toml rppd_res --corner tt --schematic` reads 5007.3 ohm. The MIM array is 4 x (1.5 fF/um2 x 100 um2 + 0.04 fF/um x 40 um) = 606.4 fF, and the same command for cmim_array reads 606.4 fF. The spiral rows were restated when the spiral model was rebuilt on the field solve. Their figures come from `signoff run signoff/leaves.toml` in CI on a clean clone of commit d158044, which ended SIGNOFF PASS, and each limit is the de-embedded solve at 10 GHz within 3 % (doc/spiral_em.md). tests/inductor.test checks the bench's method against hand figures of an inductor2 instance with round element values, and tests/spiral.test checks the lead pair of spiral_ls against a hand sum.
 
 ## Drain capacitance of the transistors
 
@@ -47,15 +47,6 @@ The whole drain capacitance is 42 % higher on the extracted netlist, and that ro
 
 ## Spiral model and extraction
 
-models/inductor2.lib is a lumped estimate. L comes from the current-sheet expression with the octagon coefficients, the straight leads add their bar inductance (the `lead` parameter, their total length), and the series R is set for Q = 10 at 10 GHz and 27 C with TopMetal2's temperature coefficient of 3.8e-3 per kelvin. The oxide capacitance counts the metal area only. Magic's capacitance of the spiral metal, which our extraction puts on the terminals, is larger:
-
-| spiral | model oxide C, cpar = 1 (fF) | Magic, spiral alone (fF) |
-|---|---|---|
-| spiral_1t | 5.09 | 10.4 |
-| spiral_2t | 9.87 | 15.6 |
-| spiral_3t | 17.6 | 24.5 |
-| spiral_wide | 20.7 | 29.2 |
-
-The model values come from ngspice runs on the model alone (the bench method of tests/inductor.test with cpar = 1, in a script that was not kept), and the Magic values from build/extract/*.spice of the same sign-off run. The difference, mostly fringe, is one more reason why the block is re-centred after extraction.
+The spiral model and its comparison with the field solve and with our extraction are described in the field solve note (doc/spiral_em.md). The model's values come from fortank/spiral.tcl, and the test cells' schematics are written by cells/spirals.tcl.
 
 Our extraction reads the spiral's width and spacing where the centre lines cross its left, right and upper sides. A spacing or width changed elsewhere on a side is not seen by it, which the listed miss test_space_cut_off_centre shows. The kit's LVS deck, which signoff runs, reads the least spacing and width over the whole spiral.
