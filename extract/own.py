@@ -194,13 +194,6 @@ def elements(path):
     return lines
 
 
-def farads(value):
-    match = re.fullmatch(r"([0-9.eE+-]+)([afpnum]?)", value)
-    if not match:
-        raise ExtractionError(f"cannot read the capacitance '{value}'")
-    return float(match[1]) * {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[match[2]]
-
-
 def substrate(folder, top):
     text = (Path(folder) / f"{top}_flat.ext").read_text()
     match = re.search(r'^substrate "([^"]+)"', text, re.M)
@@ -329,7 +322,7 @@ def extract(cell, gds, stub_gds, schematic, out):
 
     lines = elements(folder / f"{cell}.stub.spice")
     for coil in coils:
-        metal = sum(farads(line.split()[3]) for line in elements(folder / f"{coil['cell']}.coil.spice")
+        metal = sum(number(line.split()[3]) for line in elements(folder / f"{coil['cell']}.coil.spice")
                     if line[0] in "Cc")
         if metal <= 0:
             raise ExtractionError(f"Magic found no metal capacitance on {coil['cell']}")

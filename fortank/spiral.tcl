@@ -315,8 +315,7 @@ proc spiral::inductance {w s d turns lead_a lead_b} {
 
 # CAPACITANCE
 
-# Octagon ring of one turn: outer and inner centre-free outlines as
-# perimeter and area, um and um2.
+# Perimeter (um) and area (um2) of an octagon of the given size and chamfer.
 proc spiral::octagon {size chamfer} {
     set side [expr {$size - 2 * $chamfer}]
     return [list [expr {4 * $side + 4 * sqrt(2) * $chamfer}] [expr {$size * $size - 2 * $chamfer * $chamfer}]]

@@ -182,7 +182,7 @@ class Substrate(unittest.TestCase):
             with self.subTest(cell=cell):
                 extracted = ROOT / "build" / "extract" / f"{cell}.spice"
                 self.assertTrue(extracted.is_file(), f"{extracted} is missing; run make leaves first")
-                metal = sum(own.farads(line.split()[3]) for line in extracted.read_text().splitlines()
+                metal = sum(own.number(line.split()[3]) for line in extracted.read_text().splitlines()
                             if line.startswith("CL1"))
                 words = [line for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines()
                          if line.startswith("XL1")][0].split()
