@@ -110,7 +110,7 @@ The review of the spiral-model change found five ways to meet a 3 % goal with
 a wrong model. The field solve and the model built on it settle all five. The
 set-up, the model and every figure below are in the field solve note
 (doc/spiral_em.md), from the ``make em`` run on 52209df and ``make
-em-compare`` on this tree.
+em-compare`` on commit 94fec25.
 
 ==  ==========================================  ===============  ==========================================
 #   case                                        state            what covers it

@@ -108,7 +108,7 @@ fortank/spiral.tcl computes every element of inductor2 from w, s, d, the turns a
 | csa, csb, rsa, rsb | the silicon under each half of the octagon's footprint, 184 um deep at 50 ohm cm and relative permittivity 11.9, as in the single-pi model of Yue and Wong ("Physical modeling of spiral inductors on silicon") |
 | cps | the silicon surface under the coil floats between the winding's voltages and couples the terminals through the oxide: with C the whole oxide capacitance and Csi that of the silicon, C^2 / (4 (C + Csi)) - C / 6 for a linear voltage along the winding |
 
-The extracted netlist sets cpar = 0, which drops ca, cb and cps, because Magic carries the metal capacitance there as capacitors to VSS. Its series inductance at 10 GHz is therefore a little below the schematic's (spiral_3t 1.638 nH extracted, 1.685 nH schematic).
+The extracted netlist sets cpar = 0, which drops ca, cb and cps, because Magic carries the metal capacitance there as capacitors to VSS. Its series inductance at 10 GHz is therefore a little below the schematic's (spiral_3t 1.638 nH extracted in the leaves sign-off of CI on a clean clone of d158044, and 1.685 nH schematic from `make em-compare`).
 
 Two figures of the model come from our own studies rather than from the kit.
 
@@ -121,7 +121,7 @@ Our extraction used to read the coil's GDS back into Magic with the kit's fill-o
 
 ## Model against the solve
 
-`make em-compare` (em/compare.py) simulates each test cell's schematic instance of inductor2 in ngspice at 27 C, reduces it with the same code as the solve and prints it beside models/spiral_em.csv. Its output with the table of commit 52209df:
+`make em-compare` (em/compare.py) simulates each test cell's schematic instance of inductor2 in ngspice at 27 C, reduces it with the same code as the solve and prints it beside models/spiral_em.csv. Its output on commit 94fec25, with the table from `make em` on 52209df:
 
 | test cell | model L (nH) | solved L at 1, 10, 20 GHz (nH) | model over solve at 1, 10, 20 GHz |
 |---|---|---|---|
@@ -141,7 +141,7 @@ Our extraction used to read the coil's GDS back into Magic with the kit's fill-o
 
 Every test cell's series inductance lies within 3 % of the de-embedded solve at 1, 10 and 20 GHz, the self-resonance within 10 % (spiral_2t is the nearest to its bound at +8.6 %), and each class's Q at 10 GHz at or below the solved one. The static sum lies 1.4 to 2.3 % under the 1 GHz solve on every cell. tests/test_em.py holds the model to the committed table in CI (`em/compare.py models/spiral_em.csv --hold` prints the same check), and fails when one figure of spiral_3t is planted 3.1 % off either way.
 
-The model's capacitance to substrate (ca + cb) against what our extraction carries (the two halves of Magic's metal capacitance of the coil cell, `make leaves` on this tree), checked by tests/test_own_extraction.py:
+The model's capacitance to substrate (ca + cb) against what our extraction carries (the two halves of Magic's metal capacitance of the coil cell, `make leaves` on commit 94fec25), checked by tests/test_own_extraction.py:
 
 | test cell | model (fF) | extraction (fF) | model over extraction |
 |---|---|---|---|
