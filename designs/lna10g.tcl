@@ -1,0 +1,36 @@
+# LNA10G: single-stage cascode LNA at 10 GHz, 50 ohm in and out.
+
+name lna10g
+kit ihp-sg13g2
+limits signoff/lna10g.limits.toml
+
+# TARGETS
+centre 10e9
+band 9e9 11e9
+source 50
+load 50
+inductor_q 10
+current 4.8e-3
+bandwidth_ratio 1.3
+
+# DEVICES
+# Every transistor is drawn in 2 um fingers at the shortest gate.
+finger 2e-6
+length 0.13e-6
+input_fingers 48
+cascode_fingers 48
+mirror_fingers 2
+switch_fingers 500
+
+# PASSIVES
+rbias 5e3
+ccoup 1e-12
+ltank 1.0e-9
+cblock 1e-12
+lead 40e-6
+
+# SUPPLY AND CASCODE GATE BYPASS
+cbypass 20e-12
+rbypass 2
+rcascode 2e3
+ccascode 2e-12

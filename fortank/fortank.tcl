@@ -1,0 +1,275 @@
+package require Tcl 8.6
+package provide fortank 0.1
+
+namespace eval fortank {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable here [file dirname [file normalize [info script]]]
+}
+
+foreach part {spiral synthesis limits design operating paper worst size netlist} {
+    source [file join $fortank::here $part.tcl]
+}
+
+# TABLE COLUMNS
+# name, heading, scale, format, sense of the worst (min: least is worst,
+# max: greatest is worst). Device figures come from the operating points,
+# re_zin and f_tank from the equations at each point.
+namespace eval fortank {
+    variable columns {
+        id1     "Id1 mA"      1e3   %.3f max
+        idd     "Idd mA"      1e3   %.3f max
+        gm1     "gm1 mS"      1e3   %.2f min
+        gm2     "gm2 mS"      1e3   %.2f min
+        cgs1    "Cgs1 fF"     1e15  %.1f max
+        cgd1    "Cgd1 fF"     1e15  %.1f max
+        cin     "Cin fF"      1e15  %.1f max
+        cdrain2 "Cd2 fF"      1e15  %.1f max
+        vds1    "Vds1 V"      1     %.3f min
+        ron3    "Ron3 ohm"    1     %.2f max
+        coff3   "Coff3 fF"    1e15  %.0f max
+        re_zin  "ReZin ohm"   1     %.1f min
+        f_tank  "ftank GHz"   1e-9  %.3f min
+    }
+}
+
+# SIZE
+proc fortank::size {args} {
+    variable root
+    set usage "usage: fortank size DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\]"
+    if {[llength $args] < 1 || [llength $args] % 2 != 1} {
+        error $usage
+    }
+    set path [lindex $args 0]
+    set options [dict create --jobs 2 --out "" --build ""]
+    foreach {key value} [lrange $args 1 end] {
+        if {![dict exists $options $key]} {
+            error $usage
+        }
+        dict set options $key $value
+    }
+    set jobs [dict get $options --jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "fortank: --jobs needs a whole count of one or more, got '$jobs'"
+    }
+    set design [design::from_file $path $root]
+    set name [dict get $design name]
+    set out [dict get $options --out]
+    if {$out eq ""} {
+        set out [file join $root netlist $name.spice]
+    }
+    set build [dict get $options --build]
+    if {$build eq ""} {
+        set build [file join $root build $name]
+    }
+    set params [file join $build params.tcl]
+    set command "fortank size [relative $path]"
+
+    # A failed run leaves no netlist or parameters that could pass for its own.
+    file delete $out $params
+    set status [catch {run $design $build $jobs} sizes options]
+    if {$status} {
+        return -options $options $sizes
+    }
+    file mkdir [file dirname $out] $build
+    write_atomic $out [netlist::text $command $design $sizes]
+    write_atomic $params [netlist::params $command $design $sizes]
+    puts "wrote [relative $out] and [relative $params]"
+}
+
+proc fortank::run {design build jobs} {
+    set models [design::models $design]
+    set limits [dict get $design limits]
+    set points [limits::points $limits]
+    set nominal [limits::nominal $limits]
+    set folder [file join $build op]
+    file delete -force $folder
+    file mkdir $folder
+
+    set devices [dict create rsource 0 rdrain 0]
+    foreach key {finger length input_fingers cascode_fingers mirror_fingers switch_fingers} {
+        dict set devices $key [dict get $design $key]
+    }
+    lassign [size::rppd [dict get $design rbias]] width length
+    dict set devices rbias_w [expr {$width * 1e-6}]
+    dict set devices rbias_l [expr {$length * 1e-6}]
+    dict set devices rref_w 1e-6
+    set order {}
+    foreach point $points {
+        lappend order [dict get $point name]
+    }
+    if {[dict get $nominal name] ni $order} {
+        error "fortank: the sizing point [dict get $nominal name] is not among the corner points"
+    }
+
+    # Two passes: the second biases and measures the devices with the series
+    # resistance of the spirals that the first pass drew.
+    for {set pass 1} {$pass <= 2} {incr pass} {
+        # BIAS
+        puts "pass $pass of 2: sizing the reference resistor at [dict get $nominal name]"
+        lassign [size::bias $design $models $nominal $devices $folder $jobs] devices
+
+        # OPERATING POINTS
+        set runs [dict create]
+        set names [dict create]
+        foreach point $points {
+            set run [file join $folder [string map {/ _} [dict get $point name]]]
+            dict set runs $run [operating::deck $point $models $devices]
+            dict set names $run [dict get $point name]
+        }
+        set results [operating::run $runs $models $jobs [list fortank::progress $pass $names]]
+        set op [dict create]
+        dict for {run figures} $results {
+            dict set op [dict get $names $run] $figures
+        }
+        set here [dict get $op [dict get $nominal name]]
+
+        # EQUATIONS AND SPIRALS
+        set match [size::input_match $design $here]
+        set tank [size::tank $design $here]
+        set on [dict get $here ron3]
+        set rtank [dict get $tank rtank]
+        dict set devices rsource [dict get $match degeneration model rs]
+        dict set devices rdrain [expr {[dict get $tank coil model rs] + $on * $rtank / ($on + $rtank)}]
+    }
+
+    set parts [dict create]
+    dict set parts rref [list [expr {[dict get $devices rref_w] * 1e6}] [expr {[dict get $devices rref_l] * 1e6}]]
+    dict set parts rbias [list [expr {[dict get $devices rbias_w] * 1e6}] [expr {[dict get $devices rbias_l] * 1e6}]]
+    dict set parts rcascode [size::rppd [dict get $design rcascode]]
+    dict set parts rtank [size::rppd [dict get $tank rtank]]
+    dict set parts rbypass [size::rppd [dict get $design rbypass]]
+    dict set parts ccoup [size::mim [dict get $design ccoup]]
+    dict set parts ccascode [size::mim [dict get $design ccascode]]
+    dict set parts ctank [size::mim [dict get $tank ctank]]
+    dict set parts cm1 [size::mim [dict get $design cblock]]
+    dict set parts cm2 [size::mim [dict get $tank cm2]]
+    dict set parts cbypass [size::mim [dict get $design cbypass]]
+    dict set parts lg [dict get $match gate]
+    dict set parts ls [dict get $match degeneration]
+    dict set parts ltank [dict get $tank coil]
+    dict set parts lm [dict get $tank match]
+    set sizes [dict create parts $parts match $match tank $tank devices $devices \
+        ctank_drawn [size::mim_value {*}[dict get $parts ctank]]]
+
+    # ESTIMATES
+    foreach point $order {
+        set figures [dict get $op $point]
+        dict set op $point [dict merge $figures [size::estimates $design $sizes $figures $here]]
+    }
+    report $design $sizes $op $order [dict get $nominal name]
+    return $sizes
+}
+
+proc fortank::progress {pass names count total run} {
+    puts "pass $pass of 2: operating point $count of $total: [dict get $names $run]"
+    flush stdout
+}
+
+# REPORT
+proc fortank::report {design sizes op order nominal} {
+    variable columns
+    set parts [dict get $sizes parts]
+    set match [dict get $sizes match]
+    set tank [dict get $sizes tank]
+    set here [dict get $op $nominal]
+
+    puts ""
+    puts "sizing point $nominal"
+    puts [format "  %-34s %8.1f fF" "input capacitance Cgs+(1+gm1/gm2)Cgd" [expr {[dict get $match cin] * 1e15}]]
+    puts [format "  %-34s %8.1f ohm" "gm1 Ls / Cin" [dict get $match real]]
+    puts [format "  %-34s %8.1f ohm" "series R of Lg and Ls" [dict get $match series]]
+    puts [format "  %-34s %8.1f fF" "Ctank" [expr {[dict get $sizes ctank_drawn] * 1e15}]]
+    puts [format "  %-34s %8.1f fF" "drain capacitance of M2" [expr {[dict get $here cdrain2] * 1e15}]]
+    puts [format "  %-34s %8.2f" "tank Q in narrow mode" [dict get $tank q_narrow]]
+    puts [format "  %-34s %8.1f ohm" "tank parallel resistance" [dict get $tank r_parallel]]
+    puts [format "  %-34s %8.2f ohm" "Rtank" [dict get $tank rtank]]
+    puts [format "  %-34s %8.1f fF" "Cm2" [expr {[dict get $tank cm2] * 1e15}]]
+    puts ""
+    puts "spirals at [format %.3g [expr {[dict get $design centre] * 1e-9}]] GHz"
+    puts [format "  %-6s %5s %5s %8s %5s %9s %8s %6s" part w s d turns "L nH" "R ohm" Q]
+    foreach part {lg ls ltank lm} {
+        set spiral [dict get $parts $part]
+        puts [format "  %-6s %5s %5s %8.2f %5d %9.4f %8.3f %6.2f" $part [dict get $spiral w] \
+            [dict get $spiral s] [dict get $spiral d] [dict get $spiral turns] \
+            [expr {[dict get $spiral inductance] * 1e9}] [dict get $spiral resistance] [dict get $spiral q]]
+    }
+
+    # POINTS
+    puts ""
+    puts "operating points ([llength $order] corner points)"
+    set heading [format "  %-16s" point]
+    foreach {name title scale format sense} $columns {
+        append heading [format " %10s" [lindex $title 0]]
+    }
+    puts $heading
+    set units [format "  %-16s" ""]
+    foreach {name title scale format sense} $columns {
+        append units [format " %10s" [lindex $title 1]]
+    }
+    puts $units
+    foreach point $order {
+        set line [format "  %-16s" $point]
+        foreach {name title scale format sense} $columns {
+            append line [format " %10s" [format $format [expr {[dict get $op $point $name] * $scale}]]]
+        }
+        puts $line
+    }
+
+    # WORST CORNERS
+    puts ""
+    puts "worst corner of each quantity"
+    foreach {name title scale format sense} $columns {
+        set values [dict create]
+        foreach point $order {
+            dict set values $point [dict get $op $point $name]
+        }
+        lassign [worst::pick $values $order $sense] point value ties
+        set word [expr {$sense eq "min" ? "least" : "greatest"}]
+        set line [format "  %-10s %-8s %10s %-5s at %s" [lindex $title 0] $word \
+            [format $format [expr {$value * $scale}]] [lindex $title 1] $point]
+        if {[llength $ties]} {
+            append line " (tied with [join $ties {, }])"
+        }
+        puts $line
+    }
+    set values [dict create]
+    foreach point $order {
+        dict set values $point [dict get $op $point f_tank]
+    }
+    lassign [worst::pick $values $order max] point value
+    puts [format "  %-10s %-8s %10s %-5s at %s" ftank greatest [format %.3f [expr {$value * 1e-9}]] GHz $point]
+}
+
+# FILES
+proc fortank::relative {path} {
+    variable root
+    set full [file normalize $path]
+    if {[string first $root/ $full] == 0} {
+        return [string range $full [string length $root/] end]
+    }
+    return $path
+}
+
+proc fortank::write_atomic {path text} {
+    set temporary $path.partial
+    set handle [open $temporary w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $temporary $path
+}
+
+# COMMAND LINE
+proc fortank::main {argv} {
+    set command [lindex $argv 0]
+    switch -- $command {
+        size {
+            size {*}[lrange $argv 1 end]
+        }
+        help - "" {
+            puts "usage: fortank size DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\]"
+        }
+        default {
+            error "fortank: unknown command '$command' (try fortank help)"
+        }
+    }
+}

@@ -1,0 +1,222 @@
+# Operating points of the block's devices in their drawn form, one ngspice
+# run for each corner point, several at once.
+
+namespace eval operating {
+    # Figures that every run must print, with their scale for the table.
+    variable figures {
+        id1 gm1 gds1 cgs1 cgd1 vds1 vgs1 vdsat1
+        gm2 cdrain2 cgd2 vds2
+        idd ron3 coff3 rppd cmim
+    }
+    variable finished 0
+    variable failures {}
+}
+
+# DECK
+# devices: dict with finger, length, input_fingers, cascode_fingers,
+# mirror_fingers, switch_fingers, rref_w, rref_l, rbias_w, rbias_l, and the
+# series resistance of the spirals in M1's source and M2's drain (rsource,
+# rdrain, ohm at 27 C, which the inductor model carries at DC too).
+# The core is biased as in the block: the reference branch into Mb, Rbias
+# into M1's gate, the cascode gate on VDD and the tank as a short to VDD. M3
+# is measured beside it, on with 10 mV across it and off with its gate on VDD.
+proc operating::deck {point models devices} {
+    dict with devices {}
+    set w1 [um [expr {$finger * $input_fingers}]]
+    set w2 [um [expr {$finger * $cascode_fingers}]]
+    set wb [um [expr {$finger * $mirror_fingers}]]
+    set w3 [um [expr {$finger * $switch_fingers}]]
+    set l [um $length]
+    set process [dict get $point process]
+    set res res_[dict get $point res]
+    set cap cap_[dict get $point cap]
+
+    return [join [list \
+        "* operating points of the LNA10G devices at [dict get $point name]" \
+        ".lib [dict get $models mos] mos_$process" \
+        ".lib [dict get $models res] $res" \
+        ".lib [dict get $models cap] $cap" \
+        ".temp [dict get $point temp]" \
+        "" \
+        "* CORE" \
+        "vdd vdd 0 [dict get $point vdd]" \
+        "xrref vdd nb 0 rppd w=[um $rref_w]u l=[um $rref_l]u b=0" \
+        "xmb nb nb 0 0 sg13_lv_nmos w=${wb}u l=${l}u ng=$mirror_fingers" \
+        "xrbias nb g1 0 rppd w=[um $rbias_w]u l=[um $rbias_l]u b=0" \
+        "xm1 d1 g1 s1 0 sg13_lv_nmos w=${w1}u l=${l}u ng=$input_fingers" \
+        "rsource s1 0 topmetal2 r=[resistance $rsource]" \
+        "xm2 d2 vdd d1 0 sg13_lv_nmos w=${w2}u l=${l}u ng=$cascode_fingers" \
+        "rdrain vdd d2 topmetal2 r=[resistance $rdrain]" \
+        ".model topmetal2 r tnom=27 tc1=3.8e-3" \
+        "" \
+        "* SWITCH" \
+        "vsw vdd on 10m" \
+        "xm3on on 0 vdd vdd sg13_lv_pmos w=${w3}u l=${l}u ng=$switch_fingers" \
+        "xm3off off vdd vdd vdd sg13_lv_pmos w=${w3}u l=${l}u ng=$switch_fingers" \
+        "voff off 0 [dict get $point vdd]" \
+        "" \
+        "* PASSIVE UNITS" \
+        "vres res 0 1" \
+        "xres res 0 0 rppd w=1u l=4.6u b=0" \
+        "vcap cap 0 dc 0 ac 1" \
+        "xcap cap 0 cap_cmim w=10u l=10u" \
+        "" \
+        ".control" \
+        "op" \
+        "" \
+        "* FIGURES" \
+        "let id1 = @n.xm1.nsg13_lv_nmos\[ids\]" \
+        "let gm1 = @n.xm1.nsg13_lv_nmos\[gm\]" \
+        "let gds1 = @n.xm1.nsg13_lv_nmos\[gds\]" \
+        "let cgs1 = @n.xm1.nsg13_lv_nmos\[cgs\] + @n.xm1.nsg13_lv_nmos\[cgsol\]" \
+        "let cgd1 = @n.xm1.nsg13_lv_nmos\[cgd\] + @n.xm1.nsg13_lv_nmos\[cgdol\]" \
+        "let vds1 = v(d1) - v(s1)" \
+        "let vgs1 = v(g1) - v(s1)" \
+        "let vdsat1 = @n.xm1.nsg13_lv_nmos\[vdss\]" \
+        "let gm2 = @n.xm2.nsg13_lv_nmos\[gm\]" \
+        "let cdrain2 = @n.xm2.nsg13_lv_nmos\[cdd\] + @n.xm2.nsg13_lv_nmos\[cgdol\] + @n.xm2.nsg13_lv_nmos\[cjd\]" \
+        "let cgd2 = @n.xm2.nsg13_lv_nmos\[cgd\] + @n.xm2.nsg13_lv_nmos\[cgdol\]" \
+        "let vds2 = v(d2) - v(d1)" \
+        "let idd = -i(vdd)" \
+        "let ron3 = 10m / abs(i(vsw))" \
+        "let coff3 = @n.xm3off.nsg13_lv_pmos\[cdd\] + @n.xm3off.nsg13_lv_pmos\[cgdol\] + @n.xm3off.nsg13_lv_pmos\[cjd\]" \
+        "print id1 gm1 gds1 cgs1 cgd1 vds1 vgs1 vdsat1" \
+        "print gm2 cdrain2 cgd2 vds2" \
+        "let rppd = 1 / abs(i(vres))" \
+        "print idd ron3 coff3 rppd" \
+        "ac lin 1 1e9 1e9" \
+        "let cmim = abs(imag(i(vcap))) / (2 * pi * 1e9)" \
+        "print cmim" \
+        ".endc" \
+        ".end" \
+        ""] \n]
+}
+
+# A resistor of zero is written as 1 micro-ohm, which ngspice accepts.
+proc operating::resistance {ohms} {
+    return [format %.6g [expr {max($ohms, 1e-6)}]]
+}
+
+proc operating::um {metres} {
+    return [format %.6g [expr {$metres * 1e6}]]
+}
+
+# One thread for each run, and the kit's compiled models.
+proc operating::spiceinit {models} {
+    return [join [list \
+        "set num_threads=1" \
+        "osdi [dict get $models psp]" \
+        "osdi [dict get $models nqs]" \
+        "osdi [dict get $models r3]" \
+        ""] \n]
+}
+
+# RUNS
+# Writes run.sp and .spiceinit into each folder and runs ngspice there, at
+# most jobs at once. Returns folder -> figures. Any failed run is an error
+# naming its log, after every started run has ended.
+proc operating::run {runs models jobs {progress ""}} {
+    variable finished
+    variable failures
+    variable pending
+    variable results
+    set failures {}
+    set results [dict create]
+    set queue {}
+    dict for {folder text} $runs {
+        file mkdir $folder
+        write [file join $folder run.sp] $text
+        write [file join $folder .spiceinit] [spiceinit $models]
+        file delete [file join $folder run.log]
+        lappend queue $folder
+    }
+    set total [llength $queue]
+    set count 0
+    set running 0
+    while {[llength $queue] || $running} {
+        while {[llength $queue] && $running < $jobs} {
+            set queue [lassign $queue folder]
+            set command [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b run.sp >run.log 2>&1} sh $folder]
+            if {[catch {open |$command r} channel]} {
+                lappend failures "$folder: ngspice could not be started ($channel)"
+                continue
+            }
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list operating::ended $channel $folder]
+            incr running
+        }
+        if {$running == 0} {
+            break
+        }
+        vwait operating::finished
+        incr running -1
+        incr count
+        if {$progress ne ""} {
+            {*}$progress $count $total $finished
+        }
+    }
+    if {[llength $failures]} {
+        error "operating points: [join $failures {; }]"
+    }
+    return $results
+}
+
+proc operating::ended {channel folder} {
+    variable failures
+    variable results
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend failures "ngspice failed in $folder (see [file join $folder run.log]): [lindex [split $message \n] 0]"
+    } elseif {[catch {parse [file join $folder run.log]} figures]} {
+        lappend failures $figures
+    } else {
+        dict set results $folder $figures
+    }
+    set operating::finished $folder
+}
+
+# The figures printed as 'name = value'. A missing, repeated or garbled
+# figure, or any error line of ngspice, is an error.
+proc operating::parse {log} {
+    variable figures
+    if {![file readable $log]} {
+        error "operating points: no log $log"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M} $line] || [string match "*Simulation interrupted*" $line]} {
+            error "operating points: ngspice reported '[string trim $line]' in $log"
+        }
+    }
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z0-9]+) = (\S+)$} [string trim $line] -> name value] && $name in $figures} {
+            if {[dict exists $found $name]} {
+                error "operating points: $name is printed twice in $log"
+            }
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                error "operating points: $name = '$value' is no number in $log"
+            }
+            dict set found $name $value
+        }
+    }
+    foreach name $figures {
+        if {![dict exists $found $name]} {
+            error "operating points: $name is missing from $log"
+        }
+    }
+    return $found
+}
+
+proc operating::write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}

@@ -1,0 +1,172 @@
+# Spiral synthesis: the drawn sizes of a spiral that gives an inductance at
+# the centre frequency, within the classes that the LVS deck was shown to
+# read on the leaf test cells.
+
+namespace eval synthesis {
+    variable pi [expr {acos(-1)}]
+    variable mu0 1.25663706e-6
+
+    # Classes proven on the leaf test cells: w, s, turns (um).
+    variable classes {
+        {5 2.1 1}
+        {5 2.1 2}
+        {5 2.1 3}
+        {8 5 2}
+    }
+
+    # Inner diameters searched (um), and the search's fixed step count.
+    variable d_min 30.0
+    variable d_max 250.0
+    variable steps 30
+}
+
+# CURRENT SHEET
+# "Simple accurate expressions for planar spiral inductances", section III,
+# with the coefficients of its Table I for an octagon. Used only to start
+# the search, because it reads 10 to 13 % above the field solve.
+proc synthesis::current_sheet {w s d turns} {
+    variable mu0
+    set outer [expr {$d + 2.0 * $turns * $w + 2.0 * ($turns - 1) * $s}]
+    set average [expr {0.5 * ($outer + $d) * 1e-6}]
+    set fill [expr {($outer - $d) / ($outer + $d)}]
+    return [expr {$mu0 * $turns * $turns * $average * 1.07 / 2.0
+        * (log(2.29 / $fill) + 0.19 * $fill * $fill)}]
+}
+
+# SERIES AND SHUNT BRANCHES OF THE MODEL
+# The series branch of inductor2, ls and rs across cp + cps, at one
+# frequency. Returns {inductance resistance}.
+proc synthesis::series {model frequency} {
+    variable pi
+    set w [expr {2 * $pi * $frequency}]
+    set r [dict get $model rs]
+    set x [expr {$w * [dict get $model ls]}]
+    set b [expr {$w * ([dict get $model cp] + [dict get $model cps])}]
+    # Z = (r + jx) / (1 + jb (r + jx))
+    set dr [expr {1.0 - $b * $x}]
+    set di [expr {$b * $r}]
+    set den [expr {$dr * $dr + $di * $di}]
+    set real [expr {($r * $dr + $x * $di) / $den}]
+    set imaginary [expr {($x * $dr - $r * $di) / $den}]
+    return [list [expr {$imaginary / $w}] $real]
+}
+
+# The shunt branch at one terminal (a or b): oxide in series with the
+# silicon. Returns {capacitance conductance}.
+proc synthesis::shunt {model terminal frequency} {
+    variable pi
+    set w [expr {2 * $pi * $frequency}]
+    set oxide [dict get $model c$terminal]
+    set silicon_c [dict get $model cs$terminal]
+    set silicon_r [dict get $model rs$terminal]
+    # Z = 1 / (j w oxide) + 1 / (1 / silicon_r + j w silicon_c)
+    set g [expr {1.0 / $silicon_r}]
+    set b [expr {$w * $silicon_c}]
+    set zr [expr {$g / ($g * $g + $b * $b)}]
+    set zi [expr {-$b / ($g * $g + $b * $b) - 1.0 / ($w * $oxide)}]
+    set den [expr {$zr * $zr + $zi * $zi}]
+    return [list [expr {-$zi / $den / $w}] [expr {$zr / $den}]]
+}
+
+# ONE CLASS
+# Inner diameter of one class for an inductance at the frequency, or "" when
+# the class cannot reach it. Lengths in um.
+proc synthesis::diameter {target frequency w s turns lead} {
+    variable d_min
+    variable d_max
+    variable steps
+    set low ""
+    for {set d $d_min} {$d <= $d_max} {set d [expr {$d + 10.0}]} {
+        if {![catch {spiral::frame $w $s $d $turns}]} {
+            set low $d
+            break
+        }
+    }
+    if {$low eq ""} {
+        return ""
+    }
+    set high $d_max
+    set low_value [effective $target $frequency $w $s $low $turns $lead]
+    set high_value [effective $target $frequency $w $s $high $turns $lead]
+    if {$low_value eq "" || $high_value eq "" || $low_value > 0 || $high_value < 0} {
+        return ""
+    }
+
+    # Regula falsi on the whole model, with the current-sheet expression
+    # giving the first point inside the bracket.
+    set guess ""
+    for {set d $low} {$d <= $high} {set d [expr {$d + 5.0}]} {
+        if {[current_sheet $w $s $d $turns] * 0.9 >= $target} {
+            set guess $d
+            break
+        }
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        if {$guess eq ""} {
+            set guess [expr {$low - $low_value * ($high - $low) / ($high_value - $low_value)}]
+        }
+        set guess [expr {round($guess / 0.01) * 0.01}]
+        if {$guess <= $low || $guess >= $high} {
+            set guess [expr {round(0.5 * ($low + $high) / 0.01) * 0.01}]
+        }
+        set value [effective $target $frequency $w $s $guess $turns $lead]
+        if {$value eq ""} {
+            return ""
+        }
+        if {abs($value) <= 1e-4 * $target || $high - $low <= 0.02} {
+            return $guess
+        }
+        if {$value < 0} {
+            set low $guess
+            set low_value $value
+        } else {
+            set high $guess
+            set high_value $value
+        }
+        set guess ""
+    }
+    error "synthesis: no diameter within $steps steps for [format %.4g $target] H with w = $w, s = $s, $turns turns"
+}
+
+# Effective series inductance minus the target, or "" where the class does
+# not fit or is past its self-resonance.
+proc synthesis::effective {target frequency w s d turns lead} {
+    if {[catch {spiral::leads $w $s $d $turns $lead} leads]} {
+        return ""
+    }
+    set model [spiral::model $w $s $d $turns {*}$leads]
+    lassign [series $model $frequency] inductance resistance
+    if {$inductance <= 0 || $inductance > 3.0 * [dict get $model ls]} {
+        return ""
+    }
+    return [expr {$inductance - $target}]
+}
+
+# BEST CLASS
+# The class with the highest Q at the frequency for the inductance. Returns
+# a dict: w s d turns lead_a lead_b model inductance resistance q.
+proc synthesis::spiral {target frequency lead} {
+    variable classes
+    variable pi
+    set best ""
+    foreach class $classes {
+        lassign $class w s turns
+        set d [diameter $target $frequency $w $s $turns $lead]
+        if {$d eq ""} {
+            continue
+        }
+        set leads [spiral::leads $w $s $d $turns $lead]
+        set model [spiral::model $w $s $d $turns {*}$leads]
+        lassign [series $model $frequency] inductance resistance
+        set q [expr {2 * $pi * $frequency * $inductance / $resistance}]
+        if {$best eq "" || $q > [dict get $best q]} {
+            set best [dict create w $w s $s d $d turns $turns lead_a [lindex $leads 0] \
+                lead_b [lindex $leads 1] model $model inductance $inductance \
+                resistance $resistance q $q]
+        }
+    }
+    if {$best eq ""} {
+        error "synthesis: no proven spiral class gives [format %.4g $target] H at [format %.4g $frequency] Hz"
+    }
+    return $best
+}
