@@ -4,6 +4,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := $(or $(PYTHON_EXE),python3)
 LEAVES := $(wildcard layout/leaf/*.tcl)
+JOBS ?= $(shell nproc)
+
+# DESIGN
+# The block that `make` sizes and signs off.
+DESIGN ?= designs/lna10g.tcl
+BLOCK := $(basename $(notdir $(DESIGN)))
 
 # TEST CELLS
 CELLS := $(basename $(notdir $(wildcard layout/cells/*.tcl)))
@@ -16,9 +22,14 @@ EXTRACTED := $(COILED:%=build/extract/%.spice)
 # Each step prints its time, so that CI shows where the minutes go.
 timed = start=$$(date +%s); $(2); status=$$?; echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all leaves signoff-leaves tests check clean em em-mesh em-compare
+.PHONY: all size leaves signoff-leaves signoff-block tests check clean em em-mesh em-compare
 .SECONDARY:
-all: signoff-leaves
+all: size signoff-leaves signoff-block
+
+# SIZING
+# Writes netlist/$(BLOCK).spice, which is committed, and build/$(BLOCK)/params.tcl.
+size: tools
+	@$(call timed,size $(BLOCK),bin/fortank size $(DESIGN) --jobs $(JOBS))
 
 leaves: $(GDS) $(EXTRACTED)
 
@@ -40,6 +51,9 @@ build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LEAVES)
 signoff-leaves: leaves
 	@$(call timed,signoff leaves,signoff run signoff/leaves.toml)
 
+signoff-block:
+	@$(call timed,signoff $(BLOCK),signoff run signoff/$(BLOCK).toml)
+
 tests:
 	@$(call timed,unit tests,tclsh tests/all.tcl)
 
@@ -47,6 +61,7 @@ check: tools
 	@$(call timed,leaf cells,$(MAKE) --no-print-directory leaves)
 	@$(MAKE) --no-print-directory tests
 	@$(MAKE) --no-print-directory signoff-leaves
+	@$(MAKE) --no-print-directory signoff-block
 
 # TOOLS
 # The EDA tools come with the machine. tclsh and GNU patch (which signoff uses

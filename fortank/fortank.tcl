@@ -47,12 +47,10 @@ proc fortank::size {args} {
         }
         dict set options $key $value
     }
-    set jobs [dict get $options --jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "fortank: --jobs needs a whole count of one or more, got '$jobs'"
-    }
-    set design [design::from_file $path $root]
-    set name [dict get $design name]
+    # A failed run leaves no netlist or parameters that could pass for its
+    # own. The default paths follow the design's name, so a design file that
+    # cannot be read clears the files of the name the file bears.
+    set name [file rootname [file tail $path]]
     set out [dict get $options --out]
     if {$out eq ""} {
         set out [file join $root netlist $name.spice]
@@ -62,10 +60,17 @@ proc fortank::size {args} {
         set build [file join $root build $name]
     }
     set params [file join $build params.tcl]
-    set command "fortank size [relative $path]"
-
-    # A failed run leaves no netlist or parameters that could pass for its own.
     file delete $out $params
+
+    set jobs [dict get $options --jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "fortank: --jobs needs a whole count of one or more, got '$jobs'"
+    }
+    set design [design::from_file $path $root]
+    if {[dict get $design name] ne $name} {
+        error "fortank: $path names the block [dict get $design name], not $name"
+    }
+    set command "fortank size [relative $path]"
     set status [catch {run $design $build $jobs} sizes options]
     if {$status} {
         return -options $options $sizes
