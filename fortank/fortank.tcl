@@ -24,6 +24,7 @@ namespace eval fortank {
         cgd1    "Cgd1 fF"     1e15  %.1f max
         cin     "Cin fF"      1e15  %.1f max
         cdrain2 "Cd2 fF"      1e15  %.1f max
+        cnode2  "Cnode2 fF"   1e15  %.1f max
         vds1    "Vds1 V"      1     %.3f min
         ron3    "Ron3 ohm"    1     %.2f max
         coff3   "Coff3 fF"    1e15  %.0f max
@@ -90,7 +91,9 @@ proc fortank::run {design build jobs} {
     file delete -force $folder
     file mkdir $folder
 
-    set devices [dict create rsource 0 rdrain 0]
+    # The first pass holds M1's gate on the port through Ccoup alone.
+    set devices [dict create rsource 0 rdrain 0 lsource 0 lgate 0 rgate 0 \
+        cgate [dict get $design ccoup] rport [dict get $design source]]
     foreach key {finger length input_fingers cascode_fingers mirror_fingers switch_fingers} {
         dict set devices $key [dict get $design $key]
     }
@@ -106,8 +109,8 @@ proc fortank::run {design build jobs} {
         error "fortank: the sizing point [dict get $nominal name] is not among the corner points"
     }
 
-    # Two passes: the second biases and measures the devices with the series
-    # resistance of the spirals that the first pass drew.
+    # Two passes: the second biases and measures the devices with the
+    # spirals that the first pass drew in M1's source and gate and M2's drain.
     for {set pass 1} {$pass <= 2} {incr pass} {
         # BIAS
         puts "pass $pass of 2: sizing the reference resistor at [dict get $nominal name]"
@@ -118,7 +121,7 @@ proc fortank::run {design build jobs} {
         set names [dict create]
         foreach point $points {
             set run [file join $folder [string map {/ _} [dict get $point name]]]
-            dict set runs $run [operating::deck $point $models $devices]
+            dict set runs $run [operating::deck $point $models $devices [dict get $design centre]]
             dict set names $run [dict get $point name]
         }
         set results [operating::run $runs $models $jobs [list fortank::progress $pass $names]]
@@ -134,6 +137,9 @@ proc fortank::run {design build jobs} {
         set on [dict get $here ron3]
         set rtank [dict get $tank rtank]
         dict set devices rsource [dict get $match degeneration model rs]
+        dict set devices lsource [dict get $match degeneration inductance]
+        dict set devices lgate [dict get $match gate inductance]
+        dict set devices rgate [dict get $match gate resistance]
         dict set devices rdrain [expr {[dict get $tank coil model rs] + $on * $rtank / ($on + $rtank)}]
     }
 
@@ -184,7 +190,7 @@ proc fortank::report {design sizes op order nominal} {
     puts [format "  %-34s %8.1f ohm" "gm1 Ls / Cin" [dict get $match real]]
     puts [format "  %-34s %8.1f ohm" "series R of Lg and Ls" [dict get $match series]]
     puts [format "  %-34s %8.1f fF" "Ctank" [expr {[dict get $sizes ctank_drawn] * 1e15}]]
-    puts [format "  %-34s %8.1f fF" "drain capacitance of M2" [expr {[dict get $here cdrain2] * 1e15}]]
+    puts [format "  %-34s %8.1f fF" "drain node capacitance of M2" [expr {[dict get $here cnode2] * 1e15}]]
     puts [format "  %-34s %8.2f" "tank Q in narrow mode" [dict get $tank q_narrow]]
     puts [format "  %-34s %8.1f ohm" "tank parallel resistance" [dict get $tank r_parallel]]
     puts [format "  %-34s %8.2f ohm" "Rtank" [dict get $tank rtank]]

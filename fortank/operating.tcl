@@ -5,7 +5,7 @@ namespace eval operating {
     # Figures that every run must print, with their scale for the table.
     variable figures {
         id1 gm1 gds1 cgs1 cgd1 vds1 vgs1 vdsat1
-        gm2 cdrain2 cgd2 vds2
+        gm2 cdrain2 cgd2 vds2 cnode2 gnode2
         idd ron3 coff3 rppd cmim
     }
     variable finished 0
@@ -16,11 +16,16 @@ namespace eval operating {
 # devices: dict with finger, length, input_fingers, cascode_fingers,
 # mirror_fingers, switch_fingers, rref_w, rref_l, rbias_w, rbias_l, and the
 # series resistance of the spirals in M1's source and M2's drain (rsource,
-# rdrain, ohm at 27 C, which the inductor model carries at DC too).
+# rdrain, ohm at 27 C, which the inductor model carries at DC too). The
+# source inductance (lsource) and the input network (lgate, rgate, cgate and
+# the port's rport) hold M1 at RF as the block does, so that the drain node
+# is measured with the same terminations.
 # The core is biased as in the block: the reference branch into Mb, Rbias
 # into M1's gate, the cascode gate on VDD and the tank as a short to VDD. M3
 # is measured beside it, on with 10 mV across it and off with its gate on VDD.
-proc operating::deck {point models devices} {
+# The drain node of M2 is also measured by an AC source at the centre
+# frequency, with M1 under it, because M2's source is no AC ground there.
+proc operating::deck {point models devices frequency} {
     dict with devices {}
     set w1 [um [expr {$finger * $input_fingers}]]
     set w2 [um [expr {$finger * $cascode_fingers}]]
@@ -44,9 +49,15 @@ proc operating::deck {point models devices} {
         "xmb nb nb 0 0 sg13_lv_nmos w=${wb}u l=${l}u ng=$mirror_fingers" \
         "xrbias nb g1 0 rppd w=[um $rbias_w]u l=[um $rbias_l]u b=0" \
         "xm1 d1 g1 s1 0 sg13_lv_nmos w=${w1}u l=${l}u ng=$input_fingers" \
-        "rsource s1 0 topmetal2 r=[resistance $rsource]" \
+        "lsource s1 s1r [henry $lsource]" \
+        "rsource s1r 0 topmetal2 r=[resistance $rsource]" \
+        "lgate g1 g1r [henry $lgate]" \
+        "rgate g1r g1c [resistance $rgate]" \
+        "cgate g1c g1s [format %.6g $cgate]" \
+        "rport g1s 0 [format %.6g $rport]" \
         "xm2 d2 vdd d1 0 sg13_lv_nmos w=${w2}u l=${l}u ng=$cascode_fingers" \
-        "rdrain vdd d2 topmetal2 r=[resistance $rdrain]" \
+        "rdrain vdd node topmetal2 r=[resistance $rdrain]" \
+        "vnode node d2 dc 0 ac 1" \
         ".model topmetal2 r tnom=27 tc1=3.8e-3" \
         "" \
         "* SWITCH" \
@@ -87,9 +98,19 @@ proc operating::deck {point models devices} {
         "ac lin 1 1e9 1e9" \
         "let cmim = abs(imag(i(vcap))) / (2 * pi * 1e9)" \
         "print cmim" \
+        "ac lin 1 $frequency $frequency" \
+        "let ynode = i(vnode) / v(d2)" \
+        "let cnode2 = imag(ynode) / (2 * pi * $frequency)" \
+        "let gnode2 = real(ynode)" \
+        "print cnode2 gnode2" \
         ".endc" \
         ".end" \
         ""] \n]
+}
+
+# An inductor of zero is written as 1 fH, which ngspice accepts.
+proc operating::henry {value} {
+    return [format %.6g [expr {max($value, 1e-15)}]]
 }
 
 # A resistor of zero is written as 1 micro-ohm, which ngspice accepts.

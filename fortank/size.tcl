@@ -87,7 +87,8 @@ proc size::bias {design models point devices folder jobs} {
     for {set step 1} {$step <= $bias_steps} {incr step} {
         dict set devices rref_l [expr {$length * 1e-6}]
         set run [file join $folder bias_$step]
-        set results [operating::run [dict create $run [operating::deck $point $models $devices]] $models 1]
+        set results [operating::run [dict create $run [operating::deck $point $models $devices \
+            [dict get $design centre]]] $models 1]
         set current [dict get $results $run id1]
         lappend tried $length $current
         if {abs($current / $target - 1.0) <= 0.002} {
@@ -168,11 +169,11 @@ proc size::tank {design op} {
     lassign [synthesis::shunt $model a $frequency] c_coil g_coil
     set r_narrow [expr {[dict get $coil resistance] + [dict get $op ron3]}]
     set q_narrow [paper::tank_q $frequency $inductance $r_narrow]
-    set g_tank [expr {1.0 / [paper::parallel_load $q_narrow $r_narrow] + $g_coil}]
+    set g_tank [expr {1.0 / [paper::parallel_load $q_narrow $r_narrow] + $g_coil + [dict get $op gnode2]}]
     set r_parallel [expr {1.0 / $g_tank}]
 
-    # L-section, with the shunt spiral's own loss taken from what it must
-    # present.
+    # L-section, with the shunt spiral's own loss and its capacitance at the
+    # middle node taken from what it must present.
     set g_loss 0.0
     set x_coil ""
     for {set pass 1} {$pass <= $match_passes} {incr pass} {
@@ -182,24 +183,28 @@ proc size::tank {design op} {
         }
         set r_section [expr {1.0 / $g_section}]
         set q_section [expr {sqrt($r_section / $load - 1.0)}]
-        set x_shunt [expr {$r_section / $q_section}]
+        set b_shunt [expr {1.0 / ($r_section / $q_section)}]
         if {$x_coil eq ""} {
-            set x_coil $x_shunt
+            set x_coil [expr {1.0 / $b_shunt}]
         } else {
-            # The coil's series-to-parallel reactance must equal x_shunt.
-            set x_coil [expr {$x_coil * $x_shunt / $x_parallel}]
+            # The coil's net susceptance at the middle node must equal b_shunt.
+            set x_coil [expr {$x_coil * $b_net / $b_shunt}]
         }
         set match [synthesis::spiral [expr {$x_coil / $w}] $frequency $lead]
         set x_real [expr {$w * [dict get $match inductance]}]
         set r_real [dict get $match resistance]
         set magnitude [expr {$x_real * $x_real + $r_real * $r_real}]
-        set g_loss [expr {$r_real / $magnitude}]
-        set x_parallel [expr {$magnitude / $x_real}]
+        lassign [synthesis::shunt [dict get $match model] a $frequency] c_middle g_middle_coil
+        set g_loss [expr {$r_real / $magnitude + $g_middle_coil}]
+        set b_net [expr {$x_real / $magnitude - $w * $c_middle}]
+        if {$b_net <= 0} {
+            error "size: the output coil's own capacitance outweighs its inductance"
+        }
     }
 
-    # Cm2 cancels the drawn coil's susceptance at the middle node, and the
+    # Cm2 cancels the drawn coil's net susceptance at the middle node, and the
     # drain sees that node through Cm1.
-    set b_coil [expr {1.0 / $x_parallel}]
+    set b_coil $b_net
     set disc [expr {1.0 - 4.0 * $load * $load * $b_coil * $b_coil}]
     if {$disc < 0} {
         error "size: the output coil is too small to match the load"
@@ -215,7 +220,7 @@ proc size::tank {design op} {
     set c_out [expr {-$z_imag / $den / $w}]
 
     set c_total [paper::tank_capacitance $frequency $inductance]
-    set ctank [expr {$c_total - [dict get $op cdrain2] - $c_coil - $c_out}]
+    set ctank [expr {$c_total - [dict get $op cnode2] - $c_coil - $c_out}]
     if {$ctank <= 0} {
         error "size: Ltank leaves no room for Ctank beside the drain capacitance"
     }
@@ -223,7 +228,7 @@ proc size::tank {design op} {
     # Wide mode.
     set ratio [dict get $design bandwidth_ratio]
     set g_narrow [expr {$g_tank + $g_out}]
-    set g_wide [expr {$ratio * $g_narrow - $g_out - $g_coil}]
+    set g_wide [expr {$ratio * $g_narrow - $g_out - $g_coil - [dict get $op gnode2]}]
     set r_wide [expr {$w * $w * $inductance * $inductance * $g_wide}]
     set r_target [expr {$r_wide - [dict get $coil resistance]}]
     set rtank [parallel_inverse $r_target [dict get $op coff3] $w]
@@ -258,7 +263,7 @@ proc size::estimates {design sizes op nominal_op} {
     set real [expr {[paper::input_resistance [dict get $op gm1] [dict get $match ls] $cin]
         + [dict get $match series]}]
     set scale [expr {[dict get $op cmim] / [dict get $nominal_op cmim]}]
-    set capacitance [expr {[dict get $sizes ctank_drawn] * $scale + [dict get $op cdrain2]
+    set capacitance [expr {[dict get $sizes ctank_drawn] * $scale + [dict get $op cnode2]
         + [dict get $tank c_coil] + [dict get $tank c_out]}]
     set centre [paper::tank_resonance [dict get $tank coil inductance] $capacitance]
     return [dict create cin $cin re_zin $real f_tank $centre]

@@ -24,14 +24,14 @@ XCCAS_1 gate2 VSS cap_cmim w=36.46u l=36.46u
 * Ctank returns to VDD across Ltank and Rtank in series, and M3 shorts
 * Rtank while WIDE is low.
 XLTANK drain2 tank VSS inductor2 w=8u s=5u d=117.92u nr_r=2 lead_a=40u lead_b=61u ls=9.61616e-10 rs=3.28431 cp=5.9628e-15 cps=4.15522e-15 ca=3.87052e-14 cb=4.28413e-14 csa=6.06632e-15 csb=6.06632e-15 rsa=8684.42 rsb=8684.42
-XRTANK tank VDD VSS rppd w=35u l=0.51u b=0
+XRTANK tank VDD VSS rppd w=29u l=0.53u b=0
 XM3 tank WIDE VDD VDD sg13_lv_pmos w=1000u l=0.13u ng=500
-XCTANK_1 drain2 VDD cap_cmim w=11.25u l=11.25u
+XCTANK_1 drain2 VDD cap_cmim w=10.94u l=10.94u
 
 * OUTPUT MATCH
 XCM1_1 drain2 match cap_cmim w=25.77u l=25.77u
-XLM match VSS VSS inductor2 w=5u s=2.1u d=146.49u nr_r=3 lead_a=40u lead_b=58.95u ls=2.77104e-09 rs=11.7147 cp=1.26819e-14 cps=5.52055e-15 ca=5.27131e-14 cb=5.58621e-14 csa=8.10847e-15 csb=8.10847e-15 rsa=6497.21 rsb=6497.21
-XCM2_1 match RFOUT cap_cmim w=7.11u l=7.11u
+XLM match VSS VSS inductor2 w=8u s=5u d=243.08u nr_r=2 lead_a=40u lead_b=61u ls=2.22901e-09 rs=5.85052 cp=1.1873e-14 cps=4.23763e-15 ca=6.88256e-14 cb=7.29618e-14 csa=1.92771e-14 csb=1.92771e-14 rsa=2732.9 rsb=2732.9
+XCM2_1 match RFOUT cap_cmim w=7.62u l=7.62u
 
 * SUPPLY BYPASS
 XCBYP_1 VDD bypass cap_cmim w=47.09u l=47.09u

@@ -2,7 +2,7 @@
 
 Fortank sizes tuned cascode LNAs on the IHP SG13G2 PDK and carries them to a signed-off layout. It sizes from the equations of "A power efficient bandwidth regulation technique for a low-noise high-gain RF wideband amplifier" and from ngspice operating points, writes the SPICE netlist, and drives a Magic Tcl layout generator that tiles our own leaf cells. The first block is LNA10G, a single-stage inductively degenerated cascode LNA centred at 10 GHz.
 
-The sizing tool is not written yet. What exists now is the set of leaf cells that LNA10G will be tiled from, each on a test cell with a hand-written schematic, a short bench and our own extraction where Magic cannot serve.
+The sizing tool (bin/fortank, the Tcl package under fortank/) writes the schematic netlist of LNA10G from its design file, designs/lna10g.tcl. The block is not laid out yet. Its leaf cells are, each on a test cell with a hand-written schematic, a short bench and our own extraction where Magic cannot serve.
 
 ## Commands
 
@@ -10,22 +10,26 @@ On a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default design; until the sizing tool exists, it builds every leaf test cell and signs them off |
-| `make check` | installs what is missing, builds the test cells, runs the unit tests and the whole sign-off of the leaves |
+| `make` | the main job on the default design: sizes LNA10G (`fortank size designs/lna10g.tcl`), builds every leaf test cell and runs the sign-off of the leaves and of the block |
+| `make check` | installs what is missing, builds the test cells, runs the unit tests and the whole sign-off of the leaves and of the block |
 
-`make leaves` builds the layouts (build/gds/) and our own extractions of the spiral cells (build/extract/) alone, and `make tests` runs the unit tests alone (`tclsh tests/all.tcl`, which ends with a line of passed and failed cases).
+`make size` runs the sizing alone, `make leaves` builds the layouts (build/gds/) and our own extractions of the spiral cells (build/extract/) alone, and `make tests` runs the unit tests alone (`tclsh tests/all.tcl`, which ends with a line of passed and failed cases). `JOBS` sets how many ngspice runs go at once (default: every core) and `DESIGN` the design file.
 
-`make em` solves every spiral test cell and four straight bars in the field solver and writes models/spiral_em.csv, the reference that the spiral model is held to (doc/spiral_em.md). It runs outside CI, took 33 minutes on 8 cores and at most 10.9 GiB in the run that doc/spiral_em.md names, and installs the solver with pinned versions (em/requirements.txt) into a virtual environment under build/em. `EM_CORES` and `EM_MESH` (um at the metal edges, default 2) set its cores and mesh.
+`make em` solves every spiral test cell and four straight bars in the field solver and writes models/spiral_em.csv, the reference that the spiral model is held to ("Field solve of the spiral test cells"). It runs outside CI, took 33 minutes on 8 cores and at most 10.9 GiB in the run that the note names, and installs the solver with pinned versions (em/requirements.txt) into a virtual environment under build/em. `EM_CORES` and `EM_MESH` (um at the metal edges, default 2) set its cores and mesh.
+
+## Sizing
+
+`bin/fortank size DESIGN [--jobs N] [--out NETLIST] [--build FOLDER]` sizes a block from its design file. It takes the corners from the locked limits file that the design names, runs an ngspice operating point of the devices in their drawn form at every corner, temperature and supply (27 points for LNA10G, one thread a run, each in its own folder under build/lna10g/op), sizes the input match, the tank and the output match from the paper's equations at the tt corner, turns each inductance into a spiral of a class that the leaf work proved, and writes netlist/lna10g.spice (committed) and build/lna10g/params.tcl for the layout. It prints the operating points of all 27 points and names the worst point of each quantity. A run that fails (a design file it cannot read, a kit or model file that is missing, an ngspice run that crashes) exits non-zero and leaves no netlist. The note "Sizing of LNA10G" (under doc/) gives the design and its figures.
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, which the project needs and does not contain. `signoff run signoff/leaves.toml` judges the leaf cells: DRC and LVS with the kit's decks, extraction, the benches over the tt, ss and ff corners, and the planted faults under tests/faults/. Only a run whose last line reads SIGNOFF PASS is signed off. Items not met yet are listed in signoff/pending with their reason, and CI prints that list.
+Sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff run signoff/leaves.toml` judges the leaf cells: DRC and LVS with the kit's decks, extraction, the benches over the tt, ss and ff corners, and the planted faults under tests/faults/. `signoff run signoff/lna10g.toml` judges LNA10G against its specification. Until its benches and layout exist it ends in SIGNOFF OPEN, because every row of the specification is still on the pending list, and it runs the block's planted fault in the match equation. Items not met yet are listed in signoff/pending with their reason, and CI prints that list.
 
 signoff/lna10g.limits.toml and signoff/pending are copies of the locked specification of LNA10G and are never edited here, apart from dropping or narrowing pending rows as they are met.
 
 ## Tools
 
-Magic, ngspice, KLayout with its Python module, tclsh and the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk) come with the machine, as does `signoff`. `make check` stops with a clear message when one of them is missing.
+Magic, ngspice, KLayout with its Python module, tclsh (8.6) and the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk) come with the machine, as does `signoff`. `make check` stops with a clear message when one of them is missing.
 
 ## Leaf cells
 
@@ -37,4 +41,4 @@ Magic, ngspice, KLayout with its Python module, tclsh and the IHP SG13G2 PDK und
 | cmim_unit | cmim_array | capacitance |
 | spiral | spiral_1t, spiral_2t, spiral_3t, spiral_wide, spiral_ls | series inductance at 10 GHz |
 
-The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1 bridges at 45 degrees, so that each turn is its own TopMetal2 piece and the kit's LVS deck reads its width, spacing, diameter and turns exactly. Its lumped model is models/inductor2.lib, whose element values fortank/spiral.tcl computes from the drawn sizes (a partial-inductance sum, the capacitance between the terminals, oxide and silicon to substrate, and a series R for each solved class). The model lies within 3 % of the field solve at 1, 10 and 20 GHz on every test cell (doc/spiral_em.md). cells/spirals.tcl writes the spiral test cells' schematics with it. Magic sees a spiral as plain wire, so the spiral cells are signed off on our own extraction (extract/own.py), in which each spiral becomes an inductor2 line valued by the same code from the drawn geometry, with the spiral's metal capacitance from Magic split between its two terminals. Our extraction refuses a spiral whose schematic turns or leads differ from the drawing by more than 1 %.
+The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1 bridges at 45 degrees, so that each turn is its own TopMetal2 piece and the kit's LVS deck reads its width, spacing, diameter and turns exactly. Its lumped model is models/inductor2.lib, whose element values fortank/spiral.tcl computes from the drawn sizes (a partial-inductance sum, the capacitance between the terminals, oxide and silicon to substrate, and a series R for each solved class). The model lies within 3 % of the field solve at 1, 10 and 20 GHz on every test cell ("Field solve of the spiral test cells", section "Model against the solve"). cells/spirals.tcl writes the spiral test cells' schematics with it. Magic sees a spiral as plain wire, so the spiral cells are signed off on our own extraction (extract/own.py), in which each spiral becomes an inductor2 line valued by the same code from the drawn geometry, with the spiral's metal capacitance from Magic split between its two terminals. Our extraction refuses a spiral whose schematic turns or leads differ from the drawing by more than 1 %.
