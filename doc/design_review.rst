@@ -43,6 +43,33 @@ Each transistor is one instance with its total width and finger count, and
 the NMOS array's drain capacitance is compared on the schematic and on the
 extracted netlist by the nmos_array bench.
 
+Sizing of the block
+-------------------
+
+Fortank sizes LNA10G from the paper's equations and ngspice operating points
+at the 27 corner points (note "Sizing of LNA10G"). The findings that bear on
+the sizing are covered as follows, from ``fortank size designs/lna10g.tcl`` on
+commit e0e8ad9 and its unit tests. The rows of the specification are judged
+by the benches, which are not written yet.
+
+==  ==========================================  ===============  ==========================================
+#   finding                                     state            what covers it
+==  ==========================================  ===============  ==========================================
+1   input match without the Miller term         fed to the       the equations take Cgs + (1 + gm1/gm2) Cgd
+                                                equations        with the overlaps, 166 fF at tt against
+                                                                 161 fF by AC (tests/operating.test); the
+                                                                 match test with unequal Cgs and Cgd fails
+                                                                 on the planted swap (signoff faults)
+2   Ctank outside the Rtank loop                netlist fixed    Ctank from the drain to VDD, checked by
+                                                                 tests/fortank.test; Rtank starts from the
+                                                                 wide-mode Q, bw_ratio needs the benches
+6   no supply bypass                            in the netlist   20 pF with 2 ohm from VDD to VSS, 2 kohm and
+                                                                 2 pF on M2's gate; stability needs the
+                                                                 benches
+8   junction capacitance of repeated fingers    netlist fixed    one instance per transistor with w and ng,
+                                                                 and the operating points in that form
+==  ==========================================  ===============  ==========================================
+
 Cases from the second review
 ----------------------------
 
@@ -54,8 +81,8 @@ far as the parts that exist allow.
 ==  ==========================================  ===============  ==========================================
 1   magnetic coupling between spirals is in     not built yet    rule below; needs the block layout
     no simulation
-2   wiring inductance is left out of Ls         fixed for the    inductor2 ``lead``; our extraction reads
-                                                spiral leads     the drawn leads
+2   wiring inductance is left out of Ls         fixed for the    both leads in the spiral model; our
+                                                spiral leads     extraction reads the drawn leads
 3   gain, match, noise and bandwidth use an     not built yet    rule below; needs the benches
     ideal VDD
 4   inductor loss does not change with          fixed            inductor2 series R with tc1 = 3.8e-3
@@ -70,18 +97,14 @@ far as the parts that exist allow.
    the drawn positions, both simulations must carry it as coupled inductors,
    and the placement must be set from that result. Nothing is placed yet.
 
-2. Lead inductance. inductor2 has a ``lead`` parameter, the total length of
-   the straight leads, taken as one bar of the trace width and the TopMetal2
-   thickness. Our extraction reads both leads from the drawing (the outer lead
-   from the octagon to the marker edge, the underpass from the inner turn), and
-   the test cells' schematics carry the same length. spiral_1t reads 0.2676 nH
-   in ``signoff run signoff/leaves.toml``, where the octagon alone is 0.2410 nH
-   by the current-sheet expression (by hand), so its 44.75 um of leads add
-   11 %. The bar
-   expression gives about 0.6 to 0.75 nH/mm at w = 5 um, more than the 0.5
-   nH/mm of the case, and treating both leads as one bar overstates their sum
-   by up to about 17 %. The block's routes to M1 and VSS are not drawn yet, so
-   their inductance must be added by the same expression when they are.
+2. Lead inductance. Both straight leads of a spiral are separate bars in the
+   partial-inductance sum of the spiral model, with their mutual inductance,
+   and our extraction reads both from the drawing (the outer lead from the
+   octagon to the marker edge, the underpass from the inner turn). The lead
+   pair of spiral_ls is 32.85 pH by hand (tests/spiral.test), where one bar of
+   the same total length would be 60.88 pH. The block's routes to M1 and VSS
+   are not drawn yet, so their inductance must be added from the drawing when
+   they are.
 
 3. Supply impedance in the gain rows. The sp and noise benches must run with
    the ideal supply and with 1 nH and 0.2 ohm, and report the worse of s21,

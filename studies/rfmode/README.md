@@ -2,7 +2,7 @@
 
 M1 and M2 of LNA10G are each one sg13_lv_nmos instance of w = 96 um, l = 0.13 um and ng = 48 (2 um fingers), stacked as a cascode with M2's gate on VDD and M1 at 4.8 mA. The kit's subcircuit has a parameter rfmode (default 0). With rfmode = 1 it switches the inner instance from the PSP model to the PSP model with non-quasi-static charge, and its parameter set adds gate resistance, a substrate resistor network and a different charge geometry and fringe. We compared the two at tt, 27 C and 1.2 V, and we checked the ng = 48 instance against 48 single-finger instances in parallel, because the extracted netlist holds one device for each finger.
 
-Every figure below was printed by `bash studies/rfmode/run.sh`. It writes the .spiceinit into build/studies/rfmode, runs studies/rfmode/rfmode.sp and studies/rfmode/noise.sp there once each with ngspice 45 on one thread, and fails when a deck fails or leaves out a figure. The whole run takes about 5 s.
+Every figure below was printed by `bash studies/rfmode/run.sh` on commit e0e8ad9. It writes the .spiceinit into build/studies/rfmode, runs studies/rfmode/rfmode.sp and studies/rfmode/noise.sp there once each with ngspice 45 on one thread, and fails when a deck fails or leaves out a figure. The whole run takes about 5 s.
 
 ## Benches
 

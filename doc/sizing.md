@@ -1,0 +1,108 @@
+# Sizing of LNA10G
+
+LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, with the bandwidth regulation of "A power efficient bandwidth regulation technique for a low-noise high-gain RF wideband amplifier" (section 2). Fortank sizes it from designs/lna10g.tcl with `bin/fortank size designs/lna10g.tcl` and writes netlist/lna10g.spice and build/lna10g/params.tcl. Every figure in this note was printed by that command on commit e0e8ad9, whose netlist is the committed one, unless another run is named.
+
+## Circuit
+
+| part | netlist | value written |
+|---|---|---|
+| M1, input device | XM1 | sg13_lv_nmos, w = 96 um, ng = 48, l = 0.13 um |
+| M2, cascode | XM2 | sg13_lv_nmos, w = 96 um, ng = 48, gate on VDD through Rcas |
+| Mb, bias diode | XMB | sg13_lv_nmos, w = 4 um, ng = 2 (mirror ratio 24) |
+| M3, bandwidth switch | XM3 | sg13_lv_pmos, w = 1000 um, ng = 500, across Rtank |
+| Rref, Rbias | XRREF, XRBIAS | rppd, 1 x 8.34 um (set by simulation) and 1 x 19.18 um (5 kohm) |
+| Ccoup | XCCOUP_1 | cmim, 25.77 um square, 1 pF |
+| Lg | XLG | spiral, w 8, s 5, d 169.36 um, 2 turns, 1.571 nH and Q 19.5 at 10 GHz |
+| Ls | XLS | spiral, w 5, s 2.1, d 78.94 um, 1 turn, 0.206 nH and Q 8.2 |
+| Ltank | XLTANK | spiral, w 8, s 5, d 117.92 um, 2 turns, 1.000 nH and Q 17.7 |
+| Rtank | XRTANK | rppd, 35 x 0.51 um, 7.07 ohm aimed at |
+| Ctank | XCTANK_1 | cmim, 181.3 fF, from the drain to VDD across Ltank and Rtank |
+| Cm1, Lm, Cm2 | XCM1_1, XLM, XCM2_1 | 1 pF, spiral w 8, s 5, d 243.08 um, 2 turns (2.596 nH, Q 20.5), 88.4 fF |
+| Rcas, Ccas | XRCAS, XCCAS_1 | 2 kohm and 2 pF on M2's gate |
+| Cbyp, Rbyp | XCBYP_1 to _6, XRBYP | 20 pF in six units in series with 2 ohm, VDD to VSS |
+
+The spiral sizes are inner diameters, and every spiral has 40 um of straight lead on its octagon side (the underpass lead follows from the turns). Inductances and Q are the spiral model's effective series values at 10 GHz, with the capacitance between the terminals included.
+
+## How the block is sized
+
+The corner points come from the locked limits file: the tt, ss and ff corners, each at -40, 27 and 125 C and at 1.08, 1.2 and 1.32 V, 27 points in all. At each point one ngspice operating point is run of the devices as they will be drawn (one instance each with its total width and finger count, 2 um fingers, rfmode 0), biased as in the block: the reference resistor from VDD into Mb, Rbias into M1's gate, M2's gate on VDD. M1's gate sees the port through the input network and its source the degeneration, so that M2's drain node is measured with the block's terminations. Each run has its own folder under build/lna10g/op and one thread, and up to `--jobs` runs go at once.
+
+The sizing runs twice. The first pass biases M1 through Ccoup and the port alone. The second biases and measures the devices with the spirals that the first pass drew, including the series resistance that the inductor model carries at DC as well. In each pass:
+
+1. The reference resistor's length is set by up to eight secant steps on the operating point at tt, 27 C and 1.2 V, until M1 draws 4.8 mA within 0.2 %.
+2. The gate capacitance is Cgs + (1 + gm1/gm2) Cgd, with Cgs = cgs + cgsol and Cgd = cgd + cgdol of M1, because PSP reports the overlap apart. The paper's equation 4 then gives Ls for a real part of 50 ohm less the series R of both spirals, and equation 3 set to zero gives Lg. Three passes settle the spirals' R.
+3. The tank's series R in narrow mode is Ltank's R plus M3's on-resistance. Equation 5 gives Q and equation 8 the parallel load Q^2 R, to which the drain node's own loss and Ltank's substrate loss are added.
+4. The output network is an L-section from the 50 ohm load (series Cm2, shunt Lm) that presents that parallel resistance at the drain, with the shunt coil's own loss and terminal capacitance taken into it, and Cm1 as a DC block.
+5. Ctank takes what the drain node still lacks of 1 / (w^2 Ltank) after M2's drain node, Ltank's terminal and the output network (equation 16).
+6. Rtank, seen through M3's off capacitance, lowers the tank's parallel resistance until the loaded Q in wide mode is 1.3 times lower than in narrow mode.
+7. Each inductance becomes a spiral of a class that the leaf work proved readable by the LVS deck (1, 2 or 3 turns at w = 5 um, s = 2.1 um, or 2 turns at w = 8 um, s = 5 um). The current-sheet expression of "Simple accurate expressions for planar spiral inductances" (section III, octagon) gives the first diameter, and the spiral model, which is held to the field solve, sets the diameter for the effective L at 10 GHz. Among the classes that reach the L within 30 to 250 um the one with the highest Q is taken. The current-sheet expression alone reads 10 to 13 % above the solve, so it does not size the drawn spiral.
+
+Capacitors become square MIM units of at most 50 um, repeated as separate instances, and resistors single rppd instances at least 1 um wide, from the kit's area and edge capacitance and a fit of the rppd model at the typical corner (R = (257 l + 70) / w, within 1.2 % from 0.5 to 20 um).
+
+## Design choices
+
+| setting | value | reason |
+|---|---|---|
+| current | 4.8 mA in M1 at tt, 27 C, 1.2 V | the plan's budget. The worst supply current over the 27 points is then 7.46 mA against the 8 mA row |
+| mirror_fingers | 2 | a ratio of 24 keeps the reference branch at 0.2 mA |
+| switch_fingers | 500 | 1 mm of M3, inside the 0.6 to 1.5 mm window of the design review. Ron is 1.98 ohm and the off capacitance 586 fF at tt |
+| ltank | 1.0 nH | the plan's value. With 1.5 nH the output coil grows to 4.6 nH |
+| ccoup, cblock | 1 pF each | Ccoup sets Lg through equation 3. Cm1 is a DC block |
+| rbias | 5 kohm | the paper's moderate bias feed |
+| cbypass, rbypass, rcascode, ccascode | 20 pF, 2 ohm, 2 kohm, 2 pF | the damped supply bypass and the cascode gate's RC feed (design review, finding 6) |
+
+The input pair uses the kit's rfmode 0. The study "rfmode of the LNA10G input pair" (studies/rfmode) shows that the ng = 48 instance in rfmode 1 disagrees with its own 48-finger split by a factor of 20 in gate resistance and 3.1 dB in NF contribution, and that its operating-point capacitances miss the input capacitance that AC shows.
+
+## Figures at the sizing point
+
+| quantity | value |
+|---|---|
+| gate capacitance Cgs + (1 + gm1/gm2) Cgd | 166.3 fF |
+| gm1, gm2 | 35.04 mS, 34.63 mS |
+| gm1 Ls / Cin | 43.4 ohm |
+| series R of Lg and Ls | 6.6 ohm |
+| M2's drain node (AC, with M1 under it) | 65.9 fF and 0.33 mS |
+| tank Q in narrow mode | 11.36 |
+| tank parallel resistance | 506 ohm |
+
+## Over the 27 points
+
+The tool prints every point. The extremes, with the point that is worst for each quantity's sense:
+
+| quantity | least | greatest | worst |
+|---|---|---|---|
+| M1 drain current | 2.93 mA (ss, -40 C, 1.08 V) | 7.12 mA (ff, 125 C, 1.32 V) | greatest |
+| supply current | 3.08 mA (ss, -40 C, 1.08 V) | 7.46 mA (ff, 125 C, 1.32 V) | greatest |
+| gm1 | 24.0 mS (ss, 125 C, 1.08 V) | 46.9 mS (ff, -40 C, 1.32 V) | least |
+| gate capacitance | 156.3 fF (ss, 125 C, 1.08 V) | 176.9 fF (ff, -40 C, 1.08 V) | greatest |
+| M2's drain node | 63.2 fF (ss, -40 C, 1.08 V) | 69.8 fF (ff, 125 C, 1.32 V) | greatest |
+| M1's Vds | 0.325 V (ss, -40 C, 1.08 V) | 0.575 V (ff, 125 C, 1.32 V) | least |
+| M3 on-resistance | 1.32 ohm (ff, -40 C, 1.32 V) | 2.88 ohm (ss, 125 C, 1.08 V) | greatest |
+| real part by equation 4 | 38.3 ohm (ss, 125 C, 1.08 V) | 61.3 ohm (ff, -40 C, 1.32 V) | least |
+| tank centre by equation 16 | 9.656 GHz (ss, 125 C, 1.32 V) | 10.373 GHz (ff, -40 C, 1.08 V) | both |
+
+The tank centre moves by -3.4 to +3.7 %, and most of it is the MIM corner (the kit's cmim is 10 % larger at wcs and 10 % smaller at bcs, and Ctank is 72 % of the node). The devices alone move it by under 1 %. The real part by equation 4 follows gm1 and spans 38 to 61 ohm.
+
+## Figures against a second simulation
+
+tests/operating.test compares each kind of figure in the table with a separate ngspice run of its own (tt, 27 C, 1.2 V, M1 at 4.8 mA). The estimates are compared with the netlist that the tool writes into the test's scratch folder, driven at RFIN with 50 ohm at RFOUT.
+
+| figure | tool | second simulation | ratio |
+|---|---|---|---|
+| gate capacitance (AC at 1 GHz) | 166.1 fF | 160.9 fF | 1.032 |
+| gm1 | 35.07 mS | 35.07 mS | 1.000 |
+| M2's drain, source held (cdd + cgdol + cjd) | 55.62 fF | 57.06 fF | 0.975 |
+| M2's drain node at 10 GHz, capacitance | 63.13 fF | 63.13 fF | 1.000 |
+| M2's drain node at 10 GHz, conductance | 332.8 uS | 334.0 uS | 0.996 |
+| M3 on-resistance | 1.979 ohm | 1.967 ohm | 1.006 |
+| M3 off capacitance | 585.5 fF | 585.5 fF | 1.000 |
+| real part of Zin at 10 GHz | 50.0 ohm | 44.8 ohm | 1.116 |
+| tank centre | 9.997 GHz | 9.969 GHz | 1.003 |
+
+Leaving out cgsol, the Miller factor or its sign misses the AC gate capacitance by 23 to 50 %, so the comparison has teeth. The real part is outside its 10 % bound and is a listed miss. The paper's equation leaves out the feedback of the resonant drain through the cascode. The block read 48.2 ohm before the tool took the output coil's capacitance into the tank and 44.8 ohm after, with the same input network. Refinement of Ls on the simulated real part is to close it.
+
+## Open points
+
+- The supply current peaks at 7.46 mA at ff, 125 C and 1.32 V, 0.54 mA inside its row.
+- The inductor model's series R is its 10 GHz value at DC too, so the DC drop on Ls (1.58 ohm) is 1.9 times that of the drawn coil. The operating points carry the model's value, so that they and the reference resistor agree with the netlist. The drawn coil would let M1 draw somewhat more at the same reference, which was not simulated.
+- The equations do not see the spirals' terminal capacitance at the gate and the source, the bias feed or the MIM units' bottom plates.
