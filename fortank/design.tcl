@@ -103,7 +103,11 @@ proc design::setting {key kind args} {
             }
         }
     }
-    dict set collected $key [expr {$kind eq "numbers" ? $args : [lindex $args 0]}]
+    if {$kind eq "numbers"} {
+        dict set collected $key $args
+    } else {
+        dict set collected $key [lindex $args 0]
+    }
     return
 }
 

@@ -306,6 +306,14 @@ test bad-1.9 {a design file whose block is not named as the file} -body {
     bad_run [variant renamed "name lna10g" "name lna20g"]
 } -match glob -result {1 0 {fortank: *renamed/lna10g.tcl names the block lna20g, not lna10g}}
 
+test bad-1.10 {a band whose edges are reversed} -body {
+    bad_run [variant reversed "band 9e9 11e9" "band 11e9 9e9"]
+} -match glob -result {1 0 {*band must be a lower and an upper frequency}}
+
+test bad-1.11 {a centre just past the upper band edge} -body {
+    bad_run [variant outside "centre 10e9" "centre 11.001e9"]
+} -match glob -result {1 0 {*the centre 11.001e9 Hz is not inside the band}}
+
 # A kit tree with every file but the resistor corners.
 test bad-1.6 {a missing model file} -setup {
     set kit [file join $scratch pdk ihp-sg13g2 libs.tech ngspice]

@@ -255,7 +255,7 @@ proc sized_estimates {} {
         error "fortank size wrote no netlist $netlist"
     }
     set row [table_row $output [dict get [plan] point name]]
-    foreach {column unit name scale} {ReZin ohm re_zin 1 ftank GHz f_tank 1e9} {
+    foreach {column unit name scale} {ReZin ohm re_zin 1 ftank GHz f_tank 1e9 Idd mA idd 1e-3} {
         if {![dict exists $row $column]} {
             error "the operating-point table has no $column column"
         }
@@ -354,7 +354,8 @@ proc block_figures {} {
         ".control" \
         "op" \
         "let vdrain2 = v(x2.drain2)" \
-        "print vdrain2" \
+        "let idd = -i(vdd) / 2" \
+        "print vdrain2 idd" \
         "" \
         "* INPUT" \
         "ac lin 1 10e9 10e9" \
@@ -371,7 +372,7 @@ proc block_figures {} {
         ".endc" \
         ".end" \
         ""] \n]
-    set figures [spice [file join $::scratch block] $text {vdrain2 re_zin f_tank}]
+    set figures [spice [file join $::scratch block] $text {vdrain2 idd re_zin f_tank}]
 
     # A node name that the netlist lacks would leave the test current on a
     # node of its own, which the supply does not bias.
@@ -455,6 +456,12 @@ test operating-5.1 {re_zin against Re(Zin) of the sized block at 10 GHz} -body {
 test operating-5.2 {f_tank against the phase crossing at the drain of the sized block} -body {
     compare f_tank GHz 1e-9 [estimate f_tank] [block f_tank]
 } -match within -result {1 0.03}
+
+# SUPPLY CURRENT
+# Both copies of the block in the deck draw the same DC current.
+test operating-6.1 {supply current of the table against the written block} -body {
+    compare idd mA 1e3 [estimate idd] [block idd]
+} -match within -result {1 0.01}
 
 # FIGURES
 puts [format "%-10s %-5s %12s %12s %8s" figure unit tool second ratio]
