@@ -178,7 +178,10 @@ proc size::tank {design op} {
     set x_coil ""
     for {set pass 1} {$pass <= $match_passes} {incr pass} {
         set g_section [expr {$g_tank - $g_loss}]
-        if {$g_section <= 0 || $g_section >= 1.0 / $load} {
+        if {$g_section <= 0} {
+            error "size: the output coil loses more than the tank can give the load"
+        }
+        if {$g_section >= 1.0 / $load} {
             error "size: the tank's parallel resistance is under the load, so no L-section matches it"
         }
         set r_section [expr {1.0 / $g_section}]
