@@ -72,10 +72,7 @@ proc fortank::size {args} {
         error "fortank: $path names the block [dict get $design name], not $name"
     }
     set command "fortank size [relative $path]"
-    set status [catch {run $design $build $jobs} sizes options]
-    if {$status} {
-        return -options $options $sizes
-    }
+    set sizes [run $design $build $jobs]
     file mkdir [file dirname $out] $build
     write_atomic $out [netlist::text $command $design $sizes]
     write_atomic $params [netlist::params $command $design $sizes]

@@ -2,7 +2,7 @@
 # run for each corner point, several at once.
 
 namespace eval operating {
-    # Figures that every run must print, with their scale for the table.
+    # Figures that every run must print
     variable figures {
         id1 gm1 gds1 cgs1 cgd1 vds1 vgs1 vdsat1
         gm2 cdrain2 cgd2 vds2 cnode2 gnode2
@@ -21,7 +21,8 @@ namespace eval operating {
 # the port's rport) hold M1 at RF as the block does, so that the drain node
 # is measured with the same terminations.
 # The core is biased as in the block: the reference branch into Mb, Rbias
-# into M1's gate, the cascode gate on VDD and the tank as a short to VDD. M3
+# into M1's gate, the cascode gate on VDD and the tank as its series
+# resistance to VDD. M3
 # is measured beside it, on with 10 mV across it and off with its gate on VDD.
 # The drain node of M2 is also measured by an AC source at the centre
 # frequency, with M1 under it, because M2's source is no AC ground there.
@@ -139,7 +140,6 @@ proc operating::spiceinit {models} {
 proc operating::run {runs models jobs {progress ""}} {
     variable finished
     variable failures
-    variable pending
     variable results
     set failures {}
     set results [dict create]
