@@ -111,7 +111,7 @@ proc fortank::run {design build jobs} {
     for {set pass 1} {$pass <= 2} {incr pass} {
         # BIAS
         puts "pass $pass of 2: sizing the reference resistor at [dict get $nominal name]"
-        lassign [size::bias $design $models $nominal $devices $folder $jobs] devices
+        lassign [size::bias $design $models $nominal $devices $folder] devices
 
         # OPERATING POINTS
         set runs [dict create]

@@ -4,9 +4,9 @@
 namespace eval operating {
     # Figures that every run must print
     variable figures {
-        id1 gm1 gds1 cgs1 cgd1 vds1 vgs1 vdsat1
-        gm2 cdrain2 cgd2 vds2 cnode2 gnode2
-        idd ron3 coff3 rppd cmim
+        id1 gm1 cgs1 cgd1 vds1 vgs1
+        gm2 cdrain2 cnode2 gnode2
+        idd ron3 coff3 cmim
     }
     variable finished 0
     variable failures {}
@@ -67,9 +67,7 @@ proc operating::deck {point models devices frequency} {
         "xm3off off vdd vdd vdd sg13_lv_pmos w=${w3}u l=${l}u ng=$switch_fingers" \
         "voff off 0 [dict get $point vdd]" \
         "" \
-        "* PASSIVE UNITS" \
-        "vres res 0 1" \
-        "xres res 0 0 rppd w=1u l=4.6u b=0" \
+        "* MIM UNIT" \
         "vcap cap 0 dc 0 ac 1" \
         "xcap cap 0 cap_cmim w=10u l=10u" \
         "" \
@@ -79,23 +77,18 @@ proc operating::deck {point models devices frequency} {
         "* FIGURES" \
         "let id1 = @n.xm1.nsg13_lv_nmos\[ids\]" \
         "let gm1 = @n.xm1.nsg13_lv_nmos\[gm\]" \
-        "let gds1 = @n.xm1.nsg13_lv_nmos\[gds\]" \
         "let cgs1 = @n.xm1.nsg13_lv_nmos\[cgs\] + @n.xm1.nsg13_lv_nmos\[cgsol\]" \
         "let cgd1 = @n.xm1.nsg13_lv_nmos\[cgd\] + @n.xm1.nsg13_lv_nmos\[cgdol\]" \
         "let vds1 = v(d1) - v(s1)" \
         "let vgs1 = v(g1) - v(s1)" \
-        "let vdsat1 = @n.xm1.nsg13_lv_nmos\[vdss\]" \
         "let gm2 = @n.xm2.nsg13_lv_nmos\[gm\]" \
         "let cdrain2 = @n.xm2.nsg13_lv_nmos\[cdd\] + @n.xm2.nsg13_lv_nmos\[cgdol\] + @n.xm2.nsg13_lv_nmos\[cjd\]" \
-        "let cgd2 = @n.xm2.nsg13_lv_nmos\[cgd\] + @n.xm2.nsg13_lv_nmos\[cgdol\]" \
-        "let vds2 = v(d2) - v(d1)" \
         "let idd = -i(vdd)" \
         "let ron3 = 10m / abs(i(vsw))" \
         "let coff3 = @n.xm3off.nsg13_lv_pmos\[cdd\] + @n.xm3off.nsg13_lv_pmos\[cgdol\] + @n.xm3off.nsg13_lv_pmos\[cjd\]" \
-        "print id1 gm1 gds1 cgs1 cgd1 vds1 vgs1 vdsat1" \
-        "print gm2 cdrain2 cgd2 vds2" \
-        "let rppd = 1 / abs(i(vres))" \
-        "print idd ron3 coff3 rppd" \
+        "print id1 gm1 cgs1 cgd1 vds1 vgs1" \
+        "print gm2 cdrain2" \
+        "print idd ron3 coff3" \
         "ac lin 1 1e9 1e9" \
         "let cmim = abs(imag(i(vcap))) / (2 * pi * 1e9)" \
         "print cmim" \

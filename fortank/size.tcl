@@ -2,8 +2,6 @@
 # operating points.
 
 namespace eval size {
-    variable pi [expr {acos(-1)}]
-
     # Fixed step counts of the loops below.
     variable bias_steps 8
     variable match_passes 3
@@ -33,12 +31,6 @@ proc size::rppd {resistance} {
     return [list $width [expr {round($length / 0.01) * 0.01}]]
 }
 
-proc size::rppd_value {width length} {
-    variable rppd_sheet
-    variable rppd_ends
-    return [expr {($rppd_sheet * $length + $rppd_ends) / $width}]
-}
-
 # MIM units for a capacitance: {count side}, square units of equal size.
 proc size::mim {capacitance} {
     variable mim_area
@@ -65,15 +57,10 @@ proc size::mim_value {count side} {
     return [expr {$count * ($mim_area * $side * $side + 4 * $mim_edge * $side)}]
 }
 
-proc size::omega {frequency} {
-    variable pi
-    return [expr {2 * $pi * $frequency}]
-}
-
 # BIAS
 # Length of the reference resistor that gives the input device its drain
 # current at the sizing point, by secant steps on ngspice operating points.
-proc size::bias {design models point devices folder jobs} {
+proc size::bias {design models point devices folder} {
     variable bias_steps
     set target [dict get $design current]
     set ratio [expr {double([dict get $design input_fingers]) / [dict get $design mirror_fingers]}]
@@ -117,7 +104,7 @@ proc size::bias {design models point devices folder jobs} {
 proc size::input_match {design op} {
     variable match_passes
     set frequency [dict get $design centre]
-    set w [omega $frequency]
+    set w [paper::omega $frequency]
     set q [dict get $design inductor_q]
     set lead [expr {[dict get $design lead] * 1e6}]
     set ccoup [dict get $design ccoup]
@@ -159,7 +146,7 @@ proc size::input_match {design op} {
 proc size::tank {design op} {
     variable match_passes
     set frequency [dict get $design centre]
-    set w [omega $frequency]
+    set w [paper::omega $frequency]
     set lead [expr {[dict get $design lead] * 1e6}]
     set load [dict get $design load]
 

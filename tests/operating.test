@@ -129,7 +129,7 @@ proc tool_figures {} {
     dict set devices rbias_w [expr {$width * 1e-6}]
     dict set devices rbias_l [expr {$length * 1e-6}]
     lassign [size::bias $design [dict get [plan] models] [dict get [plan] point] $devices \
-        [file join $::scratch bias] 1] devices results run
+        [file join $::scratch bias]] devices results run
     return [dict get $results $run]
 }
 
