@@ -85,7 +85,7 @@ The tank centre moves by -3.4 to +3.7 %, and most of it is the MIM corner (the k
 
 ## Figures against a second simulation
 
-tests/operating.test compares each kind of figure in the table with a separate ngspice run of its own (tt, 27 C, 1.2 V, M1 at 4.8 mA). The estimates are compared with the netlist that the tool writes into the test's scratch folder, driven at RFIN with 50 ohm at RFOUT.
+tests/operating.test compares each kind of figure in the table with a separate ngspice run of its own (tt, 27 C, 1.2 V, M1 at 4.8 mA). The figures below are the table it printed in the CI run of a clean clone of commit 9136730. The estimates are compared with the netlist that the tool writes into the test's scratch folder, driven at RFIN with 50 ohm at RFOUT.
 
 | figure | tool | second simulation | ratio |
 |---|---|---|---|
@@ -98,6 +98,7 @@ tests/operating.test compares each kind of figure in the table with a separate n
 | M3 off capacitance | 585.5 fF | 585.5 fF | 1.000 |
 | real part of Zin at 10 GHz | 50.0 ohm | 44.8 ohm | 1.116 |
 | tank centre | 9.997 GHz | 9.969 GHz | 1.003 |
+| supply current | 5.037 mA | 5.036 mA | 1.000 |
 
 Leaving out cgsol, the Miller factor or its sign misses the AC gate capacitance by 23 to 50 %, so the comparison has teeth. The real part is outside its 10 % bound and is a listed miss. The paper's equation leaves out the feedback of the resonant drain through the cascode. The block read 48.2 ohm before the tool took the output coil's capacitance into the tank and 44.8 ohm after, with the same input network. Refinement of Ls on the simulated real part is to close it.
 
