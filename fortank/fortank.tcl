@@ -6,7 +6,7 @@ namespace eval fortank {
     variable here [file dirname [file normalize [info script]]]
 }
 
-foreach part {spiral synthesis limits design operating paper worst size netlist} {
+foreach part {spiral synthesis limits design operating paper worst size netlist report} {
     source [file join $fortank::here $part.tcl]
 }
 
@@ -273,8 +273,13 @@ proc fortank::main {argv} {
         size {
             size {*}[lrange $argv 1 end]
         }
+        report {
+            variable root
+            puts -nonewline [::report::main $root {*}[lrange $argv 1 end]]
+        }
         help - "" {
             puts "usage: fortank size DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\]"
+            puts $::report::usage
         }
         default {
             error "fortank: unknown command '$command' (try fortank help)"

@@ -1,9 +1,10 @@
 # Corners and corner points of a signoff limits file.
 #
-# Only the part of TOML that a limits file uses is read: [[table]] headers,
-# key = value with strings, numbers, booleans, arrays and inline tables, and
-# comments. Any other line is refused, so a limits file that this reader does
-# not understand stops the sizing instead of losing a corner.
+# Only the part of TOML that a limits or signoff configuration file uses is
+# read: [[table]] and [table] headers, key = value with strings, numbers,
+# booleans, arrays and inline tables, and comments. Any other line is
+# refused, so a file that this reader does not understand stops the sizing
+# instead of losing a corner.
 
 namespace eval limits {}
 
@@ -20,9 +21,10 @@ proc limits::tables {path} {
 }
 
 # Returns a dict of table name -> list of tables (each a dict), plus the
-# top-level keys under the name "".
+# top-level keys under the name "". A [table] is a list of one.
 proc limits::parse {text {source limits}} {
     set tables [dict create "" [list [dict create]]]
+    set single {}
     set current ""
     set number 0
     foreach line [split $text \n] {
@@ -32,7 +34,19 @@ proc limits::parse {text {source limits}} {
             continue
         }
         if {[regexp {^\[\[\s*([A-Za-z_][A-Za-z0-9_]*)\s*\]\]$} $body -> name]} {
+            if {$name in $single} {
+                error "$source: line $number repeats the table $name as an array"
+            }
             dict lappend tables $name [dict create]
+            set current $name
+            continue
+        }
+        if {[regexp {^\[\s*([A-Za-z_][A-Za-z0-9_]*)\s*\]$} $body -> name]} {
+            if {[dict exists $tables $name]} {
+                error "$source: line $number defines the table $name twice"
+            }
+            dict set tables $name [list [dict create]]
+            lappend single $name
             set current $name
             continue
         }

@@ -21,6 +21,8 @@ On a fresh machine:
 
 `bin/fortank size DESIGN [--jobs N] [--out NETLIST] [--build FOLDER]` sizes a block from its design file. It takes the corners from the locked limits file that the design names, runs an ngspice operating point of the devices in their drawn form at every corner, temperature and supply (27 points for LNA10G, one thread a run, each in its own folder under build/lna10g/op), sizes the input match, the tank and the output match from the paper's equations at the tt corner, turns each inductance into a spiral of a class that the leaf work proved, and writes netlist/lna10g.spice (committed) and build/lna10g/params.tcl for the layout. It prints the operating points of all 27 points and names the worst point of each quantity. A run that fails (a design file it cannot read, a kit or model file that is missing, an ngspice run that crashes) exits non-zero and leaves no netlist. The note "Sizing of LNA10G" (under doc/) gives the design and its figures.
 
+`bin/fortank report [RUN] [--limits FILE] [--config FILE]` prints the figures of a sign-off run, without a verdict. RUN is the run's folder (default build/signoff/lna10g, holding spec/values.csv, or values.csv when copied, beside report.json) or a values.csv itself. Rows and limits come from the locked limits file (default signoff/lna10g.limits.toml) and our own rows from the configuration (default signoff/lna10g.toml). Each row is printed with its worst point or sample (by the sizing's worst-corner code), its limit, its margin in the row's unit (positive inside the limit) and its count of points, for each netlist of the run apart. For every row with an ideal-supply twin (s21 and s21_ideal, s11, nf, bw_ratio) the supply loss follows, which is how much worse the row is than the ideal figure at the same point, at the row's worst point and where it is largest. A row without values is printed as not measured with the reason from report.json. A missing file or column, an unknown row, a garbled number and a value missing where another row of the same bench and sweep has one stop the command with a non-zero exit, as does a row with both a min and a max or a statistic.
+
 ## Sign-off
 
 Sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff run signoff/leaves.toml` judges the leaf cells: DRC and LVS with the kit's decks, extraction, the benches over the tt, ss and ff corners, and the planted faults under tests/faults/. `signoff run signoff/lna10g.toml` judges LNA10G against its specification. Until its benches and layout exist it ends in SIGNOFF OPEN, because every row of the specification is still on the pending list, and it runs the block's planted fault in the match equation. Items not met yet are listed in signoff/pending with their reason, and CI prints that list.
