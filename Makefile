@@ -22,9 +22,9 @@ EXTRACTED := $(COILED:%=build/extract/%.spice)
 # Each step prints its time, so that CI shows where the minutes go.
 timed = start=$$(date +%s); $(2); status=$$?; echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all size leaves signoff-leaves signoff-block tests check clean em em-mesh em-compare
+.PHONY: all size leaves signoff-leaves signoff-block report tests check clean em em-mesh em-compare
 .SECONDARY:
-all: size signoff-leaves signoff-block
+all: size signoff-leaves signoff-block report
 
 # SIZING
 # Writes netlist/$(BLOCK).spice, which is committed, and build/$(BLOCK)/params.tcl.
@@ -54,6 +54,10 @@ signoff-leaves: leaves
 signoff-block:
 	@$(call timed,signoff $(BLOCK),signoff run signoff/$(BLOCK).toml)
 
+# The block's figures by row, with the loss of the supply impedance.
+report:
+	@bin/fortank report build/signoff/$(BLOCK)
+
 tests:
 	@$(call timed,unit tests,tclsh tests/all.tcl)
 
@@ -62,6 +66,7 @@ check: tools
 	@$(MAKE) --no-print-directory tests
 	@$(MAKE) --no-print-directory signoff-leaves
 	@$(MAKE) --no-print-directory signoff-block
+	@$(MAKE) --no-print-directory report
 
 # TOOLS
 # The EDA tools come with the machine. tclsh and GNU patch (which signoff uses
