@@ -70,7 +70,9 @@ check: tools
 
 # TOOLS
 # The EDA tools come with the machine. tclsh and GNU patch (which signoff uses
-# to plant faults) are Debian's and are installed where missing.
+# to plant faults) are Debian's and are installed where missing, and
+# scikit-rf, which recomputes K and B1 in the tests, comes from PyPI.
+SKRF_VERSION := 2.3.0
 .PHONY: tools
 tools:
 	@for tool in magic ngspice klayout signoff; do \
@@ -80,6 +82,9 @@ tools:
 	  [ -z "$$missing" ] || { apt-get update -q && apt-get install -y -q $$missing; } \
 	  || { echo "could not install$$missing"; exit 1; }
 	@$(PYTHON) -c "import klayout.db" || { echo "missing: the klayout module in $(PYTHON)"; exit 1; }
+	@$(PYTHON) -c "import skrf, sys; sys.exit(skrf.__version__ != '$(SKRF_VERSION)')" 2>/dev/null \
+	  || $(PYTHON) -m pip install -q scikit-rf==$(SKRF_VERSION) \
+	  || { echo "could not install scikit-rf $(SKRF_VERSION) into $(PYTHON)"; exit 1; }
 
 # FIELD SOLVE
 # Outside CI. Palace, gds2palace and scikit-rf are installed from the registry

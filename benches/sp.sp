@@ -65,7 +65,8 @@ foreach supply ideal supplied
     let inband = (f ge fband_low * (1 - 1e-9)) and (f le fband_high * (1 + 1e-9))
     let bandpoints = mean(inband) * n
     if bandpoints < 81
-      let error_fewer_than_81_points_in_band = no_such_vector
+      echo "Error: fewer than 81 points from 9 to 11 GHz"
+      quit 1
     end
     let s11worst = vecmax(db(s_1_1) * inband - 1000 * (1 - inband))
     let icentre = 0
@@ -77,15 +78,17 @@ foreach supply ideal supplied
       let i = i + 1
     end
     if abs(f[icentre] - fcentre) > 1
-      let error_centre_not_on_grid = no_such_vector
+      echo "Error: 10 GHz is not on the sweep's grid"
+      quit 1
     end
     let s21c = s21db[icentre]
     let s12c = db(s_1_2)[icentre]
     let s22c = db(s_2_2)[icentre]
 
     * BANDWIDTH
-    * The -3 dB edges are the nearest crossings on each side of the S21 peak,
-    * interpolated between points. An edge that is not found voids the run.
+    * The -3 dB (half-power) edges are the nearest crossings on each side of
+    * the S21 peak, interpolated between points. An edge that is not found
+    * ends the run with an error and no figure.
     let ipeak = 0
     let i = 1
     while i < n
@@ -94,7 +97,7 @@ foreach supply ideal supplied
       end
       let i = i + 1
     end
-    let level3 = s21db[ipeak] - 3
+    let level3 = s21db[ipeak] - 10 * log10(2)
     let ilow = ipeak
     while ilow > 0
       if s21db[ilow] < level3
@@ -103,7 +106,8 @@ foreach supply ideal supplied
       let ilow = ilow - 1
     end
     if s21db[ilow] >= level3
-      let error_no_lower_3db_edge = no_such_vector
+      echo "Error: no lower -3 dB edge of S21 in $mode mode with the $supply supply"
+      quit 1
     end
     let ihigh = ipeak
     while ihigh < n - 1
@@ -113,7 +117,8 @@ foreach supply ideal supplied
       let ihigh = ihigh + 1
     end
     if s21db[ihigh] >= level3
-      let error_no_upper_3db_edge = no_such_vector
+      echo "Error: no upper -3 dB edge of S21 in $mode mode with the $supply supply"
+      quit 1
     end
     let flow = f[ilow] + (level3 - s21db[ilow]) * (f[ilow + 1] - f[ilow]) / (s21db[ilow + 1] - s21db[ilow])
     let fhigh = f[ihigh - 1] + (level3 - s21db[ihigh - 1]) * (f[ihigh] - f[ihigh - 1]) / (s21db[ihigh] - s21db[ihigh - 1])
