@@ -537,8 +537,13 @@ proc report::table {lines} {
     return $text
 }
 
+# Up to three tied points are named, and a longer tie is counted.
 proc report::at {point ties} {
-    if {[llength $ties]} {
+    set count [llength $ties]
+    if {$count > 3} {
+        return "$point (tied with $count other points)"
+    }
+    if {$count} {
         return "$point (tied with [join $ties {, }])"
     }
     return $point

@@ -133,6 +133,10 @@ test report-3.5 {a tie names the first point and lists the other} -body {
     list [figure $figures gain point] [figure $figures gain ties]
 } -result {b c}
 
+test report-3.5a {three tied points are named and four are counted} -body {
+    list [report::at a {b c d}] [report::at a {b c d e}]
+} -result {{a (tied with b, c, d)} {a (tied with 4 other points)}}
+
 test report-3.6 {mismatch samples name their worst sample} -body {
     lassign [small_report "refl,tt sample 1,-11.0,dB,x\nrefl,tt sample 2,-10.2,dB,x\nrefl,tt sample 3,-10.9,dB,x"] figures
     list [figure $figures refl point] [figure $figures refl count]
