@@ -50,7 +50,7 @@ Fortank sizes LNA10G from the paper's equations and ngspice operating points
 at the 27 corner points (note "Sizing of LNA10G"). The findings that bear on
 the sizing are covered as follows, from ``fortank size designs/lna10g.tcl`` on
 commit e0e8ad9 and its unit tests. The rows of the specification are judged
-by the benches, which are not written yet.
+by the benches (section below).
 
 ==  ==========================================  ===============  ==========================================
 #   finding                                     state            what covers it
@@ -62,10 +62,11 @@ by the benches, which are not written yet.
                                                                  on the planted swap (signoff faults)
 2   Ctank outside the Rtank loop                netlist fixed    Ctank from the drain to VDD, checked by
                                                                  tests/fortank.test; Rtank starts from the
-                                                                 wide-mode Q, bw_ratio needs the benches
+                                                                 wide-mode Q; bw_ratio 1.248 at ff, 125 C,
+                                                                 1.08 V, missed, for the closure
 6   no supply bypass                            in the netlist   20 pF with 2 ohm from VDD to VSS, 2 kohm and
-                                                                 2 pF on M2's gate; stability needs the
-                                                                 benches
+                                                                 2 pF on M2's gate; stable with up to 1 nH
+                                                                 in the supply (section below)
 8   junction capacitance of repeated fingers    netlist fixed    one instance per transistor with w and ng,
                                                                  and the operating points in that form
 ==  ==========================================  ===============  ==========================================
@@ -83,11 +84,11 @@ far as the parts that exist allow.
     no simulation
 2   wiring inductance is left out of Ls         fixed for the    both leads in the spiral model; our
                                                 spiral leads     extraction reads the drawn leads
-3   gain, match, noise and bandwidth use an     not built yet    rule below; needs the benches
-    ideal VDD
+3   gain, match, noise and bandwidth use an     fixed            both supplies in the sp and noise
+    ideal VDD                                                    benches, section below
 4   inductor loss does not change with          fixed            inductor2 series R with tc1 = 3.8e-3
     temperature
-5   K and B1 can pass on a block that           not built yet    rule below; needs the benches
+5   K and B1 can pass on a block that           covered          pole test, section below
     oscillates inside
 ==  ==========================================  ===============  ==========================================
 
@@ -106,9 +107,9 @@ far as the parts that exist allow.
    are not drawn yet, so their inductance must be added from the drawing when
    they are.
 
-3. Supply impedance in the gain rows. The sp and noise benches must run with
-   the ideal supply and with 1 nH and 0.2 ohm, and report the worse of s21,
-   s11, nf and bw_ratio, as for K and B1. The benches are not written yet.
+3. Supply impedance in the gain rows. The sp and noise benches run with the
+   ideal supply and with 1 nH and 0.2 ohm, and report the worse of s21, s11,
+   nf and bw_ratio, as for K and B1.
 
 4. Coil loss with temperature. The series R of inductor2 is stated for Q = 10
    at 10 GHz and 27 C and carries TopMetal2's tc1 of 3.8e-3 per kelvin (TC1RSTM2
@@ -119,12 +120,50 @@ far as the parts that exist allow.
    38 % assumed aluminium's 0.39 % per kelvin; the kit's figure gives 37 %.
 
 5. Oscillation behind K and B1. At every point, in both modes and with both
-   supplies, the stability bench must test for right-half-plane poles by AC
-   injection at M2's gate and at the inner VDD node, and fail the stability
-   figures where it finds one. The benches are not written yet.
+   supplies, the pole bench tests for right-half-plane poles by AC injection
+   at M2's gate and at the inner VDD node, and a goal fails the run where it
+   finds one.
 
-The locked pending list takes no new rows other than 'tool:' rows, so cases
-1, 3 and 5 are kept open here until their parts are built.
+The locked pending list takes no new rows other than 'tool:' rows, so case 1
+is kept open here until the layout is placed.
+
+Benches of the block
+--------------------
+
+The benches are written (note "Benches of LNA10G"), and every row is judged
+on the schematic at the 27 points by ``signoff run signoff/lna10g.toml`` on
+commit bc33a6d. The findings and cases that they bear on are covered as
+follows.
+
+==  ==========================================  ===============  ==========================================
+#   finding or case                             state            what covers it
+==  ==========================================  ===============  ==========================================
+5   NF source not at 290 K                      fixed            noiseless source and load, NF referred to
+                                                                 290 K; a through reads 0.000 dB and a 6 dB
+                                                                 pad 6.133 dB (tests/test_benches.py)
+6   stability only on an ideal supply           covered          K, B1 and the pole test with an ideal
+                                                                 supply and with 1 nH and 0.2 ohm; the
+                                                                 supply study below
+10  p1db does not fit the CI time               covered          six 5 ns transients from -19 to -9 dBm,
+                                                                 2.1 s a corner on the schematic
+3   gain, match, noise and bandwidth use an     fixed            s21, s11, nf and bw_ratio are the worse of
+    ideal VDD (second review)                                    both supplies; 1 nH and 0.2 ohm cost at
+                                                                 most 0.15 dB of S21
+5   K and B1 can pass on a block that           covered          own pole row with a goal at every point,
+    oscillates inside (second review)                            both modes, both supplies; planted fault
+                                                                 tank_negative_resistance caught
+==  ==========================================  ===============  ==========================================
+
+``studies/supply/run.sh`` on commit bc33a6d ran the sp and pole benches at
+all 27 points with 0.2, 0.5 and 1 nH (and 0.2 ohm) in the supply, and the
+benches' ideal runs stand for 0 nH. Every case gave K above 1 (least 3.09 in
+narrow mode and 3.95 in wide mode, at ff, -40 C, 1.32 V), B1 above 0 (least
+4.4e-6 at 0.1 GHz) and no right-half-plane pole at M2's gate or the inner VDD
+node. The failing case of finding 6 (K of -0.90 with 0.2 nH) was a stand-in
+without the bypass. The block's own netlist has the damped bypass and the
+cascode gate's RC feed, and a copy of it without both, run once with 1 nH,
+still had no right-half-plane pole with 50 ohm ports (least damping 0.045 at
+4.69 GHz).
 
 Field solve of the spirals
 --------------------------

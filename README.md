@@ -2,7 +2,7 @@
 
 Fortank sizes tuned cascode LNAs on the IHP SG13G2 PDK and carries them to a signed-off layout. It sizes from the equations of "A power efficient bandwidth regulation technique for a low-noise high-gain RF wideband amplifier" and from ngspice operating points, writes the SPICE netlist, and drives a Magic Tcl layout generator that tiles our own leaf cells. The first block is LNA10G, a single-stage inductively degenerated cascode LNA centred at 10 GHz.
 
-The sizing tool (bin/fortank, the Tcl package under fortank/) writes the schematic netlist of LNA10G from its design file, designs/lna10g.tcl. The block is not laid out yet. Its leaf cells are, each on a test cell with a hand-written schematic, a short bench and our own extraction where Magic cannot serve.
+The sizing tool (bin/fortank, the Tcl package under fortank/) writes the schematic netlist of LNA10G from its design file, designs/lna10g.tcl, and the block's benches judge it against its specification at every corner point. The block is not laid out yet. Its leaf cells are, each on a test cell with a hand-written schematic, a short bench and our own extraction where Magic cannot serve.
 
 ## Commands
 
@@ -10,8 +10,8 @@ On a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default design: sizes LNA10G (`fortank size designs/lna10g.tcl`), builds every leaf test cell and runs the sign-off of the leaves and of the block |
-| `make check` | installs what is missing, builds the test cells, runs the unit tests and the whole sign-off of the leaves and of the block |
+| `make` | the main job on the default design: sizes LNA10G (`fortank size designs/lna10g.tcl`), builds every leaf test cell, runs the sign-off of the leaves and of the block and prints `fortank report` of the block |
+| `make check` | installs what is missing, builds the test cells, runs the unit tests and the whole sign-off of the leaves and of the block, and prints `fortank report` of the block |
 
 `make size` runs the sizing alone, `make leaves` builds the layouts (build/gds/) and our own extractions of the spiral cells (build/extract/) alone, and `make tests` runs the unit tests alone (`tclsh tests/all.tcl`, which ends with a line of passed and failed cases). `JOBS` sets how many ngspice runs go at once (default: every core) and `DESIGN` the design file.
 
@@ -25,13 +25,24 @@ On a fresh machine:
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff run signoff/leaves.toml` judges the leaf cells: DRC and LVS with the kit's decks, extraction, the benches over the tt, ss and ff corners, and the planted faults under tests/faults/. `signoff run signoff/lna10g.toml` judges LNA10G against its specification. Until its benches and layout exist it ends in SIGNOFF OPEN, because every row of the specification is still on the pending list, and it runs the block's planted fault in the match equation. Items not met yet are listed in signoff/pending with their reason, and CI prints that list.
+Sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff run signoff/leaves.toml` judges the leaf cells: DRC and LVS with the kit's decks, extraction, the benches over the tt, ss and ff corners, and the planted faults under tests/faults/. `signoff run signoff/lna10g.toml` judges LNA10G against its specification on the schematic until the layout exists, and runs the block's planted faults. Until then it ends in SIGNOFF OPEN at best, because every row after extraction is still on the pending list. Items not met yet are listed in signoff/pending with their reason, and CI prints that list.
 
 signoff/lna10g.limits.toml and signoff/pending are copies of the locked specification of LNA10G and are never edited here, apart from dropping or narrowing pending rows as they are met.
 
+## Benches
+
+| bench | deck | figures |
+|---|---|---|
+| sp | benches/sp.sp | supply current, S21, S11 (worst from 9 to 11 GHz), S22, S12, bandwidth ratio, least K and B1 of both modes, each the worse of an ideal supply and 1 nH with 0.2 ohm, and a Touchstone file of each mode and supply |
+| noise | benches/noise.sp | NF at 10 GHz with a noiseless source and load, referred to 290 K |
+| p1db | benches/p1db.sp | input 1 dB compression from six 5 ns transients at 10 GHz |
+| poles | benches/poles.sp, benches/poles.py | right-half-plane poles seen at M2's gate and the inner VDD node, both modes, both supplies (our own row, gated by a goal) |
+
+The note "Benches of LNA10G" (under doc/) gives their methods, their checks and the block's figures. `studies/supply/run.sh` runs the sp and pole benches with 0.2, 0.5 and 1 nH in the supply at every corner point, and `studies/noise_load/run.sh` shows what a noisy load would add to the NF. Both run outside CI.
+
 ## Tools
 
-Magic, ngspice, KLayout with its Python module, tclsh (8.6) and the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk) come with the machine, as does `signoff`. `make check` stops with a clear message when one of them is missing.
+Magic, ngspice, KLayout with its Python module, tclsh (8.6) and the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk) come with the machine, as does `signoff`. `make check` stops with a clear message when one of them is missing. It installs scikit-rf 2.3.0 from PyPI into the Python that runs the tests ($PYTHON_EXE), which recomputes K and B1 from the bench's Touchstone files.
 
 ## Leaf cells
 

@@ -1,0 +1,151 @@
+# Benches of LNA10G
+
+LNA10G is judged by four ngspice benches under benches/, which `signoff run signoff/lna10g.toml` runs at every corner point of the specification (tt, ss and ff, each at -40, 27 and 125 C and at 1.08, 1.2 and 1.32 V) and over 30 mismatch samples at tt. Each deck instantiates the block as `xdut rfin rfout wide vdd_in 0 lna10g`, takes its supply from `{vdd}` and prints its figures as `name = value`. signoff supplies the models, the temperature, the supply and the netlist. Every figure below comes from `signoff run signoff/lna10g.toml` on commit bc33a6d, on the schematic (netlist/lna10g.spice as written by the sizing core), unless another run is named.
+
+| bench | deck | figures | rows |
+|---|---|---|---|
+| sp | benches/sp.sp | idd_ma, s21_db, s11_db, s22_db, s12_db, bw_ratio, k_narrow, b1_narrow, k_wide, b1_wide, and the ideal-supply figures s21_ideal_db, s11_ideal_db, bw_ratio_ideal | s21, s11, idd, bw_ratio, K and B1 of both modes, both mismatch rows, s22, s12 |
+| noise | benches/noise.sp | nf_db, nf_ideal_db | nf |
+| p1db | benches/p1db.sp | ip1db_dbm, with the small-signal gain and the gain at each level | ip1db |
+| poles | benches/poles.sp with benches/poles.py | rhp_poles, the count of each case, the least damping | poles (our own) |
+
+## Supply and mode
+
+The sp, noise and pole benches run every point twice, once with an ideal supply and once with 1 nH and 0.2 ohm in series with VDD. Both come from one netlist. A resistor `rideal` across the supply impedance is 1 uohm for the ideal run and is altered to 1 Tohm for the supplied one. Each figure of a row is the worse of the two, because the ideal source shorts the on-chip bypass and would hide its loss. WIDE is driven by a source that the control script sets to 0 V (narrow mode) and then to the operating point's VDD (wide mode), so both modes come from one run.
+
+## S-parameters
+
+The sp bench sweeps 0.1 to 30 GHz in 25 MHz steps (1197 points), so 9, 10 and 11 GHz lie on the grid and the band holds 81 points with both edges. The bench stops with an error if it finds fewer than 81 points in the band or no point at 10 GHz.
+
+- idd_ma is the supply current of the operating point, the largest of both modes and both supplies.
+- s21_db, s22_db and s12_db are read at 10 GHz and s11_db is the worst point from 9 to 11 GHz, all in narrow mode.
+- K = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|) and B1 = 1 + |S11|^2 - |S22|^2 - |D|^2 with D = S11 S22 - S12 S21, each the least over the whole sweep.
+- The bandwidth of each mode lies between the half-power crossings of S21 nearest to its peak on either side, each interpolated linearly in dB between two points. A crossing that is not found ends the run with a named error and prints no figure. bw_ratio is the wide bandwidth over the narrow one.
+- The bench writes lna10g_MODE_SUPPLY.s2p for both modes and both supplies.
+
+Note that `meas sp ... when` crashed ngspice 45 with a segmentation fault in our first trial of this bench, so peaks and crossings are found by loops over the vectors.
+
+## Noise
+
+The noise bench runs `.noise` at 10 GHz in narrow mode, from a 50 ohm source into a 50 ohm load. The source, the load and the supply's 0.2 ohm are noiseless (`noisy=0`), so the input-referred density Nadded that ngspice gives is the block's own. NF = 10 log10(1 + Nadded / (4 k T0 R)) with T0 = 290 K and R = 50 ohm.
+
+The load's noise is no part of the block's noise figure, and leaving it in would read high. `studies/noise_load/run.sh` runs the bench with a noisy load beside the bench as it stands:
+
+| point | nf_ideal_db, noiseless load | nf_ideal_db, noisy load |
+|---|---|---|
+| tt, 27 C, 1.2 V | 1.771 | 2.017 |
+| ss, 125 C, 1.08 V | 3.062 | 3.797 |
+
+## Compression
+
+The p1db bench runs six transients of 5 ns each from the operating point, at available input powers of -19 to -9 dBm in 2 dB steps, in narrow mode with the ideal supply. The source is a 10 GHz sine behind 50 ohm and the load is 50 ohm. The fundamental at RFOUT is a DFT over the last 10 periods of each transient, resampled at a hundredth of a period. The small-signal reference is an AC run at 10 GHz. The first level whose gain is 1 dB or more below it is taken, and the gain ratio is interpolated linearly in input power (mW) between it and the level below, which is exact for third-order compression.
+
+- A block that is already 1 dB down at -19 dBm has no bracket, and the run ends with a named error.
+- A block that has not compressed by -9 dBm prints -9 dBm with ip1db_lower_bound = 1. The figure is then a measured lower bound and never exceeds what was simulated.
+- Against 40 ns transients the 5 ns figure is 0.016 to 0.032 dB low on the schematic, and against a step eight times finer the step of a hundredth of a period reads 0.015 dB low at ff, 0.03 dB at tt and 0.15 dB at ss. These trials were run once outside the bench.
+
+| corner | ip1db_dbm | small-signal gain (dB) | gain at -19 / -17 / -15 / -13 / -11 / -9 dBm (dB) |
+|---|---|---|---|
+| tt | -15.14 | 12.75 | 12.49 / 12.22 / 11.71 / 10.95 / 10.00 / 8.85 |
+| ss | -11.89 | 8.75 | 8.61 / 8.50 / 8.32 / 8.01 / 7.48 / 6.69 |
+| ff | -16.26 | 14.33 | 13.98 / 13.55 / 12.86 / 11.96 / 10.84 / 9.52 |
+
+The stretch row (-15 dBm or more) is met at ss and missed at tt and ff.
+
+## Poles
+
+K and B1 hold only where the block has no pole in the right half-plane with its ports terminated. The pole bench terminates both ports in 50 ohm and injects a 1 A AC current at M2's gate (the inner net `xdut.gate2`) and at the inner VDD node, in both modes and with both supplies, from 10 MHz to 100 GHz at 200 points a decade. With the ideal supply the inner VDD node is held by the source, so there the bench drives 1 V in series with the supply and reads the admittance, whose poles are the same natural frequencies.
+
+benches/poles.py fits each of the eight driving-point responses with a rational function by relaxed vector fitting. The order rises from 8 poles until the fit reaches 1e-8 relative rms error, and the fit is repeated with 8 more poles, which must give the same count. A pole whose term stays below 1e-6 of the response over the whole sweep is taken as cancelled by a zero. A pole closer to the axis than a damping ratio of 1e-4 is undecided and fails the run, as does a missing or garbled file or a fit that does not converge. rhp_poles counts the remaining poles right of the axis, a complex pair as two.
+
+- Only modes seen from M2's gate or VDD are tested. A mode that cancels at both nodes, or adds less than 1e-6 to both responses, is missed.
+- Poles above 100 GHz are not counted, because neither the transistor model nor the spiral model holds there.
+- The test is small-signal, around the operating point. It says nothing about start-up or large-signal behaviour.
+
+The row is our own and is a stretch row, so that it needs no pending row before the layout exists. A goal on its schematic figure (at most 0) gates it. signoff lets neither a stretch row nor a goal catch a fault, so the planted fault tank_negative_resistance (-200 ohm from M2's drain to VDD) is caught by the pole test's own case on the block's netlist. The block has no right-half-plane pole at any of the 27 points. Its least damping ratio is 0.0748 (ff, -40 C, 1.32 V), and 0.0865 at 9.92 GHz at tt, 27 C, 1.2 V.
+
+A short transient that starts from a kick (1 mA for 15 ps into M2's gate, 1.5 ns, tt, 27 C, 1.2 V, narrow mode, 1 nH supply) agrees with the fit (tests/test_poles.py):
+
+| circuit | fit | transient |
+|---|---|---|
+| the block | no pole right of the axis, 9.916 GHz at -5.41 per ns | decays, 9.951 GHz at -5.50 per ns |
+| the block with -200 ohm across the tank | 8 poles right of the axis, 9.981 GHz at +1.449 per ns | grows, 9.980 GHz at +1.453 per ns |
+
+A copy of the block without the supply bypass and the cascode gate's RC, run once with 1 nH in the supply and not kept as a test, has no right-half-plane pole with 50 ohm ports (least damping 0.045 at 4.69 GHz), and its kick decays. The K of -0.92 that the design review found on a stand-in without bypass says that some terminations could make it oscillate, not that 50 ohm ports do.
+
+## Checks of the benches
+
+| check | where | result |
+|---|---|---|
+| NF of a plain through | tests/test_benches.py | 0.000 dB (0.00 +/- 0.01 asked) |
+| NF of a matched 6 dB T pad at 27 C | tests/test_benches.py | 6.1331 dB, hand 6.1331 dB (6.13 +/- 0.05 asked) |
+| worse of the two supplies, in both orders, for nf_db, s21_db, s11_db, s22_db, s12_db, bw_ratio, K and B1 of both modes, and the largest idd of four | tests/test_benches.py, two stand-ins whose shunt legs return to VDD | every figure picked correctly in both orders |
+| half-power bandwidth of a shunt RLC, (G + Gp) / (2 pi C), and its wide-mode ratio | tests/test_benches.py | ratio 1.39999 against 1.4 |
+| worst S11 at the 9 and 11 GHz edges, and a missing -3 dB edge | tests/test_benches.py | read at both edges; a missing edge ends the run with a named error and no bw_ratio |
+| K and B1 recomputed with scikit-rf from the bench's Touchstone files at tt, 27 C, 1.2 V | tests/test_stability.py | least K within 1e-6 relative in all four runs; least B1 7.125e-6 against the bench's 7.205e-6 |
+| ip1db of cubic stand-ins against hand figures | tests/test_p1db.py | within 0.01 dB (-12.37, -15.30, -14.70 dBm) |
+| the pole fit on known rational functions, and a kick on the block and on an unstable copy | tests/test_poles.py | as in the table above |
+
+The least B1 sits near 0.1 GHz, where it is a difference of terms close to 1. The Touchstone file carries seven significant digits, which leave 2.0e-7 of uncertainty there, so the 1 % comparison fails by 1.1 % and is a listed miss (test_least_b1_narrow and test_least_b1_wide). The difference found (8.0e-8) lies within those digits, which test_least_b1_within_touchstone_digits checks.
+
+## Against the sizing core's runs
+
+On the committed netlist the ideal-supply figures agree with the two points that the sizing core's quick bench gave:
+
+| point | figure | sizing core | bench | difference |
+|---|---|---|---|---|
+| tt, 27 C, 1.2 V | idd_ma | 5.04 | 5.036 | 0.1 % |
+| | s21_ideal_db | 12.75 | 12.753 | 0.003 dB |
+| | s11_ideal_db | -9.08 | -9.077 | 0.003 dB |
+| | bw_ratio_ideal | 1.327 | 1.330 | 0.2 % |
+| | least K | 4.26 | 4.262 | |
+| | nf_ideal_db | 2.02 | 1.771 | load noise, see below |
+| ss, 125 C, 1.08 V | idd_ma | 3.45 | 3.451 | 0.0 % |
+| | s21_ideal_db | 8.75 | 8.752 | 0.002 dB |
+| | s11_ideal_db | -8.54 | -8.538 | 0.002 dB |
+| | bw_ratio_ideal | 1.279 | 1.278 | 0.1 % |
+| | least K | 6.52 | 6.515 | |
+| | nf_ideal_db | 3.80 | 3.062 | load noise, see below |
+
+The NF differs by 0.25 and 0.74 dB, past the 0.1 dB asked. The sizing core's bench left its 50 ohm load noisy at the circuit temperature. With the load made noisy our bench gives 2.017 and 3.797 dB (section Noise), within 0.003 dB of its figures, so the difference is the load's noise and our bench's figure is the block's.
+
+## Supply impedance
+
+`studies/supply/run.sh` runs the sp and pole benches at every one of the 27 points with 0.2, 0.5 and 1 nH (and 0.2 ohm) in series with VDD, on commit bc33a6d. The benches' ideal runs stand for 0 nH.
+
+| supply nH | mode | least K | at | least B1 | right-half-plane poles |
+|---|---|---|---|---|---|
+| 0 | narrow | 3.095 | ff, -40 C, 1.32 V | 4.37e-6 | 0 |
+| 0 | wide | 3.949 | ff, -40 C, 1.32 V | 4.37e-6 | 0 |
+| 0.2 | narrow | 3.097 | ff, -40 C, 1.32 V | 4.37e-6 | 0 |
+| 0.2 | wide | 4.144 | ff, -40 C, 1.32 V | 4.37e-6 | 0 |
+| 0.5 | narrow | 3.097 | ff, -40 C, 1.32 V | 4.37e-6 | 0 |
+| 0.5 | wide | 4.142 | ff, -40 C, 1.32 V | 4.37e-6 | 0 |
+| 1 | narrow | 3.097 | ff, -40 C, 1.32 V | 4.37e-6 | 0 |
+| 1 | wide | 4.141 | ff, -40 C, 1.32 V | 4.37e-6 | 0 |
+
+The least B1 lies at 0.1 GHz at every inductance. 1 nH and 0.2 ohm cost at most 0.15 dB of S21 (ff, -40 C, 1.32 V) and 0.04 dB at ss, 125 C, 1.08 V, 0.009 of bandwidth ratio and 0.006 dB of NF (`fortank report`).
+
+## Figures on the first netlist
+
+| row | worst | at | limit | state on the schematic |
+|---|---|---|---|---|
+| s21 | 8.71 dB | ss, 125 C, 1.08 V | 8 dB or more | met |
+| s11 | -8.37 dB | ff, 125 C, 1.08 V | -10 dB or less | missed at all 27 points |
+| nf | 3.07 dB | ss, 125 C, 1.08 V | 4.5 dB or less | met |
+| idd | 7.46 mA | ff, 125 C, 1.32 V | 8 mA or less | met |
+| bw_ratio | 1.248 | ff, 125 C, 1.08 V | 1.25 or more | missed at that point alone (1.253 with the ideal supply) |
+| k_narrow, k_wide | 3.09, 3.95 | ff, -40 C, 1.32 V | 1 or more | met |
+| b1_narrow, b1_wide | 4.4e-6 | ff, -40 C, 1.32 V | 0 or more | met |
+| s21_mismatch | 12.55 dB | tt, sample 7 | 8 dB or more | met |
+| s11_mismatch | -8.72 dB | tt, sample 16 | -10 dB or less | missed |
+| s22 (stretch) | -5.65 dB | ff, 125 C, 1.08 V | -10 dB or less | missed at 21 points |
+| s12 (stretch) | -31.98 dB | ff, 125 C, 1.08 V | -25 dB or less | met |
+| ip1db (stretch) | -16.26 dBm | ff | -15 dBm or more | missed at tt and ff |
+| poles (own) | 0 | every point | 0 | met |
+
+The missed rows stay in signoff/pending with these figures until the schematic closure centres the match and sets Rtank and M3.
+
+## Run time
+
+On this machine (8 cores), one point on one core takes 1.9 s for sp, 0.6 s for noise, about 2.1 s a corner for p1db and about 4.3 s for poles, of which 4 s is the fit. The whole `signoff run signoff/lna10g.toml` took 45 s on six cores. CI (`HOME=$(mktemp -d) bash .ci/run` on a clean clone of bc33a6d, held to two cores with taskset) took 242 s in all, of which the block's sign-off took 112 s and the unit tests 84 s.
