@@ -161,9 +161,9 @@ narrow mode and 3.95 in wide mode, at ff, -40 C, 1.32 V), B1 above 0 (least
 4.4e-6 at 0.1 GHz) and no right-half-plane pole at M2's gate or the inner VDD
 node. The failing case of finding 6 (K of -0.90 with 0.2 nH) was a stand-in
 without the bypass. The block's own netlist has the damped bypass and the
-cascode gate's RC feed, and a copy of it without both, run once with 1 nH,
-still had no right-half-plane pole with 50 ohm ports (least damping 0.045 at
-4.69 GHz).
+cascode gate's RC feed, and a copy of it without both, run once with 1 nH
+and the pole bench of commit 40d871b on a copy that was not kept, still had
+no right-half-plane pole with 50 ohm ports (least damping 0.045 at 4.69 GHz).
 
 Field solve of the spirals
 --------------------------

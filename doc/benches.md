@@ -29,7 +29,7 @@ Note that `meas sp ... when` crashed ngspice 45 with a segmentation fault in our
 
 The noise bench runs `.noise` at 10 GHz in narrow mode, from a 50 ohm source into a 50 ohm load. The source, the load and the supply's 0.2 ohm are noiseless (`noisy=0`), so the input-referred density Nadded that ngspice gives is the block's own. NF = 10 log10(1 + Nadded / (4 k T0 R)) with T0 = 290 K and R = 50 ohm.
 
-The load's noise is no part of the block's noise figure, and leaving it in would read high. `studies/noise_load/run.sh` runs the bench with a noisy load beside the bench as it stands:
+The load's noise is no part of the block's noise figure, and leaving it in would read high. `studies/noise_load/run.sh` runs the bench with a noisy load beside the bench as it stands. On commit 6252e9f it printed:
 
 | point | nf_ideal_db, noiseless load | nf_ideal_db, noisy load |
 |---|---|---|
@@ -42,7 +42,7 @@ The p1db bench runs six transients of 5 ns each from the operating point, at ava
 
 - A block that is already 1 dB down at -19 dBm has no bracket, and the run ends with a named error.
 - A block that has not compressed by -9 dBm prints -9 dBm with ip1db_lower_bound = 1. The figure is then a measured lower bound and never exceeds what was simulated.
-- Against 40 ns transients the 5 ns figure is 0.016 to 0.032 dB low on the schematic, and against a step eight times finer the step of a hundredth of a period reads 0.015 dB low at ff, 0.03 dB at tt and 0.15 dB at ss. These trials were run once outside the bench.
+- Against 40 ns transients the 5 ns figure is 0.016 to 0.032 dB low on the schematic, and against a step eight times finer the step of a hundredth of a period reads 0.015 dB low at ff, 0.03 dB at tt and 0.15 dB at ss. These trials were run once, on copies of the bench as committed in 4146445 that were not kept, so no command here repeats them.
 
 | corner | ip1db_dbm | small-signal gain (dB) | gain at -19 / -17 / -15 / -13 / -11 / -9 dBm (dB) |
 |---|---|---|---|
@@ -64,16 +64,18 @@ benches/poles.py fits each of the eight driving-point responses with a rational 
 
 The row is our own and is a stretch row, so that it needs no pending row before the layout exists. A goal on its schematic figure (at most 0) gates it. signoff lets neither a stretch row nor a goal catch a fault, so the planted fault tank_negative_resistance (-200 ohm from M2's drain to VDD) is caught by the pole test's own case on the block's netlist. The block has no right-half-plane pole at any of the 27 points. Its least damping ratio is 0.0748 (ff, -40 C, 1.32 V), and 0.0865 at 9.92 GHz at tt, 27 C, 1.2 V.
 
-A short transient that starts from a kick (1 mA for 15 ps into M2's gate, 1.5 ns, tt, 27 C, 1.2 V, narrow mode, 1 nH supply) agrees with the fit (tests/test_poles.py):
+A short transient that starts from a kick (1 mA for 15 ps into M2's gate, 1.5 ns, tt, 27 C, 1.2 V, narrow mode, 1 nH supply) agrees with the fit. The figures are those that tests/test_poles.py printed in the CI run of a clean clone of 6252e9f:
 
 | circuit | fit | transient |
 |---|---|---|
 | the block | no pole right of the axis, 9.916 GHz at -5.41 per ns | decays, 9.951 GHz at -5.50 per ns |
 | the block with -200 ohm across the tank | 8 poles right of the axis, 9.981 GHz at +1.449 per ns | grows, 9.980 GHz at +1.453 per ns |
 
-A copy of the block without the supply bypass and the cascode gate's RC, run once with 1 nH in the supply and not kept as a test, has no right-half-plane pole with 50 ohm ports (least damping 0.045 at 4.69 GHz), and its kick decays. The K of -0.92 that the design review found on a stand-in without bypass says that some terminations could make it oscillate, not that 50 ohm ports do.
+A copy of the block without the supply bypass and the cascode gate's RC, run once with the pole bench of commit 40d871b and 1 nH in the supply on a copy that was not kept, has no right-half-plane pole with 50 ohm ports (least damping 0.045 at 4.69 GHz), and its kick decays. The K of -0.92 that the design review found on a stand-in without bypass says that some terminations could make it oscillate, not that 50 ohm ports do.
 
 ## Checks of the benches
+
+The results below are those of the unit tests in the CI run of a clean clone of 6252e9f.
 
 | check | where | result |
 |---|---|---|
@@ -148,4 +150,4 @@ The missed rows stay in signoff/pending with these figures until the schematic c
 
 ## Run time
 
-On this machine (8 cores), one point on one core takes 1.9 s for sp, 0.6 s for noise, about 2.1 s a corner for p1db and about 4.3 s for poles, of which 4 s is the fit. The whole `signoff run signoff/lna10g.toml` took 45 s on six cores. CI (`HOME=$(mktemp -d) bash .ci/run` on a clean clone of bc33a6d, held to two cores with taskset) took 242 s in all, of which the block's sign-off took 112 s and the unit tests 84 s.
+On this machine (8 cores), one point on one core takes 1.9 s for sp and 0.6 s for noise (`signoff sim` of ss, 125 C, 1.08 V under taskset on one core, with the benches of b1a3cce), about 2.1 s a corner for p1db (`signoff sim` of one corner, bench as committed in 4146445) and about 4.3 s a point for poles, of which 4 s is the fit (`signoff sim` of the 9 points of a corner on two cores in 18 to 25 s, bench as committed in 40d871b). The whole `signoff run signoff/lna10g.toml` took 45 s on six cores. CI (`HOME=$(mktemp -d) bash .ci/run` on a clean clone of bc33a6d, held to two cores with taskset) took 242 s in all, of which the block's sign-off took 112 s and the unit tests 84 s.
