@@ -1,4 +1,4 @@
 * spiral_2t: test cell of the spiral leaf, w = 5 um, s = 2.1 um, d = 80 um, 2 turns (written by cells/spirals.tcl)
 .subckt spiral_2t LA LB VSS
-XL1 LA LB VSS inductor2 w=5u s=2.1u d=80u nr_r=2 lead_a=20u lead_b=31.85u ls=6.38263e-10 rs=3.60619 cp=5.98369e-15 cps=2.63166e-15 ca=2.17661e-14 cb=2.36942e-14 csa=2.57551e-15 csb=2.57551e-15 rsa=20455.1 rsb=20455.1
+XL1 LA LB VSS inductor2 w=5u s=2.1u d=80u nr_r=2 lead_a=20u lead_b=31.85u ls=6.38263e-10 rdc=1.50258 rskin=586.44 lskin=5.60009e-10 cp=5.98369e-15 cps=2.63166e-15 ca=2.17661e-14 cb=2.36942e-14 csa=2.57551e-15 csb=2.57551e-15 rsa=20455.1 rsb=20455.1
 .ends spiral_2t

@@ -6,7 +6,7 @@ namespace eval fortank {
     variable here [file dirname [file normalize [info script]]]
 }
 
-foreach part {spiral synthesis limits design operating paper worst size netlist report} {
+foreach part {spiral synthesis floorplan limits design operating paper worst size netlist report} {
     source [file join $fortank::here $part.tcl]
 }
 
@@ -61,7 +61,8 @@ proc fortank::size {args} {
         set build [file join $root build $name]
     }
     set params [file join $build params.tcl]
-    file delete $out $params
+    set coupling [netlist::coupling_path $out]
+    file delete $out $coupling $params
 
     set jobs [dict get $options --jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
@@ -74,9 +75,10 @@ proc fortank::size {args} {
     set command "fortank size [relative $path]"
     set sizes [run $design $build $jobs]
     file mkdir [file dirname $out] $build
-    write_atomic $out [netlist::text $command $design $sizes]
+    write_atomic $out [netlist::text $command $design $sizes [file tail $coupling]]
+    write_atomic $coupling [netlist::coupling $command $design $sizes]
     write_atomic $params [netlist::params $command $design $sizes]
-    puts "wrote [relative $out] and [relative $params]"
+    puts "wrote [relative $out], [relative $coupling] and [relative $params]"
 }
 
 proc fortank::run {design build jobs} {
@@ -89,7 +91,8 @@ proc fortank::run {design build jobs} {
     file mkdir $folder
 
     # The first pass holds M1's gate on the port through Ccoup alone.
-    set devices [dict create rsource 0 rdrain 0 lsource 0 lgate 0 rgate 0 \
+    set devices [dict create rsource 0 rsource_skin 0 lsource_skin 0 rdrain 0 rdrain_skin 0 ldrain_skin 0 \
+        lsource 0 lgate 0 rgate 0 \
         cgate [dict get $design ccoup] rport [dict get $design source]]
     foreach key {finger length input_fingers cascode_fingers mirror_fingers switch_fingers} {
         dict set devices $key [dict get $design $key]
@@ -133,11 +136,19 @@ proc fortank::run {design build jobs} {
         set tank [size::tank $design $here]
         set on [dict get $here ron3]
         set rtank [dict get $tank rtank]
-        dict set devices rsource [dict get $match degeneration model rs]
-        dict set devices lsource [dict get $match degeneration inductance]
+        set source [dict get $match degeneration model]
+        set drain [dict get $tank coil model]
+        dict set devices rsource [dict get $source rdc]
+        dict set devices rsource_skin [dict get $source rskin]
+        dict set devices lsource_skin [dict get $source lskin]
+        # The skin branch carries ls - l1 of the series L at the centre.
+        dict set devices lsource [expr {[dict get $match degeneration inductance]
+            - [dict get $source ls] + [dict get $source l1]}]
         dict set devices lgate [dict get $match gate inductance]
         dict set devices rgate [dict get $match gate resistance]
-        dict set devices rdrain [expr {[dict get $tank coil model rs] + $on * $rtank / ($on + $rtank)}]
+        dict set devices rdrain [expr {[dict get $drain rdc] + $on * $rtank / ($on + $rtank)}]
+        dict set devices rdrain_skin [dict get $drain rskin]
+        dict set devices ldrain_skin [dict get $drain lskin]
     }
 
     set parts [dict create]
@@ -158,6 +169,13 @@ proc fortank::run {design build jobs} {
     dict set parts lm [dict get $tank match]
     set sizes [dict create parts $parts match $match tank $tank devices $devices \
         ctank_drawn [size::mim_value {*}[dict get $parts ctank]]]
+
+    # FLOORPLAN
+    set spirals [dict create]
+    foreach part {lg ls ltank lm} {
+        dict set spirals $part [dict get $parts $part]
+    }
+    dict set sizes floorplan [floorplan::plan $design $parts $spirals]
 
     # ESTIMATES
     foreach point $order {
@@ -200,6 +218,24 @@ proc fortank::report {design sizes op order nominal} {
         puts [format "  %-6s %5s %5s %8.2f %5d %9.4f %8.3f %6.2f" $part [dict get $spiral w] \
             [dict get $spiral s] [dict get $spiral d] [dict get $spiral turns] \
             [expr {[dict get $spiral inductance] * 1e9}] [dict get $spiral resistance] [dict get $spiral q]]
+    }
+
+    # FLOORPLAN
+    set plan [dict get $sizes floorplan]
+    puts ""
+    lassign [dict get $plan size] width height
+    puts [format "floorplan %.0f x %.0f um, least clear space %.1f um (%s)" $width $height \
+        [dict get $plan space] [dict get $plan tightest]]
+    puts [format "  %-6s %8s %8s %6s %6s" part "x um" "y um" turn side]
+    foreach part {lg ls ltank lm} {
+        set placed [dict get $plan parts $part]
+        puts [format "  %-6s %8.1f %8.1f %6d %6s" $part [dict get $placed x] [dict get $placed y] \
+            [dict get $placed angle] [dict get $placed side]]
+    }
+    puts [format "  %-14s %8s %9s" pair "M pH" k]
+    foreach pair [dict get $plan couplings] {
+        lassign $pair first second mutual k
+        puts [format "  %-14s %8.3f %+9.5f" "$first-$second" [expr {$mutual * 1e12}] $k]
     }
 
     # POINTS

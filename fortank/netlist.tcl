@@ -1,6 +1,8 @@
 # The block's SPICE netlist and the layout generator's parameters.
 
-namespace eval netlist {}
+namespace eval netlist {
+    variable instance xdut
+}
 
 proc netlist::um {metres} {
     return [format %.6g [expr {$metres * 1e6}]]
@@ -42,18 +44,20 @@ proc netlist::spiral {name a b spiral} {
         lappend words $key=[number [dict get $spiral $key]]u
     }
     set model [dict get $spiral model]
-    foreach key {ls rs cp cps ca cb csa csb rsa rsb} {
+    foreach key {ls rdc rskin lskin cp cps ca cb csa csb rsa rsb} {
         lappend words $key=[number [dict get $model $key]]
     }
     return "$name $a $b VSS inductor2 [join $words]"
 }
 
-# sizes: the dict that size::block returns.
-proc netlist::text {command design sizes} {
+# sizes: the dict that fortank::run returns. coupling: the name of the file
+# that couples the spirals.
+proc netlist::text {command design sizes coupling} {
     set name [dict get $design name]
     set parts [dict get $sizes parts]
     set lines [list \
         "* $name: tuned cascode LNA, written by `$command`" \
+        "* The coupling of its spirals is in $coupling, for a deck's top level." \
         "" \
         ".subckt $name RFIN RFOUT WIDE VDD VSS" \
         "" \
@@ -97,6 +101,32 @@ proc netlist::text {command design sizes} {
     return [join $lines \n]
 }
 
+# COUPLING
+# ngspice couples no inductors of two instances from inside a subcircuit, so
+# the K lines name the flattened main inductors of the block's instance xdut
+# and go at a deck's top level.
+
+proc netlist::coupling_path {netlist} {
+    return [file rootname $netlist].coupling.spice
+}
+
+proc netlist::coupling {command design sizes} {
+    variable instance
+    set name [dict get $design name]
+    set lines [list \
+        "* $name: coupling of the spirals at their floorplan places, written by `$command`" \
+        "* For the top level of a deck whose instance of $name is $instance."]
+    foreach pair [dict get $sizes floorplan couplings] {
+        lassign $pair first second mutual k
+        if {[catch {expr {abs($k) < 1.0}} coefficient] || !$coefficient} {
+            error "netlist: the coupling of $first and $second, k = $k, is no coefficient"
+        }
+        lappend lines "* M = [format %.4g [expr {$mutual * 1e12}]] pH" \
+            "k${first}_$second l.$instance.x$first.l1 l.$instance.x$second.l1 [number $k]"
+    }
+    return [join $lines \n]\n
+}
+
 # Layout parameters: one Tcl dict per part, in um.
 proc netlist::params {command design sizes} {
     set parts [dict get $sizes parts]
@@ -123,5 +153,18 @@ proc netlist::params {command design sizes} {
         lassign [dict get $parts $part] count side
         lappend lines "dict set params $part {units $count side [number $side]}"
     }
+
+    # Spiral centres and turns (degrees counterclockwise from the leaf, whose
+    # leads point to -y), the device area and the block's size, in um from the
+    # lower left corner.
+    set plan [dict get $sizes floorplan]
+    set words [list device [lmap value [dict get $plan device] {number $value}] \
+        size [lmap value [dict get $plan size] {number $value}] clearance [number $floorplan::clearance]]
+    foreach part {lg ls ltank lm} {
+        set placed [dict get $plan parts $part]
+        lappend words $part [list x [number [dict get $placed x]] y [number [dict get $placed y]] \
+            angle [dict get $placed angle] side [dict get $placed side]]
+    }
+    lappend lines "dict set params floorplan {$words}"
     return [join $lines \n]\n
 }

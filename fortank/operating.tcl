@@ -15,8 +15,9 @@ namespace eval operating {
 # DECK
 # devices: dict with finger, length, input_fingers, cascode_fingers,
 # mirror_fingers, switch_fingers, rref_w, rref_l, rbias_w, rbias_l, and the
-# series resistance of the spirals in M1's source and M2's drain (rsource,
-# rdrain, ohm at 27 C, which the inductor model carries at DC too). The
+# series branch of the spirals in M1's source and M2's drain as the inductor
+# model has it: the DC resistance (rsource, rdrain, ohm at 27 C) and the skin
+# branch (rsource_skin and lsource_skin, rdrain_skin and ldrain_skin). The
 # source inductance (lsource) and the input network (lgate, rgate, cgate and
 # the port's rport) hold M1 at RF as the block does, so that the drain node
 # is measured with the same terminations.
@@ -51,15 +52,20 @@ proc operating::deck {point models devices frequency} {
         "xrbias nb g1 0 rppd w=[um $rbias_w]u l=[um $rbias_l]u b=0" \
         "xm1 d1 g1 s1 0 sg13_lv_nmos w=${w1}u l=${l}u ng=$input_fingers" \
         "lsource s1 s1r [henry $lsource]" \
-        "rsource s1r 0 topmetal2 r=[resistance $rsource]" \
+        "rsource s1r s1k topmetal2 r=[resistance $rsource]" \
+        "rsourceskin s1k 0 skin r=[resistance $rsource_skin]" \
+        "lsourceskin s1k 0 [henry $lsource_skin] tc1=1.9e-3 tc2=-1.805e-6" \
         "lgate g1 g1r [henry $lgate]" \
         "rgate g1r g1c [resistance $rgate]" \
         "cgate g1c g1s [format %.6g $cgate]" \
         "rport g1s 0 [format %.6g $rport]" \
         "xm2 d2 vdd d1 0 sg13_lv_nmos w=${w2}u l=${l}u ng=$cascode_fingers" \
-        "rdrain vdd node topmetal2 r=[resistance $rdrain]" \
+        "rdrain vdd nodek topmetal2 r=[resistance $rdrain]" \
+        "rdrainskin nodek node skin r=[resistance $rdrain_skin]" \
+        "ldrainskin nodek node [henry $ldrain_skin] tc1=1.9e-3 tc2=-1.805e-6" \
         "vnode node d2 dc 0 ac 1" \
         ".model topmetal2 r tnom=27 tc1=3.8e-3" \
+        ".model skin r tnom=27 tc1=1.9e-3 tc2=-1.805e-6" \
         "" \
         "* SWITCH" \
         "vsw vdd on 10m" \

@@ -51,13 +51,20 @@ namespace eval spiral {
 
     # Series R over the drawn DC resistance at 10 GHz and 27 C, one factor per
     # class, each at or above the largest ratio that the class's field solves
-    # show, so that the stated Q never exceeds a solved one.
+    # show, so that the stated Q never exceeds a solved one. The last column is
+    # the skin branch's wL/R at 10 GHz. 0.67 puts the rise of R from 10 to 20
+    # GHz on that of the solved TopMetal2 bars (2.07 times the excess). The
+    # narrow 2 and 3 turn classes take 0.06, about the largest value at which
+    # their solved cells still hold (L within 3 % at 20 GHz, self-resonance
+    # within 10 %). The model places their self-resonance above the solve, and
+    # a larger branch inductance lowers L toward it and raises it further.
     variable ac_factor {
-        1 narrow 1.90
-        2 narrow 2.40
-        3 narrow 2.95
-        2 wide 2.25
+        1 narrow 1.90 0.67
+        2 narrow 2.40 0.06
+        3 narrow 2.95 0.06
+        2 wide 2.25 0.67
     }
+    variable skin_frequency 10e9
 }
 
 # GEOMETRY
@@ -227,6 +234,9 @@ proc spiral::mutual {first second} {
     set buy [expr {($by1 - $by0) / $blength}]
     set cosine [expr {$aux * $bux + $auy * $buy}]
     set sine [expr {$aux * $buy - $auy * $bux}]
+    if {abs($cosine) < 1e-12} {
+        return 0.0
+    }
     set height [expr {[dict get $metal $ametal height] + [dict get $metal $ametal thickness] / 2.0
         - [dict get $metal $bmetal height] - [dict get $metal $bmetal thickness] / 2.0}]
     set scale [expr {$mu0 / (4 * acos(-1)) * 1e-6}]
@@ -307,6 +317,17 @@ proc spiral::shares {segments} {
         }
     }
     return $shares
+}
+
+# Mutual inductance of two spirals, each given as its placed segments, in henry.
+proc spiral::pair_mutual {first second} {
+    set total 0.0
+    foreach one $first {
+        foreach other $second {
+            set total [expr {$total + [mutual $one $other]}]
+        }
+    }
+    return $total
 }
 
 proc spiral::inductance {w s d turns lead_a lead_b} {
@@ -476,15 +497,28 @@ proc spiral::dc_resistance {segments} {
     return $total
 }
 
+# The class's AC factor and its skin branch's wL/R at 10 GHz.
 proc spiral::class {w turns} {
     variable ac_factor
     set kind [expr {$w > 5.0 ? "wide" : "narrow"}]
-    foreach {count name factor} $ac_factor {
+    foreach {count name factor ratio} $ac_factor {
         if {$count == $turns && $name eq $kind} {
-            return $factor
+            return [list $factor $ratio]
         }
     }
     error "spiral: no field-solved class for $turns turns of w = $w um, so it has no stated AC factor"
+}
+
+# Series branch: the main inductor, the drawn DC resistance, and the skin
+# branch (a resistor across an inductor), which leaves rdc at DC and reaches
+# rs at 10 GHz. The main inductor gives way to the skin branch's inductance at
+# 10 GHz, so the series L there is still the partial-inductance sum.
+proc spiral::skin {ls rdc factor ratio} {
+    variable skin_frequency
+    set rs [expr {$rdc * $factor}]
+    set rskin [expr {($rs - $rdc) * (1 + $ratio ** 2) / $ratio ** 2}]
+    set lskin [expr {$ratio * $rskin / (2 * acos(-1) * $skin_frequency)}]
+    return [dict create rs $rs rskin $rskin lskin $lskin l1 [expr {$ls - $lskin / (1 + $ratio ** 2)}]]
 }
 
 # MODEL
@@ -494,7 +528,7 @@ proc spiral::model {w s d turns lead_a lead_b} {
     set shares [shares $segments]
     set ls [tcl::mathop::+ {*}$shares]
     set rdc [dc_resistance $segments]
-    set model [dict create ls $ls rdc $rdc rs [expr {$rdc * [class $w $turns]}]]
+    set model [dict merge [dict create ls $ls rdc $rdc] [skin $ls $rdc {*}[class $w $turns]]]
     return [dict merge $model [capacitances $w $s $d $turns $lead_a $lead_b $segments $shares]]
 }
 
@@ -502,7 +536,7 @@ proc spiral::model {w s d turns lead_a lead_b} {
 proc spiral::instance {w s d turns lead_a lead_b} {
     set model [model $w $s $d $turns $lead_a $lead_b]
     set words [list w=${w}u s=${s}u d=${d}u nr_r=$turns lead_a=${lead_a}u lead_b=${lead_b}u]
-    foreach name {ls rs cp cps ca cb csa csb rsa rsb} {
+    foreach name {ls rdc rskin lskin cp cps ca cb csa csb rsa rsb} {
         lappend words $name=[format %.6g [dict get $model $name]]
     }
     return [join $words]

@@ -4,21 +4,26 @@
 * ngspice expression. fortank/spiral.tcl computes them from w, s, d, nr_r and the two leads, for the
 * schematic writer and for our extraction alike. w, s, d and nr_r stay on the line for the LVS deck.
 .subckt inductor2 la lb sub w=0 s=0 d=0 nr_r=0 lead_a=-1 lead_b=-1
-+ ls=0 rs=0 cp=-1 cps=-1 ca=0 cb=0 csa=0 csb=0 rsa=0 rsb=0 cpar=1
++ ls=0 rdc=0 rskin=0 lskin=0 cp=-1 cps=-1 ca=0 cb=0 csa=0 csb=0 rsa=0 rsb=0 cpar=1
 
 * SIZE CHECK
 * A missing or garbled value turns the element values into inf, which ngspice refuses, so an
 * instance without the computed parameters stops the run.
 .param valid = {(w > 0) * (s > 0) * (d > 0) * (nr_r >= 1) * (floor(nr_r) == nr_r) * (lead_a >= 0) * (lead_b >= 0)
-+ * (ls > 0) * (rs > 0) * (cp >= 0) * (cps >= 0) * (ca > 0) * (cb > 0) * (csa > 0) * (csb > 0) * (rsa > 0) * (rsb > 0)
++ * (ls > 0) * (rdc > 0) * (rskin > 0) * (lskin > 0) * (cp >= 0) * (cps >= 0) * (ca > 0) * (cb > 0) * (csa > 0) * (csb > 0) * (rsa > 0) * (rsb > 0)
 + * (cpar >= 0)}
 .param refuse = {valid ? 1 : 1/0}
 
 * SERIES BRANCH
-* Static L from the partial-inductance sum, series R from the drawn DC resistance times the class's AC
-* factor at 27 C, and the capacitance between the terminals (turn to turn, crossings, leads).
-l1 la mid {ls*refuse}
-r1 mid lb topmetal2 r={rs}
+* The drawn DC resistance, and the skin branch across which its inductor shorts at DC. At 10 GHz the
+* branch adds the rest of the stated series R (the drawn DC resistance times the class's AC factor), and
+* the main inductor gives way to its inductance, so the series L there is ls, the partial-inductance sum.
+* The capacitance between the terminals covers turn to turn, crossings and leads.
+.param lmain = {ls - lskin * rskin**2 / (rskin**2 + (6.283185307e10 * lskin)**2)}
+l1 la mid {lmain*refuse}
+r1 mid skin topmetal2 r={rdc}
+r2 skin lb skin r={rskin}
+l2 skin lb {lskin} tc1=1.9e-3 tc2=-1.805e-6
 c0 la lb {cp + cpar*cps}
 
 * SUBSTRATE
@@ -32,8 +37,10 @@ c4 sb sub {csb}
 r3 sa sub {rsa}
 r4 sb sub {rsb}
 
-* TC1RSTM2 from section 2.13 of the SG13G2 Process Specification. The series R is stated at 27 C and
-* rises with the metal.
+* TC1RSTM2 from section 2.13 of the SG13G2 Process Specification. The values are stated at 27 C. The DC
+* resistance rises with the metal's resistivity, and the skin branch, a surface impedance, with its
+* square root (tc1 and tc2 follow sqrt(1 + 3.8e-3 dT) within 0.2 % from -40 to 125 C).
 .model topmetal2 r tnom=27 tc1=3.8e-3
+.model skin r tnom=27 tc1=1.9e-3 tc2=-1.805e-6
 
 .ends inductor2

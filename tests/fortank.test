@@ -405,22 +405,47 @@ test netlist-1.6 {every spiral is an inductor2 with its model values} -body {
     set found {}
     foreach line $committed {
         if {[string match XL* $line]} {
-            set ok [regexp {inductor2 w=\S+ s=\S+ d=\S+ nr_r=\d lead_a=\S+ lead_b=\S+ ls=\S+ rs=\S+ cp=\S+ cps=\S+ ca=\S+ cb=\S+ csa=\S+ csb=\S+ rsa=\S+ rsb=\S+$} $line]
+            set ok [regexp {inductor2 w=\S+ s=\S+ d=\S+ nr_r=\d lead_a=\S+ lead_b=\S+ ls=\S+ rdc=\S+ rskin=\S+ lskin=\S+ cp=\S+ cps=\S+ ca=\S+ cb=\S+ csa=\S+ csb=\S+ rsa=\S+ rsb=\S+$} $line]
             lappend found [lindex $line 0] $ok
         }
     }
     set found
 } -result {XLG 1 XLS 1 XLTANK 1 XLM 1}
 
-test netlist-1.7 {the tool writes the committed netlist again} -body {
+test netlist-1.7 {the tool writes the committed netlist and coupling again} -body {
     set out [file join $scratch again.spice]
     lassign [fortank size [file join $root designs lna10g.tcl] --out $out \
         --build [file join $scratch again] --jobs 2] code output
     if {$code != 0} {
         error $output
     }
-    expr {[netlist_lines $out] eq $committed}
-} -result 1
+    list [expr {[netlist_lines $out] eq $committed}] \
+        [expr {[netlist_lines [file join $scratch again.coupling.spice]]
+            eq [netlist_lines [file join $root netlist lna10g.coupling.spice]]}]
+} -result {1 1}
+
+# Every pair of spirals is coupled once, by name of an inductor2 instance of
+# the block, with a coefficient under one.
+test netlist-1.9 {the coupling names every pair of the block's spirals once} -body {
+    set spirals {}
+    foreach line $committed {
+        if {[lindex $line 4] eq "inductor2"} {
+            lappend spirals [string tolower [lindex $line 0]]
+        }
+    }
+    set pairs {}
+    foreach line [netlist_lines [file join $root netlist lna10g.coupling.spice]] {
+        if {[string match k* $line]} {
+            lassign $line name first second k
+            if {![regexp {^l\.xdut\.(\w+)\.l1$} $first -> one] || ![regexp {^l\.xdut\.(\w+)\.l1$} $second -> other]
+                    || $one ni $spirals || $other ni $spirals || !(abs($k) < 1)} {
+                error "bad K line: $line"
+            }
+            lappend pairs [join [lsort [list $one $other]] -]
+        }
+    }
+    list [llength $spirals] [llength [lsort -unique $pairs]] [llength $pairs]
+} -result {4 6 6}
 
 test netlist-1.8 {the layout parameters are written beside the run} -body {
     set handle [open [file join $scratch again params.tcl]]
@@ -431,6 +456,6 @@ test netlist-1.8 {the layout parameters are written beside the run} -body {
     set params [$child eval {set params}]
     interp delete $child
     lsort [dict keys $params]
-} -result {cbypass ccascode ccoup cm1 cm2 ctank lg lm ls ltank m1 m2 m3 mb rbias rbypass rcascode rref rtank}
+} -result {cbypass ccascode ccoup cm1 cm2 ctank floorplan lg lm ls ltank m1 m2 m3 mb rbias rbypass rcascode rref rtank}
 
 cleanupTests

@@ -79,10 +79,41 @@ proc bench_figures {model sizes {temperature 27}} {
     return $figures
 }
 
+# DC resistance between the terminals: 1 mA in at la, lb grounded.
+proc dc_resistance {model sizes {temperature 27}} {
+    if {![file isfile $model]} {
+        error "inductor model not found: $model"
+    }
+    set instance "Xdut la lb 0 inductor2"
+    dict for {name value} $sizes {
+        append instance " $name=$value"
+    }
+    set deck [list "inductor2 DC resistance at $temperature C" ".include \"$model\"" ".temp $temperature" \
+        $instance "idc 0 la dc 1m" "vlb lb 0 dc 0" ".control" "op" "let r_ohm = v(la) / 1m" "print r_ohm" ".endc" ".end"]
+    set folder [run_folder]
+    set handle [open [file join $folder dc.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+    set status [catch {exec ngspice -b [file join $folder dc.sp] 2>@1} output]
+    file delete -force $folder
+    set lines [split $output \n]
+    set first [lsearch -regexp -nocase $lines {error|unknown parameter}]
+    if {$first >= 0 || $status} {
+        error "ngspice refused the run: [string trim [lindex $lines $first]]"
+    }
+    if {![regexp -line {^r_ohm = (\S+)$} $output -> value] || ![string is double -strict $value]} {
+        error "the DC run printed no resistance"
+    }
+    return $value
+}
+
 # ELEMENTS
-# Round element values, so that the hand figures below are easy to follow.
-set values {w 5u s 2.1u d 80u nr_r 2 lead_a 20u lead_b 31.85u ls 1n rs 5 cp 10f cps 5f
-    ca 20f cb 20f csa 3f csb 3f rsa 20k rsb 20k}
+# Round element values, so that the hand figures below are easy to follow. The
+# skin branch has wL = R at 10 GHz: 6 ohm across 6 / (2 pi 10 GHz) = 95.493 pH
+# is 3 + j 3 ohm there, so the series branch is 2 + 3 = 5 ohm and
+# lmain + 3 / (2 pi 10 GHz) = 1 nH, and 2 ohm at DC.
+set values {w 5u s 2.1u d 80u nr_r 2 lead_a 20u lead_b 31.85u ls 1n rdc 2 rskin 6 lskin 95.4930p
+    cp 10f cps 5f ca 20f cb 20f csa 3f csb 3f rsa 20k rsb 20k}
 
 proc with {args} {
     return [dict merge $::values $args]
@@ -115,12 +146,70 @@ test inductor-1.4 {capacitance to substrate leaves the series branch alone} -bod
 } -match within -result {1 0.0001}
 
 # TEMPERATURE
-# TC1RSTM2 is 3800 ppm/K, so R rises by 1 + 3.8e-3 x 98 = 1.3724 from 27 to 125 C.
+# TC1RSTM2 is 3800 ppm/K, so the DC resistance rises by 1 + 3.8e-3 x 98 =
+# 1.3724 from 27 to 125 C, and the skin branch by
+# 1 + 1.9e-3 x 98 - 1.805e-6 x 98^2 = 1.16886 (its R and its L alike, so it
+# stays 1 + j 1 times its R at 10 GHz):
+#   2 x 1.3724 + 3 x 1.16886 = 2.7448 + 3.50659 = 6.25139 ohm, 1.25028 times 5 ohm.
 test inductor-2.1 {series R at 125 C over 27 C} -body {
     set cold [dict get [bench_figures $model [with cp 0 cps 0] 27] r_ohm]
     set hot [dict get [bench_figures $model [with cp 0 cps 0] 125] r_ohm]
     expr {$hot / $cold}
-} -match within -result {1.3724 0.001}
+} -match within -result {1.25028 0.001}
+
+test inductor-2.2 {DC resistance at 125 C} -body {
+    dc_resistance $model $values 125
+} -match within -result {2.7448 0.001}
+
+# DC AND 10 GHZ RESISTANCE OF A DRAWN COIL
+# The gate coil of the first netlist and the Ls test cell, with the values that
+# the spiral model gives their sizes, against the model's drawn DC resistance
+# and stated 10 GHz series R.
+source [file join $root fortank spiral.tcl]
+
+proc drawn {w s d turns lead_a lead_b} {
+    set sizes {}
+    foreach word [split [spiral::instance $w $s $d $turns $lead_a $lead_b]] {
+        lassign [split $word =] name value
+        dict set sizes $name $value
+    }
+    return [list $sizes [spiral::model $w $s $d $turns $lead_a $lead_b]]
+}
+
+foreach {case sizes} {
+    gate {8 5 169.36 2 40 61}
+    source {5 2.1 75 1 40 44.75}
+} {
+    test inductor-4.1.$case "DC resistance of the $case coil is the drawn one" -body {
+        lassign [drawn {*}$sizes] instance figures
+        expr {[dc_resistance $model $instance] / [dict get $figures rdc]}
+    } -match within -result {1 0.01}
+
+    test inductor-4.2.$case "10 GHz series R of the $case coil is the stated one" -body {
+        lassign [drawn {*}$sizes] instance figures
+        set measured [dict get [bench_figures $model [dict merge $instance {cp 0 cps 0}]] r_ohm]
+        expr {$measured / [dict get $figures rs]}
+    } -match within -result {1 0.01}
+
+    test inductor-4.3.$case "10 GHz series L of the $case coil is the partial-inductance sum" -body {
+        lassign [drawn {*}$sizes] instance figures
+        set measured [dict get [bench_figures $model [dict merge $instance {cp 0 cps 0}]] l_nh]
+        expr {$measured * 1e-9 / [dict get $figures ls]}
+    } -match within -result {1 0.01}
+}
+
+# Hand calculation of the drawn DC resistance of the Ls test cell (1 turn, w
+# = 5 um, d = 75 um, leads 40 and 44.75 um), from its path: 0.011 ohm/sq over
+# the TopMetal2 centre lines and 0.018 ohm/sq over the TopMetal1 lead.
+test inductor-4.4 {drawn DC resistance of the Ls test cell by its path} -body {
+    set total 0.0
+    foreach segment [spiral::path 5 2.1 75 1 40 44.75] {
+        lassign $segment x0 y0 x1 y1 metal width
+        set sheet [expr {$metal eq "tm2" ? 0.011 : 0.018}]
+        set total [expr {$total + $sheet * hypot($x1 - $x0, $y1 - $y0) / $width}]
+    }
+    expr {[dict get [spiral::model 5 2.1 75 1 40 44.75] rdc] / $total}
+} -match within -result {1 1e-9}
 
 # REFUSED INSTANCES
 test inductor-3.1 {an instance without the computed values fails the measurement} -body {
@@ -141,6 +230,14 @@ test inductor-3.4 {a part turn fails the measurement} -body {
 
 test inductor-3.5 {a negative capacitance across fails the measurement} -body {
     bench_figures $model [with cp -1f]
+} -returnCodes error -match glob -result {ngspice refused the run: *}
+
+test inductor-3.7 {a skin branch without resistance fails the measurement} -body {
+    bench_figures $model [with rskin 0]
+} -returnCodes error -match glob -result {ngspice refused the run: *}
+
+test inductor-3.8 {a missing DC resistance fails the measurement} -body {
+    dc_resistance $model [dict remove $values rdc]
 } -returnCodes error -match glob -result {ngspice refused the run: *}
 
 test inductor-3.6 {a missing model file fails the helper} -body {

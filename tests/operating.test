@@ -120,7 +120,8 @@ proc tool {name} {
 
 proc tool_figures {} {
     set design [dict get [plan] design]
-    set devices [dict create rsource 0 rdrain 0 lsource 0 lgate 0 rgate 0 rref_w 1e-6 \
+    set devices [dict create rsource 0 rsource_skin 0 lsource_skin 0 rdrain 0 rdrain_skin 0 ldrain_skin 0 \
+        lsource 0 lgate 0 rgate 0 rref_w 1e-6 \
         cgate [dict get $design ccoup] rport [dict get $design source]]
     foreach key {finger length input_fingers cascode_fingers mirror_fingers switch_fingers} {
         dict set devices $key [dict get $design $key]

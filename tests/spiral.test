@@ -139,6 +139,6 @@ test spiral-4.7 {the script refuses a short argument list} -body {
 
 test spiral-4.8 {the script prints the instance parameters} -body {
     exec [info nameofexecutable] [file join $root fortank spiral.tcl] instance 5 2.1 80 2 20 31.85
-} -match glob -result {w=5u s=2.1u d=80u nr_r=2 lead_a=20u lead_b=31.85u ls=6.38*e-10 rs=* rsb=*}
+} -match glob -result {w=5u s=2.1u d=80u nr_r=2 lead_a=20u lead_b=31.85u ls=6.38*e-10 rdc=1.50* rskin=* lskin=* rsb=*}
 
 cleanupTests

@@ -370,5 +370,75 @@ class Harness(unittest.TestCase):
                 run_bench("noise.sp", "through.sp", Path(folder), deck_text=cut)
 
 
+
+class CouplingCarried(unittest.TestCase):
+    """The spirals' K lines reach every bench of the block, and ngspice takes them."""
+
+    CONFIG = ROOT / "signoff" / "lna10g.toml"
+    COUPLING = "netlist/lna10g.coupling.spice"
+
+    def test_configuration_includes_the_coupling(self):
+        import tomllib
+        spice = tomllib.loads(self.CONFIG.read_text())["spice"]
+        self.assertIn(self.COUPLING, spice["include"])
+
+    def test_every_bench_names_the_block_xdut(self):
+        import tomllib
+        benches = tomllib.loads(self.CONFIG.read_text())["bench"]
+        self.assertEqual(len(benches), 4)
+        for bench in benches:
+            text = (ROOT / bench["deck"]).read_text()
+            self.assertEqual(len(re.findall(r"^xdut\s.*\blna10g\s*$", text, re.M)), 1, bench["deck"])
+
+    def input_impedance(self, coupling, folder):
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+        deck = [
+            "input impedance of the block at 10 GHz, tt, 27 C, 1.2 V",
+            f".lib {kit}/models/cornerMOSlv.lib mos_tt",
+            f".lib {kit}/models/cornerRES.lib res_typ",
+            f".lib {kit}/models/cornerCAP.lib cap_typ",
+            ".temp 27",
+            f".include {ROOT}/models/inductor2.lib",
+            f".include {ROOT}/netlist/lna10g.spice",
+            *([f".include {coupling}"] if coupling else []),
+            "xdut rfin rfout 0 vdd 0 lna10g",
+            "vdd vdd 0 1.2",
+            "vin rfin 0 dc 0 ac 1",
+            "rload rfout 0 50",
+            ".control",
+            "ac lin 1 10g 10g",
+            "let zin = v(rfin) / -i(vin)",
+            "let zin_re = real(zin)",
+            "let zin_im = imag(zin)",
+            "print zin_re zin_im",
+            ".endc",
+            ".end",
+        ]
+        (folder / "run.sp").write_text("\n".join(deck) + "\n")
+        (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit}/osdi/psp103.osdi\n"
+                                           f"osdi {kit}/osdi/r3_cmc.osdi\n")
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+        log = done.stdout + done.stderr
+        self.assertEqual(done.returncode, 0, log[-500:])
+        self.assertEqual(error_lines(log), [], log[-500:])
+        figures = printed(log)
+        return complex(figures["zin_re"], figures["zin_im"])
+
+    def test_ngspice_takes_the_coupling_and_it_moves_the_input(self):
+        with tempfile.TemporaryDirectory() as folder:
+            alone = self.input_impedance(None, Path(folder))
+            coupled = self.input_impedance(ROOT / self.COUPLING, Path(folder))
+        self.assertGreater(abs(coupled - alone), 0.1)
+        self.assertLess(abs(coupled - alone), 10.0)
+
+    def test_a_bench_instance_of_another_name_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            text = (ROOT / self.COUPLING).read_text().replace("l.xdut.", "l.xblock.")
+            other = Path(folder) / "other.spice"
+            other.write_text(text)
+            with self.assertRaises(AssertionError):
+                self.input_impedance(other, Path(folder))
+
 if __name__ == "__main__":
     unittest.main()

@@ -344,10 +344,10 @@ class CompareTable(unittest.TestCase):
         return [f"spiral_2t,{ghz},{inductance},1,10,{inductance},1,12.5,,48.2" for ghz in reduce.TABLE_GHZ]
 
     def test_model_over_solve(self):
-        # The model of spiral_2t reads 0.6383, 0.6520 and 0.6985 nH at 1, 10 and 20 GHz.
+        # The model of spiral_2t reads 0.6404, 0.6521 and 0.6905 nH at 1, 10 and 20 GHz.
         text = compare.tables(self.table(self.rows(0.6737)))
-        self.assertIn("| spiral_2t | 0.6383 | 0.6737, 0.6737, 0.6737 | -5.3 %, -3.2 %, +3.7 % |", text)
-        self.assertIn("| spiral_2t | 10.6 | 12.5 | 60.3 | 48.2 |", text)
+        self.assertIn("| spiral_2t | 0.6404 | 0.6737, 0.6737, 0.6737 | -4.9 %, -3.2 %, +2.5 % |", text)
+        self.assertIn("| spiral_2t | 10.6 | 12.5 | 60.5 | 48.2 |", text)
 
     def test_missing_frequency_fails(self):
         with self.assertRaises(compare.CompareError):

@@ -195,6 +195,8 @@ def header(cell):
         ".param vdd=1.2",
         f".include {ROOT}/models/inductor2.lib",
         f".include {cell}",
+        # every cell here is the block or a copy of it, as xdut
+        f".include {ROOT}/netlist/lna10g.coupling.spice",
         "",
     ])
 
@@ -310,6 +312,10 @@ class Bench(unittest.TestCase):
             "vdd vdd 0 {vdd}",
             "vdd2 vdd2 0 {vdd}",
             "r1 rfin 0 50", "r2 rfout 0 50", "r3 rfin2 0 50", "r4 rfout2 0 50",
+            # the copy's spirals coupled as the block's
+            *[line.replace("l.xdut.", "l.xport.").replace(line.split()[0], line.split()[0] + "_port", 1)
+              for line in (ROOT / "netlist" / "lna10g.coupling.spice").read_text().splitlines()
+              if line.startswith("k")],
             "iinner 0 xdut.gate2 dc 0 ac 1",
             "iport 0 gate2 dc 0 ac 1",
             ".control",
@@ -343,6 +349,33 @@ class Bench(unittest.TestCase):
         figures = self.judged("negative_250", stand_in("negative_250", NEGATIVE.format(-250)))
         self.assertGreater(figures["rhp_poles"], 0)
         self.assertLess(figures["least_damping"], 0)
+
+    def test_barely_unstable_240_flagged(self):
+        figures = self.judged("negative_240", stand_in("negative_240", NEGATIVE.format(-240)))
+        self.assertGreater(figures["rhp_poles"], 0)
+        self.assertLess(figures["least_damping"], 0)
+
+    # The kick at M2's gate rings at the tank, whatever pole is least damped
+    # elsewhere, so it is held to the fitted pole nearest its own frequency.
+    def test_kick_decays_on_block_at_nearest_pole(self):
+        kick = SCRATCH / "kick_block"
+        if not (kick / "kick.dat").is_file():
+            spice(kick, self.block, (CASES / "kick.sp").read_text())
+        frequency, growth = ringing(kick)
+        self.assertLess(growth, 0)
+        nearest = None
+        folder = SCRATCH / "block"
+        if not (folder / "poles_gate_narrow_ideal.dat").is_file():
+            self.judged("block", self.block)
+        for name in ("gate_narrow_ideal", "vdd_narrow_ideal"):
+            _, inside = poles.identify(*poles.read_response(folder / f"poles_{name}.dat"))
+            for pole in inside:
+                if nearest is None or abs(abs(pole.imag) - 2 * np.pi * frequency) < abs(abs(nearest.imag) - 2 * np.pi * frequency):
+                    nearest = pole
+        self.record.append(f"kick_block: nearest fitted pole {abs(nearest.imag) / 2e9 / np.pi:.4g} GHz, "
+                           f"sigma = {nearest.real / 1e9:.4g} per ns")
+        self.assertAlmostEqual(2 * np.pi * frequency / abs(nearest.imag), 1, delta=0.03)
+        self.assertAlmostEqual(growth / nearest.real, 1, delta=0.25)
 
     def test_kick_decays_on_block(self):
         figures = self.judged("block", self.block)

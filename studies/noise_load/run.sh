@@ -27,7 +27,7 @@ include = "signoff/lna10g.limits.toml"
 name = "load_$load"
 
 [spice]
-include = ["models/inductor2.lib"]
+include = ["models/inductor2.lib", "netlist/lna10g.coupling.spice"]
 
 [[cell]]
 name = "lna10g"
