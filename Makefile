@@ -22,7 +22,7 @@ EXTRACTED := $(COILED:%=build/extract/%.spice)
 # Each step prints its time, so that CI shows where the minutes go.
 timed = start=$$(date +%s); $(2); status=$$?; echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all size leaves signoff-leaves signoff-block report tests check clean em em-mesh em-compare
+.PHONY: all size leaves signoff-leaves signoff-block report tests check clean em em-mesh em-pair em-compare
 .SECONDARY:
 all: size signoff-leaves signoff-block report
 
@@ -128,6 +128,20 @@ em-mesh: build/em/results/spiral_1t/port-S.csv
 	@PATH=$(CURDIR)/$(EM_VENV)/bin:$$PATH $(EM_PYTHON) em/solve.py build/em/cells/spiral_1t.gds \
 	  build/em/mesh/spiral_1t 1 $(EM_CORES) > build/em/mesh.log 2>&1 || { tail -n 5 build/em/mesh.log; exit 1; }
 	@$(PYTHON) em/meshcheck.py build/em/results/spiral_1t build/em/mesh/spiral_1t
+
+# The two spirals with the largest coupling, at their floorplan places, solved
+# together with four ports and compared with the segment code's coupling. The
+# pair is solved on a coarser mesh than the single coils (EM_PAIR_MESH um at
+# the metal edges), because at 2 um it would not fit in memory.
+EM_PAIR_MESH ?= 4
+em-pair: size $(EM_VENV)/installed
+	@$(PYTHON) em/pair.py layout build/$(BLOCK)/params.tcl netlist/$(BLOCK).spice netlist/$(BLOCK).coupling.spice \
+	  build/em/pair
+	@echo "em: solving the pair on $(EM_CORES) cores"
+	@PATH=$(CURDIR)/$(EM_VENV)/bin:$$PATH $(EM_PYTHON) em/solve.py build/em/pair/pair.gds build/em/results/pair \
+	  $(EM_PAIR_MESH) $(EM_CORES) > build/em/pair.log 2>&1 || { tail -n 5 build/em/pair.log; exit 1; }
+	@tail -n 1 build/em/pair.log
+	@$(PYTHON) em/pair.py compare build/em/pair build/em/results/pair
 
 # Today's model beside the committed solve.
 em-compare:

@@ -80,23 +80,26 @@ far as the parts that exist allow.
 ==  ==========================================  ===============  ==========================================
 #   case                                        state            what covers it
 ==  ==========================================  ===============  ==========================================
-1   magnetic coupling between spirals is in     not built yet    rule below; needs the block layout
-    no simulation
+1   magnetic coupling between spirals is in     in the written   floorplan and K lines, section below;
+    no simulation                               netlist          the drawn coupling needs the layout
 2   wiring inductance is left out of Ls         fixed for the    both leads in the spiral model; our
                                                 spiral leads     extraction reads the drawn leads
 3   gain, match, noise and bandwidth use an     fixed            both supplies in the sp and noise
     ideal VDD                                                    benches, section below
-4   inductor loss does not change with          fixed            inductor2 series R with tc1 = 3.8e-3
-    temperature
+4   inductor loss does not change with          fixed            DC resistance with tc1 = 3.8e-3, skin
+    temperature                                                  branch with its square root
 5   K and B1 can pass on a block that           covered          pole test, section below
     oscillates inside
 ==  ==========================================  ===============  ==========================================
 
 1. Coupling between spirals. Neighbouring spirals 30 um apart couple by about
-   k = 0.02, and 25 pH between Ltank and Lg can move Zin by about 19 ohm. The
-   block's layout must compute the mutual inductance of each spiral pair from
-   the drawn positions, both simulations must carry it as coupled inductors,
-   and the placement must be set from that result. Nothing is placed yet.
+   k = 0.02, and 25 pH between Ltank and Lg can move Zin by about 19 ohm.
+   Fortank now places the spirals at the corners of the device area, chooses
+   the places for the least largest coupling, and writes the K lines of every
+   pair (largest k 0.0033, Ltank and Lm) for every deck's top level (note
+   "Sizing of LNA10G", Floorplan and coupling). Our extraction must still
+   compute the coupling from the drawn positions, so
+   planned:lna10g:check:spiral_coupling stays open.
 
 2. Lead inductance. Both straight leads of a spiral are separate bars in the
    partial-inductance sum of the spiral model, with their mutual inductance,
@@ -111,21 +114,24 @@ far as the parts that exist allow.
    ideal supply and with 1 nH and 0.2 ohm, and report the worse of s21, s11,
    nf and bw_ratio, as for K and B1.
 
-4. Coil loss with temperature. The series R of inductor2 is stated for Q = 10
-   at 10 GHz and 27 C and carries TopMetal2's tc1 of 3.8e-3 per kelvin (TC1RSTM2
-   in the SG13G2 Process Specification, section 2.13). The model's own test
-   shows R at 125 C is 1.372 times R at 27 C, and the Q of spiral_2t falls from
-   10 at tt to 7.29 at ss (125 C) in
-   ``signoff sim signoff/leaves.toml spiral_2t --corner ss --schematic``. The case's
-   38 % assumed aluminium's 0.39 % per kelvin; the kit's figure gives 37 %.
+4. Coil loss with temperature. The drawn DC resistance of inductor2 carries
+   TopMetal2's tc1 of 3.8e-3 per kelvin (TC1RSTM2 in the SG13G2 Process
+   Specification, section 2.13), 1.372 times at 125 C. The skin branch, which
+   brings the series R to its stated value at 10 GHz, follows the square root
+   of that, as a surface impedance does, so a wide coil's 10 GHz series R is
+   1.26 times its 27 C value at 125 C (tests/inductor.test holds both laws by
+   hand). The first model put the metal's tc1 on the whole series R. The case's
+   38 % assumed aluminium's 0.39 % per kelvin; the kit's figure gives 37 % on
+   the DC resistance.
 
 5. Oscillation behind K and B1. At every point, in both modes and with both
    supplies, the pole bench tests for right-half-plane poles by AC injection
    at M2's gate and at the inner VDD node, and a goal fails the run where it
    finds one.
 
-The locked pending list takes no new rows other than 'tool:' rows, so case 1
-is kept open here until the layout is placed.
+The locked pending list takes no new rows other than 'tool:' rows, so the
+drawn half of case 1 is kept open here and by its planned row until our
+extraction carries it.
 
 Benches of the block
 --------------------
@@ -207,3 +213,28 @@ stale, and the two-spiral test checks that each spiral's two capacitors sit
 on the two terminals of its own inductor2 line. Because the refusal would end
 the build, the spacing and turns faults of signoff/leaves.toml rebuild only
 the layout of spiral_2t.
+
+Coupling and DC resistance before the closure
+---------------------------------------------
+
+The review of the closure change found that the coupling and the coils' DC
+resistance, if they came after the closure, would undo it (finding 18). Both
+are now in the written netlist, and studies/floorplan/run.sh on commit
+9e735bb runs the sp bench at the 27 points before and after each change (note
+"Sizing of LNA10G", Drawn DC resistance and coupling against the first
+netlist).
+
+==  ==========================================  ===============  ==========================================
+#   finding                                     state            what covers it
+==  ==========================================  ===============  ==========================================
+18  coupling and the coils' DC resistance       fixed            skin branch in inductor2, held to the
+    arrive after the closure and undo it                         drawn DC R and the stated 10 GHz R in
+                                                                 tests/inductor.test; floorplan and K lines
+                                                                 in tests/floorplan.test and
+                                                                 tests/test_benches.py; Idd at ff, 125 C,
+                                                                 1.32 V 7.775 mA on the first sizes
+                                                                 (review: 7.79 mA)
+==  ==========================================  ===============  ==========================================
+
+Re-centring after extraction still sets frequency only. Setting Ls on
+Re(Zin) again after extraction is part of the re-centring work.

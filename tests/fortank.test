@@ -413,14 +413,14 @@ test netlist-1.6 {every spiral is an inductor2 with its model values} -body {
 } -result {XLG 1 XLS 1 XLTANK 1 XLM 1}
 
 test netlist-1.7 {the tool writes the committed netlist and coupling again} -body {
-    set out [file join $scratch again.spice]
+    set out [file join $scratch again lna10g.spice]
     lassign [fortank size [file join $root designs lna10g.tcl] --out $out \
         --build [file join $scratch again] --jobs 2] code output
     if {$code != 0} {
         error $output
     }
     list [expr {[netlist_lines $out] eq $committed}] \
-        [expr {[netlist_lines [file join $scratch again.coupling.spice]]
+        [expr {[netlist_lines [file join $scratch again lna10g.coupling.spice]]
             eq [netlist_lines [file join $root netlist lna10g.coupling.spice]]}]
 } -result {1 1}
 

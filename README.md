@@ -15,11 +15,11 @@ On a fresh machine:
 
 `make size` runs the sizing alone, `make leaves` builds the layouts (build/gds/) and our own extractions of the spiral cells (build/extract/) alone, and `make tests` runs the unit tests alone (`tclsh tests/all.tcl`, which ends with a line of passed and failed cases). `JOBS` sets how many ngspice runs go at once (default: every core) and `DESIGN` the design file.
 
-`make em` solves every spiral test cell and four straight bars in the field solver and writes models/spiral_em.csv, the reference that the spiral model is held to ("Field solve of the spiral test cells"). It runs outside CI, took 33 minutes on 8 cores and at most 10.9 GiB in the run that the note names, and installs the solver with pinned versions (em/requirements.txt) into a virtual environment under build/em. `EM_CORES` and `EM_MESH` (um at the metal edges, default 2) set its cores and mesh.
+`make em` solves every spiral test cell and four straight bars in the field solver and writes models/spiral_em.csv, the reference that the spiral model is held to ("Field solve of the spiral test cells"). It runs outside CI, took 33 minutes on 8 cores and at most 10.9 GiB in the run that the note names, and installs the solver with pinned versions (em/requirements.txt) into a virtual environment under build/em. `EM_CORES` and `EM_MESH` (um at the metal edges, default 2) set its cores and mesh. `make em-pair` solves the two spirals with the largest coupling at their floorplan places as one four-port layout (on a mesh of `EM_PAIR_MESH` um, default 4) and prints the solved mutual inductance and coupling coefficient beside ours.
 
 ## Sizing
 
-`bin/fortank size DESIGN [--jobs N] [--out NETLIST] [--build FOLDER]` sizes a block from its design file. It takes the corners from the locked limits file that the design names, runs an ngspice operating point of the devices in their drawn form at every corner, temperature and supply (27 points for LNA10G, one thread a run, each in its own folder under build/lna10g/op), sizes the input match, the tank and the output match from the paper's equations at the tt corner, turns each inductance into a spiral of a class that the leaf work proved, and writes netlist/lna10g.spice (committed) and build/lna10g/params.tcl for the layout. It prints the operating points of all 27 points and names the worst point of each quantity. A run that fails (a design file it cannot read, a kit or model file that is missing, an ngspice run that crashes) exits non-zero and leaves no netlist. The note "Sizing of LNA10G" (under doc/) gives the design and its figures.
+`bin/fortank size DESIGN [--jobs N] [--out NETLIST] [--build FOLDER]` sizes a block from its design file. It takes the corners from the locked limits file that the design names, runs an ngspice operating point of the devices in their drawn form at every corner, temperature and supply (27 points for LNA10G, one thread a run, each in its own folder under build/lna10g/op), sizes the input match, the tank and the output match from the paper's equations at the tt corner, turns each inductance into a spiral of a class that the leaf work proved, places the spirals around the device area and computes the mutual inductance of every pair, and writes netlist/lna10g.spice and netlist/lna10g.coupling.spice (both committed) and build/lna10g/params.tcl for the layout. The coupling file holds K lines that name the flattened inductors of the block's instance xdut, because ngspice couples no inductors of two instances from inside a subcircuit, so signoff/lna10g.toml includes it at every deck's top level and every bench names the block xdut. It prints the operating points of all 27 points and names the worst point of each quantity. A run that fails (a design file it cannot read, a kit or model file that is missing, an ngspice run that crashes) exits non-zero and leaves no netlist. The note "Sizing of LNA10G" (under doc/) gives the design and its figures.
 
 `bin/fortank report [RUN] [--limits FILE] [--config FILE]` prints the figures of a sign-off run, without a verdict. RUN is the run's folder (default build/signoff/lna10g, holding spec/values.csv, or values.csv when copied, beside report.json) or a values.csv itself. Rows and limits come from the locked limits file (default signoff/lna10g.limits.toml) and our own rows from the configuration (default signoff/lna10g.toml). Each row is printed with its worst point or sample (by the sizing's worst-corner code), its limit, its margin in the row's unit (positive inside the limit) and its count of points, for each netlist of the run apart. For every row with an ideal-supply twin (s21 and s21_ideal, s11, nf, bw_ratio) the supply loss follows, which is how much worse the row is than the ideal figure at the same point, at the row's worst point and where it is largest. A row without values is printed as not measured with the reason from report.json. A missing file or column, an unknown row, a garbled number and a value missing where another row of the same bench and sweep has one stop the command with a non-zero exit, as does a row with both a min and a max or a statistic.
 
@@ -38,7 +38,7 @@ signoff/lna10g.limits.toml and signoff/pending are copies of the locked specific
 | p1db | benches/p1db.sp | input 1 dB compression from six 5 ns transients at 10 GHz |
 | poles | benches/poles.sp, benches/poles.py | right-half-plane poles seen at M2's gate and the inner VDD node, both modes, both supplies (our own row, gated by a goal) |
 
-The note "Benches of LNA10G" (under doc/) gives their methods, their checks and the block's figures. `studies/supply/run.sh` runs the sp and pole benches with 0.2, 0.5 and 1 nH in the supply at every corner point, and `studies/noise_load/run.sh` shows what a noisy load would add to the NF. Both run outside CI.
+The note "Benches of LNA10G" (under doc/) gives their methods, their checks and the block's figures. `studies/supply/run.sh` runs the sp and pole benches with 0.2, 0.5 and 1 nH in the supply at every corner point, `studies/noise_load/run.sh` shows what a noisy load would add to the NF, and `studies/floorplan/run.sh` runs the sp bench on the first netlist and on the netlists with the coils' drawn DC resistance and the spirals' coupling. They run outside CI.
 
 ## Tools
 
@@ -54,4 +54,4 @@ Magic, ngspice, KLayout with its Python module, tclsh (8.6) and the IHP SG13G2 P
 | cmim_unit | cmim_array | capacitance |
 | spiral | spiral_1t, spiral_2t, spiral_3t, spiral_wide, spiral_ls | series inductance at 10 GHz |
 
-The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1 bridges at 45 degrees, so that each turn is its own TopMetal2 piece and the kit's LVS deck reads its width, spacing, diameter and turns exactly. Its lumped model is models/inductor2.lib, whose element values fortank/spiral.tcl computes from the drawn sizes (a partial-inductance sum, the capacitance between the terminals, oxide and silicon to substrate, and a series R for each solved class). The model lies within 3 % of the field solve at 1, 10 and 20 GHz on every test cell ("Field solve of the spiral test cells", section "Model against the solve"). cells/spirals.tcl writes the spiral test cells' schematics with it. Magic sees a spiral as plain wire, so the spiral cells are signed off on our own extraction (extract/own.py), in which each spiral becomes an inductor2 line valued by the same code from the drawn geometry, with the spiral's metal capacitance from Magic split between its two terminals. Our extraction refuses a spiral whose schematic turns or leads differ from the drawing by more than 1 %.
+The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1 bridges at 45 degrees, so that each turn is its own TopMetal2 piece and the kit's LVS deck reads its width, spacing, diameter and turns exactly. Its lumped model is models/inductor2.lib, whose element values fortank/spiral.tcl computes from the drawn sizes (a partial-inductance sum, the capacitance between the terminals, oxide and silicon to substrate, and a series branch that has the drawn DC resistance at DC and each solved class's stated R at 10 GHz). The model lies within 3 % of the field solve at 1, 10 and 20 GHz on every test cell ("Field solve of the spiral test cells", section "Model against the solve"). cells/spirals.tcl writes the spiral test cells' schematics with it. Magic sees a spiral as plain wire, so the spiral cells are signed off on our own extraction (extract/own.py), in which each spiral becomes an inductor2 line valued by the same code from the drawn geometry, with the spiral's metal capacitance from Magic split between its two terminals. Our extraction refuses a spiral whose schematic turns or leads differ from the drawing by more than 1 %.

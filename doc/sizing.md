@@ -1,6 +1,6 @@
 # Sizing of LNA10G
 
-LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, with the bandwidth regulation of "A power efficient bandwidth regulation technique for a low-noise high-gain RF wideband amplifier" (section 2). Fortank sizes it from designs/lna10g.tcl with `bin/fortank size designs/lna10g.tcl` and writes netlist/lna10g.spice and build/lna10g/params.tcl. Every figure in this note was printed by that command on commit e0e8ad9, whose netlist is the committed one, unless another run is named.
+LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, with the bandwidth regulation of "A power efficient bandwidth regulation technique for a low-noise high-gain RF wideband amplifier" (section 2). Fortank sizes it from designs/lna10g.tcl with `bin/fortank size designs/lna10g.tcl` and writes netlist/lna10g.spice, the coupling of its spirals in netlist/lna10g.coupling.spice and build/lna10g/params.tcl. Every figure in this note was printed by that command on commit 9e735bb, whose netlist is the committed one, unless another run is named.
 
 ## Circuit
 
@@ -10,14 +10,14 @@ LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, 
 | M2, cascode | XM2 | sg13_lv_nmos, w = 96 um, ng = 48, gate on VDD through Rcas |
 | Mb, bias diode | XMB | sg13_lv_nmos, w = 4 um, ng = 2 (mirror ratio 24) |
 | M3, bandwidth switch | XM3 | sg13_lv_pmos, w = 1000 um, ng = 500, across Rtank |
-| Rref, Rbias | XRREF, XRBIAS | rppd, 1 x 8.34 um (set by simulation) and 1 x 19.18 um (5 kohm) |
+| Rref, Rbias | XRREF, XRBIAS | rppd, 1 x 7.95 um (set by simulation) and 1 x 19.18 um (5 kohm) |
 | Ccoup | XCCOUP_1 | cmim, 25.77 um square, 1 pF |
-| Lg | XLG | spiral, w 8, s 5, d 169.36 um, 2 turns, 1.571 nH and Q 19.5 at 10 GHz |
-| Ls | XLS | spiral, w 5, s 2.1, d 78.94 um, 1 turn, 0.206 nH and Q 8.2 |
+| Lg | XLG | spiral, w 8, s 5, d 169.47 um, 2 turns, 1.572 nH and Q 19.5 at 10 GHz |
+| Ls | XLS | spiral, w 5, s 2.1, d 78.83 um, 1 turn, 0.206 nH and Q 8.2 |
 | Ltank | XLTANK | spiral, w 8, s 5, d 117.92 um, 2 turns, 1.000 nH and Q 17.7 |
-| Rtank | XRTANK | rppd, 35 x 0.51 um, 7.07 ohm aimed at |
+| Rtank | XRTANK | rppd, 29 x 0.52 um, 7.06 ohm aimed at |
 | Ctank | XCTANK_1 | cmim, 181.3 fF, from the drain to VDD across Ltank and Rtank |
-| Cm1, Lm, Cm2 | XCM1_1, XLM, XCM2_1 | 1 pF, spiral w 8, s 5, d 243.08 um, 2 turns (2.596 nH, Q 20.5), 88.4 fF |
+| Cm1, Lm, Cm2 | XCM1_1, XLM, XCM2_1 | 1 pF, spiral w 8, s 5, d 243.24 um, 2 turns (2.599 nH, Q 20.5), 88.2 fF |
 | Rcas, Ccas | XRCAS, XCCAS_1 | 2 kohm and 2 pF on M2's gate |
 | Cbyp, Rbyp | XCBYP_1 to _6, XRBYP | 20 pF in six units in series with 2 ohm, VDD to VSS |
 
@@ -27,7 +27,7 @@ The spiral sizes are inner diameters, and every spiral has 40 um of straight lea
 
 The corner points come from the locked limits file: the tt, ss and ff corners, each at -40, 27 and 125 C and at 1.08, 1.2 and 1.32 V, 27 points in all. At each point one ngspice operating point is run of the devices as they will be drawn (one instance each with its total width and finger count, 2 um fingers, rfmode 0), biased as in the block: the reference resistor from VDD into Mb, Rbias into M1's gate, M2's gate on VDD. M1's gate sees the port through the input network and its source the degeneration, so that M2's drain node is measured with the block's terminations. Each run has its own folder under build/lna10g/op and one thread, and up to `--jobs` runs go at once.
 
-The sizing runs twice. The first pass biases M1 through Ccoup and the port alone. The second biases and measures the devices with the spirals that the first pass drew, including the series resistance that the inductor model carries at DC as well. In each pass:
+The sizing runs twice. The first pass biases M1 through Ccoup and the port alone. The second biases and measures the devices with the spirals that the first pass drew, with their series branches as the inductor model has them: the drawn DC resistance, which sets the bias, and the skin branch, which brings the series R to its stated value at 10 GHz. In each pass:
 
 1. The reference resistor's length is set by up to eight secant steps on the operating point at tt, 27 C and 1.2 V, until M1 draws 4.8 mA within 0.2 %.
 2. The gate capacitance is Cgs + (1 + gm1/gm2) Cgd, with Cgs = cgs + cgsol and Cgd = cgd + cgdol of M1, because PSP reports the overlap apart. The paper's equation 4 then gives Ls for a real part of 50 ohm less the series R of both spirals, and equation 3 set to zero gives Lg. Three passes settle the spirals' R.
@@ -43,7 +43,7 @@ Capacitors become square MIM units of at most 50 um, repeated as separate instan
 
 | setting | value | reason |
 |---|---|---|
-| current | 4.8 mA in M1 at tt, 27 C, 1.2 V | the plan's budget. The worst supply current over the 27 points is then 7.46 mA against the 8 mA row |
+| current | 4.8 mA in M1 at tt, 27 C, 1.2 V | the plan's budget. The worst supply current over the 27 points is then 7.57 mA against the 8 mA row |
 | mirror_fingers | 2 | a ratio of 24 keeps the reference branch at 0.2 mA |
 | switch_fingers | 500 | 1 mm of M3, inside the 0.6 to 1.5 mm window of the design review. Ron is 1.98 ohm and the off capacitance 586 fF at tt |
 | ltank | 1.0 nH | the plan's value. With 1.5 nH the output coil grows to 4.6 nH |
@@ -57,13 +57,13 @@ The input pair uses the kit's rfmode 0. The study "rfmode of the LNA10G input pa
 
 | quantity | value |
 |---|---|
-| gate capacitance Cgs + (1 + gm1/gm2) Cgd | 166.3 fF |
-| gm1, gm2 | 35.04 mS, 34.63 mS |
+| gate capacitance Cgs + (1 + gm1/gm2) Cgd | 166.2 fF |
+| gm1, gm2 | 35.07 mS, 34.64 mS |
 | gm1 Ls / Cin | 43.4 ohm |
 | series R of Lg and Ls | 6.6 ohm |
-| M2's drain node (AC, with M1 under it) | 65.9 fF and 0.33 mS |
+| M2's drain node (AC, with M1 under it) | 65.8 fF and 0.48 mS |
 | tank Q in narrow mode | 11.36 |
-| tank parallel resistance | 506 ohm |
+| tank parallel resistance | 507 ohm |
 
 ## Over the 27 points
 
@@ -71,17 +71,17 @@ The tool prints every point. The extremes, with the point that is worst for each
 
 | quantity | least | greatest | worst |
 |---|---|---|---|
-| M1 drain current | 2.93 mA (ss, -40 C, 1.08 V) | 7.12 mA (ff, 125 C, 1.32 V) | greatest |
-| supply current | 3.08 mA (ss, -40 C, 1.08 V) | 7.46 mA (ff, 125 C, 1.32 V) | greatest |
+| M1 drain current | 2.89 mA (ss, -40 C, 1.08 V) | 7.24 mA (ff, 125 C, 1.32 V) | greatest |
+| supply current | 3.04 mA (ss, -40 C, 1.08 V) | 7.57 mA (ff, 125 C, 1.32 V) | greatest |
 | gm1 | 24.0 mS (ss, 125 C, 1.08 V) | 46.9 mS (ff, -40 C, 1.32 V) | least |
-| gate capacitance | 156.3 fF (ss, 125 C, 1.08 V) | 176.9 fF (ff, -40 C, 1.08 V) | greatest |
-| M2's drain node | 63.2 fF (ss, -40 C, 1.08 V) | 69.8 fF (ff, 125 C, 1.32 V) | greatest |
-| M1's Vds | 0.325 V (ss, -40 C, 1.08 V) | 0.575 V (ff, 125 C, 1.32 V) | least |
+| gate capacitance | 156.2 fF (ss, 125 C, 1.08 V) | 176.7 fF (ff, -40 C, 1.08 V) | greatest |
+| M2's drain node | 63.2 fF (ss, -40 C, 1.08 V) | 69.4 fF (ff, 125 C, 1.32 V) | greatest |
+| M1's Vds | 0.328 V (ss, -40 C, 1.08 V) | 0.580 V (ff, 125 C, 1.32 V) | least |
 | M3 on-resistance | 1.32 ohm (ff, -40 C, 1.32 V) | 2.88 ohm (ss, 125 C, 1.08 V) | greatest |
 | real part by equation 4 | 38.3 ohm (ss, 125 C, 1.08 V) | 61.3 ohm (ff, -40 C, 1.32 V) | least |
-| tank centre by equation 16 | 9.656 GHz (ss, 125 C, 1.32 V) | 10.373 GHz (ff, -40 C, 1.08 V) | both |
+| tank centre by equation 16 | 9.660 GHz (ss, 125 C, 1.32 V) | 10.375 GHz (ff, -40 C, 1.08 V) | both |
 
-The tank centre moves by -3.4 to +3.7 %, and most of it is the MIM corner (the kit's cmim is 10 % larger at wcs and 10 % smaller at bcs, and Ctank is 72 % of the node). The devices alone move it by under 1 %. The real part by equation 4 follows gm1 and spans 38 to 61 ohm.
+The tank centre moves by -3.4 to +3.8 %, and most of it is the MIM corner (the kit's cmim is 10 % larger at wcs and 10 % smaller at bcs, and Ctank is 72 % of the node). The devices alone move it by under 1 %. The real part by equation 4 follows gm1 and spans 38 to 61 ohm.
 
 ## Figures against a second simulation
 
@@ -102,8 +102,55 @@ tests/operating.test compares each kind of figure in the table with a separate n
 
 Leaving out cgsol, the Miller factor or its sign misses the AC gate capacitance by 23 to 50 %, so the comparison has teeth. The real part is outside its 10 % bound and is a listed miss. The paper's equation leaves out the feedback of the resonant drain through the cascode. The block read 48.2 ohm before the tool took the output coil's capacitance into the tank and 44.8 ohm after, with the same input network. Refinement of Ls on the simulated real part is to close it.
 
+## Floorplan and coupling
+
+Fortank places the four spirals around a square device area, one on each side with its leads toward the devices: Lg to the west (RFIN's side), Lm to the east (RFOUT's side), Ltank to the north and Ls to the south under M1. Each octagon stands one lead length (40 um) off the device area, and both lead ends land on its edge. The device area is sized from the leaves' footprints at half fill (MIM units with 2 um around the plate, rppd bodies with their contacts, fingers at the gate pitch), 211 um square for LNA10G. Each spiral slides along its side in 20 um steps, every placement that keeps 30 um of clear space (coil to coil, coil to another spiral's leads and coil to the device area) is tried, and the one whose largest coupling coefficient is least is kept, the smaller block breaking a tie. The places go into build/lna10g/params.tcl as `floorplan` (centres, turns of the leaf counterclockwise, sides, the device area and the block's size), and the layout is to place the spirals there.
+
+| spiral | centre x, y (um) | turn | side |
+|---|---|---|---|
+| Lg | 105.7, 242.6 | 90 | west |
+| Ls | 297.0, 52.7 | 180 | south |
+| Ltank | 397.0, 468.1 | 0 | north |
+| Lm | 645.1, 142.6 | 270 | east |
+
+The block is 788 x 548 um (0.43 mm2), and the least clear space is 39.8 um, from Ls to Lg.
+
+The mutual inductance of every pair is the sum of the segment code's mutual inductances (fortank/spiral.tcl) over every pair of placed segments, leads and bridges included, and k is M over the root of both main inductors (l1 of inductor2):
+
+| pair | M (pH) | k |
+|---|---|---|
+| Lg, Ltank | -3.514 | -0.00310 |
+| Lg, Lm | -1.785 | -0.00103 |
+| Lg, Ls | -1.567 | -0.00306 |
+| Ltank, Lm | -4.654 | -0.00331 |
+| Ltank, Ls | 0.105 | +0.00025 |
+| Lm, Ls | -1.623 | -0.00255 |
+
+Side by side with their current in the same sense, two coils couple negatively. The octagons sit at the corners of the device area rather than face to face, so the largest k is 0.0033, against about 0.02 for two coils facing each other 30 um apart. tests/floorplan.test holds the pair code to Neumann's formula for two parallel bars and to a midpoint sum over two placed coils, with both orders.
+
+ngspice couples no inductors of two instances from inside a subcircuit (a K line there naming xlg.l1 or l.xlg.l1 fails with "coupling to non-existent inductor"). The K lines therefore name the flattened inductors of the block's instance xdut (l.xdut.xlg.l1) in a file of their own, which signoff/lna10g.toml includes at every deck's top level, and every bench names its instance of the block xdut. The block's subcircuit keeps no K line, so LVS sees the same devices as before. tests/test_benches.py checks that the configuration includes the file, that every bench names the block xdut, and that ngspice takes the K lines and moves the input impedance at tt by 3.5 ohm with them. The extracted netlist will carry the same lines for as long as our extraction names the spirals as the schematic does.
+
+## Drawn DC resistance and coupling against the first netlist
+
+studies/floorplan/run.sh runs the sp bench at the 27 points on five netlists, on commit 9e735bb: the first netlist with its own model (commit 38bc5a4), its sizes with the model's drawn DC resistance (once with the skin branch on TC1 of the metal and once on its square root, as the model has it), the same with the coupling, and the netlist that Fortank writes now, re-sized with both. S21 is the worse of the two supplies, each S11 edge the worse of the two, and Re(Zin) is at 10 GHz with the ideal supply.
+
+| netlist | Idd at ff, 125 C, 1.32 V | S21 tt, worst | S11 at 9 GHz tt, worst | S11 at 11 GHz tt, worst | Re(Zin) tt, worst | least K |
+|---|---|---|---|---|---|---|
+| first | 7.461 mA | 12.67, 8.71 dB | -9.08, -8.37 dB | -18.16, -13.83 dB | 44.8, 36.8 ohm | 3.09 |
+| drawn DC R, branch on TC1 | 7.775 mA | 12.77, 8.67 dB | -9.15, -8.87 dB | -18.39, -14.09 dB | 45.0, 35.9 ohm | 3.07 |
+| drawn DC R | 7.775 mA | 12.77, 9.06 dB | -9.15, -8.55 dB | -18.39, -14.17 dB | 45.0, 36.8 ohm | 3.17 |
+| and the coupling | 7.775 mA | 12.64, 8.96 dB | -9.36, -8.68 dB | -17.49, -13.02 dB | 46.0, 36.6 ohm | 2.63 |
+| written, re-sized | 7.569 mA | 12.57, 8.88 dB | -9.33, -8.66 dB | -17.55, -13.07 dB | 45.9, 36.5 ohm | 2.64 |
+
+The worst points are ss, 125 C, 1.08 V for S21 and ff, 125 C, 1.08 V for S11 at 9 GHz (tt, -40 C, 1.08 V with the branch on TC1), ff, -40 C, 1.32 V for S11 at 11 GHz and for K, and ff, -40 C, 1.08 V for Re(Zin).
+
+- The drawn DC resistance raises Idd at ff, 125 C, 1.32 V by 0.31 mA with the reference unchanged, as the design review found (7.79 mA). The re-sized netlist takes 0.32 um more of Rref to bring M1 back to 4.8 mA at tt, which leaves 7.57 mA.
+- The square-root law of the skin branch is worth 0.39 dB of S21 at ss, 125 C, 1.08 V against TC1 on the branch.
+- The coupling costs 0.10 dB of S21 at the worst point, moves S11 at 11 GHz by 1.1 dB at its worst point and raises S12 by 1.8 dB at tt (-32.3 to -30.5 dB), which lowers the least K from 3.17 to 2.63.
+- S11 still misses at 9 GHz everywhere. The centring is left to the schematic closure.
+
 ## Open points
 
-- The supply current peaks at 7.46 mA at ff, 125 C and 1.32 V, 0.54 mA inside its row.
-- The inductor model's series R is its 10 GHz value at DC too, so the DC drop on Ls (1.58 ohm) is 1.9 times that of the drawn coil. The operating points carry the model's value, so that they and the reference resistor agree with the netlist. The drawn coil would let M1 draw somewhat more at the same reference, which was not simulated.
+- The supply current peaks at 7.57 mA at ff, 125 C and 1.32 V, 0.43 mA inside its row.
 - The equations do not see the spirals' terminal capacitance at the gate and the source, the bias feed or the MIM units' bottom plates.
+- The device area is an estimate from footprints. The layout will show whether 211 um holds the devices and their routes.

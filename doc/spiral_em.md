@@ -102,7 +102,9 @@ fortank/spiral.tcl computes every element of inductor2 from w, s, d, the turns a
 | element | from |
 |---|---|
 | ls | partial-inductance sum over the centre lines of every drawn segment: the sides of each turn, the TopMetal1 bridges, and both leads as separate bars (Greenhouse, "Design of planar rectangular microelectronic inductors", with the 45 degree pairs of the octagon in closed form and TopMetal1 against TopMetal2 at an angle by Gauss-Legendre) |
-| rs | drawn DC resistance (TopMetal2 11, TopMetal1 18 mohm/sq) times the class's AC factor, at 27 C, with TC1 of TopMetal2 |
+| rdc | drawn DC resistance of the centre lines (TopMetal2 11, TopMetal1 18 mohm/sq) at 27 C, with TC1 of TopMetal2 |
+| rskin, lskin | the skin branch, a resistor across an inductor in series with rdc. At DC the inductor shorts it. At 10 GHz it adds the rest of the stated series R, rs = rdc times the class's AC factor, with the class's ratio x = w lskin / rskin there: rskin = (rs - rdc)(1 + x^2) / x^2 and lskin = x rskin / (2 pi 10 GHz). Both follow the square root of the metal's resistivity with temperature, as a surface impedance does |
+| l1 | ls less what the skin branch adds at 10 GHz, lskin / (1 + x^2), so that the series L at 10 GHz is still ls. The coupling of two spirals (K lines) is written on l1, which carries the whole series current |
 | cp | turn to turn (to the neighbour and to the turn beyond it, per um from em/lateral.py), the underpass crossings (kit's Magic coefficients for TopMetal2 over TopMetal1), and the lead pair as two wires over the substrate, each weighted by the square of its voltage as a share of the whole, which comes from the same partial inductances |
 | ca, cb | plate at each metal's own height plus fringe on every outline edge (the kit's Magic perimeter coefficients), the coil split evenly and each lead on its own terminal |
 | csa, csb, rsa, rsb | the silicon under each half of the octagon's footprint, 184 um deep at 50 ohm cm and relative permittivity 11.9, as in the single-pi model of Yue and Wong ("Physical modeling of spiral inductors on silicon") |
@@ -114,6 +116,11 @@ Two figures of the model come from our own studies rather than from the kit.
 
 - Lateral capacitance per um (em/lateral.py, a 2D finite-difference solution of the cross-section on a grid of about 0.25 um, silicon as a dielectric): 84.3 aF/um to the neighbouring turn and 8.1 aF/um to the turn beyond it at w = 5 um and s = 2.1 um, 55.5 and 6.3 aF/um at w = 8 um and s = 5 um. The grid error was not measured. Aligning the grid to the strip edges gave 91 aF/um for the first figure in a trial that is not kept.
 - Class AC factors, the series resistance of the solve at 10 GHz over the drawn DC resistance, rounded up: 1.90 for one turn (spiral_1t 1.884, spiral_ls 1.862), 2.40 for two turns (2.398), 2.95 for three turns (2.921) and 2.25 for two wide turns (2.212). A spiral of another turn count or cross-section is refused until a test cell of its class is solved.
+- The skin branch's ratio x at 10 GHz. The solved TopMetal2 bars (the 60 um bar less the 30 um one) have an excess resistance over DC that grows 2.07 times from 10 to 20 GHz, and a single branch does that at x = 0.67, which the one-turn and the wide two-turn classes take. The narrow two- and three-turn classes take 0.06, about the largest value at which their solved cells still hold (series L within 3 % at 20 GHz, self-resonance within 10 %). The model places their self-resonance above the solve, and a larger branch inductance lowers L near resonance further and raises the resonance. With x = 0.06 their excess resistance grows almost as the square of frequency, so above 20 GHz it runs at 2 to 3 times the solve's (spiral_2t 2.1 times at 20 GHz, 3.4 times at 30 GHz). Neither class is in LNA10G.
+
+The skin branch follows from a constraint. A series branch that rises from rdc at DC to rs at 10 GHz must lose inductance as it does (by Kramers-Kronig, about (rs - rdc) / (x w) at 10 GHz), so the ratio x trades the rise of R against the flatness of L. The solve's resistance at 1 GHz (1.3 to 1.6 times rdc) cannot be followed without a drop of L from 1 to 10 GHz several times the solved one, so the model's R at 1 GHz stays near rdc and its Q at 1 GHz is above the solve's on every cell (spiral_ls 1.6 against 1.1, spiral_wide 4.0 against 3.4, from em/compare.py's model and reduction on commit 9e735bb). Q at 10 GHz is unchanged, and at 20 GHz it is below the solve's on every cell. The DC and 10 GHz resistances are held by tests/inductor.test: the gate coil of the first netlist and the Ls test cell within 1 % of the drawn DC resistance and of the stated 10 GHz R, and the DC resistance of the Ls test cell against a sum over its drawn path.
+
+The temperature law of the skin branch is a choice. The first model put TC1 of TopMetal2 on the whole series R. The skin branch's surface impedance follows the square root of the resistivity instead, which at 125 C leaves the 10 GHz series R of a wide coil 1.26 times its 27 C value, against 1.37 times before. The floorplan study (studies/floorplan/run.sh on commit 9e735bb) shows what that costs: on the first netlist's sizes with the drawn DC resistance, S21 at ss, 125 C, 1.08 V reads 9.06 dB with the square-root law and 8.67 dB with the branch on TC1 (which also moves its inductance with temperature). No solve at 125 C holds either law.
 
 An edge that faces a neighbouring turn keeps half of its fringe, as Magic counts it. A 2D solution leaves it about 0.15, so ca and cb are our extraction's capacitance, not the field's.
 
@@ -121,23 +128,25 @@ Our extraction used to read the coil's GDS back into Magic with the kit's fill-o
 
 ## Model against the solve
 
-`make em-compare` (em/compare.py) simulates each test cell's schematic instance of inductor2 in ngspice at 27 C, reduces it with the same code as the solve and prints it beside models/spiral_em.csv. Its output on commit 94fec25, with the table from `make em` on 52209df:
+`make em-compare` (em/compare.py) simulates each test cell's schematic instance of inductor2 in ngspice at 27 C, reduces it with the same code as the solve and prints it beside models/spiral_em.csv. Its output on commit 9e735bb, with the table from `make em` on 52209df (the model L column is the model's at 1 GHz):
 
 | test cell | model L (nH) | solved L at 1, 10, 20 GHz (nH) | model over solve at 1, 10, 20 GHz |
 |---|---|---|---|
-| spiral_1t | 0.2177 | 0.2228, 0.2182, 0.2158 | -2.3 %, -0.1 %, +1.5 % |
-| spiral_2t | 0.6383 | 0.6520, 0.6481, 0.6923 | -2.1 %, +0.6 %, +0.9 % |
-| spiral_3t | 1.5564 | 1.5778, 1.6674, 2.2625 | -1.4 %, +1.1 %, -0.7 % |
-| spiral_ls | 0.1948 | 0.1983, 0.1937, 0.1912 | -1.7 %, +0.8 %, +2.6 % |
-| spiral_wide | 0.7789 | 0.7967, 0.7896, 0.8508 | -2.2 %, +1.4 %, +2.7 % |
+| spiral_1t | 0.2252 | 0.2228, 0.2182, 0.2158 | +1.1 %, -0.1 %, -2.3 % |
+| spiral_2t | 0.6404 | 0.6520, 0.6481, 0.6923 | -1.8 %, +0.6 %, -0.2 % |
+| spiral_3t | 1.5619 | 1.5778, 1.6674, 2.2625 | -1.0 %, +1.1 %, -2.8 % |
+| spiral_ls | 0.2024 | 0.1983, 0.1937, 0.1912 | +2.1 %, +0.8 %, -1.7 % |
+| spiral_wide | 0.7951 | 0.7967, 0.7896, 0.8508 | -0.2 %, +1.4 %, +0.1 % |
 
 | test cell | model Q at 10 GHz | solved Q at 10 GHz | model self-resonance (GHz) | solved self-resonance (GHz) |
 |---|---|---|---|---|
-| spiral_1t | 9.0 | 9.1 | 173.8 | above the sweep |
-| spiral_2t | 10.6 | 11.0 | 60.3 | 55.5 |
+| spiral_1t | 9.0 | 9.1 | 180.8 | above the sweep |
+| spiral_2t | 10.6 | 11.0 | 60.5 | 55.5 |
 | spiral_3t | 10.6 | 12.4 | 31.8 | 31.6 |
-| spiral_ls | 8.0 | 8.1 | 182.7 | above the sweep |
-| spiral_wide | 16.1 | 17.0 | 50.0 | 51.2 |
+| spiral_ls | 8.0 | 8.1 | 191.2 | above the sweep |
+| spiral_wide | 16.1 | 17.0 | 51.1 | 51.2 |
+
+The first model (a constant series R, commit 94fec25) read -2.3 to -1.4 % at 1 GHz and up to +2.7 % at 20 GHz. The skin branch lowers L from 1 to 20 GHz, as the solve does, and spiral_3t at 20 GHz (-2.8 %) and spiral_2t's self-resonance (+9.0 %) are the figures with the least room.
 
 Every test cell's series inductance lies within 3 % of the de-embedded solve at 1, 10 and 20 GHz, the self-resonance within 10 % (spiral_2t is the nearest to its bound at +8.6 %), and each class's Q at 10 GHz at or below the solved one. The static sum lies 1.4 to 2.3 % under the 1 GHz solve on every cell. tests/test_em.py holds the model to the committed table in CI (`em/compare.py models/spiral_em.csv --hold` prints the same check), and fails when one figure of spiral_3t is planted 3.1 % off either way.
 
