@@ -1,10 +1,12 @@
 """Builds the Palace model of one prepared layout with gds2palace, solves it and keeps its S-parameters.
 
-usage: solve.py PREPARED_GDS OUT_FOLDER MESH_UM CORES
+usage: solve.py PREPARED_GDS OUT_FOLDER MESH_UM CORES [AIR_UM LAST_GHZ]
 
 Runs in the virtual environment that `make em` installs. OUT_FOLDER receives
 port-S.csv (Palace's table), run.json (cores, unknowns, seconds, peak memory
-of the solver ranks) and the solver's log.
+of the solver ranks) and the solver's log. AIR_UM is the air between the
+dielectric's edge and the absorbing boundary (default the dielectric's own
+margin, 100 um) and LAST_GHZ the end of the sweep (default 60).
 """
 
 import json
@@ -28,7 +30,7 @@ class SolveError(Exception):
     pass
 
 
-def model(prepared, folder, mesh):
+def model(prepared, folder, mesh, air=MARGIN_UM, last=LAST_GHZ):
     description = json.loads(prepared.with_suffix(".json").read_text())
     ports = simulation_setup.all_simulation_ports()
     for port in description["ports"]:
@@ -46,8 +48,9 @@ def model(prepared, folder, mesh):
     settings = {
         "unit": 1e-6,
         "margin": MARGIN_UM,
+        "air_around": air,
         "fstart": FIRST_GHZ * 1e9,
-        "fstop": LAST_GHZ * 1e9,
+        "fstop": last * 1e9,
         "fstep": STEP_GHZ * 1e9,
         "refined_cellsize": mesh,
         "conductor_model": "solve_inside_skin",
@@ -93,18 +96,19 @@ def resident_kib(name):
     return total
 
 
-def solve(prepared, out, mesh, cores):
+def solve(prepared, out, mesh, cores, air=MARGIN_UM, last=LAST_GHZ):
     prepared, out = Path(prepared).resolve(), Path(out).resolve()
     if not prepared.is_file() or not prepared.with_suffix(".json").is_file():
         raise SolveError(f"no prepared layout at {prepared}")
     try:
-        mesh, cores = float(mesh), int(cores)
+        mesh, cores, air, last = float(mesh), int(cores), float(air), float(last)
     except ValueError:
-        raise SolveError(f"mesh size and cores must be numbers, got {mesh} and {cores}") from None
+        raise SolveError(f"mesh size, cores, air and sweep end must be numbers, got {mesh}, {cores}, {air} and {last}") \
+            from None
     shutil.rmtree(out, ignore_errors=True)
     folder = out / "model"
     folder.mkdir(parents=True)
-    config, data_dir = model(prepared, folder, mesh)
+    config, data_dir = model(prepared, folder, mesh, air, last)
 
     peak = [0]
     running = threading.Event()
@@ -132,7 +136,8 @@ def solve(prepared, out, mesh, cores):
         raise SolveError(f"Palace wrote no port-S.csv for {prepared.name}")
     shutil.copy(table, out / "port-S.csv")
     unknowns = [line.split()[-1] for line in text.splitlines() if "global unknowns" in line]
-    record = {"cores": cores, "mesh_um": mesh, "seconds": round(seconds), "peak_gib": round(peak[0] / 2**20, 2),
+    record = {"cores": cores, "mesh_um": mesh, "air_um": air, "last_ghz": last, "seconds": round(seconds),
+              "peak_gib": round(peak[0] / 2**20, 2),
               "unknowns": unknowns[-1] if unknowns else None}
     (out / "run.json").write_text(json.dumps(record, indent=1) + "\n")
     shutil.rmtree(folder / data_dir, ignore_errors=True)
@@ -142,7 +147,7 @@ def solve(prepared, out, mesh, cores):
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) not in (5, 7):
         raise SystemExit(__doc__.strip().splitlines()[2])
     try:
         solve(*argv[1:])

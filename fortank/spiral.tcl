@@ -49,6 +49,15 @@ namespace eval spiral {
     variable silicon_resistivity 0.5    ;# ohm m, 50 ohm cm
     variable silicon_depth 184.0        ;# um, bulk and epitaxial layer
 
+    # The die's backside is ground, silicon_depth under the silicon's top, as
+    # the field-solve stack has it. Each metal's image in it carries the
+    # opposite current, and the coupling of two spirals includes it.
+    dict for {name sizes} $metal {
+        dict set metal ${name}_backside [dict replace $sizes height \
+            [expr {-2 * $silicon_depth - [dict get $sizes height] - [dict get $sizes thickness]}]]
+    }
+    unset name sizes
+
     # Series R over the drawn DC resistance at 10 GHz and 27 C, one factor per
     # class, each at or above the largest ratio that the class's field solves
     # show, so that the stated Q never exceeds a solved one. The last column is
@@ -274,8 +283,10 @@ proc spiral::mutual {first second} {
     }
 
     # TopMetal1 against TopMetal2 at an angle: Gauss-Legendre on pieces.
-    set apieces [expr {max(1, int(ceil($alength / 10.0)))}]
-    set bpieces [expr {max(1, int(ceil($blength / 10.0)))}]
+    # Pieces of 10 um, or of half the height between the two when that is more.
+    set piece [expr {max(10.0, abs($height) / 2.0)}]
+    set apieces [expr {max(1, int(ceil($alength / $piece)))}]
+    set bpieces [expr {max(1, int(ceil($blength / $piece)))}]
     set apoints {}
     for {set piece 0} {$piece < $apieces} {incr piece} {
         foreach {x weight} [gauss] {
@@ -319,8 +330,8 @@ proc spiral::shares {segments} {
     return $shares
 }
 
-# Mutual inductance of two spirals, each given as its placed segments, in henry.
-proc spiral::pair_mutual {first second} {
+# Mutual inductance of two sets of placed segments in free space, in henry.
+proc spiral::free_mutual {first second} {
     set total 0.0
     foreach one $first {
         foreach other $second {
@@ -328,6 +339,17 @@ proc spiral::pair_mutual {first second} {
         }
     }
     return $total
+}
+
+# The segments' image in the die's backside, whose current runs the other way.
+proc spiral::backside {segments} {
+    return [lmap segment $segments {lset segment 4 [lindex $segment 4]_backside}]
+}
+
+# Mutual inductance of two spirals, each given as its placed segments, over
+# the grounded backside: the second spiral and its image, in henry.
+proc spiral::pair_mutual {first second} {
+    return [expr {[free_mutual $first $second] - [free_mutual $first [backside $second]]}]
 }
 
 proc spiral::inductance {w s d turns lead_a lead_b} {

@@ -12,6 +12,7 @@ proc within {expected actual} {
 customMatch within within
 
 # PAIR CODE BY HAND
+# In free space first.
 # Two straight TopMetal2 bars of 100 um, side by side 50 um apart and 0.5 um
 # wide, each standing for a spiral. Neumann's formula for two parallel
 # filaments of length l at distance d:
@@ -24,15 +25,15 @@ set beside {{0 50 100 50 tm2 0.5 -1}}
 set against {{100 50 0 50 tm2 0.5 -1}}
 
 test pair-1.1 {two parallel bars by Neumann's formula} -body {
-    spiral::pair_mutual $bar $beside
+    spiral::free_mutual $bar $beside
 } -match within -result {16.512e-12 0.0002}
 
 test pair-1.2 {the same with the bars in the other order} -body {
-    spiral::pair_mutual $beside $bar
+    spiral::free_mutual $beside $bar
 } -match within -result {16.512e-12 0.0002}
 
 test pair-1.3 {a bar whose current runs the other way couples negatively} -body {
-    spiral::pair_mutual $bar $against
+    spiral::free_mutual $bar $against
 } -match within -result {-16.512e-12 0.0002}
 
 # Two bars 30 um apart: 2e-7 x (100 asinh(100 / 30) - sqrt(100^2 + 30^2) + 30)
@@ -40,10 +41,25 @@ test pair-1.3 {a bar whose current runs the other way couples negatively} -body 
 # couples more than one farther away, whichever is given first.
 test pair-1.4 {the nearer of two bars couples more, in both orders} -body {
     set near {{0 30 100 30 tm2 0.5 -1}}
-    list [expr {[spiral::pair_mutual $bar $near] > [spiral::pair_mutual $bar $beside]}] \
-        [expr {[spiral::pair_mutual $beside $bar] < [spiral::pair_mutual $near $bar]}] \
-        [within {23.497e-12 0.0002} [spiral::pair_mutual $near $bar]]
+    list [expr {[spiral::free_mutual $bar $near] > [spiral::free_mutual $bar $beside]}] \
+        [expr {[spiral::free_mutual $beside $bar] < [spiral::free_mutual $near $bar]}] \
+        [within {23.497e-12 0.0002} [spiral::free_mutual $near $bar]]
 } -result {1 1 1}
+
+# Over the grounded backside, 184 um under the silicon's top, the image of
+# the second bar lies 2 x 184 + 2 x 12.73 = 393.46 um under it (TopMetal2's
+# centre is 12.73 um up), 396.62 um from the first bar, and carries the
+# opposite current:
+#   2e-7 x (100 asinh(100 / 396.62) - sqrt(100^2 + 396.62^2) + 396.62) um = 2.508 pH
+#   pair = 16.512 - 2.508 = 14.004 pH
+test pair-1.5 {two parallel bars over the grounded backside, in both orders} -body {
+    list [within {14.004e-12 0.0005} [spiral::pair_mutual $bar $beside]] \
+        [within {14.004e-12 0.0005} [spiral::pair_mutual $beside $bar]]
+} -result {1 1}
+
+test pair-1.6 {the image carries the opposite current} -body {
+    spiral::free_mutual $bar [spiral::backside $beside]
+} -match within -result {2.508e-12 0.0005}
 
 # MIDPOINT SUM
 # Two spirals of the first netlist as the floorplan places them (the gate
@@ -85,12 +101,25 @@ set placed_gate [floorplan::place $gate 90 0 0]
 set placed_tank [floorplan::place $tank 0 250 230]
 
 test pair-2.1 {two placed spirals against a midpoint sum} -body {
-    expr {[spiral::pair_mutual $placed_gate $placed_tank] / [neumann $placed_gate $placed_tank 2.0]}
+    expr {[spiral::free_mutual $placed_gate $placed_tank] / [neumann $placed_gate $placed_tank 2.0]}
 } -match within -result {1 0.005}
 
 test pair-2.2 {the same with the spirals in the other order} -body {
-    expr {[spiral::pair_mutual $placed_tank $placed_gate] / [neumann $placed_gate $placed_tank 2.0]}
+    expr {[spiral::free_mutual $placed_tank $placed_gate] / [neumann $placed_gate $placed_tank 2.0]}
 } -match within -result {1 0.005}
+
+# The image is 380 um down, where the segment code takes long pieces.
+test pair-2.3 {a spiral against the other's backside image, by a midpoint sum} -body {
+    set image [spiral::backside $placed_tank]
+    expr {[spiral::free_mutual $placed_gate $image] / [neumann $placed_gate $image 4.0]}
+} -match within -result {1 0.005}
+
+test pair-2.4 {the pair is the free-space mutual less the image's, in both orders} -body {
+    set one [expr {[spiral::free_mutual $placed_gate $placed_tank]
+        - [neumann $placed_gate [spiral::backside $placed_tank] 4.0]}]
+    list [within [list $one 0.005] [spiral::pair_mutual $placed_gate $placed_tank]] \
+        [within [list $one 0.005] [spiral::pair_mutual $placed_tank $placed_gate]]
+} -result {1 1}
 
 # PLACES
 test place-1.1 {a turn of 90 degrees points the leaf's leads east} -body {
