@@ -96,7 +96,7 @@ far as the parts that exist allow.
    k = 0.02, and 25 pH between Ltank and Lg can move Zin by about 19 ohm.
    Fortank now places the spirals at the corners of the device area, chooses
    the places for the least largest coupling, and writes the K lines of every
-   pair (largest k 0.0033, Ltank and Lm) for every deck's top level (note
+   pair (largest k 0.0044, Lg and Ltank) for every deck's top level (note
    "Sizing of LNA10G", Floorplan and coupling). Our extraction must still
    compute the coupling from the drawn positions, so
    planned:lna10g:check:spiral_coupling stays open.
@@ -220,7 +220,7 @@ Coupling and DC resistance before the closure
 The review of the closure change found that the coupling and the coils' DC
 resistance, if they came after the closure, would undo it (finding 18). Both
 are now in the written netlist, and studies/floorplan/run.sh on commit
-9e735bb runs the sp bench at the 27 points before and after each change (note
+fa25253 runs the sp bench at the 27 points before and after each change (note
 "Sizing of LNA10G", Drawn DC resistance and coupling against the first
 netlist).
 

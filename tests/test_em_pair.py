@@ -1,3 +1,5 @@
+import contextlib
+import io
 import json
 import math
 import subprocess
@@ -106,7 +108,9 @@ class Compare(unittest.TestCase):
         solved.mkdir()
         write_table(solved / "port-S.csv", coupled())
         record(folder, ours_mutual)
-        return pair.compare(folder, solved)
+        # the printed table would split unittest's own lines
+        with contextlib.redirect_stdout(io.StringIO()):
+            return pair.compare(folder, solved)
 
     def test_just_within_holds(self):
         self.assertEqual(self.run_compare(-0.05e-9 * 1.099), 0)

@@ -1,6 +1,6 @@
 # Sizing of LNA10G
 
-LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, with the bandwidth regulation of "A power efficient bandwidth regulation technique for a low-noise high-gain RF wideband amplifier" (section 2). Fortank sizes it from designs/lna10g.tcl with `bin/fortank size designs/lna10g.tcl` and writes netlist/lna10g.spice, the coupling of its spirals in netlist/lna10g.coupling.spice and build/lna10g/params.tcl. Every figure in this note was printed by that command on commit 9e735bb, whose netlist is the committed one, unless another run is named.
+LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, with the bandwidth regulation of "A power efficient bandwidth regulation technique for a low-noise high-gain RF wideband amplifier" (section 2). Fortank sizes it from designs/lna10g.tcl with `bin/fortank size designs/lna10g.tcl` and writes netlist/lna10g.spice, the coupling of its spirals in netlist/lna10g.coupling.spice and build/lna10g/params.tcl. Every figure in this note was printed by that command on commit 9e735bb, whose sizes are the committed ones, and the floorplan and coupling on fa25253, unless another run is named.
 
 ## Circuit
 
@@ -104,49 +104,51 @@ Leaving out cgsol, the Miller factor or its sign misses the AC gate capacitance 
 
 ## Floorplan and coupling
 
-Fortank places the four spirals around a square device area, one on each side with its leads toward the devices: Lg to the west (RFIN's side), Lm to the east (RFOUT's side), Ltank to the north and Ls to the south under M1. Each octagon stands one lead length (40 um) off the device area, and both lead ends land on its edge. The device area is sized from the leaves' footprints at half fill (MIM units with 2 um around the plate, rppd bodies with their contacts, fingers at the gate pitch), 211 um square for LNA10G. Each spiral slides along its side in 20 um steps, every placement that keeps 30 um of clear space (coil to coil, coil to another spiral's leads and coil to the device area) is tried, and the one whose largest coupling coefficient is least is kept, the smaller block breaking a tie. The places go into build/lna10g/params.tcl as `floorplan` (centres, turns of the leaf counterclockwise, sides, the device area and the block's size), and the layout is to place the spirals there.
+Fortank places the four spirals around a square device area, one on each side with its leads toward the devices: Lg to the west (RFIN's side), Lm to the east (RFOUT's side), Ltank to the north and Ls to the south under M1. Each octagon stands one lead length (40 um) off the device area, and both lead ends land on its edge. The device area is sized from the leaves' footprints at half fill (MIM units with 2 um around the plate, rppd bodies with their contacts, fingers at the gate pitch), 211 um square for LNA10G. Each spiral slides along its side in 20 um steps, every placement that keeps 30 um of clear space (coil to coil, coil to another spiral's leads and coil to the device area) is tried, and the one whose largest coupling coefficient is least is kept, the smaller block breaking a tie. The places go into build/lna10g/params.tcl as `floorplan` (centres, turns of the leaf counterclockwise, sides, the device area and the block's size), and the layout is to place the spirals there. The figures below were printed by `bin/fortank size designs/lna10g.tcl` on commit fa25253.
 
 | spiral | centre x, y (um) | turn | side |
 |---|---|---|---|
-| Lg | 105.7, 242.6 | 90 | west |
-| Ls | 297.0, 52.7 | 180 | south |
-| Ltank | 397.0, 468.1 | 0 | north |
-| Lm | 645.1, 142.6 | 270 | east |
+| Lg | 105.7, 174.3 | 90 | west |
+| Ls | 357.0, 44.4 | 180 | south |
+| Ltank | 317.0, 459.8 | 0 | north |
+| Lm | 645.1, 194.3 | 270 | east |
 
-The block is 788 x 548 um (0.43 mm2), and the least clear space is 39.8 um, from Ls to Lg.
+The block is 788 x 540 um (0.43 mm2), and the least clear space is 40.0 um, from Lg to the device area.
 
-The mutual inductance of every pair is the sum of the segment code's mutual inductances (fortank/spiral.tcl) over every pair of placed segments, leads and bridges included, and k is M over the root of both main inductors (l1 of inductor2):
+The mutual inductance of a pair is the sum of the segment code's mutual inductances (fortank/spiral.tcl) over every pair of placed segments, leads and bridges included, less the same sum with the second spiral's image in the die's backside. The backside is taken as ground 184 um under the silicon's top, as in the field-solve stack, and the image carries the opposite current. For coils 400 um apart the image adds about 40 % to the free-space coupling. k is M over the root of both main inductors (l1 of inductor2):
 
 | pair | M (pH) | k |
 |---|---|---|
-| Lg, Ltank | -3.514 | -0.00310 |
-| Lg, Lm | -1.785 | -0.00103 |
-| Lg, Ls | -1.567 | -0.00306 |
-| Ltank, Lm | -4.654 | -0.00331 |
-| Ltank, Ls | 0.105 | +0.00025 |
-| Lm, Ls | -1.623 | -0.00255 |
+| Lg, Ltank | -4.969 | -0.00438 |
+| Lg, Lm | -3.300 | -0.00190 |
+| Lg, Ls | -1.865 | -0.00364 |
+| Ltank, Lm | -6.076 | -0.00432 |
+| Ltank, Ls | 0.004 | +0.00001 |
+| Lm, Ls | -2.760 | -0.00434 |
 
-Side by side with their current in the same sense, two coils couple negatively. The octagons sit at the corners of the device area rather than face to face, so the largest k is 0.0033, against about 0.02 for two coils facing each other 30 um apart. tests/floorplan.test holds the pair code to Neumann's formula for two parallel bars and to a midpoint sum over two placed coils, with both orders.
+Side by side with their current in the same sense, two coils couple negatively. The octagons sit at the corners of the device area rather than face to face, so the largest k is 0.0044, against about 0.02 for two coils facing each other 30 um apart. tests/floorplan.test holds the pair code to Neumann's formula for two parallel bars and for a bar and its image, and to a midpoint sum over two placed coils and over a coil and the other's image, with both orders.
 
-ngspice couples no inductors of two instances from inside a subcircuit (a K line there naming xlg.l1 or l.xlg.l1 fails with "coupling to non-existent inductor"). The K lines therefore name the flattened inductors of the block's instance xdut (l.xdut.xlg.l1) in a file of their own, which signoff/lna10g.toml includes at every deck's top level, and every bench names its instance of the block xdut. The block's subcircuit keeps no K line, so LVS sees the same devices as before. tests/test_benches.py checks that the configuration includes the file, that every bench names the block xdut, and that ngspice takes the K lines and moves the input impedance at tt by 3.5 ohm with them. The extracted netlist will carry the same lines for as long as our extraction names the spirals as the schematic does.
+ngspice couples no inductors of two instances from inside a subcircuit (a K line there naming xlg.l1 or l.xlg.l1 fails with "coupling to non-existent inductor"). The K lines therefore name the flattened inductors of the block's instance xdut (l.xdut.xlg.l1) in a file of their own, which signoff/lna10g.toml includes at every deck's top level, and every bench names its instance of the block xdut. The block's subcircuit keeps no K line, so LVS sees the same devices as before. tests/test_benches.py checks that the configuration includes the file, that every bench names the block xdut, and that ngspice takes the K lines, which move the input impedance at tt by 4.9 ohm. The extracted netlist will carry the same lines for as long as our extraction names the spirals as the schematic does.
+
+`make em-pair` solves the pair with the largest k as one four-port layout and compares it (note "Field solve of the spiral test cells", Coupling of two spirals).
 
 ## Drawn DC resistance and coupling against the first netlist
 
-studies/floorplan/run.sh runs the sp bench at the 27 points on five netlists, on commit 9e735bb: the first netlist with its own model (commit 38bc5a4), its sizes with the model's drawn DC resistance (once with the skin branch on TC1 of the metal and once on its square root, as the model has it), the same with the coupling, and the netlist that Fortank writes now, re-sized with both. S21 is the worse of the two supplies, each S11 edge the worse of the two, and Re(Zin) is at 10 GHz with the ideal supply.
+studies/floorplan/run.sh runs the sp bench at the 27 points on five netlists, on commit fa25253: the first netlist with its own model (commit 38bc5a4), its sizes with the model's drawn DC resistance (once with the skin branch on TC1 of the metal and once on its square root, as the model has it), the same with the coupling, and the netlist that Fortank writes now, re-sized with both. S21 is the worse of the two supplies, each S11 edge the worse of the two, and Re(Zin) is at 10 GHz with the ideal supply.
 
 | netlist | Idd at ff, 125 C, 1.32 V | S21 tt, worst | S11 at 9 GHz tt, worst | S11 at 11 GHz tt, worst | Re(Zin) tt, worst | least K |
 |---|---|---|---|---|---|---|
 | first | 7.461 mA | 12.67, 8.71 dB | -9.08, -8.37 dB | -18.16, -13.83 dB | 44.8, 36.8 ohm | 3.09 |
 | drawn DC R, branch on TC1 | 7.775 mA | 12.77, 8.67 dB | -9.15, -8.87 dB | -18.39, -14.09 dB | 45.0, 35.9 ohm | 3.07 |
 | drawn DC R | 7.775 mA | 12.77, 9.06 dB | -9.15, -8.55 dB | -18.39, -14.17 dB | 45.0, 36.8 ohm | 3.17 |
-| and the coupling | 7.775 mA | 12.64, 8.96 dB | -9.36, -8.68 dB | -17.49, -13.02 dB | 46.0, 36.6 ohm | 2.63 |
-| written, re-sized | 7.569 mA | 12.57, 8.88 dB | -9.33, -8.66 dB | -17.55, -13.07 dB | 45.9, 36.5 ohm | 2.64 |
+| and the coupling | 7.775 mA | 12.59, 8.92 dB | -9.43, -8.71 dB | -17.09, -12.56 dB | 46.4, 36.4 ohm | 2.45 |
+| written, re-sized | 7.569 mA | 12.52, 8.84 dB | -9.40, -8.69 dB | -17.16, -12.62 dB | 46.2, 36.3 ohm | 2.46 |
 
 The worst points are ss, 125 C, 1.08 V for S21 and ff, 125 C, 1.08 V for S11 at 9 GHz (tt, -40 C, 1.08 V with the branch on TC1), ff, -40 C, 1.32 V for S11 at 11 GHz and for K, and ff, -40 C, 1.08 V for Re(Zin).
 
 - The drawn DC resistance raises Idd at ff, 125 C, 1.32 V by 0.31 mA with the reference unchanged, as the design review found (7.79 mA). The re-sized netlist takes 0.32 um more of Rref to bring M1 back to 4.8 mA at tt, which leaves 7.57 mA.
 - The square-root law of the skin branch is worth 0.39 dB of S21 at ss, 125 C, 1.08 V against TC1 on the branch.
-- The coupling costs 0.10 dB of S21 at the worst point, moves S11 at 11 GHz by 1.1 dB at its worst point and raises S12 by 1.8 dB at tt (-32.3 to -30.5 dB), which lowers the least K from 3.17 to 2.63.
+- The coupling costs 0.14 dB of S21 at the worst point, moves S11 at 11 GHz by 1.6 dB at its worst point and raises S12 by 2.5 dB at tt (-32.3 to -29.8 dB), which lowers the least K from 3.17 to 2.45.
 - S11 still misses at 9 GHz everywhere. The centring is left to the schematic closure.
 
 ## Open points

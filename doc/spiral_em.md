@@ -160,6 +160,21 @@ The model's capacitance to substrate (ca + cb) against what our extraction carri
 | spiral_wide | 68.8 | 70.5 | -2.5 % |
 | spiral_ls | 29.1 | 28.9 | +0.8 % |
 
+## Coupling of two spirals
+
+`make em-pair` (em/pair.py) takes the pair with the largest coupling from netlist/lna10g.coupling.spice, draws both spirals with the leaf proc in Magic, prepares each as above, turns and moves them to their floorplan places and solves them as one layout with four ports (LA and LB of each). Each spiral is then the loop from its LA port to its LB port, and the mutual inductance is the imaginary part of the loops' transfer impedance over omega. The pair is solved on a 4 um mesh, because at 2 um it would not fit in 24 GiB, and the mesh was not checked for it.
+
+The first solve, of Ltank and Lm at the floorplan of commit 9e735bb (centres 400 um apart), gave twice the coupling of our free-space sum. The solved coupling fell as the air between the dielectric and the absorbing boundary grew, so part of the excess is the boundary, which at low frequency holds the field in like a magnetic wall. The rest is the die's grounded backside, 184 um under the silicon in the solver's stack, whose image current adds about 40 % at this distance. The pair code now includes that image (note "Sizing of LNA10G", Floorplan and coupling). The runs, each on 6 cores:
+
+| pair | air (um) | sweep to (GHz) | solved M at 1 GHz (pH) | solved k at 1, 5 GHz | our k, free space | our k, with the backside | ours over solved at 1, 5 GHz | time, memory |
+|---|---|---|---|---|---|---|---|---|
+| Ltank, Lm | 100 | 60 | -10.57 | -0.00715, -0.00735 | -0.00318 | -0.00442 | -38 %, -40 % | 2414 s, 15.1 GiB |
+| Ltank, Lm | 600 | 10 | -7.86 | -0.00527, -0.00539 | -0.00318 | -0.00442 | -16 %, -18 % | 972 s, 8.6 GiB |
+| Ltank, Lm | 1500 | 10 | -7.38 | -0.00495, -0.00507 | -0.00318 | -0.00442 | -11 %, -13 % | 1930 s, 15.8 GiB |
+| Lg, Ltank | 1500 | 10 | -5.80 | -0.00480, -0.00486 | | -0.00420 | -13 %, -14 % | 1852 s, 14.1 GiB |
+
+The last row is `make em-pair` on commit fa25253, whose floorplan puts the largest coupling on Lg and Ltank. Our k there is 12.6 % below the solve at 1 GHz and 13.7 % at 5 GHz, past the 10 % aimed at, so it stands as a miss. The solved coupling of Ltank and Lm was still falling with the air (by 6 % from 600 to 1500 um), and a box of 3000 um would not fit in memory, so the solve's own figure is not settled to better than a few percent. Our k on the main inductors in the written netlist (-0.00438) is M over l1, a little above M over the series L in this table.
+
 ## Time and memory
 
 Every solve ran alone on all 8 cores of this machine, 8 MPI ranks of one thread each. The times are Palace's own run, without the model and mesh building that precedes it, and the memory is the summed resident size of the solver ranks, sampled once a second. The figures are those of `make em` on a clean clone of commit 52209df, which took 1997 s (33 minutes) in all, including the installation and the mesh building.
