@@ -15,7 +15,7 @@ On a fresh machine:
 
 `make size` runs the sizing alone, `make leaves` builds the layouts (build/gds/) and our own extractions of the spiral cells (build/extract/) alone, and `make tests` runs the unit tests alone (`tclsh tests/all.tcl`, which ends with a line of passed and failed cases). `JOBS` sets how many ngspice runs go at once (default: every core) and `DESIGN` the design file.
 
-`make em` solves every spiral test cell and four straight bars in the field solver and writes models/spiral_em.csv, the reference that the spiral model is held to ("Field solve of the spiral test cells"). It runs outside CI, took 33 minutes on 8 cores and at most 10.9 GiB in the run that the note names, and installs the solver with pinned versions (em/requirements.txt) into a virtual environment under build/em. `EM_CORES` and `EM_MESH` (um at the metal edges, default 2) set its cores and mesh. `make em-pair` solves the two spirals with the largest coupling at their floorplan places as one four-port layout (on a mesh of `EM_PAIR_MESH` um, default 4) and prints the solved mutual inductance and coupling coefficient beside ours.
+`make em` solves every spiral test cell and four straight bars in the field solver and writes models/spiral_em.csv, the reference that the spiral model is held to ("Field solve of the spiral test cells"). It runs outside CI, took 33 minutes on 8 cores and at most 10.9 GiB in the run that the note names, and installs the solver with pinned versions (em/requirements.txt) into a virtual environment under build/em. `EM_CORES` and `EM_MESH` (um at the metal edges, default 2) set its cores and mesh. `make em-pair` solves the two spirals with the largest coupling at their floorplan places as one four-port layout (on a mesh of `EM_PAIR_MESH` um, default 4, with `EM_PAIR_AIR` um of air around it, default 1500, and a sweep to `EM_PAIR_LAST` GHz, default 10) and prints the solved mutual inductance and coupling coefficient beside ours. It took 31 minutes on 6 cores and 14.1 GiB in the run that the field-solve note names.
 
 ## Sizing
 
