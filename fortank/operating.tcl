@@ -53,19 +53,18 @@ proc operating::deck {point models devices frequency} {
         "xm1 d1 g1 s1 0 sg13_lv_nmos w=${w1}u l=${l}u ng=$input_fingers" \
         "lsource s1 s1r [henry $lsource]" \
         "rsource s1r s1k topmetal2 r=[resistance $rsource]" \
-        "rsourceskin s1k 0 skin r=[resistance $rsource_skin]" \
-        "lsourceskin s1k 0 [henry $lsource_skin] tc1=1.9e-3 tc2=-1.805e-6" \
+        "rsourceskin s1k 0 r=[resistance $rsource_skin] [tc $rsource_skin $lsource_skin 0]" \
+        "lsourceskin s1k 0 [henry $lsource_skin] [tc $rsource_skin $lsource_skin 1]" \
         "lgate g1 g1r [henry $lgate]" \
         "rgate g1r g1c [resistance $rgate]" \
         "cgate g1c g1s [format %.6g $cgate]" \
         "rport g1s 0 [format %.6g $rport]" \
         "xm2 d2 vdd d1 0 sg13_lv_nmos w=${w2}u l=${l}u ng=$cascode_fingers" \
         "rdrain vdd nodek topmetal2 r=[resistance $rdrain]" \
-        "rdrainskin nodek node skin r=[resistance $rdrain_skin]" \
-        "ldrainskin nodek node [henry $ldrain_skin] tc1=1.9e-3 tc2=-1.805e-6" \
+        "rdrainskin nodek node r=[resistance $rdrain_skin] [tc $rdrain_skin $ldrain_skin 0]" \
+        "ldrainskin nodek node [henry $ldrain_skin] [tc $rdrain_skin $ldrain_skin 1]" \
         "vnode node d2 dc 0 ac 1" \
         ".model topmetal2 r tnom=27 tc1=3.8e-3" \
-        ".model skin r tnom=27 tc1=1.9e-3 tc2=-1.805e-6" \
         "" \
         "* SWITCH" \
         "vsw vdd on 10m" \
@@ -106,6 +105,16 @@ proc operating::deck {point models devices frequency} {
         ".endc" \
         ".end" \
         ""] \n]
+}
+
+# Temperature coefficients of a skin branch's resistor (element 0) or
+# inductor (1), none where there is no branch.
+proc operating::tc {rskin lskin element} {
+    if {$rskin <= 0 || $lskin <= 0} {
+        return ""
+    }
+    lassign [lindex [spiral::skin_tc $rskin $lskin] $element] tc1 tc2
+    return "tc1=$tc1 tc2=$tc2"
 }
 
 # An inductor of zero is written as 1 fH, which ngspice accepts.

@@ -543,6 +543,16 @@ proc spiral::skin {ls rdc factor ratio} {
     return [dict create rs $rs rskin $rskin lskin $lskin l1 [expr {$ls - $lskin / (1 + $ratio ** 2)}]]
 }
 
+# Temperature coefficients {tc1 tc2} of the skin branch's resistor and of its
+# inductor, as models/inductor2.lib sets them.
+proc spiral::skin_tc {rskin lskin} {
+    variable skin_frequency
+    if {2 * acos(-1) * $skin_frequency * $lskin / $rskin > 0.3} {
+        return {{1.9e-3 -1.805e-6} {1.9e-3 -1.805e-6}}
+    }
+    return {{-1.9e-3 5.415e-6} {0 0}}
+}
+
 # MODEL
 
 proc spiral::model {w s d turns lead_a lead_b} {

@@ -20,10 +20,11 @@
 * the main inductor gives way to its inductance, so the series L there is ls, the partial-inductance sum.
 * The capacitance between the terminals covers turn to turn, crossings and leads.
 .param lmain = {ls - lskin * rskin**2 / (rskin**2 + (6.283185307e10 * lskin)**2)}
+.param surface = {6.283185307e10 * lskin / rskin > 0.3}
 l1 la mid {lmain*refuse}
 r1 mid skin topmetal2 r={rdc}
-r2 skin lb skin r={rskin}
-l2 skin lb {lskin} tc1=1.9e-3 tc2=-1.805e-6
+r2 skin lb r={rskin} tc1={surface ? 1.9e-3 : -1.9e-3} tc2={surface ? -1.805e-6 : 5.415e-6}
+l2 skin lb {lskin} tc1={surface ? 1.9e-3 : 0} tc2={surface ? -1.805e-6 : 0}
 c0 la lb {cp + cpar*cps}
 
 * SUBSTRATE
@@ -38,9 +39,11 @@ r3 sa sub {rsa}
 r4 sb sub {rsb}
 
 * TC1RSTM2 from section 2.13 of the SG13G2 Process Specification. The values are stated at 27 C. The DC
-* resistance rises with the metal's resistivity, and the skin branch, a surface impedance, with its
-* square root (tc1 and tc2 follow sqrt(1 + 3.8e-3 dT) within 0.2 % from -40 to 125 C).
+* resistance rises with the metal's resistivity. A skin branch of wL/R above 0.3 at 10 GHz is a surface
+* impedance, so its resistor and inductor both follow the square root of the resistivity (tc1 and tc2 fit
+* sqrt(1 + 3.8e-3 dT) within 0.2 % from -40 to 125 C). Below that the branch is a loss w^2 L^2 / R whose
+* inductor holds most of the coil's, so the inductor stays put and the resistor falls as the inverse
+* square root (within 1.4 %), which raises the loss as the square root.
 .model topmetal2 r tnom=27 tc1=3.8e-3
-.model skin r tnom=27 tc1=1.9e-3 tc2=-1.805e-6
 
 .ends inductor2

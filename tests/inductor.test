@@ -157,6 +157,25 @@ test inductor-2.1 {series R at 125 C over 27 C} -body {
     expr {$hot / $cold}
 } -match within -result {1.25028 0.001}
 
+# A branch of wL/R = 0.06 at 10 GHz (rdc 2 ohm, rs 5 ohm, so rskin =
+# 3 x 1.0036 / 0.0036 = 836.333 ohm and lskin = 0.06 x 836.333 / (2 pi 10 GHz)
+# = 798.642 pH) is a loss. At 125 C only its resistor moves, by
+# 1 - 1.9e-3 x 98 + 5.415e-6 x 98^2 = 0.86580, so the loss X^2 R / (R^2 + X^2)
+# rises by 0.86580 x 1.0036 / (0.86580^2 + 0.0036) = 1.15362:
+#   2 x 1.3724 + 3 x 1.15362 = 6.20566 ohm, 1.24113 times 5 ohm,
+# and the series L moves by 798.642 pH x (1 / 1.00480 - 1 / 1.0036) = -0.95 pH.
+set loss {ls 1.5n rdc 2 rskin 836.333 lskin 798.642p cp 0 cps 0}
+
+test inductor-2.3 {series R of a loss branch at 125 C over 27 C} -body {
+    set cold [dict get [bench_figures $model [with {*}$loss] 27] r_ohm]
+    set hot [dict get [bench_figures $model [with {*}$loss] 125] r_ohm]
+    list [within {5 0.001} $cold] [within {1.24113 0.001} [expr {$hot / $cold}]]
+} -result {1 1}
+
+test inductor-2.4 {series L of a loss branch at 125 C} -body {
+    dict get [bench_figures $model [with {*}$loss] 125] l_nh
+} -match within -result {1.49905 0.0002}
+
 test inductor-2.2 {DC resistance at 125 C} -body {
     dc_resistance $model $values 125
 } -match within -result {2.7448 0.001}

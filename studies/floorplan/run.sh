@@ -41,10 +41,12 @@ for name in drawn_dc coupled written; do
 done
 cp "$run/drawn_dc/lna10g.spice" "$run/drawn_dc_tc1/lna10g.spice"
 cp "$run/drawn_dc/coupling.spice" "$run/drawn_dc_tc1/coupling.spice"
-grep -q '^\.model skin r tnom=27 tc1=1.9e-3 tc2=-1.805e-6$' models/inductor2.lib || fail "models/inductor2.lib has no skin model line"
-grep -q '^l2 skin lb {lskin} tc1=1.9e-3 tc2=-1.805e-6$' models/inductor2.lib || fail "models/inductor2.lib has no l2 line"
-sed -e 's/^\.model skin r tnom=27 tc1=1.9e-3 tc2=-1.805e-6$/.model skin r tnom=27 tc1=3.8e-3/' \
-    -e 's/^l2 skin lb {lskin} tc1=1.9e-3 tc2=-1.805e-6$/l2 skin lb {lskin} tc1=3.8e-3/' \
+grep -q '^r2 skin lb r={rskin} tc1={surface ? 1.9e-3 : -1.9e-3} tc2={surface ? -1.805e-6 : 5.415e-6}$' models/inductor2.lib \
+    || fail "models/inductor2.lib has no r2 line"
+grep -q '^l2 skin lb {lskin} tc1={surface ? 1.9e-3 : 0} tc2={surface ? -1.805e-6 : 0}$' models/inductor2.lib \
+    || fail "models/inductor2.lib has no l2 line"
+sed -e 's/^r2 skin lb r={rskin} .*$/r2 skin lb r={rskin} tc1=3.8e-3/' \
+    -e 's/^l2 skin lb {lskin} .*$/l2 skin lb {lskin} tc1=3.8e-3/' \
     models/inductor2.lib > "$run/drawn_dc_tc1/inductor2.lib"
 
 # RUNS
