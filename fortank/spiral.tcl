@@ -284,9 +284,9 @@ proc spiral::mutual {first second} {
 
     # TopMetal1 against TopMetal2 at an angle: Gauss-Legendre on pieces.
     # Pieces of 10 um, or of half the height between the two when that is more.
-    set piece [expr {max(10.0, abs($height) / 2.0)}]
-    set apieces [expr {max(1, int(ceil($alength / $piece)))}]
-    set bpieces [expr {max(1, int(ceil($blength / $piece)))}]
+    set step [expr {max(10.0, abs($height) / 2.0)}]
+    set apieces [expr {max(1, int(ceil($alength / $step)))}]
+    set bpieces [expr {max(1, int(ceil($blength / $step)))}]
     set apoints {}
     for {set piece 0} {$piece < $apieces} {incr piece} {
         foreach {x weight} [gauss] {

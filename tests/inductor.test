@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set model [file join $root models inductor2.lib]
 set bench [file join $root benches spiral.sp]
+source [file join $root fortank spiral.tcl]
 
 # RELATIVE TOLERANCE
 proc within {expected actual} {
@@ -176,6 +177,31 @@ test inductor-2.4 {series L of a loss branch at 125 C} -body {
     dict get [bench_figures $model [with {*}$loss] 125] l_nh
 } -match within -result {1.49905 0.0002}
 
+# The operating points take the skin branch's temperature coefficients from
+# spiral::skin_tc, so it must give what the model's r2 and l2 lines give.
+proc lib_tc {surface} {
+    set handle [open $::model]
+    set text [read $handle]
+    close $handle
+    set found {}
+    foreach element {r2 l2} {
+        if {![regexp -line "^$element skin lb \\S+ tc1=\\{surface \\? (\\S+) : (\\S+)\\} tc2=\\{surface \\? (\\S+) : (\\S+)\\}\$" \
+                $text -> tc1_on tc1_off tc2_on tc2_off]} {
+            error "no $element line with both temperature laws in $::model"
+        }
+        lappend found [expr {$surface ? [list $tc1_on $tc2_on] : [list $tc1_off $tc2_off]}]
+    }
+    return $found
+}
+
+test inductor-2.5 {the operating points' law of a surface-impedance branch is the model's} -body {
+    expr {[spiral::skin_tc 6 95.493e-12] eq [lib_tc 1]}
+} -result 1
+
+test inductor-2.6 {the operating points' law of a loss branch is the model's} -body {
+    expr {[spiral::skin_tc 836.333 798.642e-12] eq [lib_tc 0]}
+} -result 1
+
 test inductor-2.2 {DC resistance at 125 C} -body {
     dc_resistance $model $values 125
 } -match within -result {2.7448 0.001}
@@ -184,8 +210,6 @@ test inductor-2.2 {DC resistance at 125 C} -body {
 # The gate coil of the first netlist and the Ls test cell, with the values that
 # the spiral model gives their sizes, against the model's drawn DC resistance
 # and stated 10 GHz series R.
-source [file join $root fortank spiral.tcl]
-
 proc drawn {w s d turns lead_a lead_b} {
     set sizes {}
     foreach word [split [spiral::instance $w $s $d $turns $lead_a $lead_b]] {

@@ -115,7 +115,7 @@ Fortank places the four spirals around a square device area, one on each side wi
 
 The block is 788 x 540 um (0.43 mm2), and the least clear space is 40.0 um, from Lg to the device area.
 
-The mutual inductance of a pair is the sum of the segment code's mutual inductances (fortank/spiral.tcl) over every pair of placed segments, leads and bridges included, less the same sum with the second spiral's image in the die's backside. The backside is taken as ground 184 um under the silicon's top, as in the field-solve stack, and the image carries the opposite current. For coils 400 um apart the image adds about 40 % to the free-space coupling. k is M over the root of both main inductors (l1 of inductor2):
+The mutual inductance of a pair is the sum of the segment code's mutual inductances (fortank/spiral.tcl) over every pair of placed segments, leads and bridges included, less the same sum with the second spiral's image in the die's backside. The backside is taken as ground 184 um under the silicon's top, as in the field-solve stack, and the image carries the opposite current. For coils 400 um apart the image adds about 40 % to the free-space coupling (Ltank and Lm at the floorplan of 9e735bb: -4.65 pH free and -6.47 pH with the image, from em/pair.tcl on fa25253). k is M over the root of both main inductors (l1 of inductor2):
 
 | pair | M (pH) | k |
 |---|---|---|
@@ -128,7 +128,7 @@ The mutual inductance of a pair is the sum of the segment code's mutual inductan
 
 Side by side with their current in the same sense, two coils couple negatively. The octagons sit at the corners of the device area rather than face to face, so the largest k is 0.0044, against about 0.02 for two coils facing each other 30 um apart. tests/floorplan.test holds the pair code to Neumann's formula for two parallel bars and for a bar and its image, and to a midpoint sum over two placed coils and over a coil and the other's image, with both orders.
 
-ngspice couples no inductors of two instances from inside a subcircuit (a K line there naming xlg.l1 or l.xlg.l1 fails with "coupling to non-existent inductor"). The K lines therefore name the flattened inductors of the block's instance xdut (l.xdut.xlg.l1) in a file of their own, which signoff/lna10g.toml includes at every deck's top level, and every bench names its instance of the block xdut. The block's subcircuit keeps no K line, so LVS sees the same devices as before. tests/test_benches.py checks that the configuration includes the file, that every bench names the block xdut, and that ngspice takes the K lines, which move the input impedance at tt by 4.9 ohm. The extracted netlist will carry the same lines for as long as our extraction names the spirals as the schematic does.
+ngspice couples no inductors of two instances from inside a subcircuit (a K line there naming xlg.l1 or l.xlg.l1 fails with "coupling to non-existent inductor"). The K lines therefore name the flattened inductors of the block's instance xdut (l.xdut.xlg.l1) in a file of their own, which signoff/lna10g.toml includes at every deck's top level, and every bench names its instance of the block xdut. The block's subcircuit keeps no K line, so LVS sees the same devices as before. tests/test_benches.py checks that the configuration includes the file, that every bench names the block xdut, and that ngspice takes the K lines, which move the input impedance at tt by 4.9 ohm (that test's deck run by hand on fa25253). The extracted netlist will carry the same lines for as long as our extraction names the spirals as the schematic does.
 
 `make em-pair` solves the pair with the largest k as one four-port layout and compares it (note "Field solve of the spiral test cells", Coupling of two spirals).
 

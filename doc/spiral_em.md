@@ -120,7 +120,7 @@ Two figures of the model come from our own studies rather than from the kit.
 
 The skin branch follows from a constraint. A series branch that rises from rdc at DC to rs at 10 GHz must lose inductance as it does (by Kramers-Kronig, about (rs - rdc) / (x w) at 10 GHz), so the ratio x trades the rise of R against the flatness of L. The solve's resistance at 1 GHz (1.3 to 1.6 times rdc) cannot be followed without a drop of L from 1 to 10 GHz several times the solved one, so the model's R at 1 GHz stays near rdc and its Q at 1 GHz is above the solve's on every cell (spiral_ls 1.6 against 1.1, spiral_wide 4.0 against 3.4, from em/compare.py's model and reduction on commit 9e735bb). Q at 10 GHz is unchanged, and at 20 GHz it is below the solve's on every cell. The DC and 10 GHz resistances are held by tests/inductor.test: the gate coil of the first netlist and the Ls test cell within 1 % of the drawn DC resistance and of the stated 10 GHz R, and the DC resistance of the Ls test cell against a sum over its drawn path.
 
-The temperature law of the skin branch is a choice. (A first version scaled the x = 0.06 branches' inductor as well, which moved spiral_2t's L at 10 GHz from 0.648 nH to 0.745 nH at the ss corner (125 C) and to 0.570 nH at ff (-40 C) and failed its leaf rows in CI; their inductor now stays put.) The first model put TC1 of TopMetal2 on the whole series R. The skin branch's surface impedance follows the square root of the resistivity instead, which at 125 C leaves the 10 GHz series R of a wide coil 1.26 times its 27 C value, against 1.37 times before. The floorplan study (studies/floorplan/run.sh on commit 9e735bb) shows what that costs: on the first netlist's sizes with the drawn DC resistance, S21 at ss, 125 C, 1.08 V reads 9.06 dB with the square-root law and 8.67 dB with the branch on TC1 (which also moves its inductance with temperature). No solve at 125 C holds either law.
+The temperature law of the skin branch is a choice. (A first version scaled the x = 0.06 branches' inductor as well, which moved spiral_2t's L at 10 GHz from 0.648 nH to 0.745 nH at the ss corner (125 C) and to 0.570 nH at ff (-40 C) and failed its leaf rows in the CI run on a clean clone of 5039791; their inductor now stays put.) The first model put TC1 of TopMetal2 on the whole series R. The skin branch's surface impedance follows the square root of the resistivity instead, which at 125 C leaves the 10 GHz series R of a wide coil 1.26 times its 27 C value, against 1.37 times before. The floorplan study (studies/floorplan/run.sh on commit 9e735bb) shows what that costs: on the first netlist's sizes with the drawn DC resistance, S21 at ss, 125 C, 1.08 V reads 9.06 dB with the square-root law and 8.67 dB with the branch on TC1 (which also moves its inductance with temperature). No solve at 125 C holds either law.
 
 An edge that faces a neighbouring turn keeps half of its fringe, as Magic counts it. A 2D solution leaves it about 0.15, so ca and cb are our extraction's capacitance, not the field's.
 
