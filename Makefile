@@ -95,7 +95,10 @@ EM_PYTHON := $(EM_VENV)/bin/python
 EM_MESH ?= 2
 EM_CORES ?= $(shell nproc)
 EM_BARS := TopMetal2_30 TopMetal2_60 TopMetal1_30 TopMetal1_60
-EM_SOLVED := $(COILED:%=build/em/results/%/port-S.csv) $(EM_BARS:%=build/em/results/bar_%/port-S.csv)
+# Spirals solved beside the test cells, each class at more diameters (em/coils.tcl).
+EM_COILS := $(shell sed -n 's/^ *\(em_[a-z0-9_]*\) .*/\1/p' em/coils.tcl)
+EM_SOLVED := $(COILED:%=build/em/results/%/port-S.csv) $(EM_COILS:%=build/em/results/%/port-S.csv) \
+  $(EM_BARS:%=build/em/results/bar_%/port-S.csv)
 
 $(EM_VENV)/installed: em/requirements.txt
 	@rm -rf $(EM_VENV)
@@ -105,6 +108,13 @@ $(EM_VENV)/installed: em/requirements.txt
 
 build/em/cells/bar_%.gds: em/prepare.py
 	@$(PYTHON) em/prepare.py bar $(word 1,$(subst _, ,$*)) 5 $(word 2,$(subst _, ,$*)) $@
+
+build/gds/em_%.gds: em/coils.tcl layout/build.tcl $(LEAVES)
+	@mkdir -p build/log build/gds
+	@CELL=em_$* CELL_FILE=em/coils.tcl GDS=$@ $(MAGIC) layout/build.tcl </dev/null >build/log/em_$*.layout.log 2>&1 \
+	  || { tail -n 5 build/log/em_$*.layout.log; exit 1; }
+	@test -s $@ || { echo "layout: em_$* wrote no GDS"; exit 1; }
+	@$(PYTHON) layout/ind_pins.py $@ || { rm -f $@; exit 1; }
 
 build/em/cells/%.gds: build/gds/%.gds em/prepare.py
 	@$(PYTHON) em/prepare.py spiral $* $< $@

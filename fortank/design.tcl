@@ -23,7 +23,7 @@ namespace eval design {
         rbias           number  "bias feed resistor into the gate of M1 (ohm)"
         ccoup           number  "input coupling capacitor (F)"
         ltank           number  "tank inductance at the centre (H)"
-        cblock          number  "DC block Cm1 between the drain and the output match (F)"
+        cblock          number  "Cm1, the DC block between the drain and the output L-section (F); a T output network sizes Cm1 itself"
         lead            number  "straight lead of every spiral (m)"
         cbypass         number  "supply bypass capacitance (F)"
         rbypass         number  "damping resistor in series with the supply bypass (ohm)"

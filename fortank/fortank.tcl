@@ -160,7 +160,7 @@ proc fortank::run {design build jobs} {
     dict set parts ccoup [size::mim [dict get $design ccoup]]
     dict set parts ccascode [size::mim [dict get $design ccascode]]
     dict set parts ctank [size::mim [dict get $tank ctank]]
-    dict set parts cm1 [size::mim [dict get $design cblock]]
+    dict set parts cm1 [size::mim [dict get $tank cm1]]
     dict set parts cm2 [size::mim [dict get $tank cm2]]
     dict set parts cbypass [size::mim [dict get $design cbypass]]
     dict set parts lg [dict get $match gate]
@@ -209,6 +209,8 @@ proc fortank::report {design sizes op order nominal} {
     puts [format "  %-34s %8.2f" "tank Q in narrow mode" [dict get $tank q_narrow]]
     puts [format "  %-34s %8.1f ohm" "tank parallel resistance" [dict get $tank r_parallel]]
     puts [format "  %-34s %8.2f ohm" "Rtank" [dict get $tank rtank]]
+    puts [format "  %-34s %8s" "output network" [dict get $tank output]]
+    puts [format "  %-34s %8.1f fF" "Cm1" [expr {[dict get $tank cm1] * 1e15}]]
     puts [format "  %-34s %8.1f fF" "Cm2" [expr {[dict get $tank cm2] * 1e15}]]
     puts ""
     puts "spirals at [format %.3g [expr {[dict get $design centre] * 1e-9}]] GHz"

@@ -160,9 +160,12 @@ proc size::tank {design op} {
     set r_parallel [expr {1.0 / $g_tank}]
 
     # L-section, with the shunt spiral's own loss and its capacitance at the
-    # middle node taken from what it must present.
+    # middle node taken from what it must present. When no drawable coil gives
+    # the L-section's inductance, the output network becomes a T instead (see
+    # size::t_section), with the largest coil that can be drawn.
     set g_loss 0.0
     set x_coil ""
+    set drawn_section 1
     for {set pass 1} {$pass <= $match_passes} {incr pass} {
         set g_section [expr {$g_tank - $g_loss}]
         if {$g_section <= 0} {
@@ -180,34 +183,41 @@ proc size::tank {design op} {
             # The coil's net susceptance at the middle node must equal b_shunt.
             set x_coil [expr {$x_coil * $b_net / $b_shunt}]
         }
-        set match [synthesis::spiral [expr {$x_coil / $w}] $frequency $lead]
-        set x_real [expr {$w * [dict get $match inductance]}]
-        set r_real [dict get $match resistance]
-        set magnitude [expr {$x_real * $x_real + $r_real * $r_real}]
-        lassign [synthesis::shunt [dict get $match model] a $frequency] c_middle g_middle_coil
-        set g_loss [expr {$r_real / $magnitude + $g_middle_coil}]
-        set b_net [expr {$x_real / $magnitude - $w * $c_middle}]
-        if {$b_net <= 0} {
-            error "size: the output coil's own capacitance outweighs its inductance"
+        if {[catch {synthesis::spiral [expr {$x_coil / $w}] $frequency $lead} drawn]} {
+            if {![string match "synthesis: no proven spiral class*" $drawn]} {
+                return -code error -errorinfo $::errorInfo $drawn
+            }
+            set drawn_section 0
+            set match [synthesis::largest $frequency $lead]
+            lassign [coil_at_middle $match $frequency] g_loss b_net c_middle
+            break
         }
+        set match $drawn
+        lassign [coil_at_middle $match $frequency] g_loss b_net c_middle
     }
 
-    # Cm2 cancels the drawn coil's net susceptance at the middle node, and the
-    # drain sees that node through Cm1.
-    set b_coil $b_net
-    set disc [expr {1.0 - 4.0 * $load * $load * $b_coil * $b_coil}]
-    if {$disc < 0} {
-        error "size: the output coil is too small to match the load"
-    }
-    set x_series [expr {(1.0 + sqrt($disc)) / (2.0 * $b_coil)}]
-    set cm2 [expr {1.0 / ($w * $x_series)}]
-    set g_middle [expr {$load / ($load * $load + $x_series * $x_series) + $g_loss}]
     set x_cblock [expr {1.0 / ($w * [dict get $design cblock])}]
-    set z_real [expr {1.0 / $g_middle}]
-    set z_imag [expr {-$x_cblock}]
-    set den [expr {$z_real * $z_real + $z_imag * $z_imag}]
-    set g_out [expr {$z_real / $den}]
-    set c_out [expr {-$z_imag / $den / $w}]
+    if {$drawn_section && 1.0 - 4.0 * $load * $load * $b_net * $b_net >= 0} {
+        # Cm2 cancels the drawn coil's net susceptance at the middle node, and
+        # the drain sees that node through the DC block Cm1.
+        set output l_section
+        set b_coil $b_net
+        set disc [expr {1.0 - 4.0 * $load * $load * $b_coil * $b_coil}]
+        set x_series [expr {(1.0 + sqrt($disc)) / (2.0 * $b_coil)}]
+        set cm1 [dict get $design cblock]
+        set g_middle [expr {$load / ($load * $load + $x_series * $x_series) + $g_loss}]
+        set z_real [expr {1.0 / $g_middle}]
+        set z_imag [expr {-$x_cblock}]
+        set den [expr {$z_real * $z_real + $z_imag * $z_imag}]
+        set g_out [expr {$z_real / $den}]
+        set c_out [expr {-$z_imag / $den / $w}]
+    } else {
+        set output t_section
+        lassign [t_section $load $b_net $g_loss $g_tank] x_series x_first g_out b_out
+        set cm1 [expr {1.0 / ($w * $x_first)}]
+        set c_out [expr {$b_out / $w}]
+    }
+    set cm2 [expr {1.0 / ($w * $x_series)}]
 
     set c_total [paper::tank_capacitance $frequency $inductance]
     set ctank [expr {$c_total - [dict get $op cnode2] - $c_coil - $c_out}]
@@ -224,8 +234,71 @@ proc size::tank {design op} {
     set rtank [parallel_inverse $r_target [dict get $op coff3] $w]
 
     return [dict create coil $coil match $match c_coil $c_coil g_coil $g_coil \
-        q_narrow $q_narrow r_parallel $r_parallel ctank $ctank cm2 $cm2 \
+        q_narrow $q_narrow r_parallel $r_parallel ctank $ctank cm1 $cm1 cm2 $cm2 output $output \
         c_out $c_out g_out $g_out rtank $rtank c_total $c_total]
+}
+
+# The shunt coil at the middle node of the output network: its loss
+# conductance, its net susceptance (inductive positive) and its capacitance
+# there, as {g b c}.
+proc size::coil_at_middle {coil frequency} {
+    set w [paper::omega $frequency]
+    set x [expr {$w * [dict get $coil inductance]}]
+    set r [dict get $coil resistance]
+    set magnitude [expr {$x * $x + $r * $r}]
+    lassign [synthesis::shunt [dict get $coil model] a $frequency] c_middle g_middle
+    set b [expr {$x / $magnitude - $w * $c_middle}]
+    if {$b <= 0} {
+        error "size: the output coil's own capacitance outweighs its inductance"
+    }
+    return [list [expr {$r / $magnitude + $g_middle}] $b $c_middle]
+}
+
+# T OUTPUT NETWORK
+# Series Cm1 from the drain, the shunt coil at the middle node and series Cm2
+# to the load. A coil whose net susceptance b at the middle node is over
+# 1 / (2 load) is too small for the L-section: no Cm2 cancels it. Cm2 is then
+# chosen for the largest resistance at the middle node, Rm + j Xm, which is
+# found by golden-section search over Cm2's reactance from 0 to 10 loads in a
+# fixed step count. Cm1 then brings the drain's conductance to g_target:
+# with Xd = Xm - X1, g_target = Rm / (Rm^2 + Xd^2), so X1 = Xm + sqrt(Rm /
+# g_target - Rm^2), and the drain sees a capacitive susceptance that Ctank
+# gives up. Returns {x2 x1 g_drain b_drain} in ohm and siemens.
+proc size::t_section {load b g_loss g_target} {
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set low 0.0
+    set high [expr {10.0 * $load}]
+    for {set step 0} {$step < 60} {incr step} {
+        set a [expr {$high - $golden * ($high - $low)}]
+        set c [expr {$low + $golden * ($high - $low)}]
+        if {[lindex [t_middle $load $a $b $g_loss] 0] >= [lindex [t_middle $load $c $b $g_loss] 0]} {
+            set high $c
+        } else {
+            set low $a
+        }
+    }
+    set x2 [expr {0.5 * ($low + $high)}]
+    lassign [t_middle $load $x2 $b $g_loss] rm xm
+    if {$rm * $g_target >= 1.0} {
+        error "size: the T output network cannot present the tank's conductance (Rm [format %.1f $rm] ohm)"
+    }
+    set xd [expr {-sqrt($rm / $g_target - $rm * $rm)}]
+    set x1 [expr {$xm - $xd}]
+    if {$x1 <= 0} {
+        error "size: the T output network needs an inductive Cm1"
+    }
+    set den [expr {$rm * $rm + $xd * $xd}]
+    return [list $x2 $x1 [expr {$rm / $den}] [expr {-$xd / $den}]]
+}
+
+# Impedance {Rm Xm} at the middle node: the load through Cm2 (reactance x2),
+# parallel with the coil's loss and net susceptance b.
+proc size::t_middle {load x2 b g_loss} {
+    set den [expr {$load * $load + $x2 * $x2}]
+    set g [expr {$load / $den + $g_loss}]
+    set y [expr {$x2 / $den - $b}]
+    set den [expr {$g * $g + $y * $y}]
+    return [list [expr {$g / $den}] [expr {-$y / $den}]]
 }
 
 # R whose parallel with C has the real part r at w.

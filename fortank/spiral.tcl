@@ -45,9 +45,21 @@ namespace eval spiral {
     }
 
     # Silicon under the coil, as the kit's field-solver stack has it.
-    variable silicon_permittivity 11.9
-    variable silicon_resistivity 0.5    ;# ohm m, 50 ohm cm
     variable silicon_depth 184.0        ;# um, bulk and epitaxial layer
+
+    # The silicon under a coil floats but for its ground contact at the lead
+    # ends (the field solve's ground patch, 2 um around both lead ends, 4 um
+    # tall). Its conductance into the silicon (epitaxial layer and substrate),
+    # its capacitance into the silicon, and its capacitance into the oxide
+    # over it, whose field ends on the lead ends there, from a 3D
+    # finite-difference solution (em/contact.py, 0.25 um at the contact), for
+    # each contact length in use (um): one narrow turn, several narrow turns,
+    # the wide class.
+    variable contacts {
+        23.1 90.86e-6 2.779e-15 0.844e-15
+        28.1 101.38e-6 3.168e-15 0.947e-15
+        43.0 130.17e-6 4.254e-15 1.224e-15
+    }
 
     # The die's backside is ground, silicon_depth under the silicon's top, as
     # the field-solve stack has it. Each metal's image in it carries the
@@ -68,9 +80,9 @@ namespace eval spiral {
     # within 10 %). The model places their self-resonance above the solve, and
     # a larger branch inductance lowers L toward it and raises it further.
     variable ac_factor {
-        1 narrow 1.90 0.67
+        1 narrow 1.90 0.2
         2 narrow 2.40 0.06
-        3 narrow 2.95 0.06
+        3 narrow 2.95 0.2
         2 wide 2.25 0.67
     }
     variable skin_frequency 10e9
@@ -377,6 +389,35 @@ proc spiral::lateral {w s} {
     error "spiral: no 2D field solution for turns of w = $w um at s = $s um, so their lateral capacitance is unknown"
 }
 
+# The oxide's and the silicon's elements of the model from the moments of
+# the oxide capacitance against the winding's voltage and the contact's
+# conductance and capacitance into the silicon (see spiral::capacitances):
+# a dict of ca cb csa csb rsa rsb and coupling (cps).
+proc spiral::silicon {m0 m1 m2 conductance grounding} {
+    if {!($m0 > 0 && $m1 > 0 && $m1 < $m0 && $conductance > 0 && $grounding > 0)} {
+        error "spiral: moments $m0 $m1 $m2 and contact $conductance S, $grounding F give no silicon network"
+    }
+    return [dict create ca $m1 cb [expr {$m0 - $m1}] \
+        csa [expr {$grounding * $m1 / $m0}] csb [expr {$grounding * ($m0 - $m1) / $m0}] \
+        rsa [expr {$m0 / ($conductance * $m1)}] rsb [expr {$m0 / ($conductance * ($m0 - $m1))}] \
+        coupling [expr {max(0.0, $m2 - $m1 + $m1 * ($m0 - $m1) / ($m0 + $grounding))}]]
+}
+
+# Length (um) of the ground contact at the lead ends, its conductance and
+# capacitance into the silicon, and its capacitance to the lead ends over it
+# {length G C_silicon C_leads}.
+proc spiral::contact {w s d turns} {
+    variable contacts
+    set frame [frame $w $s $d $turns]
+    set length [expr {[dict get $frame right] + $w - [dict get $frame under_left] + 4.0}]
+    foreach {known conductance silicon leads} $contacts {
+        if {abs($known - $length) < 0.05} {
+            return [list $length $conductance $silicon $leads]
+        }
+    }
+    error "spiral: no field solution of a ground contact [format %.2f $length] um long, so the silicon network is unknown"
+}
+
 proc spiral::capacitances {w s d turns lead_a lead_b segments shares} {
     variable eps0
     variable oxide
@@ -486,25 +527,57 @@ proc spiral::capacitances {w s d turns lead_a lead_b segments shares} {
     set cb [expr {$coil / 2 + $lead_b_c}]
 
     # SILICON
-    # Each terminal's half of the octagon's footprint, through the silicon's
-    # depth to ground, as in the single-pi model of Yue and Wong, "Physical
-    # modeling of spiral inductors on silicon" (IEEE TED, 2000).
-    variable silicon_permittivity
-    variable silicon_resistivity
-    variable silicon_depth
-    set footprint [expr {[lindex [octagon $outer $chamfer] 1] / 2.0 * 1e-12}]
-    set csi [expr {$eps0 * $silicon_permittivity * $footprint / ($silicon_depth * 1e-6)}]
-    set rsi [expr {$silicon_resistivity * $silicon_depth * 1e-6 / $footprint}]
-
-    # The silicon surface under the coil floats between the winding's
-    # voltages, so it couples the two terminals: the whole oxide C over a
-    # floating plate held by the silicon's C, with a linear voltage along the
-    # winding.
-    set oxide_total [expr {$ca + $cb}]
-    set coupling [expr {max(0.0, $oxide_total ** 2 / (4 * ($oxide_total + 2 * $csi)) - $oxide_total / 6.0)}]
+    # The oxide capacitance to the silicon (ca + cb as computed above) is
+    # spread along the winding in proportion to each segment's plate and
+    # fringe, an edge facing a neighbouring turn keeping half its fringe.
+    # Along the winding the voltage falls from 1 at LA to 0 at LB with the
+    # partial inductances. The silicon under the coil is one floating node,
+    # held to ground by its contact only (capacitance Cg, conductance G).
+    # With the moments M0, M1 and M2 of the oxide capacitance against the
+    # voltage v (the integrals of c, c v and c v^2), the energy of the oxide
+    # and the contact, minimised over the silicon's potential, gives the
+    # two-port: LA to ground M1 Cg / (M0 + Cg), LB to ground (M0 - M1) Cg /
+    # (M0 + Cg), and between the terminals M2 - M1 + M1 (M0 - M1) / (M0 +
+    # Cg). The model keeps one silicon node for each terminal: ca = M1 over
+    # csa = Cg M1 / M0 and LA's share of G gives LA's shunt exactly, as does
+    # cb = M0 - M1 for LB, and cps carries the rest between the terminals. For
+    # a uniform spread (M1 = M0 / 2, M2 = M0 / 3) that is M0^2 / (4 (M0 +
+    # Cg)) - M0 / 6, the floating plate of the first model. The contact's
+    # capacitance in the oxide ends on the lead ends over it, so half of it is
+    # a direct shunt at each terminal (cga, cgb).
+    lassign [contact $w $s $d $turns] contact_length conductance grounding lead_ends
+    set weights {}
+    foreach segment $segments {
+        lassign $segment x0 y0 x1 y1 name width turn
+        set length [expr {hypot($x1 - $x0, $y1 - $y0)}]
+        set sizes [dict get $metal $name]
+        set plate [expr {$eps0 * $oxide / ([dict get $sizes height] * 1e-6) * 1e-12}]
+        if {$turn < 0} {
+            set edges 2.0
+        } else {
+            set edges [expr {($turn == 0 ? 1.0 : $facing_fringe) + ($turn == $last ? 1.0 : $facing_fringe)}]
+        }
+        lappend weights [expr {$length * ($plate * $width + [dict get $sizes fringe] * $edges)}]
+    }
+    set scale [expr {($ca + $cb) / [tcl::mathop::+ {*}$weights]}]
+    set m0 0.0
+    set m1 0.0
+    set m2 0.0
+    foreach weight $weights start $at share $shares {
+        set step [expr {$share / $total}]
+        set middle [expr {$start - $step / 2.0}]
+        set c [expr {$weight * $scale}]
+        set m0 [expr {$m0 + $c}]
+        set m1 [expr {$m1 + $c * $middle}]
+        set m2 [expr {$m2 + $c * ($middle * $middle + $step * $step / 12.0)}]
+    }
+    set network [silicon $m0 $m1 $m2 $conductance $grounding]
+    dict with network {}
 
     return [dict create cp [expr {$turn_to_turn + $crossings + $leads}] cps $coupling ca $ca cb $cb \
-        csa $csi csb $csi rsa $rsi rsb $rsi turn_to_turn $turn_to_turn crossings $crossings leads $leads]
+        csa $csa csb $csb rsa $rsa rsb $rsb cga [expr {$lead_ends / 2.0}] cgb [expr {$lead_ends / 2.0}] \
+        turn_to_turn $turn_to_turn crossings $crossings leads $leads \
+        moments [list $m0 $m1 $m2] contact $contact_length]
 }
 
 # LOSS
@@ -533,14 +606,18 @@ proc spiral::class {w turns} {
 
 # Series branch: the main inductor, the drawn DC resistance, and the skin
 # branch (a resistor across an inductor), which leaves rdc at DC and reaches
-# rs at 10 GHz. The main inductor gives way to the skin branch's inductance at
-# 10 GHz, so the series L there is still the partial-inductance sum.
-proc spiral::skin {ls rdc factor ratio} {
+# rs at 10 GHz. At DC the series L is the partial-inductance sum, and by 10
+# GHz the branch has lowered it to ls, as the field solve's series L falls
+# from 1 to 10 GHz.
+proc spiral::skin {sum rdc factor ratio} {
     variable skin_frequency
     set rs [expr {$rdc * $factor}]
     set rskin [expr {($rs - $rdc) * (1 + $ratio ** 2) / $ratio ** 2}]
     set lskin [expr {$ratio * $rskin / (2 * acos(-1) * $skin_frequency)}]
-    return [dict create rs $rs rskin $rskin lskin $lskin l1 [expr {$ls - $lskin / (1 + $ratio ** 2)}]]
+    # The partial-inductance sum is the coil's inductance at DC, and the
+    # branch lowers the series L from there to 10 GHz by ratio (rs - rdc) / w.
+    set ls [expr {$sum - $ratio * ($rs - $rdc) / (2 * acos(-1) * $skin_frequency)}]
+    return [dict create rs $rs rskin $rskin lskin $lskin ls $ls l1 [expr {$ls - $lskin / (1 + $ratio ** 2)}]]
 }
 
 # Temperature coefficients {tc1 tc2} of the skin branch's resistor and of its
@@ -553,14 +630,67 @@ proc spiral::skin_tc {rskin lskin} {
     return {{-1.9e-3 5.415e-6} {0 0}}
 }
 
+# SELF-RESONANCE
+# Admittance at LA of the model at 27 C, with LB and the substrate node
+# grounded, as {real imaginary} siemens: the series branch (l1, rdc and the
+# skin branch) across c0, and LA's oxide in series with its silicon.
+proc spiral::port_admittance {model frequency} {
+    set w [expr {2 * acos(-1) * $frequency}]
+    # skin branch: rskin parallel j w lskin
+    set rk [dict get $model rskin]
+    set xk [expr {$w * [dict get $model lskin]}]
+    set den [expr {$rk * $rk + $xk * $xk}]
+    set zr [expr {[dict get $model rdc] + $rk * $xk * $xk / $den}]
+    set zi [expr {$w * [dict get $model l1] + $rk * $rk * $xk / $den}]
+    set den [expr {$zr * $zr + $zi * $zi}]
+    set g [expr {$zr / $den}]
+    set b [expr {-$zi / $den + $w * ([dict get $model cp] + [dict get $model cps])}]
+    # oxide, then the silicon's R parallel C
+    set gs [expr {1.0 / [dict get $model rsa]}]
+    set bs [expr {$w * [dict get $model csa]}]
+    set den [expr {$gs * $gs + $bs * $bs}]
+    set zr [expr {$gs / $den}]
+    set zi [expr {-$bs / $den - 1.0 / ($w * [dict get $model ca])}]
+    set den [expr {$zr * $zr + $zi * $zi}]
+    return [list [expr {$g + $zr / $den}] [expr {$b - $zi / $den}]]
+}
+
+# The lowest frequency (Hz) at which LA, with LB grounded, turns from
+# inductive to capacitive, found in 1 GHz steps from 1 GHz and then by
+# 40 bisections; "" when it lies above 200 GHz. This is the self-resonance
+# that the field-solve table gives for each spiral.
+proc spiral::self_resonance {model} {
+    set step 1e9
+    set low $step
+    set before [lindex [port_admittance $model $low] 1]
+    for {set index 2} {$index <= 200} {incr index} {
+        set high [expr {$index * $step}]
+        set after [lindex [port_admittance $model $high] 1]
+        if {$before < 0 && $after >= 0} {
+            for {set half 0} {$half < 40} {incr half} {
+                set middle [expr {0.5 * ($low + $high)}]
+                if {[lindex [port_admittance $model $middle] 1] < 0} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            return [expr {0.5 * ($low + $high)}]
+        }
+        set low $high
+        set before $after
+    }
+    return ""
+}
+
 # MODEL
 
 proc spiral::model {w s d turns lead_a lead_b} {
     set segments [path $w $s $d $turns $lead_a $lead_b]
     set shares [shares $segments]
-    set ls [tcl::mathop::+ {*}$shares]
+    set sum [tcl::mathop::+ {*}$shares]
     set rdc [dc_resistance $segments]
-    set model [dict merge [dict create ls $ls rdc $rdc] [skin $ls $rdc {*}[class $w $turns]]]
+    set model [dict merge [dict create sum $sum rdc $rdc] [skin $sum $rdc {*}[class $w $turns]]]
     return [dict merge $model [capacitances $w $s $d $turns $lead_a $lead_b $segments $shares]]
 }
 
@@ -568,7 +698,7 @@ proc spiral::model {w s d turns lead_a lead_b} {
 proc spiral::instance {w s d turns lead_a lead_b} {
     set model [model $w $s $d $turns $lead_a $lead_b]
     set words [list w=${w}u s=${s}u d=${d}u nr_r=$turns lead_a=${lead_a}u lead_b=${lead_b}u]
-    foreach name {ls rdc rskin lskin cp cps ca cb csa csb rsa rsb} {
+    foreach name {ls rdc rskin lskin cp cps ca cb csa csb rsa rsb cga cgb} {
         lappend words $name=[format %.6g [dict get $model $name]]
     }
     return [join $words]

@@ -6,17 +6,22 @@ namespace eval synthesis {
     variable pi [expr {acos(-1)}]
     variable mu0 1.25663706e-6
 
-    # Classes proven on the leaf test cells: w, s, turns (um).
+    # Classes proven on the leaf test cells: w, s, turns (um), and the least
+    # and largest inner diameter at which the class is field-solved (the test
+    # cells and the spirals of em/coils.tcl). The synthesis draws no diameter
+    # outside that span, because the model is held to the solve only there.
     variable classes {
-        {5 2.1 1}
-        {5 2.1 2}
-        {5 2.1 3}
-        {8 5 2}
+        {5 2.1 1 60 200}
+        {5 2.1 2 60 150}
+        {5 2.1 3 60 120}
+        {8 5 2 85 200}
     }
 
-    # Inner diameters searched (um), and the search's fixed step count.
-    variable d_min 30.0
-    variable d_max 250.0
+    # No coil is drawn whose self-resonance lies below the top of the band
+    # over which K and B1 are judged.
+    variable resonance_least 30e9
+
+    # The search's fixed step count.
     variable steps 30
 }
 
@@ -70,22 +75,15 @@ proc synthesis::shunt {model terminal frequency} {
 
 # ONE CLASS
 # Inner diameter of one class for an inductance at the frequency, or "" when
-# the class cannot reach it. Lengths in um.
-proc synthesis::diameter {target frequency w s turns lead} {
-    variable d_min
-    variable d_max
+# the class cannot reach it within its solved diameters with its
+# self-resonance at or above the least. Lengths in um.
+proc synthesis::diameter {target frequency w s turns lead least most} {
     variable steps
-    set low ""
-    for {set d $d_min} {$d <= $d_max} {set d [expr {$d + 10.0}]} {
-        if {![catch {spiral::frame $w $s $d $turns}]} {
-            set low $d
-            break
-        }
-    }
-    if {$low eq ""} {
+    set span [reach $w $s $turns $lead $least $most]
+    if {$span eq ""} {
         return ""
     }
-    set high $d_max
+    lassign $span low high
     set low_value [effective $target $frequency $w $s $low $turns $lead]
     set high_value [effective $target $frequency $w $s $high $turns $lead]
     if {$low_value eq "" || $high_value eq "" || $low_value > 0 || $high_value < 0} {
@@ -128,6 +126,48 @@ proc synthesis::diameter {target frequency w s turns lead} {
     error "synthesis: no diameter within $steps steps for [format %.4g $target] H with w = $w, s = $s, $turns turns"
 }
 
+# The least and largest inner diameter {low high} of one class within its
+# solved span at which the coil fits and its self-resonance stays at or above
+# the least, or "" when there is none. The self-resonance falls as the coil
+# grows, so the largest diameter is found by bisection.
+proc synthesis::reach {w s turns lead least most} {
+    variable steps
+    variable resonance_least
+    set low ""
+    for {set d $least} {$d <= $most} {set d [expr {$d + 1.0}]} {
+        if {![catch {spiral::frame $w $s $d $turns}]} {
+            set low $d
+            break
+        }
+    }
+    if {$low eq "" || [resonance $w $s $low $turns $lead] < $resonance_least} {
+        return ""
+    }
+    set high $most
+    if {[resonance $w $s $high $turns $lead] < $resonance_least} {
+        set good $low
+        set bad $high
+        for {set step 0} {$step < $steps && $bad - $good > 0.01} {incr step} {
+            set middle [expr {round(0.5 * ($good + $bad) / 0.01) * 0.01}]
+            if {[resonance $w $s $middle $turns $lead] >= $resonance_least} {
+                set good $middle
+            } else {
+                set bad $middle
+            }
+        }
+        set high $good
+    }
+    return [list $low $high]
+}
+
+# Self-resonance (Hz) of the model of one drawn spiral, 0 when none lies
+# below 200 GHz counts as far above.
+proc synthesis::resonance {w s d turns lead} {
+    set model [spiral::model $w $s $d $turns {*}[spiral::leads $w $s $d $turns $lead]]
+    set frequency [spiral::self_resonance $model]
+    return [expr {$frequency eq "" ? 1e12 : $frequency}]
+}
+
 # Effective series inductance minus the target, or "" where the class does
 # not fit or is past its self-resonance.
 proc synthesis::effective {target frequency w s d turns lead} {
@@ -142,16 +182,53 @@ proc synthesis::effective {target frequency w s d turns lead} {
     return [expr {$inductance - $target}]
 }
 
+# LARGEST COIL
+# The drawable coil of the largest series inductance at the frequency: each
+# class at the largest diameter that its span and self-resonance allow. The
+# same dict as synthesis::spiral.
+proc synthesis::largest {frequency lead} {
+    variable classes
+    variable resonance_least
+    variable pi
+    set best ""
+    foreach class $classes {
+        lassign $class w s turns least most
+        set span [reach $w $s $turns $lead $least $most]
+        if {$span eq ""} {
+            continue
+        }
+        set d [lindex $span 1]
+        set leads [spiral::leads $w $s $d $turns $lead]
+        set model [spiral::model $w $s $d $turns {*}$leads]
+        lassign [series $model $frequency] inductance resistance
+        if {$inductance <= 0} {
+            continue
+        }
+        if {$best eq "" || $inductance > [dict get $best inductance]} {
+            set best [dict create w $w s $s d $d turns $turns lead_a [lindex $leads 0] \
+                lead_b [lindex $leads 1] model $model inductance $inductance \
+                resistance $resistance q [expr {2 * $pi * $frequency * $inductance / $resistance}] \
+                resonance [spiral::self_resonance $model]]
+        }
+    }
+    if {$best eq ""} {
+        error "synthesis: no proven spiral class can be drawn with its self-resonance at or above\
+            [format %.4g $resonance_least] Hz"
+    }
+    return $best
+}
+
 # BEST CLASS
 # The class with the highest Q at the frequency for the inductance. Returns
 # a dict: w s d turns lead_a lead_b model inductance resistance q.
 proc synthesis::spiral {target frequency lead} {
     variable classes
+    variable resonance_least
     variable pi
     set best ""
     foreach class $classes {
-        lassign $class w s turns
-        set d [diameter $target $frequency $w $s $turns $lead]
+        lassign $class w s turns least most
+        set d [diameter $target $frequency $w $s $turns $lead $least $most]
         if {$d eq ""} {
             continue
         }
@@ -162,11 +239,12 @@ proc synthesis::spiral {target frequency lead} {
         if {$best eq "" || $q > [dict get $best q]} {
             set best [dict create w $w s $s d $d turns $turns lead_a [lindex $leads 0] \
                 lead_b [lindex $leads 1] model $model inductance $inductance \
-                resistance $resistance q $q]
+                resistance $resistance q $q resonance [spiral::self_resonance $model]]
         }
     }
     if {$best eq ""} {
-        error "synthesis: no proven spiral class gives [format %.4g $target] H at [format %.4g $frequency] Hz"
+        error "synthesis: no proven spiral class gives [format %.4g $target] H at [format %.4g $frequency] Hz\
+            within its solved diameters and with its self-resonance at or above [format %.4g $resonance_least] Hz"
     }
     return $best
 }

@@ -4,13 +4,14 @@
 * ngspice expression. fortank/spiral.tcl computes them from w, s, d, nr_r and the two leads, for the
 * schematic writer and for our extraction alike. w, s, d and nr_r stay on the line for the LVS deck.
 .subckt inductor2 la lb sub w=0 s=0 d=0 nr_r=0 lead_a=-1 lead_b=-1
-+ ls=0 rdc=0 rskin=0 lskin=0 cp=-1 cps=-1 ca=0 cb=0 csa=0 csb=0 rsa=0 rsb=0 cpar=1
++ ls=0 rdc=0 rskin=0 lskin=0 cp=-1 cps=-1 ca=0 cb=0 csa=0 csb=0 rsa=0 rsb=0 cga=-1 cgb=-1 cpar=1
 
 * SIZE CHECK
 * A missing or garbled value turns the element values into inf, which ngspice refuses, so an
 * instance without the computed parameters stops the run.
 .param valid = {(w > 0) * (s > 0) * (d > 0) * (nr_r >= 1) * (floor(nr_r) == nr_r) * (lead_a >= 0) * (lead_b >= 0)
 + * (ls > 0) * (rdc > 0) * (rskin > 0) * (lskin > 0) * (cp >= 0) * (cps >= 0) * (ca > 0) * (cb > 0) * (csa > 0) * (csb > 0) * (rsa > 0) * (rsb > 0)
++ * (cga >= 0) * (cgb >= 0)
 + * (cpar >= 0)}
 .param refuse = {valid ? 1 : 1/0}
 
@@ -28,15 +29,18 @@ l2 skin lb {lskin} tc1={surface ? 1.9e-3 : 0} tc2={surface ? -1.805e-6 : 0}
 c0 la lb {cp + cpar*cps}
 
 * SUBSTRATE
-* Oxide capacitance of each terminal's half to the silicon under it, then the silicon to sub. The
-* extracted netlist sets cpar = 0, because Magic carries the metal capacitance there, and cps goes
-* with it, because it is the coupling of the two halves through the same oxide.
+* Oxide capacitance of each terminal's share of the winding to the silicon under it, then that share of
+* the silicon's ground contact to sub, and the contact's field in the oxide, which ends on the lead ends,
+* straight to sub. The extracted netlist sets cpar = 0, because Magic carries the metal capacitance
+* there, and cps, cga and cgb go with it, because they are parts of the same oxide's field.
 c1 la sa {max(cpar*ca, 1e-21)}
 c2 lb sb {max(cpar*cb, 1e-21)}
 c3 sa sub {csa}
 c4 sb sub {csb}
 r3 sa sub {rsa}
 r4 sb sub {rsb}
+c5 la sub {max(cpar*cga, 1e-21)}
+c6 lb sub {max(cpar*cgb, 1e-21)}
 
 * TC1RSTM2 from section 2.13 of the SG13G2 Process Specification. The values are stated at 27 C. The DC
 * resistance rises with the metal's resistivity. A skin branch of wL/R above 0.3 at 10 GHz is a surface

@@ -173,6 +173,98 @@ test spiral-1.5 {no proven class reaches 20 nH} -body {
     synthesis::spiral 20e-9 10e9 40
 } -returnCodes error -match glob -result "*no proven spiral class*"
 
+# SELF-RESONANCE
+# 1 nH across 25.3303 fF, with a negligible skin branch and oxide: 1 / (2 pi
+# sqrt(L C)) = 31.623 GHz by hand.
+set lc {l1 1e-9 rdc 0.01 rskin 1e6 lskin 1e-15 cp 25.3303e-15 cps 0 ca 1e-21 csa 1e-15 rsa 1e6}
+test resonance-1.1 {self-resonance of an LC by hand} -body {
+    spiral::self_resonance $lc
+} -match within -result {31.623e9 1e-4}
+
+# The same with half the capacitance as cps and half at LA through a large
+# silicon capacitance: 12.665 fF across and 12.665 fF to ground, the same sum.
+test resonance-1.2 {LA's shunt counts with the capacitance across} -body {
+    spiral::self_resonance [dict replace $lc cp 12.66515e-15 ca 12.66515e-15 csa 1e-9]
+} -match within -result {31.623e9 1e-3}
+
+test resonance-1.3 {no self-resonance below 200 GHz gives an empty answer} -body {
+    spiral::self_resonance [dict replace $lc l1 1e-12 cp 1e-18]
+} -result {}
+
+test resonance-1.4 {the gate coil of the first netlist, d 169.47 um, resonates as ngspice puts it} -body {
+    spiral::self_resonance [spiral::model 8 5 169.47 2 40 61]
+} -match within -result {28.725e9 1e-3}
+
+# The reach of the wide class: its largest diameter keeps the self-resonance
+# at 30 GHz or more, and 0.02 um more drops it below.
+test resonance-2.1 {largest diameter of the wide class is just within the least self-resonance} -body {
+    lassign [synthesis::reach 8 5 2 40 85 200] low high
+    list $low [expr {[synthesis::resonance 8 5 $high 2 40] >= 30e9}] \
+        [expr {[synthesis::resonance 8 5 [expr {$high + 0.02}] 2 40] < 30e9}]
+} -result {85 1 1}
+
+test resonance-2.2 {a coil that stays above 30 GHz keeps the top of its solved span} -body {
+    synthesis::reach 5 2.1 1 40 60 200
+} -result {60 200}
+
+test resonance-2.3 {a span whose least diameter already resonates under 30 GHz gives none} -body {
+    synthesis::reach 8 5 2 40 190 200
+} -result {}
+
+test resonance-2.4 {the synthesis refuses an inductance drawn only under 30 GHz} -body {
+    synthesis::spiral 2.23e-9 10e9 40
+} -returnCodes error -match glob -result "*self-resonance at or above 3e+10 Hz*"
+
+test resonance-2.5 {the synthesis refuses an inductance under the least solved diameter} -body {
+    synthesis::spiral 0.1e-9 10e9 40
+} -returnCodes error -match glob -result "*within its solved diameters*"
+
+test resonance-2.6 {a drawn coil resonates at 30 GHz or above} -body {
+    expr {[dict get [synthesis::spiral 1.3e-9 10e9 40] resonance] >= 30e9}
+} -result 1
+
+# The largest coil picks the greatest inductance over the classes, whichever
+# class comes first.
+test resonance-3.1 {largest coil is the greatest over the classes, in both orders} -body {
+    set saved $synthesis::classes
+    set first [synthesis::largest 10e9 40]
+    set synthesis::classes [lreverse $saved]
+    set second [synthesis::largest 10e9 40]
+    set synthesis::classes $saved
+    set each {}
+    foreach class $saved {
+        lassign $class w s turns least most
+        set synthesis::classes [list $class]
+        lappend each [dict get [synthesis::largest 10e9 40] inductance]
+    }
+    set synthesis::classes $saved
+    list [expr {[dict get $first inductance] == [dict get $second inductance]}] \
+        [expr {[dict get $first inductance] == [tcl::mathfunc::max {*}$each]}] \
+        [expr {[dict get $first resonance] >= 30e9}]
+} -result {1 1 1}
+
+# T OUTPUT NETWORK
+# 50 ohm load, a coil of 13 mS net susceptance and 0.5 mS loss, and a tank
+# conductance of 1 / 440 ohm. A scan of Cm2's reactance over 0 to 500 ohm in
+# 0.25 milliohm steps (outside the repository, numpy) finds the largest middle
+# resistance 114.365 ohm at 78.846 ohm, Xm 72.525 ohm, so X1 = 72.525 +
+# sqrt(114.365 x 440 - 114.365^2) = 265.505 ohm, and the drain sees 1 / 440 S
+# and 3.8350 mS.
+test match-t-1.1 {T output network by hand} -body {
+    lassign [size::t_section 50 13e-3 0.5e-3 [expr {1 / 440.0}]] x2 x1 g b
+    list [format %.4f $x2] [format %.3f $x1] [format %.2f [expr {1 / $g}]] [format %.4f [expr {$b * 1e3}]]
+} -result {78.8462 265.505 440.00 3.8350}
+
+test match-t-1.2 {a tank conductance that the middle node cannot reach fails} -body {
+    size::t_section 50 13e-3 0.5e-3 [expr {1 / 100.0}]
+} -returnCodes error -match glob -result "*cannot present the tank's conductance*"
+
+test match-t-1.3 {just within: the conductance of the largest middle resistance less 0.1 %} -body {
+    lassign [size::t_middle 50 78.8462 13e-3 0.5e-3] rm
+    lassign [size::t_section 50 13e-3 0.5e-3 [expr {0.999 / $rm}]] x2 x1 g b
+    expr {abs($g * $rm / 0.999 - 1) < 1e-9}
+} -result 1
+
 # WORST CORNER
 set three {a b c}
 test worst-1.1 {least of unequal values} -body {

@@ -114,7 +114,7 @@ proc dc_resistance {model sizes {temperature 27}} {
 # is 3 + j 3 ohm there, so the series branch is 2 + 3 = 5 ohm and
 # lmain + 3 / (2 pi 10 GHz) = 1 nH, and 2 ohm at DC.
 set values {w 5u s 2.1u d 80u nr_r 2 lead_a 20u lead_b 31.85u ls 1n rdc 2 rskin 6 lskin 95.4930p
-    cp 10f cps 5f ca 20f cb 20f csa 3f csb 3f rsa 20k rsb 20k}
+    cp 10f cps 5f ca 20f cb 20f csa 3f csb 3f rsa 20k rsb 20k cga 0 cgb 0}
 
 proc with {args} {
     return [dict merge $::values $args]
@@ -145,6 +145,41 @@ test inductor-1.4 {capacitance to substrate leaves the series branch alone} -bod
     set large [dict get [bench_figures $model [with ca 50f cb 50f]] l_nh]
     expr {$large / $small}
 } -match within -result {1 0.0001}
+
+# Susceptance (S) at la at 10 GHz with lb grounded.
+proc port_susceptance {model sizes} {
+    set instance "Xdut la lb 0 inductor2"
+    dict for {name value} $sizes {
+        append instance " $name=$value"
+    }
+    set deck [list "inductor2 port admittance" ".include \"$model\"" ".temp 27" $instance \
+        "vla la 0 dc 0 ac 1" "vlb lb 0 dc 0" ".control" "ac lin 1 10g 10g" "let b = imag(-i(vla))" "print b" ".endc" ".end"]
+    set folder [run_folder]
+    set handle [open [file join $folder y.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+    set status [catch {exec ngspice -b [file join $folder y.sp] 2>@1} output]
+    file delete -force $folder
+    if {$status || [regexp -nocase {error|unknown parameter} $output]
+            || ![regexp -line {^b = (\S+)$} $output -> value] || ![string is double -strict $value]} {
+        error "ngspice gave no susceptance: [string range $output end-200 end]"
+    }
+    return $value
+}
+
+# The contact's field in the oxide is a shunt at each terminal, straight to
+# sub: 50 fF at la adds j 2 pi 10 GHz x 50 fF = j 3.1416 mS to Y11 by hand.
+# The extracted netlist's cpar = 0 drops it with the rest of the oxide.
+test inductor-1.5 {the lead ends' shunt adds its susceptance at la and goes with cpar = 0} -body {
+    set bare [port_susceptance $model $values]
+    set shunted [port_susceptance $model [with cga 50f]]
+    set extracted [expr {[port_susceptance $model [with cga 50f cpar 0]] - [port_susceptance $model [with cpar 0]]}]
+    list [within {3.1416e-3 0.001} [expr {$shunted - $bare}]] [expr {abs($extracted) < 1e-9}]
+} -result {1 1}
+
+test inductor-1.6 {a negative lead-end shunt is refused} -body {
+    bench_figures $model [with cga -1f]
+} -returnCodes error -match glob -result "*"
 
 # TEMPERATURE
 # TC1RSTM2 is 3800 ppm/K, so the DC resistance rises by 1 + 3.8e-3 x 98 =

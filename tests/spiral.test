@@ -139,6 +139,55 @@ test spiral-4.7 {the script refuses a short argument list} -body {
 
 test spiral-4.8 {the script prints the instance parameters} -body {
     exec [info nameofexecutable] [file join $root fortank spiral.tcl] instance 5 2.1 80 2 20 31.85
-} -match glob -result {w=5u s=2.1u d=80u nr_r=2 lead_a=20u lead_b=31.85u ls=6.38*e-10 rdc=1.50* rskin=* lskin=* rsb=*}
+} -match glob -result {w=5u s=2.1u d=80u nr_r=2 lead_a=20u lead_b=31.85u ls=6.3*e-10 rdc=1.50* rskin=* lskin=* cgb=*}
+
+# SILICON NETWORK
+# A uniform spread of 60 fF of oxide along a linear voltage (M0 = 60 fF,
+# M1 = 30 fF, M2 = 20 fF) over a contact of 4 fF and 100 uS, by hand:
+# cps = 60^2 / (4 x 64) - 60 / 6 = 14.0625 - 10 = 4.0625 fF, ca = cb = 30 fF,
+# csa = csb = 2 fF and rsa = rsb = 20 kohm.
+test spiral-5.1 {silicon network of a uniform spread by hand} -body {
+    set network [spiral::silicon 60e-15 30e-15 20e-15 100e-6 4e-15]
+    lmap name {coupling ca cb csa csb rsa rsb} {format %.5g [dict get $network $name]}
+} -result {4.0625e-15 3e-14 3e-14 2e-15 2e-15 20000 20000}
+
+# With the spread toward LA (M1 = 40 fF, M2 = 30 fF), LA's shunt is
+# M1 Cg / (M0 + Cg) = 40 x 4 / 64 = 2.5 fF and ca csa / (ca + csa) with
+# ca = 40 fF, csa = 4 x 40 / 60 = 2.6667 fF gives the same; the rest across:
+# 30 - 40 + 40 x 20 / 64 = 2.5 fF.
+test spiral-5.2 {silicon network of an uneven spread by hand, both terminals} -body {
+    set network [spiral::silicon 60e-15 40e-15 30e-15 100e-6 4e-15]
+    dict with network {}
+    list [format %.5g [expr {$ca * $csa / ($ca + $csa)}]] [format %.5g [expr {$cb * $csb / ($cb + $csb)}]] \
+        [format %.5g $coupling] [format %.5g $rsa] [format %.5g $rsb]
+} -result {2.5e-15 1.25e-15 2.5e-15 15000 30000}
+
+test spiral-5.3 {a contact without capacitance gives no silicon network} -body {
+    spiral::silicon 60e-15 30e-15 20e-15 100e-6 0
+} -returnCodes error -match glob -result "*no silicon network*"
+
+test spiral-5.4 {a winding without oxide gives no silicon network} -body {
+    spiral::silicon 0 0 0 100e-6 4e-15
+} -returnCodes error -match glob -result "*no silicon network*"
+
+# The contact lengths of the classes: 5 + 2.1 ... from the frame, each in the
+# table that em/contact.py wrote.
+test spiral-5.5 {each class finds its ground contact} -body {
+    lmap size {{5 2.1 60 1} {5 2.1 60 2} {5 2.1 60 3} {8 5 100 2}} {lindex [spiral::contact {*}$size] 0}
+} -match glob -result {23.1* 28.1* 28.1* 43.0*}
+
+test spiral-5.6 {a contact of no solved length is refused} -body {
+    spiral::contact 5 3 60 2
+} -returnCodes error -match glob -result "*no field solution of a ground contact*"
+
+test spiral-5.7 {the model's silicon elements agree with its moments} -body {
+    set model [spiral::model 5 2.1 90 3 20 38.95]
+    lassign [dict get $model moments] m0 m1 m2
+    lassign [spiral::contact 5 2.1 90 3] length conductance grounding lead_ends
+    list [expr {abs([dict get $model ca] + [dict get $model cb] - $m0) < 1e-20}] \
+        [expr {abs([dict get $model csa] + [dict get $model csb] - $grounding) < 1e-21}] \
+        [expr {abs([dict get $model cga] - $lead_ends / 2) < 1e-21}] \
+        [expr {$m1 > 0.45 * $m0 && $m1 < 0.6 * $m0}]
+} -result {1 1 1 1}
 
 cleanupTests

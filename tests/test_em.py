@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "em"))
 import compare  # noqa: E402
+import contact  # noqa: E402
 import meshcheck  # noqa: E402
 import prepare  # noqa: E402
 import reduce  # noqa: E402
@@ -329,6 +330,26 @@ class ModelSide(unittest.TestCase):
         with self.assertRaises(compare.CompareError):
             compare.model("two_coils", ROOT / "tests/cases/em/two_coils.spice")
 
+    def test_solve_only_coil_is_read_from_its_subcircuit(self):
+        # em_3t_60's instance in em/coils.spice, and the same line as a one-coil schematic
+        lines = (ROOT / "em/coils.spice").read_text().splitlines()
+        start = lines.index(".subckt em_3t_60 LA LB VSS")
+        folder = Path(tempfile.mkdtemp())
+        (folder / "one.spice").write_text(lines[start + 1] + "\n")
+        first = compare.model("em_3t_60")[1]
+        second = compare.model("em_3t_60", folder / "one.spice")[1]
+        self.assertTrue(np.allclose(first, second, rtol=1e-12, atol=0))
+        other = compare.model("em_3t_120")[1]
+        self.assertFalse(np.allclose(first, other, rtol=1e-3, atol=0))
+
+    def test_unknown_subcircuit_fails(self):
+        with self.assertRaises(compare.CompareError):
+            compare.instance(ROOT / "em/coils.spice", "em_4t_60")
+
+    def test_unknown_coil_fails(self):
+        with self.assertRaises(compare.CompareError):
+            compare.model("em_4t_60")
+
     def test_refused_size_fails(self):
         with self.assertRaises(compare.CompareError):
             compare.model("negative_width", ROOT / "tests/cases/em/negative_width.spice")
@@ -410,9 +431,31 @@ class HoldToSolve(unittest.TestCase):
             self.assertEqual(self.planted("l_nh", ghz, f"{self.inductance[ghz] / 0.971:.6g}"), [])
 
     def test_resonance_off_fails(self):
-        self.assertEqual(len(self.planted("srf_ghz", 1, f"{self.resonance / 1.105:.6g}")), 1)
-        self.assertEqual(len(self.planted("srf_ghz", 1, f"{self.resonance / 0.895:.6g}")), 1)
-        self.assertEqual(self.planted("srf_ghz", 1, f"{self.resonance / 1.095:.6g}"), [])
+        self.assertEqual(len(self.planted("srf_ghz", 1, f"{self.resonance / 1.051:.6g}")), 1)
+        self.assertEqual(len(self.planted("srf_ghz", 1, f"{self.resonance / 0.949:.6g}")), 1)
+        self.assertEqual(self.planted("srf_ghz", 1, f"{self.resonance / 1.049:.6g}"), [])
+        self.assertEqual(self.planted("srf_ghz", 1, f"{self.resonance / 0.951:.6g}"), [])
+
+    def test_twenty_gigahertz_held_only_above_thirty(self):
+        # spiral_3t with its solved self-resonance moved to 30.0 GHz and then
+        # to 30.1 GHz: its L at 20 GHz, planted 5 % off, counts only in the second.
+        lines = self.TABLE.read_text().splitlines()
+
+        def planted(resonance):
+            out = []
+            for line in lines:
+                words = line.split(",")
+                if words[0] == "spiral_3t":
+                    words[reduce.COLUMNS.index("srf_ghz")] = resonance
+                    if words[1] == "20":
+                        words[reduce.COLUMNS.index("l_nh")] = f"{self.inductance[20] / 1.05:.6g}"
+                out.append(",".join(words))
+            path = Path(tempfile.mkdtemp()) / "spiral_em.csv"
+            path.write_text("\n".join(out) + "\n")
+            return [found for found in compare.hold(path) if found.startswith("spiral_3t: series L")]
+
+        self.assertEqual(planted("30.0"), [])
+        self.assertEqual(len(planted("30.1")), 1)
 
     def test_resonance_where_the_solve_has_none_fails(self):
         self.assertEqual(len(self.planted("srf_ghz", 1, "")), 1)
@@ -434,6 +477,50 @@ class HoldToSolve(unittest.TestCase):
         path.write_text("\n".join(self.TABLE.read_text().splitlines()[1:]) + "\n")
         with self.assertRaises(compare.CompareError):
             compare.hold(path)
+
+
+class Contact(unittest.TestCase):
+    """The ground contact's field solution on a coarse grid against figures by hand."""
+
+    def test_square_on_uniform_silicon(self):
+        # A thin square plate of side a in a uniform medium has C = 0.3607 x 4 pi eps a
+        # (Maxwell's figure for a square plate); on the surface of a half-space
+        # with nothing conducting above, half of that: G = 2.2664 sigma a. For a
+        # 10 um square at 1 S/m that is 22.66 uS. The grid's 400 um far side
+        # and 184 um floor move it by about 1 %, and its contact edges lie up to
+        # half a step out: 23.54 uS at 0.25 um, 23.32 uS at 0.125 um.
+        conductance = contact.solve(10.0, 10.0, lambda height: 1.0, 0.0, 0.25, 1.3)
+        self.assertAlmostEqual(conductance * 1e6, 22.66, delta=22.66 * 0.05)
+
+    def test_longer_contact_conducts_more(self):
+        short = contact.solve(10.0, 4.0, lambda height: 1.0, 0.0, 0.5, 1.3)
+        long = contact.solve(20.0, 4.0, lambda height: 1.0, 0.0, 0.5, 1.3)
+        self.assertGreater(long, short * 1.3)
+
+    def test_epitaxial_layer_lies_between_its_and_the_substrate_conductivity(self):
+        conductance = contact.solve(20.0, 4.0, contact.conductivity, 0.0, 0.5, 1.3)
+        shape = contact.solve(20.0, 4.0, lambda height: 1.0, 0.0, 0.5, 1.3)
+        self.assertGreater(conductance, contact.BULK * shape)
+        self.assertLess(conductance, contact.EPI * shape)
+
+    def test_oxide_adds_capacitance(self):
+        conductance, silicon, oxide = contact.admittance(20.0, 4.0, 0.5, 1.3)
+        self.assertGreater(oxide, 0)
+        # the oxide's permittivity is a third of the silicon's, so less than that share
+        self.assertLess(oxide, silicon * 4.1 / 11.9 * 1.2)
+
+    def test_empty_contact_fails(self):
+        with self.assertRaises(contact.ContactError):
+            contact.admittance(0.0, 4.0)
+
+    def test_conductance_above_the_silicon_fails(self):
+        with self.assertRaises(contact.ContactError):
+            contact.conductivity(1.0)
+
+    def test_garbled_length_fails(self):
+        run = subprocess.run([sys.executable, str(ROOT / "em/contact.py"), "2x", "4"], capture_output=True, text=True)
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("must be numbers", run.stderr)
 
 
 class MeshCheck(unittest.TestCase):
