@@ -15,6 +15,7 @@ with the same code as the solve (em/reduce.py), so both sides of the table
 are read alike.
 """
 
+import functools
 import re
 import subprocess
 import sys
@@ -97,11 +98,19 @@ def model(cell, schematic=None):
         schematic, within = schematic_of(cell)
     else:
         within = None
+    line = instance(schematic, within)
+    hertz, y = simulated(cell, line, (ROOT / "models/inductor2.lib").read_text())
+    return hertz.copy(), y.copy()
+
+
+@functools.lru_cache(maxsize=None)
+def simulated(cell, line, library_text):
+    """One ngspice run of an instance line, kept for the same line and model text."""
     with tempfile.TemporaryDirectory() as folder:
         out = Path(folder) / "y.txt"
         deck = Path(folder) / "deck.sp"
         points = int((MODEL_LAST_GHZ - 1) / 0.5) + 1
-        deck.write_text(DECK.format(cell=cell, library=ROOT / "models/inductor2.lib", instance=instance(schematic, within),
+        deck.write_text(DECK.format(cell=cell, library=ROOT / "models/inductor2.lib", instance=line,
                                     points=points, last=MODEL_LAST_GHZ, out=out))
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
         if run.returncode != 0 or not out.is_file():

@@ -44,7 +44,7 @@ proc netlist::spiral {name a b spiral} {
         lappend words $key=[number [dict get $spiral $key]]u
     }
     set model [dict get $spiral model]
-    foreach key {ls rdc rskin lskin cp cps ca cb csa csb rsa rsb} {
+    foreach key $spiral::elements {
         lappend words $key=[number [dict get $model $key]]
     }
     return "$name $a $b VSS inductor2 [join $words]"

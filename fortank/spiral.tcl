@@ -70,22 +70,25 @@ namespace eval spiral {
     }
     unset name sizes
 
-    # Series R over the drawn DC resistance at 10 GHz and 27 C, one factor per
-    # class, each at or above the largest ratio that the class's field solves
-    # show, so that the stated Q never exceeds a solved one. The last column is
-    # the skin branch's wL/R at 10 GHz. 0.67 puts the rise of R from 10 to 20
-    # GHz on that of the solved TopMetal2 bars (2.07 times the excess). The
-    # narrow 2 and 3 turn classes take 0.06, about the largest value at which
-    # their solved cells still hold (L within 3 % at 20 GHz, self-resonance
-    # within 10 %). The model places their self-resonance above the solve, and
-    # a larger branch inductance lowers L toward it and raises it further.
+    # Series R over the drawn DC resistance at 10 GHz and 27 C for each class,
+    # as the ratio that the class's field solves show at each solved inner
+    # diameter (um), rounded up to 0.05, so that the stated Q is at or below
+    # each solved one. Between solved diameters the factor is interpolated
+    # linearly, and outside them it is the nearest one's. The second column is
+    # the skin branch's wL/R at 10 GHz, the largest of 0.02, 0.04, 0.06, 0.15,
+    # 0.2, 0.4, 0.67 and 1.0 at which every solved spiral of the class holds
+    # (series L within 3 % at 1, 10 and 20 GHz, self-resonance within 5 %). A
+    # larger ratio lowers L near resonance and raises the self-resonance.
     variable ac_factor {
-        1 narrow 1.90 0.2
-        2 narrow 2.40 0.06
-        3 narrow 2.95 0.2
-        2 wide 2.25 0.67
+        1 narrow 0.2 {60 1.95 75 1.90 90 1.90 200 1.75}
+        2 narrow 0.02 {60 2.45 80 2.40 150 2.55}
+        3 narrow 0.15 {60 2.85 90 2.95 120 3.25}
+        2 wide 1.1 {85 2.20 100 2.25 150 2.35 200 2.70}
     }
     variable skin_frequency 10e9
+
+    # The element values on an inductor2 line, in its order.
+    variable elements {ls rdc rskin lskin cp cps ca cb csa csb rsa rsb cga cgb}
 }
 
 # GEOMETRY
@@ -592,16 +595,32 @@ proc spiral::dc_resistance {segments} {
     return $total
 }
 
-# The class's AC factor and its skin branch's wL/R at 10 GHz.
-proc spiral::class {w turns} {
+# The class's AC factor at the inner diameter d and its skin branch's wL/R
+# at 10 GHz.
+proc spiral::class {w turns d} {
     variable ac_factor
     set kind [expr {$w > 5.0 ? "wide" : "narrow"}]
-    foreach {count name factor ratio} $ac_factor {
+    foreach {count name ratio points} $ac_factor {
         if {$count == $turns && $name eq $kind} {
-            return [list $factor $ratio]
+            return [list [factor_at $points $d] $ratio]
         }
     }
     error "spiral: no field-solved class for $turns turns of w = $w um, so it has no stated AC factor"
+}
+
+# Piecewise-linear interpolation in a list {d factor ...} of rising d, held at
+# the ends.
+proc spiral::factor_at {points d} {
+    set first [lindex $points 0]
+    if {$d <= $first} {
+        return [lindex $points 1]
+    }
+    foreach {d0 f0} [lrange $points 0 end-2] {d1 f1} [lrange $points 2 end] {
+        if {$d <= $d1} {
+            return [expr {$f0 + ($f1 - $f0) * ($d - $d0) / ($d1 - $d0)}]
+        }
+    }
+    return [lindex $points end]
 }
 
 # Series branch: the main inductor, the drawn DC resistance, and the skin
@@ -633,7 +652,8 @@ proc spiral::skin_tc {rskin lskin} {
 # SELF-RESONANCE
 # Admittance at LA of the model at 27 C, with LB and the substrate node
 # grounded, as {real imaginary} siemens: the series branch (l1, rdc and the
-# skin branch) across c0, and LA's oxide in series with its silicon.
+# skin branch) across c0, LA's oxide in series with its silicon, and the
+# lead ends' shunt cga.
 proc spiral::port_admittance {model frequency} {
     set w [expr {2 * acos(-1) * $frequency}]
     # skin branch: rskin parallel j w lskin
@@ -652,7 +672,7 @@ proc spiral::port_admittance {model frequency} {
     set zr [expr {$gs / $den}]
     set zi [expr {-$bs / $den - 1.0 / ($w * [dict get $model ca])}]
     set den [expr {$zr * $zr + $zi * $zi}]
-    return [list [expr {$g + $zr / $den}] [expr {$b - $zi / $den}]]
+    return [list [expr {$g + $zr / $den}] [expr {$b - $zi / $den + $w * [dict get $model cga]}]]
 }
 
 # The lowest frequency (Hz) at which LA, with LB grounded, turns from
@@ -690,7 +710,7 @@ proc spiral::model {w s d turns lead_a lead_b} {
     set shares [shares $segments]
     set sum [tcl::mathop::+ {*}$shares]
     set rdc [dc_resistance $segments]
-    set model [dict merge [dict create sum $sum rdc $rdc] [skin $sum $rdc {*}[class $w $turns]]]
+    set model [dict merge [dict create sum $sum rdc $rdc] [skin $sum $rdc {*}[class $w $turns $d]]]
     return [dict merge $model [capacitances $w $s $d $turns $lead_a $lead_b $segments $shares]]
 }
 
@@ -698,7 +718,8 @@ proc spiral::model {w s d turns lead_a lead_b} {
 proc spiral::instance {w s d turns lead_a lead_b} {
     set model [model $w $s $d $turns $lead_a $lead_b]
     set words [list w=${w}u s=${s}u d=${d}u nr_r=$turns lead_a=${lead_a}u lead_b=${lead_b}u]
-    foreach name {ls rdc rskin lskin cp cps ca cb csa csb rsa rsb cga cgb} {
+    variable elements
+    foreach name $elements {
         lappend words $name=[format %.6g [dict get $model $name]]
     }
     return [join $words]

@@ -17,9 +17,10 @@ namespace eval synthesis {
         {8 5 2 85 200}
     }
 
-    # No coil is drawn whose self-resonance lies below the top of the band
-    # over which K and B1 are judged.
-    variable resonance_least 30e9
+    # No coil is drawn whose self-resonance lies below 30 GHz, the top of the
+    # band over which K and B1 are judged. The model is held to the field
+    # solve within 5 % in self-resonance, so the model's must be 5 % higher.
+    variable resonance_least 31.5e9
 
     # The search's fixed step count.
     variable steps 30

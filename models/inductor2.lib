@@ -19,20 +19,22 @@
 * The drawn DC resistance, and the skin branch across which its inductor shorts at DC. At 10 GHz the
 * branch adds the rest of the stated series R (the drawn DC resistance times the class's AC factor), and
 * the main inductor gives way to its inductance, so the series L there is ls, the partial-inductance sum.
-* The capacitance between the terminals covers turn to turn, crossings and leads.
+* The capacitance between the terminals covers turn to turn, crossings and leads (cp), and the coupling
+* of the terminals through the floating silicon under the coil (cps). Magic sees neither, so the
+* extracted netlist keeps both.
 .param lmain = {ls - lskin * rskin**2 / (rskin**2 + (6.283185307e10 * lskin)**2)}
 .param surface = {6.283185307e10 * lskin / rskin > 0.3}
 l1 la mid {lmain*refuse}
 r1 mid skin topmetal2 r={rdc}
 r2 skin lb r={rskin} tc1={surface ? 1.9e-3 : -1.9e-3} tc2={surface ? -1.805e-6 : 5.415e-6}
 l2 skin lb {lskin} tc1={surface ? 1.9e-3 : 0} tc2={surface ? -1.805e-6 : 0}
-c0 la lb {cp + cpar*cps}
+c0 la lb {cp + cps}
 
 * SUBSTRATE
 * Oxide capacitance of each terminal's share of the winding to the silicon under it, then that share of
 * the silicon's ground contact to sub, and the contact's field in the oxide, which ends on the lead ends,
 * straight to sub. The extracted netlist sets cpar = 0, because Magic carries the metal capacitance
-* there, and cps, cga and cgb go with it, because they are parts of the same oxide's field.
+* there as capacitance to VSS, and cga and cgb go with it, because they are part of the lead ends' own.
 c1 la sa {max(cpar*ca, 1e-21)}
 c2 lb sb {max(cpar*cb, 1e-21)}
 c3 sa sub {csa}

@@ -176,7 +176,7 @@ test spiral-1.5 {no proven class reaches 20 nH} -body {
 # SELF-RESONANCE
 # 1 nH across 25.3303 fF, with a negligible skin branch and oxide: 1 / (2 pi
 # sqrt(L C)) = 31.623 GHz by hand.
-set lc {l1 1e-9 rdc 0.01 rskin 1e6 lskin 1e-15 cp 25.3303e-15 cps 0 ca 1e-21 csa 1e-15 rsa 1e6}
+set lc {l1 1e-9 rdc 0.01 rskin 1e6 lskin 1e-15 cp 25.3303e-15 cps 0 ca 1e-21 csa 1e-15 rsa 1e6 cga 0}
 test resonance-1.1 {self-resonance of an LC by hand} -body {
     spiral::self_resonance $lc
 } -match within -result {31.623e9 1e-4}
@@ -187,40 +187,49 @@ test resonance-1.2 {LA's shunt counts with the capacitance across} -body {
     spiral::self_resonance [dict replace $lc cp 12.66515e-15 ca 12.66515e-15 csa 1e-9]
 } -match within -result {31.623e9 1e-3}
 
+# And a third as the lead ends' shunt straight to ground.
+test resonance-1.2b {the lead ends' shunt counts too} -body {
+    spiral::self_resonance [dict replace $lc cp 8.4434e-15 ca 8.4434e-15 csa 1e-9 cga 8.4434e-15]
+} -match within -result {31.623e9 1e-3}
+
 test resonance-1.3 {no self-resonance below 200 GHz gives an empty answer} -body {
     spiral::self_resonance [dict replace $lc l1 1e-12 cp 1e-18]
 } -result {}
 
+# em/compare.py's ngspice deck, 0.5 GHz steps interpolated, puts the model of
+# this coil at 30.378 GHz (run on this tree with the instance that
+# fortank/spiral.tcl writes for it).
 test resonance-1.4 {the gate coil of the first netlist, d 169.47 um, resonates as ngspice puts it} -body {
     spiral::self_resonance [spiral::model 8 5 169.47 2 40 61]
-} -match within -result {28.725e9 1e-3}
+} -match within -result {30.378e9 1e-3}
 
-# The reach of the wide class: its largest diameter keeps the self-resonance
-# at 30 GHz or more, and 0.02 um more drops it below.
+# The reach of the wide class: its largest diameter keeps the model's
+# self-resonance at 31.5 GHz or more (30 GHz and the model's 5 %), and 0.02 um
+# more drops it below.
 test resonance-2.1 {largest diameter of the wide class is just within the least self-resonance} -body {
     lassign [synthesis::reach 8 5 2 40 85 200] low high
-    list $low [expr {[synthesis::resonance 8 5 $high 2 40] >= 30e9}] \
-        [expr {[synthesis::resonance 8 5 [expr {$high + 0.02}] 2 40] < 30e9}]
+    list $low [expr {[synthesis::resonance 8 5 $high 2 40] >= 31.5e9}] \
+        [expr {[synthesis::resonance 8 5 [expr {$high + 0.02}] 2 40] < 31.5e9}]
 } -result {85 1 1}
 
-test resonance-2.2 {a coil that stays above 30 GHz keeps the top of its solved span} -body {
+test resonance-2.2 {a coil that stays above 31.5 GHz keeps the top of its solved span} -body {
     synthesis::reach 5 2.1 1 40 60 200
 } -result {60 200}
 
-test resonance-2.3 {a span whose least diameter already resonates under 30 GHz gives none} -body {
+test resonance-2.3 {a span whose least diameter already resonates under 31.5 GHz gives none} -body {
     synthesis::reach 8 5 2 40 190 200
 } -result {}
 
-test resonance-2.4 {the synthesis refuses an inductance drawn only under 30 GHz} -body {
+test resonance-2.4 {the synthesis refuses an inductance drawn only under 31.5 GHz} -body {
     synthesis::spiral 2.23e-9 10e9 40
-} -returnCodes error -match glob -result "*self-resonance at or above 3e+10 Hz*"
+} -returnCodes error -match glob -result "*self-resonance at or above 3.15e+10 Hz*"
 
 test resonance-2.5 {the synthesis refuses an inductance under the least solved diameter} -body {
     synthesis::spiral 0.1e-9 10e9 40
 } -returnCodes error -match glob -result "*within its solved diameters*"
 
-test resonance-2.6 {a drawn coil resonates at 30 GHz or above} -body {
-    expr {[dict get [synthesis::spiral 1.3e-9 10e9 40] resonance] >= 30e9}
+test resonance-2.6 {a drawn coil resonates at 31.5 GHz or above} -body {
+    expr {[dict get [synthesis::spiral 1.3e-9 10e9 40] resonance] >= 31.5e9}
 } -result 1
 
 # The largest coil picks the greatest inductance over the classes, whichever
@@ -240,7 +249,7 @@ test resonance-3.1 {largest coil is the greatest over the classes, in both order
     set synthesis::classes $saved
     list [expr {[dict get $first inductance] == [dict get $second inductance]}] \
         [expr {[dict get $first inductance] == [tcl::mathfunc::max {*}$each]}] \
-        [expr {[dict get $first resonance] >= 30e9}]
+        [expr {[dict get $first resonance] >= 31.5e9}]
 } -result {1 1 1}
 
 # T OUTPUT NETWORK

@@ -135,10 +135,11 @@ test inductor-1.2 {capacitance across raises the series inductance} -body {
     list [dict get $figures l_nh] [dict get $figures q]
 } -match glob -result {1.062* 1.18*e+01}
 
-# cpar = 0 leaves cp = 10 fF across: 1.2585e-3 - j 15.187e-3 S, so L = 65.40 / 62.832 = 1.0409 nH.
-test inductor-1.3 {the extracted netlist's cpar = 0 drops the coupling through the substrate} -body {
+# cpar = 0 drops the capacitance to substrate, which the series branch does
+# not see, and keeps cp + cps across: L stays 1.0625 nH.
+test inductor-1.3 {the extracted netlist's cpar = 0 keeps the capacitance across} -body {
     dict get [bench_figures $model [with cpar 0]] l_nh
-} -match within -result {1.0409 0.001}
+} -match within -result {1.0625 0.001}
 
 test inductor-1.4 {capacitance to substrate leaves the series branch alone} -body {
     set small [dict get [bench_figures $model [with ca 5f cb 5f]] l_nh]

@@ -365,10 +365,20 @@ class CompareTable(unittest.TestCase):
         return [f"spiral_2t,{ghz},{inductance},1,10,{inductance},1,12.5,,48.2" for ghz in reduce.TABLE_GHZ]
 
     def test_model_over_solve(self):
-        # The model of spiral_2t reads 0.6404, 0.6521 and 0.6905 nH at 1, 10 and 20 GHz.
+        # The model of spiral_2t reads 0.6384, 0.6531 and 0.7015 nH at 1, 10 and 20 GHz,
+        # and resonates at 57.1 GHz, 18.5 % over the made-up 48.2 GHz.
         text = compare.tables(self.table(self.rows(0.6737)))
-        self.assertIn("| spiral_2t | 0.6404 | 0.6737, 0.6737, 0.6737 | -4.9 %, -3.2 %, +2.5 % |", text)
-        self.assertIn("| spiral_2t | 10.6 | 12.5 | 60.5 | 48.2 |", text)
+        self.assertIn("| spiral_2t | 0.6384 | 0.6737, 0.6737, 0.6737 | -5.2 %, -3.1 %, +4.1 % |", text)
+        self.assertIn("| spiral_2t | 10.6 | 12.5 | 57.1 | 48.2 | +18.5 % |", text)
+        self.assertIn("largest self-resonance error: spiral_2t, +18.5 %", text)
+
+    def test_largest_resonance_error_is_named_in_both_orders(self):
+        # spiral_2t and spiral_3t, each planted so that one misses by more than the other
+        def rows(first, second):
+            return ([f"spiral_2t,{ghz},0.65,1,10,0.65,1,12.5,,{first}" for ghz in reduce.TABLE_GHZ]
+                    + [f"spiral_3t,{ghz},1.6,1,10,1.6,1,12.5,,{second}" for ghz in reduce.TABLE_GHZ])
+        self.assertIn("largest self-resonance error: spiral_2t", compare.tables(self.table(rows(40.0, 31.0))))
+        self.assertIn("largest self-resonance error: spiral_3t", compare.tables(self.table(rows(57.0, 25.0))))
 
     def test_missing_frequency_fails(self):
         with self.assertRaises(compare.CompareError):

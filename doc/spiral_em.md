@@ -101,22 +101,26 @@ fortank/spiral.tcl computes every element of inductor2 from w, s, d, the turns a
 
 | element | from |
 |---|---|
-| ls | partial-inductance sum over the centre lines of every drawn segment: the sides of each turn, the TopMetal1 bridges, and both leads as separate bars (Greenhouse, "Design of planar rectangular microelectronic inductors", with the 45 degree pairs of the octagon in closed form and TopMetal1 against TopMetal2 at an angle by Gauss-Legendre) |
+| ls | the series L at 10 GHz: the partial-inductance sum over the centre lines of every drawn segment (the sides of each turn, the TopMetal1 bridges, and both leads as separate bars; Greenhouse, "Design of planar rectangular microelectronic inductors", with the 45 degree pairs of the octagon in closed form and TopMetal1 against TopMetal2 at an angle by Gauss-Legendre), which is the coil's inductance at DC, less what the skin branch takes from it by 10 GHz, x (rs - rdc) / (2 pi 10 GHz) |
 | rdc | drawn DC resistance of the centre lines (TopMetal2 11, TopMetal1 18 mohm/sq) at 27 C, with TC1 of TopMetal2 |
-| rskin, lskin | the skin branch, a resistor across an inductor in series with rdc. At DC the inductor shorts it. At 10 GHz it adds the rest of the stated series R, rs = rdc times the class's AC factor, with the class's ratio x = w lskin / rskin there: rskin = (rs - rdc)(1 + x^2) / x^2 and lskin = x rskin / (2 pi 10 GHz). Where x is above 0.3 both follow the square root of the metal's resistivity with temperature, as a surface impedance does. Below that the branch is a loss w^2 lskin^2 / rskin whose inductor holds most of the coil's, so only rskin moves, as the inverse square root, which raises the loss as the square root |
-| l1 | ls less what the skin branch adds at 10 GHz, lskin / (1 + x^2), so that the series L at 10 GHz is still ls. The coupling of two spirals (K lines) is written on l1, which carries the whole series current |
+| rskin, lskin | the skin branch, a resistor across an inductor in series with rdc. At DC the inductor shorts it. At 10 GHz it adds the rest of the stated series R, rs = rdc times the class's AC factor at the drawn diameter, with the class's ratio x = w lskin / rskin there: rskin = (rs - rdc)(1 + x^2) / x^2 and lskin = x rskin / (2 pi 10 GHz). Where x is above 0.3 both follow the square root of the metal's resistivity with temperature, as a surface impedance does. Below that the branch is a loss w^2 lskin^2 / rskin whose inductor holds most of the coil's, so only rskin moves, as the inverse square root, which raises the loss as the square root |
+| l1 | ls less what the skin branch adds at 10 GHz, lskin / (1 + x^2), so that the series L is the partial-inductance sum at DC and ls at 10 GHz. The coupling of two spirals (K lines) is written on l1, which carries the whole series current |
 | cp | turn to turn (to the neighbour and to the turn beyond it, per um from em/lateral.py), the underpass crossings (kit's Magic coefficients for TopMetal2 over TopMetal1), and the lead pair as two wires over the substrate, each weighted by the square of its voltage as a share of the whole, which comes from the same partial inductances |
-| ca, cb | plate at each metal's own height plus fringe on every outline edge (the kit's Magic perimeter coefficients), the coil split evenly and each lead on its own terminal |
-| csa, csb, rsa, rsb | the silicon under each half of the octagon's footprint, 184 um deep at 50 ohm cm and relative permittivity 11.9, as in the single-pi model of Yue and Wong ("Physical modeling of spiral inductors on silicon") |
-| cps | the silicon surface under the coil floats between the winding's voltages and couples the terminals through the oxide: with C the whole oxide capacitance and Csi that of the silicon, C^2 / (4 (C + Csi)) - C / 6 for a linear voltage along the winding |
+| ca, cb | the oxide capacitance of the winding and the leads to the silicon (plate at each metal's own height plus fringe on every outline edge, the kit's Magic perimeter coefficients), spread along the winding in proportion to each segment's plate and fringe, each taken with the voltage that the partial inductances give it there (1 at LA, 0 at LB). With M0, M1 and M2 the sums of c, c v and c v^2 over the segments, ca = M1 and cb = M0 - M1 |
+| csa, csb, rsa, rsb | the silicon under the coil is one floating body, held to ground only by its contact at the lead ends (the field solve's ground patch), whose conductance G and capacitance Cg into the silicon come from em/contact.py. Each terminal takes the share of the contact that its share of the oxide sees: csa = Cg M1 / M0 and rsa = M0 / (G M1), and the same with M0 - M1 for LB. Then LA's shunt, ca in series with csa, is M1 Cg / (M0 + Cg), as the energy of the oxide and the contact, minimised over the silicon's potential, gives it |
+| cps | the rest of the coupling of the terminals through that floating silicon, from the same energy: M2 - M1 + M1 (M0 - M1) / (M0 + Cg). For a uniform spread and a linear voltage (M1 = M0 / 2, M2 = M0 / 3) it is M0^2 / (4 (M0 + Cg)) - M0 / 6, the floating plate of the first model, in which Cg was a column of silicon 184 um deep under each half of the footprint |
+| cga, cgb | the contact's capacitance into the oxide over it, whose field ends on the lead ends that lie over the contact, half at each terminal, straight to sub |
 
-The extracted netlist sets cpar = 0, which drops ca, cb and cps, because Magic carries the metal capacitance there as capacitors to VSS. Its series inductance at 10 GHz is therefore a little below the schematic's (spiral_3t 1.638 nH extracted in the leaves sign-off of CI on a clean clone of d158044, and 1.685 nH schematic from `make em-compare`).
+The first model's silicon was a column under each half of the footprint down to a grounded backside 184 um below, as in the single-pi model of Yue and Wong ("Physical modeling of spiral inductors on silicon"). The solver's stack grounds no backside: its silicon reaches ground only through the port's patch. The solves of the spirals beside the test cells show it. The shunt admittance at each port (Y11 + Y21 at 20 GHz) is 1.9 to 2.6 fF and 44 to 59 uS on every solved narrow spiral from d = 60 to 200 um, where the column grew with the footprint from 1.1 to 7.8 fF. With the silicon grounded under the coil the terminals' coupling through it stayed small, and the solves' self-resonance lay 15 to 22 % under the first model's on the larger coils.
 
-Two figures of the model come from our own studies rather than from the kit.
+The extracted netlist sets cpar = 0, which drops ca, cb, cga and cgb, because Magic carries the metal capacitance there as capacitors to VSS. It keeps cp and cps, the capacitance between the terminals, which Magic does not see (the first model dropped cps there too). With the silicon under the coil on VSS in the extracted view, the coupling through it is counted twice there, once as cps and once as Magic's capacitance to VSS. The silicon network belongs in our extraction, which is planned with the route inductance.
+
+Four kinds of figure of the model come from our own studies rather than from the kit.
 
 - Lateral capacitance per um (em/lateral.py, a 2D finite-difference solution of the cross-section on a grid of about 0.25 um, silicon as a dielectric): 84.3 aF/um to the neighbouring turn and 8.1 aF/um to the turn beyond it at w = 5 um and s = 2.1 um, 55.5 and 6.3 aF/um at w = 8 um and s = 5 um. The grid error was not measured. Aligning the grid to the strip edges gave 91 aF/um for the first figure in a trial that is not kept.
-- Class AC factors, the series resistance of the solve at 10 GHz over the drawn DC resistance, rounded up: 1.90 for one turn (spiral_1t 1.884, spiral_ls 1.862), 2.40 for two turns (2.398), 2.95 for three turns (2.921) and 2.25 for two wide turns (2.212). A spiral of another turn count or cross-section is refused until a test cell of its class is solved.
-- The skin branch's ratio x at 10 GHz. The solved TopMetal2 bars (the 60 um bar less the 30 um one) have an excess resistance over DC that grows 2.07 times from 10 to 20 GHz, and a single branch does that at x = 0.67, which the one-turn and the wide two-turn classes take. The narrow two- and three-turn classes take 0.06, about the largest value at which their solved cells still hold (series L within 3 % at 20 GHz, self-resonance within 10 %). The model places their self-resonance above the solve, and a larger branch inductance lowers L near resonance further and raises the resonance. With x = 0.06 their excess resistance grows almost as the square of frequency, so above 20 GHz it runs at 2 to 3 times the solve's (spiral_2t 2.1 times at 20 GHz, 3.4 times at 30 GHz). Neither class is in LNA10G.
+- The ground contact (em/contact.py, a 3D finite-difference solution of one quarter on a grid of 0.25 um at the contact, growing by 1.15 a step to 400 um on every side). The contact is the solve's patch, 2 um around both lead ends and 4 um tall, so 23.1 um long for one narrow turn, 28.1 um for several narrow turns and 43.0 um for the wide class. Its conductance into the epitaxial layer and substrate is 90.86, 101.38 and 130.17 uS, its capacitance into the silicon 2.779, 3.168 and 4.254 fF, and into the oxide over it 0.844, 0.947 and 1.224 fF (em/contact.py on this tree, `em/contact.py LENGTH 4`). The grid puts the contact's edges up to half a step out: a 10 um square on uniform silicon reads 23.54 uS at 0.25 um and 23.32 uS at 0.125 um, against 22.66 uS from Maxwell's figure for a square plate (tests/test_em.py), so the figures read about 2 % high. Half of each conductance and of each silicon capacitance reaches each port in the pi network, 44 to 65 uS and 1.4 to 2.1 fF, which is what the solves show.
+- Class AC factors, the series resistance of the solve at 10 GHz over the drawn DC resistance at each solved diameter, rounded up to 0.05: one narrow turn 1.95, 1.90, 1.90 and 1.75 at d = 60, 75, 90 and 200 um (em_1t_60 1.916, spiral_ls 1.862, spiral_1t 1.884, em_1t_200 1.743), two narrow turns 2.45, 2.40 and 2.55 at 60, 80 and 150 um (2.409, 2.398, 2.508), three narrow turns 2.85, 2.95 and 3.25 at 60, 90 and 120 um (2.832, 2.921, 3.242), two wide turns WIDE_FACTORS. Between them the factor is interpolated linearly. A spiral of another turn count or cross-section is refused until a spiral of its class is solved, and the synthesis draws none outside its class's solved diameters.
+- The skin branch's ratio x at 10 GHz, from a scan of each class against all of its solved spirals (series L within 3 % at 1 and 10 GHz and at 20 GHz where the solved self-resonance lies above 30 GHz, self-resonance within 5 %): SCAN_TEXT
 
 The skin branch follows from a constraint. A series branch that rises from rdc at DC to rs at 10 GHz must lose inductance as it does (by Kramers-Kronig, about (rs - rdc) / (x w) at 10 GHz), so the ratio x trades the rise of R against the flatness of L. The solve's resistance at 1 GHz (1.3 to 1.6 times rdc) cannot be followed without a drop of L from 1 to 10 GHz several times the solved one, so the model's R at 1 GHz stays near rdc and its Q at 1 GHz is above the solve's on every cell (spiral_ls 1.6 against 1.1, spiral_wide 4.0 against 3.4, from em/compare.py's model and reduction on commit 9e735bb). Q at 10 GHz is unchanged, and at 20 GHz it is below the solve's on every cell. The DC and 10 GHz resistances are held by tests/inductor.test: the gate coil of the first netlist and the Ls test cell within 1 % of the drawn DC resistance and of the stated 10 GHz R, and the DC resistance of the Ls test cell against a sum over its drawn path.
 
