@@ -161,6 +161,8 @@ em-pair: size $(EM_VENV)/installed
 # Today's model beside the committed solve.
 em-compare:
 	@$(PYTHON) em/compare.py models/spiral_em.csv
+	@echo
+	@$(PYTHON) em/compare.py models/spiral_em.csv --hold
 
 clean:
 	rm -rf build

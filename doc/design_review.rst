@@ -177,16 +177,20 @@ Field solve of the spirals
 The review of the spiral-model change found five ways to meet a 3 % goal with
 a wrong model. The field solve and the model built on it settle all five. The
 set-up, the model and every figure below are in the field solve note
-(doc/spiral_em.md), from the ``make em`` run on 52209df and ``make
-em-compare`` on commit 94fec25.
+("Field solve of the spiral test cells"), from the ``make em`` run on 52209df
+and ``make em-compare`` on commit 94fec25, and for case 11 from the solves
+beside the test cells and ``make em-compare`` of the model over diameter.
 
 ==  ==========================================  ===============  ==========================================
 #   case                                        state            what covers it
 ==  ==========================================  ===============  ==========================================
 11  a static model held to an L at 10 GHz       fixed            capacitance between the terminals from the
-                                                                 drawing; model within 3 % at 1, 10 and
-                                                                 20 GHz and self-resonance within 10 % on
-                                                                 every test cell, held in CI by
+                                                                 drawing and the floating silicon; model
+                                                                 within 3 % at 1 and 10 GHz (and 20 GHz
+                                                                 where the solve resonates above 30 GHz)
+                                                                 and self-resonance within 5 % on every
+                                                                 solved spiral, the test cells and those
+                                                                 of em/coils.tcl, held in CI by
                                                                  tests/test_em.py
 12  no single cpar meets 10 % on every class    fixed            plate and fringe for each instance, coil
                                                                  and leads at their own heights; within

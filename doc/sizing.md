@@ -32,10 +32,10 @@ The sizing runs twice. The first pass biases M1 through Ccoup and the port alone
 1. The reference resistor's length is set by up to eight secant steps on the operating point at tt, 27 C and 1.2 V, until M1 draws 4.8 mA within 0.2 %.
 2. The gate capacitance is Cgs + (1 + gm1/gm2) Cgd, with Cgs = cgs + cgsol and Cgd = cgd + cgdol of M1, because PSP reports the overlap apart. The paper's equation 4 then gives Ls for a real part of 50 ohm less the series R of both spirals, and equation 3 set to zero gives Lg. Three passes settle the spirals' R.
 3. The tank's series R in narrow mode is Ltank's R plus M3's on-resistance. Equation 5 gives Q and equation 8 the parallel load Q^2 R, to which the drain node's own loss and Ltank's substrate loss are added.
-4. The output network is an L-section from the 50 ohm load (series Cm2, shunt Lm) that presents that parallel resistance at the drain, with the shunt coil's own loss and terminal capacitance taken into it, and Cm1 as a DC block.
+4. The output network presents that parallel resistance at the drain, with the shunt coil's own loss and terminal capacitance taken into it. Where a drawable coil gives the shunt inductance that an L-section from the 50 ohm load needs (series Cm2, shunt Lm), it is that L-section with Cm1 as a DC block. Otherwise it is a T: the largest coil that can be drawn is Lm, Cm2 gives the middle node the largest resistance that the load can reach through it, and Cm1 brings the drain's conductance to the tank's, at the cost of a capacitive susceptance at the drain that Ctank gives up (see "Self-resonance of the drawn coils").
 5. Ctank takes what the drain node still lacks of 1 / (w^2 Ltank) after M2's drain node, Ltank's terminal and the output network (equation 16).
 6. Rtank, seen through M3's off capacitance, lowers the tank's parallel resistance until the loaded Q in wide mode is 1.3 times lower than in narrow mode.
-7. Each inductance becomes a spiral of a class that the leaf work proved readable by the LVS deck (1, 2 or 3 turns at w = 5 um, s = 2.1 um, or 2 turns at w = 8 um, s = 5 um). The current-sheet expression of "Simple accurate expressions for planar spiral inductances" (section III, octagon) gives the first diameter, and the spiral model, which is held to the field solve, sets the diameter for the effective L at 10 GHz. Among the classes that reach the L within 30 to 250 um the one with the highest Q is taken. The current-sheet expression alone reads 10 to 13 % above the solve, so it does not size the drawn spiral.
+7. Each inductance becomes a spiral of a class that the leaf work proved readable by the LVS deck (1, 2 or 3 turns at w = 5 um, s = 2.1 um, or 2 turns at w = 8 um, s = 5 um). The current-sheet expression of "Simple accurate expressions for planar spiral inductances" (section III, octagon) gives the first diameter, and the spiral model, which is held to the field solve, sets the diameter for the effective L at 10 GHz. A class is drawn only within the inner diameters at which it is field-solved (60 to 200 um for one narrow turn, 60 to 150 um for two, 60 to 120 um for three, 85 to 200 um for two wide turns), and only where the model's self-resonance is 31.5 GHz or more: 30 GHz, the top of the band over which K and B1 are judged, and the 5 % within which the model is held to the solve. Among the classes that reach the L the one with the highest Q is taken. The current-sheet expression alone reads 10 to 13 % above the solve, so it does not size the drawn spiral.
 
 Capacitors become square MIM units of at most 50 um, repeated as separate instances, and resistors single rppd instances at least 1 um wide, from the kit's area and edge capacitance and a fit of the rppd model at the typical corner (R = (257 l + 70) / w, within 1.2 % from 0.5 to 20 um).
 
@@ -47,7 +47,7 @@ Capacitors become square MIM units of at most 50 um, repeated as separate instan
 | mirror_fingers | 2 | a ratio of 24 keeps the reference branch at 0.2 mA |
 | switch_fingers | 500 | 1 mm of M3, inside the 0.6 to 1.5 mm window of the design review. Ron is 1.98 ohm and the off capacitance 586 fF at tt |
 | ltank | 1.0 nH | the plan's value. With 1.5 nH the output coil grows to 4.6 nH |
-| ccoup, cblock | 1 pF each | Ccoup sets Lg through equation 3. Cm1 is a DC block |
+| ccoup, cblock | 1 pF each | Ccoup sets Lg through equation 3. cblock is Cm1 where the output network is an L-section; LNA10G's is a T, which sizes Cm1 itself |
 | rbias | 5 kohm | the paper's moderate bias feed |
 | cbypass, rbypass, rcascode, ccascode | 20 pF, 2 ohm, 2 kohm, 2 pF | the damped supply bypass and the cascode gate's RC feed (design review, finding 6) |
 
@@ -55,19 +55,23 @@ The input pair uses the kit's rfmode 0. The study "rfmode of the LNA10G input pa
 
 ## Figures at the sizing point
 
+From `fortank size designs/lna10g.tcl` on commit 8576a32.
+
 | quantity | value |
 |---|---|
 | gate capacitance Cgs + (1 + gm1/gm2) Cgd | 166.2 fF |
 | gm1, gm2 | 35.07 mS, 34.64 mS |
-| gm1 Ls / Cin | 43.4 ohm |
-| series R of Lg and Ls | 6.6 ohm |
-| M2's drain node (AC, with M1 under it) | 65.8 fF and 0.48 mS |
-| tank Q in narrow mode | 11.36 |
-| tank parallel resistance | 507 ohm |
+| gm1 Ls / Cin | 39.4 ohm |
+| series R of Lg and Ls | 10.6 ohm |
+| M2's drain node (AC, with M1 under it) | 65.7 fF |
+| tank Q in narrow mode | 10.96 |
+| tank parallel resistance | 497 ohm |
+| output network | T, Cm1 47.9 fF, Cm2 141.3 fF |
+| Ctank | 146.5 fF |
 
 ## Over the 27 points
 
-The tool prints every point. The extremes, with the point that is worst for each quantity's sense:
+The tool prints every point. The extremes, with the point that is worst for each quantity's sense (`fortank size` on commit 8576a32; the device rows are those of the run before it within rounding):
 
 | quantity | least | greatest | worst |
 |---|---|---|---|
@@ -78,10 +82,10 @@ The tool prints every point. The extremes, with the point that is worst for each
 | M2's drain node | 63.2 fF (ss, -40 C, 1.08 V) | 69.4 fF (ff, 125 C, 1.32 V) | greatest |
 | M1's Vds | 0.328 V (ss, -40 C, 1.08 V) | 0.580 V (ff, 125 C, 1.32 V) | least |
 | M3 on-resistance | 1.32 ohm (ff, -40 C, 1.32 V) | 2.88 ohm (ss, 125 C, 1.08 V) | greatest |
-| real part by equation 4 | 38.3 ohm (ss, 125 C, 1.08 V) | 61.3 ohm (ff, -40 C, 1.32 V) | least |
-| tank centre by equation 16 | 9.660 GHz (ss, 125 C, 1.32 V) | 10.375 GHz (ff, -40 C, 1.08 V) | both |
+| real part by equation 4 | 39.4 ohm (ss, 125 C, 1.08 V) | 60.3 ohm (ff, -40 C, 1.32 V) | least |
+| tank centre by equation 16 | 9.721 GHz (ss, 125 C, 1.32 V) | 10.300 GHz (ff, -40 C, 1.08 V) | both |
 
-The tank centre moves by -3.4 to +3.8 %, and most of it is the MIM corner (the kit's cmim is 10 % larger at wcs and 10 % smaller at bcs, and Ctank is 72 % of the node). The devices alone move it by under 1 %. The real part by equation 4 follows gm1 and spans 38 to 61 ohm.
+The tank centre moves by -2.8 to +3.0 %, and most of it is the MIM corner (the kit's cmim is 10 % larger at wcs and 10 % smaller at bcs). The devices alone move it by under 1 %. The real part by equation 4 follows gm1 and spans 39 to 60 ohm.
 
 ## Figures against a second simulation
 
@@ -150,6 +154,25 @@ The worst points are ss, 125 C, 1.08 V for S21 and ff, 125 C, 1.08 V for S11 at 
 - The square-root law of the skin branch is worth 0.39 dB of S21 at ss, 125 C, 1.08 V against TC1 on the branch.
 - The coupling costs 0.14 dB of S21 at the worst point, moves S11 at 11 GHz by 1.6 dB at its worst point and raises S12 by 2.5 dB at tt (-32.3 to -29.8 dB), which lowers the least K from 3.17 to 2.45.
 - S11 still misses at 9 GHz everywhere. The centring is left to the schematic closure.
+
+## Self-resonance of the drawn coils
+
+The spiral model now holds the self-resonance within 5 % of the field solve on every solved spiral, test cell or not (note "Field solve of the spiral test cells"). On it, the coils of the netlist before (commit 75d97d2) resonate lower than that netlist's model put them: its gate coil, 2 wide turns at d = 169.47 um, at 30.4 GHz, and its output coil, 2 wide turns at d = 243.24 um, beyond the solved span, where the first model put it at 19.2 GHz. No class draws the 2.23 nH of that output coil with its self-resonance at 31.5 GHz or more, and the largest coil that can be drawn is 3 narrow turns at about 1.7 nH effective at 10 GHz. An L-section needs at least 1.59 nH of shunt inductance at a 50 ohm load (X = R / sqrt(R / 50 - 1) is least, 100 ohm, at R = 100 ohm) and 2.2 nH at LNA10G's 497 ohm, so the output network became a T with Cm1 sized (size::t_section). The drain then sees a capacitive susceptance that Ctank gives up: Ctank falls from 181 fF to 146.5 fF. The gate coil became 3 narrow turns at d = 84.39 um (Q 10.9 at 10 GHz, against 16.6 for 2 wide turns at d = 169.42 um, whose model resonates at 30.4 GHz, under 31.5 GHz), so the series R of Lg and Ls rose from 6.6 to 10.6 ohm and the real part that M1 must give fell.
+
+The sp bench at both points, on the netlist before and the one written now (studies/resonance/run.sh on commit 8576a32; each netlist with its own model and coupling, narrow mode, the worse of the ideal and the supplied run):
+
+| netlist | figure | tt, 27 C, 1.2 V | ss, 125 C, 1.08 V |
+|---|---|---|---|
+| before (75d97d2) | S21 (dB) | 12.52 | 8.84 |
+|  | S11 at 9 GHz (dB) | -9.40 | -9.18 |
+|  | S11 at 11 GHz (dB) | -17.16 | -22.06 |
+|  | least K, narrow mode | 3.30 | 4.81 |
+| written now | S21 (dB) | 12.80 | 9.14 |
+|  | S11 at 9 GHz (dB) | -10.63 | -9.34 |
+|  | S11 at 11 GHz (dB) | -15.05 | -22.08 |
+|  | least K, narrow mode | 3.88 | 6.05 |
+
+The match moved toward 9 GHz (1.2 dB better at the 9 GHz edge at tt, 2.1 dB worse at 11 GHz), and S21 at the gain-limited point rose by 0.3 dB. Which change moved the match was not studied apart. The match is still off centre, and S11 still misses at the 9 GHz edge (-9.34 dB at ss, 125 C, 1.08 V at worst over the 27 points, in `signoff run signoff/lna10g.toml` on the netlist and model of 8576a32). The bandwidth ratio fell from 1.248 to 1.123 at its worst point, ff, 125 C, 1.08 V (1.123 to 1.201 over the 27 points in the same run). The sizing's wide-mode step sets Rtank from the tank's conductance and the output network's at 10 GHz only, and the T network's conductance at the drain changes faster with frequency than the L-section's did; that reading was not checked by a run of its own. S11 over 30 mismatch samples at tt now meets its row. Its closure is the next work (schematic closure at the 27 points), which will also weigh the gate coil's lower Q against a larger Ccoup or more input fingers, which would let Lg shrink to a wide coil that resonates high enough.
 
 ## Open points
 

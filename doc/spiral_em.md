@@ -1,10 +1,10 @@
 # Field solve of the spiral test cells
 
-The spiral model (models/inductor2.lib) is the one part of LNA10G that sign-off cannot check, because our own extraction stitches in the same model as the schematic. Every spiral test cell is therefore solved in the field solver Palace, and the result is kept as models/spiral_em.csv, the reference that the model is held to. `make em` writes that table. It runs outside CI.
+The spiral model (models/inductor2.lib) is the one part of LNA10G that sign-off cannot check, because our own extraction stitches in the same model as the schematic. Every spiral test cell, and beside them each class of spiral at more diameters, is therefore solved in the field solver Palace, and the result is kept as models/spiral_em.csv, the reference that the model is held to. `make em` writes that table. It runs outside CI.
 
 ## Set-up
 
-`make em` installs palace-solver 0.18.1.post5 (Palace as a binary wheel with its own MPI), gds2palace 0.9.2 and scikit-rf 2.2.0 from the registry into a virtual environment under build/em, with every version pinned in em/requirements.txt. For each test cell, em/prepare.py writes a solver layout from the signed-off GDS, em/solve.py builds the Palace model with gds2palace and solves it, and em/reduce.py turns the S-parameters into the table. em/crosscheck.py converts every solved table a second time with scikit-rf and stops the run if the series inductance differs by more than 1e-6.
+`make em` installs palace-solver 0.18.1.post5 (Palace as a binary wheel with its own MPI), gds2palace 0.9.2 and scikit-rf 2.2.0 from the registry into a virtual environment under build/em, with every version pinned in em/requirements.txt. For each test cell, and for each spiral of em/coils.tcl (see "Spirals beside the test cells"), em/prepare.py writes a solver layout from its GDS, em/solve.py builds the Palace model with gds2palace and solves it, and em/reduce.py turns the S-parameters into the table. em/crosscheck.py converts every solved table a second time with scikit-rf and stops the run if the series inductance differs by more than 1e-6.
 
 The solver layout keeps TopMetal1, TopVia2 and TopMetal2 only. Each port is a vertical sheet from a lead end (the lower edge of the cell's IND pin, 1 um past the IND marker) down to a ground patch on the SUBGND sheet at the top of the epitaxial layer. The patch reaches 2 um around both lead ends and lies under nothing else, so the substrate under the coil is the stack's lossy silicon, grounded at the patch.
 
@@ -18,6 +18,19 @@ The solver layout keeps TopMetal1, TopVia2 and TopMetal2 only. Each port is a ve
 | error estimator | its flux projection gets no iterations (EstimatorMaxIts = 0) |
 
 Palace computes an error estimate at every solved frequency whether or not the mesh is refined. The estimate only drives adaptive refinement, which is not used here, so its projection is given no iterations and Palace warns at every sample that it did not converge. In a scratch run outside `make em`, whose script was not kept, spiral_1t took 446 s with the estimator at Palace's default, against 179 s without it in the first `make em` run, and the two sets of S-parameters agreed within 3e-13.
+
+## Spirals beside the test cells
+
+The test cells solve one diameter of each class (two of the one-turn class). Solves of the design's own coils and of narrow coils of other diameters, which "Fortank architecture" (Inductor model) reports and which are not in this repository, put the first model's self-resonance 15 to 22 % above the solve on every one of them. em/coils.tcl therefore lists spirals that are solved beside the test cells, so that every class is solved at three diameters or more across what the synthesis may draw, all with 40 um leads as the block's coils have them. Each is drawn by the spiral leaf proc (layout/build.tcl with em/coils.tcl as its cell file), prepared and solved as a test cell is, but it is not a signed-off test cell. cells/spirals.tcl writes their schematic instances into em/coils.spice, from which `make em-compare` reads them.
+
+| class | solved inner diameters (um) |
+|---|---|
+| 1 turn, w 5 um, s 2.1 um | 60, 75 (spiral_ls), 90 (spiral_1t), 200 |
+| 2 turns, w 5 um, s 2.1 um | 60, 80 (spiral_2t), 150 |
+| 3 turns, w 5 um, s 2.1 um | 60, 90 (spiral_3t), 120 |
+| 2 turns, w 8 um, s 5 um | 85, 100 (spiral_wide), 150, 200 |
+
+The wide class cannot be drawn below 81 um, so its least is 85 um. The synthesis draws no diameter outside its class's span (note "Sizing of LNA10G"). A wide coil of 250 um was not solved: at 2 um the 200 um coil took 20.6 GiB of the machine's 24 GiB.
 
 ## Stack
 
@@ -111,7 +124,7 @@ fortank/spiral.tcl computes every element of inductor2 from w, s, d, the turns a
 | cps | the rest of the coupling of the terminals through that floating silicon, from the same energy: M2 - M1 + M1 (M0 - M1) / (M0 + Cg). For a uniform spread and a linear voltage (M1 = M0 / 2, M2 = M0 / 3) it is M0^2 / (4 (M0 + Cg)) - M0 / 6, the floating plate of the first model, in which Cg was a column of silicon 184 um deep under each half of the footprint |
 | cga, cgb | the contact's capacitance into the oxide over it, whose field ends on the lead ends that lie over the contact, half at each terminal, straight to sub |
 
-The first model's silicon was a column under each half of the footprint down to a grounded backside 184 um below, as in the single-pi model of Yue and Wong ("Physical modeling of spiral inductors on silicon"). The solver's stack grounds no backside: its silicon reaches ground only through the port's patch. The solves of the spirals beside the test cells show it. The shunt admittance at each port (Y11 + Y21 at 20 GHz) is 1.9 to 2.6 fF and 44 to 59 uS on every solved narrow spiral from d = 60 to 200 um, where the column grew with the footprint from 1.1 to 7.8 fF. With the silicon grounded under the coil the terminals' coupling through it stayed small, and the solves' self-resonance lay 15 to 22 % under the first model's on the larger coils.
+The first model's silicon was a column under each half of the footprint down to a grounded backside 184 um below, as in the single-pi model of Yue and Wong ("Physical modeling of spiral inductors on silicon"). The solver's stack grounds no backside: its silicon reaches ground only through the port's patch. The solves of the spirals beside the test cells show it. The shunt at each port (Y11 + Y21) is 1.9 to 2.6 fF at 20 GHz and 44 to 59 uS at 10 GHz on every solved narrow spiral from d = 60 to 200 um, where the first model's column grew with the footprint from 1.1 to 7.8 fF (a reduction of the solves and of both models on this tree with a script outside the repository, not kept). With the silicon grounded under the coil the terminals' coupling through it stayed small, and the first model put em_2t_150's self-resonance at 30.1 GHz against 29.1 GHz solved only because its shunt was 2.5 times the solve's (a comparison on this tree with the first model's elements, not kept).
 
 The extracted netlist sets cpar = 0, which drops ca, cb, cga and cgb, because Magic carries the metal capacitance there as capacitors to VSS. It keeps cp and cps, the capacitance between the terminals, which Magic does not see (the first model dropped cps there too). With the silicon under the coil on VSS in the extracted view, the coupling through it is counted twice there, once as cps and once as Magic's capacitance to VSS. The silicon network belongs in our extraction, which is planned with the route inductance.
 
@@ -122,7 +135,7 @@ Four kinds of figure of the model come from our own studies rather than from the
 - Class AC factors, the series resistance of the solve at 10 GHz over the drawn DC resistance at each solved diameter, rounded up to 0.05: one narrow turn 1.95, 1.90, 1.90 and 1.75 at d = 60, 75, 90 and 200 um (em_1t_60 1.916, spiral_ls 1.862, spiral_1t 1.884, em_1t_200 1.743), two narrow turns 2.45, 2.40 and 2.55 at 60, 80 and 150 um (2.409, 2.398, 2.508), three narrow turns 2.85, 2.95 and 3.25 at 60, 90 and 120 um (2.832, 2.921, 3.242), two wide turns WIDE_FACTORS. Between them the factor is interpolated linearly. A spiral of another turn count or cross-section is refused until a spiral of its class is solved, and the synthesis draws none outside its class's solved diameters.
 - The skin branch's ratio x at 10 GHz, from a scan of each class against all of its solved spirals (series L within 3 % at 1 and 10 GHz and at 20 GHz where the solved self-resonance lies above 30 GHz, self-resonance within 5 %): SCAN_TEXT
 
-The skin branch follows from a constraint. A series branch that rises from rdc at DC to rs at 10 GHz must lose inductance as it does (by Kramers-Kronig, about (rs - rdc) / (x w) at 10 GHz), so the ratio x trades the rise of R against the flatness of L. The solve's resistance at 1 GHz (1.3 to 1.6 times rdc) cannot be followed without a drop of L from 1 to 10 GHz several times the solved one, so the model's R at 1 GHz stays near rdc and its Q at 1 GHz is above the solve's on every cell (spiral_ls 1.6 against 1.1, spiral_wide 4.0 against 3.4, from em/compare.py's model and reduction on commit 9e735bb). Q at 10 GHz is unchanged, and at 20 GHz it is below the solve's on every cell. The DC and 10 GHz resistances are held by tests/inductor.test: the gate coil of the first netlist and the Ls test cell within 1 % of the drawn DC resistance and of the stated 10 GHz R, and the DC resistance of the Ls test cell against a sum over its drawn path.
+The skin branch follows from a constraint. A series branch that rises from rdc at DC to rs at 10 GHz must lose inductance as it does (by Kramers-Kronig, about (rs - rdc) / (x w) at 10 GHz), so the ratio x trades the rise of R against the flatness of L. The solve's resistance at 1 GHz (1.3 to 1.6 times rdc) cannot be followed without a drop of L from 1 to 10 GHz several times the solved one, so the model's R at 1 GHz stays near rdc and its Q at 1 GHz is above the solve's on every cell (spiral_ls 1.6 against 1.1, spiral_wide 4.0 against 3.4, from em/compare.py's model and reduction on commit 9e735bb, with the skin branch of that commit). Q at 10 GHz is unchanged, and at 20 GHz it is below the solve's on every cell. The DC and 10 GHz resistances are held by tests/inductor.test: the gate coil of the first netlist and the Ls test cell within 1 % of the drawn DC resistance and of the stated 10 GHz R, and the DC resistance of the Ls test cell against a sum over its drawn path.
 
 The temperature law of the skin branch is a choice. (A first version scaled the x = 0.06 branches' inductor as well, which moved spiral_2t's L at 10 GHz from 0.648 nH to 0.745 nH at the ss corner (125 C) and to 0.570 nH at ff (-40 C) and failed its leaf rows in the CI run on a clean clone of 5039791; their inductor now stays put.) The first model put TC1 of TopMetal2 on the whole series R. The skin branch's surface impedance follows the square root of the resistivity instead, which at 125 C leaves the 10 GHz series R of a wide coil 1.26 times its 27 C value, against 1.37 times before. The floorplan study (studies/floorplan/run.sh on commit 9e735bb) shows what that costs: on the first netlist's sizes with the drawn DC resistance, S21 at ss, 125 C, 1.08 V reads 9.06 dB with the square-root law and 8.67 dB with the branch on TC1 (which also moves its inductance with temperature). No solve at 125 C holds either law.
 
@@ -194,3 +207,17 @@ Every solve ran alone on all 8 cores of this machine, 8 MPI ranks of one thread 
 | bar_TopMetal2_60 | 66,180 | 34 | 1.5 |
 | bar_TopMetal1_30 | 42,914 | 18 | 1.1 |
 | bar_TopMetal1_60 | 62,434 | 29 | 1.4 |
+
+The spirals beside the test cells, each solved alone on 7 of the 8 cores (7 MPI ranks) in `make EM_CORES=7` runs on the tree of this change, while one core ran other work (the ground-contact study and unit tests), so their times are not comparable with the table above to better than a few tens of percent:
+
+| layout | unknowns | solve time (s) | peak memory (GiB) |
+|---|---|---|---|
+| em_1t_60 | 215,136 | 169 | 3.66 |
+| em_1t_200 | 496,408 | 544 | 8.51 |
+| em_2t_60 | 381,756 | 298 | 6.41 |
+| em_2t_150 | 705,572 | 598 | 12.38 |
+| em_3t_60 | 576,152 | 477 | 10.24 |
+| em_3t_120 | 879,638 | 1066 | 15.31 |
+| em_wide_85 | 667,064 | 525 | 11.05 |
+| em_wide_150 | 962,562 | 856 | 16.23 |
+| em_wide_200 | 1,164,326 | 1634 | 20.58 |
