@@ -144,7 +144,8 @@ em-mesh: build/em/results/spiral_1t/port-S.csv
 # pair is solved on a coarser mesh than the single coils (EM_PAIR_MESH um at
 # the metal edges), because at 2 um it would not fit in memory, and with more
 # air around it (EM_PAIR_AIR um), because the absorbing boundary at 100 um
-# doubled the coupling of two coils 400 um apart.
+# doubled the coupling of two coils 400 um apart. Its result stays out of
+# build/em/results, whose every folder make em reduces as a two-port.
 EM_PAIR_MESH ?= 4
 EM_PAIR_AIR ?= 1500
 EM_PAIR_LAST ?= 10
@@ -152,11 +153,11 @@ em-pair: size $(EM_VENV)/installed
 	@$(PYTHON) em/pair.py layout build/$(BLOCK)/params.tcl netlist/$(BLOCK).spice netlist/$(BLOCK).coupling.spice \
 	  build/em/pair
 	@echo "em: solving the pair on $(EM_CORES) cores"
-	@PATH=$(CURDIR)/$(EM_VENV)/bin:$$PATH $(EM_PYTHON) em/solve.py build/em/pair/pair.gds build/em/results/pair \
+	@PATH=$(CURDIR)/$(EM_VENV)/bin:$$PATH $(EM_PYTHON) em/solve.py build/em/pair/pair.gds build/em/pair_results/pair \
 	  $(EM_PAIR_MESH) $(EM_CORES) $(EM_PAIR_AIR) $(EM_PAIR_LAST) > build/em/pair.log 2>&1 \
 	  || { tail -n 5 build/em/pair.log; exit 1; }
 	@tail -n 1 build/em/pair.log
-	@$(PYTHON) em/pair.py compare build/em/pair build/em/results/pair
+	@$(PYTHON) em/pair.py compare build/em/pair build/em/pair_results/pair
 
 # Today's model beside the committed solve.
 em-compare:

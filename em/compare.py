@@ -242,7 +242,7 @@ def main(argv):
     try:
         if len(argv) == 3:
             found = hold(argv[1])
-            print("\n".join(found) if found else "the model holds to every solved test cell")
+            print("\n".join(found) if found else "the model holds to every solved spiral")
             if found:
                 raise SystemExit(1)
         else:

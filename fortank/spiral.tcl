@@ -75,10 +75,11 @@ namespace eval spiral {
     # diameter (um), rounded up to 0.05, so that the stated Q is at or below
     # each solved one. Between solved diameters the factor is interpolated
     # linearly, and outside them it is the nearest one's. The second column is
-    # the skin branch's wL/R at 10 GHz, the largest of 0.02, 0.04, 0.06, 0.15,
-    # 0.2, 0.4, 0.67 and 1.0 at which every solved spiral of the class holds
-    # (series L within 3 % at 1, 10 and 20 GHz, self-resonance within 5 %). A
-    # larger ratio lowers L near resonance and raises the self-resonance.
+    # the skin branch's wL/R at 10 GHz, a value at which every solved spiral
+    # of the class holds (series L within 3 % at 1 and 10 GHz and at 20 GHz
+    # where the solve resonates above 30 GHz, self-resonance within 5 %), from
+    # the scan in the field-solve note. A larger ratio lowers L near resonance
+    # and raises the self-resonance.
     variable ac_factor {
         1 narrow 0.2 {60 1.95 75 1.90 90 1.90 200 1.75}
         2 narrow 0.02 {60 2.45 80 2.40 150 2.55}

@@ -506,7 +506,7 @@ test netlist-1.6 {every spiral is an inductor2 with its model values} -body {
     set found {}
     foreach line $committed {
         if {[string match XL* $line]} {
-            set ok [regexp {inductor2 w=\S+ s=\S+ d=\S+ nr_r=\d lead_a=\S+ lead_b=\S+ ls=\S+ rdc=\S+ rskin=\S+ lskin=\S+ cp=\S+ cps=\S+ ca=\S+ cb=\S+ csa=\S+ csb=\S+ rsa=\S+ rsb=\S+$} $line]
+            set ok [regexp {inductor2 w=\S+ s=\S+ d=\S+ nr_r=\d lead_a=\S+ lead_b=\S+ ls=\S+ rdc=\S+ rskin=\S+ lskin=\S+ cp=\S+ cps=\S+ ca=\S+ cb=\S+ csa=\S+ csb=\S+ rsa=\S+ rsb=\S+ cga=\S+ cgb=\S+$} $line]
             lappend found [lindex $line 0] $ok
         }
     }

@@ -355,6 +355,14 @@ class Bench(unittest.TestCase):
         self.assertGreater(figures["rhp_poles"], 0)
         self.assertLess(figures["least_damping"], 0)
 
+    # On the netlist of the spiral model held over diameter -240 ohm leaves the
+    # tank's pole within the bench's 1e-4 of the axis, which it refuses to
+    # judge; -230 ohm puts it right of the axis.
+    def test_barely_unstable_230_flagged(self):
+        figures = self.judged("negative_230", stand_in("negative_230", NEGATIVE.format(-230)))
+        self.assertGreater(figures["rhp_poles"], 0)
+        self.assertLess(figures["least_damping"], 0)
+
     # The kick at M2's gate rings at the tank, whatever pole is least damped
     # elsewhere, so it is held to the fitted pole nearest its own frequency.
     def test_kick_decays_on_block_at_nearest_pole(self):

@@ -104,6 +104,22 @@ The figures below are read from models/spiral_em.csv as written by `make em` on 
 | spiral_wide | 0.8026 | 0.7967, 0.7896, 0.8508 | 2.708 | 17.0 | 51.2 |
 | spiral_ls | 0.2041 | 0.1983, 0.1937, 0.1912 | 1.486 | 8.1 | above 60 |
 
+The spirals beside the test cells, from `make em` on the tree of this change (the test cells and bars were solved again in the same run, and the table's rows for them came out as before to the last digit but one, bar_TopMetal2_60's raw R at 30 GHz, 0.36887 against 0.36886 ohm):
+
+| spiral | L raw at 1 GHz (nH) | L at 1, 10, 20 GHz (nH) | R at 10 GHz (ohm) | Q at 10 GHz | self-resonance (GHz) |
+|---|---|---|---|---|---|
+| em_1t_60 | 0.1652 | 0.1594, 0.1552, 0.1527 | 1.320 | 7.4 | above 60 |
+| em_1t_200 | 0.5817 | 0.5759, 0.5725, 0.5855 | 2.980 | 11.7 | above 60 |
+| em_2t_60 | 0.4956 | 0.4897, 0.4797, 0.4941 | 3.196 | 9.3 | above 60 |
+| em_2t_150 | 1.3853 | 1.3794, 1.4953, 2.2361 | 6.620 | 13.0 | 29.1 |
+| em_3t_60 | 1.0331 | 1.0272, 1.0305, 1.1647 | 5.890 | 10.5 | 43.7 |
+| em_3t_120 | 2.2171 | 2.2112, 2.5445, 5.6856 | 10.996 | 12.5 | 23.6 |
+| em_wide_85 | 0.6913 | 0.6854, 0.6733, 0.7107 | 2.531 | 15.8 | 56.9 |
+| em_wide_150 | 1.2816 | 1.2758, 1.3239, 1.6615 | 4.112 | 17.7 | 34.4 |
+| em_wide_200 | 1.7794 | 1.7736, 1.9546, 3.2772 | 5.939 | 16.9 | 26.2 |
+
+Three of them resonate under 30 GHz (em_2t_150, em_3t_120, em_wide_200). The synthesis draws none of those sizes.
+
 The one-turn coils lose 3 to 4 % of their inductance from 1 to 20 GHz, and the larger coils gain it toward their self-resonance, spiral_3t 5.7 % from 1 to 10 GHz. The raw figures of spiral_2t, spiral_3t and spiral_wide at 10 GHz (0.6540, 1.6731 and 0.7955 nH, Q of 11.1, 12.4 and 17.1) agree with the plan's earlier trial solve (0.653, 1.668 and 0.793 nH, Q of 11.0, 12.3 and 17.0) within 0.4 % in L.
 
 Both one-turn classes fall below a Q of 10 at 10 GHz, spiral_1t at 9.1 and spiral_ls at 8.1. Their rings are short, so their inductance is small for the resistance of ring and leads.
@@ -132,8 +148,8 @@ Four kinds of figure of the model come from our own studies rather than from the
 
 - Lateral capacitance per um (em/lateral.py, a 2D finite-difference solution of the cross-section on a grid of about 0.25 um, silicon as a dielectric): 84.3 aF/um to the neighbouring turn and 8.1 aF/um to the turn beyond it at w = 5 um and s = 2.1 um, 55.5 and 6.3 aF/um at w = 8 um and s = 5 um. The grid error was not measured. Aligning the grid to the strip edges gave 91 aF/um for the first figure in a trial that is not kept.
 - The ground contact (em/contact.py, a 3D finite-difference solution of one quarter on a grid of 0.25 um at the contact, growing by 1.15 a step to 400 um on every side). The contact is the solve's patch, 2 um around both lead ends and 4 um tall, so 23.1 um long for one narrow turn, 28.1 um for several narrow turns and 43.0 um for the wide class. Its conductance into the epitaxial layer and substrate is 90.86, 101.38 and 130.17 uS, its capacitance into the silicon 2.779, 3.168 and 4.254 fF, and into the oxide over it 0.844, 0.947 and 1.224 fF (em/contact.py on this tree, `em/contact.py LENGTH 4`). The grid puts the contact's edges up to half a step out: a 10 um square on uniform silicon reads 23.54 uS at 0.25 um and 23.32 uS at 0.125 um, against 22.66 uS from Maxwell's figure for a square plate (tests/test_em.py), so the figures read about 2 % high. Half of each conductance and of each silicon capacitance reaches each port in the pi network, 44 to 65 uS and 1.4 to 2.1 fF, which is what the solves show.
-- Class AC factors, the series resistance of the solve at 10 GHz over the drawn DC resistance at each solved diameter, rounded up to 0.05: one narrow turn 1.95, 1.90, 1.90 and 1.75 at d = 60, 75, 90 and 200 um (em_1t_60 1.916, spiral_ls 1.862, spiral_1t 1.884, em_1t_200 1.743), two narrow turns 2.45, 2.40 and 2.55 at 60, 80 and 150 um (2.409, 2.398, 2.508), three narrow turns 2.85, 2.95 and 3.25 at 60, 90 and 120 um (2.832, 2.921, 3.242), two wide turns WIDE_FACTORS. Between them the factor is interpolated linearly. A spiral of another turn count or cross-section is refused until a spiral of its class is solved, and the synthesis draws none outside its class's solved diameters.
-- The skin branch's ratio x at 10 GHz, from a scan of each class against all of its solved spirals (series L within 3 % at 1 and 10 GHz and at 20 GHz where the solved self-resonance lies above 30 GHz, self-resonance within 5 %): SCAN_TEXT
+- Class AC factors, the series resistance of the solve at 10 GHz over the drawn DC resistance at each solved diameter, rounded up to 0.05: one narrow turn 1.95, 1.90, 1.90 and 1.75 at d = 60, 75, 90 and 200 um (em_1t_60 1.916, spiral_ls 1.862, spiral_1t 1.884, em_1t_200 1.743), two narrow turns 2.45, 2.40 and 2.55 at 60, 80 and 150 um (2.409, 2.398, 2.508), three narrow turns 2.85, 2.95 and 3.25 at 60, 90 and 120 um (2.832, 2.921, 3.242), two wide turns 2.20, 2.25, 2.35 and 2.70 at 85, 100, 150 and 200 um (2.182, 2.212, 2.347, 2.690). Between them the factor is interpolated linearly. A spiral of another turn count or cross-section is refused until a spiral of its class is solved, and the synthesis draws none outside its class's solved diameters.
+- The skin branch's ratio x at 10 GHz, from a scan of each class against all of its solved spirals (series L within 3 % at 1 and 10 GHz and at 20 GHz where the solved self-resonance lies above 30 GHz, self-resonance within 5 %): 0.2 for one narrow turn, 0.02 for two, 0.15 for three and 1.1 for two wide turns (see "Model against the solve"). The partial-inductance sum is the coil's inductance at DC, and the branch takes x (rs - rdc) / w from it by 10 GHz, as the solve's series L falls from 1 to 10 GHz; the first model took the sum as the L at 10 GHz, which left the three-turn coils 3 % high there.
 
 The skin branch follows from a constraint. A series branch that rises from rdc at DC to rs at 10 GHz must lose inductance as it does (by Kramers-Kronig, about (rs - rdc) / (x w) at 10 GHz), so the ratio x trades the rise of R against the flatness of L. The solve's resistance at 1 GHz (1.3 to 1.6 times rdc) cannot be followed without a drop of L from 1 to 10 GHz several times the solved one, so the model's R at 1 GHz stays near rdc and its Q at 1 GHz is above the solve's on every cell (spiral_ls 1.6 against 1.1, spiral_wide 4.0 against 3.4, from em/compare.py's model and reduction on commit 9e735bb, with the skin branch of that commit). Q at 10 GHz is unchanged, and at 20 GHz it is below the solve's on every cell. The DC and 10 GHz resistances are held by tests/inductor.test: the gate coil of the first netlist and the Ls test cell within 1 % of the drawn DC resistance and of the stated 10 GHz R, and the DC resistance of the Ls test cell against a sum over its drawn path.
 
@@ -145,27 +161,47 @@ Our extraction used to read the coil's GDS back into Magic with the kit's fill-o
 
 ## Model against the solve
 
-`make em-compare` (em/compare.py) simulates each test cell's schematic instance of inductor2 in ngspice at 27 C, reduces it with the same code as the solve and prints it beside models/spiral_em.csv. Its output on commit 9e735bb, with the table from `make em` on 52209df (the model L column is the model's at 1 GHz):
+`make em-compare` (em/compare.py) simulates each solved spiral's schematic instance of inductor2 in ngspice at 27 C, the test cells' from cells/ and the others' from em/coils.spice, reduces it with the same code as the solve and prints it beside models/spiral_em.csv, then the misses against the bounds. Its output on the tree of this change, with the table from the `make em` run named under Solved figures (the model L column is the model's at 1 GHz):
 
-| test cell | model L (nH) | solved L at 1, 10, 20 GHz (nH) | model over solve at 1, 10, 20 GHz |
+| spiral | model L (nH) | solved L at 1, 10, 20 GHz (nH) | model over solve at 1, 10, 20 GHz |
 |---|---|---|---|
-| spiral_1t | 0.2252 | 0.2228, 0.2182, 0.2158 | +1.1 %, -0.1 %, -2.3 % |
-| spiral_2t | 0.6404 | 0.6520, 0.6481, 0.6923 | -1.8 %, +0.6 %, -0.2 % |
-| spiral_3t | 1.5619 | 1.5778, 1.6674, 2.2625 | -1.0 %, +1.1 %, -2.8 % |
-| spiral_ls | 0.2024 | 0.1983, 0.1937, 0.1912 | +2.1 %, +0.8 %, -1.7 % |
-| spiral_wide | 0.7951 | 0.7967, 0.7896, 0.8508 | -0.2 %, +1.4 %, +0.1 % |
+| em_1t_200 | 0.5770 | 0.5759, 0.5725, 0.5855 | +0.2 %, +1.4 %, +1.4 % |
+| em_1t_60 | 0.1560 | 0.1594, 0.1552, 0.1527 | -2.1 %, -0.7 %, -2.2 % |
+| em_2t_150 | 1.3703 | 1.3794, 1.4953, 2.2361 | -0.7 %, +1.0 %, -2.8 % |
+| em_2t_60 | 0.4814 | 0.4897, 0.4797, 0.4941 | -1.7 %, +1.7 %, +2.9 % |
+| em_3t_120 | 2.1970 | 2.2112, 2.5445, 5.6856 | -0.6 %, +2.5 %, -0.2 % |
+| em_3t_60 | 1.0160 | 1.0272, 1.0305, 1.1647 | -1.1 %, +2.3 %, +2.2 % |
+| em_wide_150 | 1.2639 | 1.2758, 1.3239, 1.6615 | -0.9 %, -0.2 %, +2.7 % |
+| em_wide_200 | 1.7693 | 1.7736, 1.9546, 3.2772 | -0.2 %, +0.6 %, +7.6 % |
+| em_wide_85 | 0.6740 | 0.6854, 0.6733, 0.7107 | -1.7 %, -1.0 %, -0.5 % |
+| spiral_1t | 0.2177 | 0.2228, 0.2182, 0.2158 | -2.3 %, -1.0 %, -2.1 % |
+| spiral_2t | 0.6384 | 0.6520, 0.6481, 0.6923 | -2.1 %, +0.8 %, +1.3 % |
+| spiral_3t | 1.5571 | 1.5778, 1.6674, 2.2625 | -1.3 %, +1.7 %, +1.8 % |
+| spiral_ls | 0.1948 | 0.1983, 0.1937, 0.1912 | -1.7 %, -0.4 %, -1.5 % |
+| spiral_wide | 0.7784 | 0.7967, 0.7896, 0.8508 | -2.3 %, -1.7 %, -1.1 % |
 
-| test cell | model Q at 10 GHz | solved Q at 10 GHz | model self-resonance (GHz) | solved self-resonance (GHz) |
-|---|---|---|---|---|
-| spiral_1t | 9.0 | 9.1 | 180.8 | above the sweep |
-| spiral_2t | 10.6 | 11.0 | 60.5 | 55.5 |
-| spiral_3t | 10.6 | 12.4 | 31.8 | 31.6 |
-| spiral_ls | 8.0 | 8.1 | 191.2 | above the sweep |
-| spiral_wide | 16.1 | 17.0 | 51.1 | 51.2 |
+| spiral | model Q at 10 GHz | solved Q at 10 GHz | model self-resonance (GHz) | solved self-resonance (GHz) | model over solve |
+|---|---|---|---|---|---|
+| em_1t_200 | 11.6 | 11.7 | 80.3 | above the sweep |  |
+| em_1t_60 | 7.2 | 7.4 | above 200 | above the sweep |  |
+| em_2t_150 | 10.9 | 13.0 | 30.5 | 29.1 | +4.6 % |
+| em_2t_60 | 9.0 | 9.3 | 68.7 | above the sweep |  |
+| em_3t_120 | 9.3 | 12.5 | 23.5 | 23.6 | -0.4 % |
+| em_3t_60 | 9.8 | 10.5 | 44.9 | 43.7 | +2.6 % |
+| em_wide_150 | 15.7 | 17.7 | 34.1 | 34.4 | -0.9 % |
+| em_wide_200 | 13.6 | 16.9 | 25.9 | 26.2 | -1.2 % |
+| em_wide_85 | 15.0 | 15.8 | 57.0 | 56.9 | +0.2 % |
+| spiral_1t | 8.9 | 9.1 | 189.9 | above the sweep |  |
+| spiral_2t | 10.6 | 11.0 | 57.1 | 55.5 | +2.9 % |
+| spiral_3t | 10.7 | 12.4 | 31.9 | 31.6 | +1.0 % |
+| spiral_ls | 7.9 | 8.1 | 196.5 | above the sweep |  |
+| spiral_wide | 15.8 | 17.0 | 51.4 | 51.2 | +0.5 % |
 
-The first model (a constant series R, commit 94fec25) read -2.3 to -1.4 % at 1 GHz and up to +2.7 % at 20 GHz. The skin branch lowers L from 1 to 20 GHz, as the solve does, and spiral_3t at 20 GHz (-2.8 %) and spiral_2t's self-resonance (+9.0 %) are the figures with the least room.
+It names em_2t_150 as the largest self-resonance error (+4.6 %) and prints "the model holds to every solved spiral": series L within 3 % at 1 and 10 GHz on all fourteen, and at 20 GHz on the eleven whose solved self-resonance lies above 30 GHz, self-resonance within 5 % on the ten that resonate in the sweep and none below 60 GHz on the other four, and Q at 10 GHz at or below the solve on every one. The figures with the least room are em_2t_60's L at 20 GHz (+2.9 %), em_wide_150's L at 20 GHz (+2.7 %), em_3t_120's L at 10 GHz (+2.5 %) and em_2t_150's self-resonance (+4.6 %). em_wide_200's L at 20 GHz reads 7.6 % high, 6 GHz under its self-resonance, where the bound does not hold it.
 
-Every test cell's series inductance lies within 3 % of the de-embedded solve at 1, 10 and 20 GHz, the self-resonance within 10 % (spiral_2t is the nearest to its bound at +8.6 %), and each class's Q at 10 GHz at or below the solved one. The static sum lies 1.4 to 2.3 % under the 1 GHz solve on every cell. tests/test_em.py holds the model to the committed table in CI (`em/compare.py models/spiral_em.csv --hold` prints the same check), and fails when one figure of spiral_3t is planted 3.1 % off either way.
+The first model held the test cells within 10 % in self-resonance. On the same table it put em_2t_150 at +3.2 % only because its silicon shunt was 2.5 times the solve's, and the skin branch of x = 0.06 of its narrow classes left em_3t_60 3.2 % high in L at 10 GHz and 4.6 % at 20 GHz (comparisons with its elements on this tree, outside the repository, not kept). The ratio x of each class comes from a scan of the values below against all of the class's solved spirals, with the final AC factors, by a script outside the repository that wrote each trial model with cells/spirals.tcl and reduced it as em/compare.py does (not kept): one narrow turn 0.2 holds and 0.3, 0.4 and 0.67 miss at 20 GHz (spiral_1t -3.4, -4.3 and -5.6 %); two narrow turns 0.02 holds, 0.04 and 0.06 miss in em_2t_150's self-resonance (over +5.0 % and +5.5 %); three narrow turns 0.1 misses at 20 GHz (em_3t_60 +3.5 %), 0.15 and 0.2 hold, and 0.15 is taken for em_3t_60's self-resonance (+2.6 against +4.2 %); two wide turns 0.67 misses in em_wide_150's L at 20 GHz (+3.9 %), 1.0, 1.1 and 1.2 hold, 1.5 misses in spiral_wide's at 10 GHz (-3.0 %), and 1.1 is taken between em_wide_150's L at 20 GHz and spiral_wide's at 10 GHz, which its extracted netlist reads lower than the schematic. The small ratios of the narrow classes make their excess resistance grow almost as the square of frequency above 10 GHz, so their Q there is below the solve's.
+
+tests/test_em.py holds the model to the committed table in CI (`em/compare.py models/spiral_em.csv --hold` prints the same check), fails when one figure of spiral_3t is planted 3.1 % off in L or 5.1 % off in self-resonance either way, holds it at 2.9 % and 4.9 %, and holds L at 20 GHz only where the solved self-resonance lies above 30.0 GHz.
 
 The model's capacitance to substrate (ca + cb) against what our extraction carries (the two halves of Magic's metal capacitance of the coil cell, `make leaves` on commit 94fec25), checked by tests/test_own_extraction.py:
 
