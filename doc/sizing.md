@@ -89,7 +89,7 @@ The tank centre moves by -2.8 to +3.0 %, and most of it is the MIM corner (the k
 
 ## Figures against a second simulation
 
-tests/operating.test compares each kind of figure in the table with a separate ngspice run of its own (tt, 27 C, 1.2 V, M1 at 4.8 mA). The figures below are the table it printed in the CI run of a clean clone of commit 9136730. The estimates are compared with the netlist that the tool writes into the test's scratch folder, driven at RFIN with 50 ohm at RFOUT.
+tests/operating.test compares each kind of figure in the table with a separate ngspice run of its own (tt, 27 C, 1.2 V, M1 at 4.8 mA). The figures below are the table it printed in `tclsh tests/all.tcl` on the netlist and model of commit 8576a32. The estimates are compared with the netlist that the tool writes into the test's scratch folder, driven at RFIN with 50 ohm at RFOUT.
 
 | figure | tool | second simulation | ratio |
 |---|---|---|---|
@@ -100,11 +100,11 @@ tests/operating.test compares each kind of figure in the table with a separate n
 | M2's drain node at 10 GHz, conductance | 332.8 uS | 334.0 uS | 0.996 |
 | M3 on-resistance | 1.979 ohm | 1.967 ohm | 1.006 |
 | M3 off capacitance | 585.5 fF | 585.5 fF | 1.000 |
-| real part of Zin at 10 GHz | 50.0 ohm | 44.8 ohm | 1.116 |
-| tank centre | 9.997 GHz | 9.969 GHz | 1.003 |
-| supply current | 5.037 mA | 5.036 mA | 1.000 |
+| real part of Zin at 10 GHz | 50.0 ohm | 48.3 ohm | 1.035 |
+| tank centre | 9.999 GHz | 9.921 GHz | 1.008 |
+| supply current | 5.031 mA | 5.031 mA | 1.000 |
 
-Leaving out cgsol, the Miller factor or its sign misses the AC gate capacitance by 23 to 50 %, so the comparison has teeth. The real part is outside its 10 % bound and is a listed miss. The paper's equation leaves out the feedback of the resonant drain through the cascode. The block read 48.2 ohm before the tool took the output coil's capacitance into the tank and 44.8 ohm after, with the same input network. Refinement of Ls on the simulated real part is to close it.
+Leaving out cgsol, the Miller factor or its sign misses the AC gate capacitance by 23 to 50 %, so the comparison has teeth. The real part now lies within its 10 % bound. On the netlist before (commit 9136730's run) the block read 44.8 ohm against the tool's 50 ohm, a listed miss: the paper's equation leaves out the feedback of the resonant drain through the cascode, and the block had read 48.2 ohm before the tool took the output coil's capacitance into the tank. With the T output network the block reads 48.3 ohm. Which part of the change closed it was not studied apart, so the equation's gap may open again with another output network.
 
 ## Floorplan and coupling
 
