@@ -190,4 +190,16 @@ test spiral-5.7 {the model's silicon elements agree with its moments} -body {
         [expr {$m1 > 0.45 * $m0 && $m1 < 0.6 * $m0}]
 } -result {1 1 1 1}
 
+# AC factor between solved diameters, by hand on the one-turn points
+# {60 1.95 75 1.90 90 1.90 200 1.75}: 1.95 held under 60 um, 1.925 halfway
+# from 60 to 75 um, 1.825 halfway from 90 to 200 um, 1.75 held over 200 um.
+test spiral-6.1 {AC factor interpolated between solved diameters and held outside} -body {
+    lmap d {50 60 67.5 145 200 250} {format %.4f [spiral::factor_at {60 1.95 75 1.90 90 1.90 200 1.75} $d]}
+} -result {1.9500 1.9500 1.9250 1.8250 1.7500 1.7500}
+
+test spiral-6.2 {the drawn coil's stated R is its class's factor at its diameter} -body {
+    set model [spiral::model 5 2.1 67.5 1 40 44.75]
+    format %.4f [expr {[dict get $model rs] / [dict get $model rdc]}]
+} -result {1.9250}
+
 cleanupTests

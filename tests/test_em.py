@@ -489,6 +489,30 @@ class HoldToSolve(unittest.TestCase):
             compare.hold(path)
 
 
+class SolveOnlyCoils(unittest.TestCase):
+    """The spirals of em/coils.tcl: the Makefile's list, their schematics and every class at three diameters."""
+
+    def test_makefile_list_matches_the_schematics(self):
+        listed = subprocess.run(["sed", "-n", r"s/^ *\(em_[a-z0-9_]*\) .*/\1/p", str(ROOT / "em/coils.tcl")],
+                                capture_output=True, text=True, check=True).stdout.split()
+        written = [line.split()[1] for line in (ROOT / "em/coils.spice").read_text().splitlines()
+                   if line.startswith(".subckt")]
+        self.assertEqual(listed, written)
+        self.assertEqual(len(listed), 9)
+
+    def test_every_class_solved_at_three_diameters(self):
+        solved = compare.solve(ROOT / "models/spiral_em.csv")
+        classes = {}
+        for cell in compare.spirals(solved):
+            path, within = compare.schematic_of(cell)
+            words = dict(word.split("=") for word in compare.instance(path, within).split()[5:])
+            key = (words["w"], words["nr_r"])
+            classes.setdefault(key, set()).add(words["d"])
+        self.assertEqual(sorted(classes), [("5u", "1"), ("5u", "2"), ("5u", "3"), ("8u", "2")])
+        for key, diameters in classes.items():
+            self.assertGreaterEqual(len(diameters), 3, key)
+
+
 class Contact(unittest.TestCase):
     """The ground contact's field solution on a coarse grid against figures by hand."""
 

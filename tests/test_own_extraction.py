@@ -210,6 +210,7 @@ class Generated(unittest.TestCase):
                              (ROOT / "cells" / f"{cell}.spice").read_text(), cell)
         self.assertEqual((folder / "tests/cases/spiral_pair.spice").read_text(),
                          (CASES / "spiral_pair.spice").read_text())
+        self.assertEqual((folder / "em/coils.spice").read_text(), (ROOT / "em/coils.spice").read_text())
 
 
 if __name__ == "__main__":
