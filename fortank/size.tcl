@@ -183,9 +183,9 @@ proc size::tank {design op} {
             # The coil's net susceptance at the middle node must equal b_shunt.
             set x_coil [expr {$x_coil * $b_net / $b_shunt}]
         }
-        if {[catch {synthesis::spiral [expr {$x_coil / $w}] $frequency $lead} drawn]} {
-            if {![string match "synthesis: no proven spiral class*" $drawn]} {
-                return -code error -errorinfo $::errorInfo $drawn
+        if {[catch {synthesis::spiral [expr {$x_coil / $w}] $frequency $lead} drawn options]} {
+            if {[dict get $options -errorcode] ne {SYNTHESIS NOCLASS}} {
+                return -options $options $drawn
             }
             set drawn_section 0
             set match [synthesis::largest $frequency $lead]
@@ -197,13 +197,12 @@ proc size::tank {design op} {
     }
 
     set x_cblock [expr {1.0 / ($w * [dict get $design cblock])}]
-    if {$drawn_section && 1.0 - 4.0 * $load * $load * $b_net * $b_net >= 0} {
+    set disc [expr {1.0 - 4.0 * $load * $load * $b_net * $b_net}]
+    if {$drawn_section && $disc >= 0} {
         # Cm2 cancels the drawn coil's net susceptance at the middle node, and
         # the drain sees that node through the DC block Cm1.
         set output l_section
-        set b_coil $b_net
-        set disc [expr {1.0 - 4.0 * $load * $load * $b_coil * $b_coil}]
-        set x_series [expr {(1.0 + sqrt($disc)) / (2.0 * $b_coil)}]
+        set x_series [expr {(1.0 + sqrt($disc)) / (2.0 * $b_net)}]
         set cm1 [dict get $design cblock]
         set g_middle [expr {$load / ($load * $load + $x_series * $x_series) + $g_loss}]
         set z_real [expr {1.0 / $g_middle}]

@@ -161,8 +161,8 @@ proc synthesis::reach {w s turns lead least most} {
     return [list $low $high]
 }
 
-# Self-resonance (Hz) of the model of one drawn spiral, 0 when none lies
-# below 200 GHz counts as far above.
+# Self-resonance (Hz) of the model of one drawn spiral; none below 200 GHz
+# counts as 1 THz, far above any least.
 proc synthesis::resonance {w s d turns lead} {
     set model [spiral::model $w $s $d $turns {*}[spiral::leads $w $s $d $turns $lead]]
     set frequency [spiral::self_resonance $model]
@@ -183,6 +183,18 @@ proc synthesis::effective {target frequency w s d turns lead} {
     return [expr {$inductance - $target}]
 }
 
+# One drawn spiral with its model and its figures at the frequency: a dict of
+# w s d turns lead_a lead_b model inductance resistance q resonance.
+proc synthesis::drawn {w s d turns lead frequency} {
+    variable pi
+    set leads [spiral::leads $w $s $d $turns $lead]
+    set model [spiral::model $w $s $d $turns {*}$leads]
+    lassign [series $model $frequency] inductance resistance
+    return [dict create w $w s $s d $d turns $turns lead_a [lindex $leads 0] lead_b [lindex $leads 1] \
+        model $model inductance $inductance resistance $resistance \
+        q [expr {2 * $pi * $frequency * $inductance / $resistance}] resonance [spiral::self_resonance $model]]
+}
+
 # LARGEST COIL
 # The drawable coil of the largest series inductance at the frequency: each
 # class at the largest diameter that its span and self-resonance allow. The
@@ -190,7 +202,6 @@ proc synthesis::effective {target frequency w s d turns lead} {
 proc synthesis::largest {frequency lead} {
     variable classes
     variable resonance_least
-    variable pi
     set best ""
     foreach class $classes {
         lassign $class w s turns least most
@@ -198,18 +209,12 @@ proc synthesis::largest {frequency lead} {
         if {$span eq ""} {
             continue
         }
-        set d [lindex $span 1]
-        set leads [spiral::leads $w $s $d $turns $lead]
-        set model [spiral::model $w $s $d $turns {*}$leads]
-        lassign [series $model $frequency] inductance resistance
-        if {$inductance <= 0} {
+        set coil [drawn $w $s [lindex $span 1] $turns $lead $frequency]
+        if {[dict get $coil inductance] <= 0} {
             continue
         }
-        if {$best eq "" || $inductance > [dict get $best inductance]} {
-            set best [dict create w $w s $s d $d turns $turns lead_a [lindex $leads 0] \
-                lead_b [lindex $leads 1] model $model inductance $inductance \
-                resistance $resistance q [expr {2 * $pi * $frequency * $inductance / $resistance}] \
-                resonance [spiral::self_resonance $model]]
+        if {$best eq "" || [dict get $coil inductance] > [dict get $best inductance]} {
+            set best $coil
         }
     }
     if {$best eq ""} {
@@ -225,7 +230,6 @@ proc synthesis::largest {frequency lead} {
 proc synthesis::spiral {target frequency lead} {
     variable classes
     variable resonance_least
-    variable pi
     set best ""
     foreach class $classes {
         lassign $class w s turns least most
@@ -233,18 +237,14 @@ proc synthesis::spiral {target frequency lead} {
         if {$d eq ""} {
             continue
         }
-        set leads [spiral::leads $w $s $d $turns $lead]
-        set model [spiral::model $w $s $d $turns {*}$leads]
-        lassign [series $model $frequency] inductance resistance
-        set q [expr {2 * $pi * $frequency * $inductance / $resistance}]
-        if {$best eq "" || $q > [dict get $best q]} {
-            set best [dict create w $w s $s d $d turns $turns lead_a [lindex $leads 0] \
-                lead_b [lindex $leads 1] model $model inductance $inductance \
-                resistance $resistance q $q resonance [spiral::self_resonance $model]]
+        set coil [drawn $w $s $d $turns $lead $frequency]
+        if {$best eq "" || [dict get $coil q] > [dict get $best q]} {
+            set best $coil
         }
     }
     if {$best eq ""} {
-        error "synthesis: no proven spiral class gives [format %.4g $target] H at [format %.4g $frequency] Hz\
+        return -code error -errorcode {SYNTHESIS NOCLASS} \
+            "synthesis: no proven spiral class gives [format %.4g $target] H at [format %.4g $frequency] Hz\
             within its solved diameters and with its self-resonance at or above [format %.4g $resonance_least] Hz"
     }
     return $best

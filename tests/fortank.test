@@ -224,6 +224,11 @@ test resonance-2.4 {the synthesis refuses an inductance drawn only under 31.5 GH
     synthesis::spiral 2.23e-9 10e9 40
 } -returnCodes error -match glob -result "*self-resonance at or above 3.15e+10 Hz*"
 
+test resonance-2.4b {the refusal carries the code that the sizing's T fallback looks for} -body {
+    catch {synthesis::spiral 2.23e-9 10e9 40} message options
+    dict get $options -errorcode
+} -result {SYNTHESIS NOCLASS}
+
 test resonance-2.5 {the synthesis refuses an inductance under the least solved diameter} -body {
     synthesis::spiral 0.1e-9 10e9 40
 } -returnCodes error -match glob -result "*within its solved diameters*"
