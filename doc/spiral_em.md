@@ -104,7 +104,7 @@ The figures below are read from models/spiral_em.csv as written by `make em` on 
 | spiral_wide | 0.8026 | 0.7967, 0.7896, 0.8508 | 2.708 | 17.0 | 51.2 |
 | spiral_ls | 0.2041 | 0.1983, 0.1937, 0.1912 | 1.486 | 8.1 | above 60 |
 
-The spirals beside the test cells, from `make em` on the tree of this change (the test cells and bars were solved again in the same run, and the table's rows for them came out as before to the last digit but one, bar_TopMetal2_60's raw R at 30 GHz, 0.36887 against 0.36886 ohm):
+The spirals beside the test cells, from `make em` on the tree committed as 865be15 (the test cells and bars were solved again in the same run, and the table's rows for them came out as before to the last digit but one, bar_TopMetal2_60's raw R at 30 GHz, 0.36887 against 0.36886 ohm):
 
 | spiral | L raw at 1 GHz (nH) | L at 1, 10, 20 GHz (nH) | R at 10 GHz (ohm) | Q at 10 GHz | self-resonance (GHz) |
 |---|---|---|---|---|---|
@@ -140,14 +140,14 @@ fortank/spiral.tcl computes every element of inductor2 from w, s, d, the turns a
 | cps | the rest of the coupling of the terminals through that floating silicon, from the same energy: M2 - M1 + M1 (M0 - M1) / (M0 + Cg). For a uniform spread and a linear voltage (M1 = M0 / 2, M2 = M0 / 3) it is M0^2 / (4 (M0 + Cg)) - M0 / 6, the floating plate of the first model, in which Cg was a column of silicon 184 um deep under each half of the footprint |
 | cga, cgb | the contact's capacitance into the oxide over it, whose field ends on the lead ends that lie over the contact, half at each terminal, straight to sub |
 
-The first model's silicon was a column under each half of the footprint down to a grounded backside 184 um below, as in the single-pi model of Yue and Wong ("Physical modeling of spiral inductors on silicon"). The solver's stack grounds no backside: its silicon reaches ground only through the port's patch. The solves of the spirals beside the test cells show it. The shunt at each port (Y11 + Y21) is 1.9 to 2.6 fF at 20 GHz and 44 to 59 uS at 10 GHz on every solved narrow spiral from d = 60 to 200 um, where the first model's column grew with the footprint from 1.1 to 7.8 fF (a reduction of the solves and of both models on this tree with a script outside the repository, not kept). With the silicon grounded under the coil the terminals' coupling through it stayed small, and the first model put em_2t_150's self-resonance at 30.1 GHz against 29.1 GHz solved only because its shunt was 2.5 times the solve's (a comparison on this tree with the first model's elements, not kept).
+The first model's silicon was a column under each half of the footprint down to a grounded backside 184 um below, as in the single-pi model of Yue and Wong ("Physical modeling of spiral inductors on silicon"). The solver's stack grounds no backside: its silicon reaches ground only through the port's patch. The solves of the spirals beside the test cells show it. The shunt at each port (Y11 + Y21) is 1.9 to 2.6 fF at 20 GHz and 44 to 59 uS at 10 GHz on every solved narrow spiral from d = 60 to 200 um, where the first model's column grew with the footprint from 1.1 to 7.8 fF (a reduction of the solves and of both models on the solves of 865be15 with a script outside the repository, not kept). With the silicon grounded under the coil the terminals' coupling through it stayed small, and the first model put em_2t_150's self-resonance at 30.1 GHz against 29.1 GHz solved only because its shunt was 2.5 times the solve's (a comparison on the solves of 865be15 with the first model's elements, not kept).
 
 The extracted netlist sets cpar = 0, which drops ca, cb, cga and cgb, because Magic carries the metal capacitance there as capacitors to VSS. It keeps cp and cps, the capacitance between the terminals, which Magic does not see (the first model dropped cps there too). With the silicon under the coil on VSS in the extracted view, the coupling through it is counted twice there, once as cps and once as Magic's capacitance to VSS. The silicon network belongs in our extraction, which is planned with the route inductance.
 
 Four kinds of figure of the model come from our own studies rather than from the kit.
 
 - Lateral capacitance per um (em/lateral.py, a 2D finite-difference solution of the cross-section on a grid of about 0.25 um, silicon as a dielectric): 84.3 aF/um to the neighbouring turn and 8.1 aF/um to the turn beyond it at w = 5 um and s = 2.1 um, 55.5 and 6.3 aF/um at w = 8 um and s = 5 um. The grid error was not measured. Aligning the grid to the strip edges gave 91 aF/um for the first figure in a trial that is not kept.
-- The ground contact (em/contact.py, a 3D finite-difference solution of one quarter on a grid of 0.25 um at the contact, growing by 1.15 a step to 400 um on every side). The contact is the solve's patch, 2 um around both lead ends and 4 um tall, so 23.1 um long for one narrow turn, 28.1 um for several narrow turns and 43.0 um for the wide class. Its conductance into the epitaxial layer and substrate is 90.86, 101.38 and 130.17 uS, its capacitance into the silicon 2.779, 3.168 and 4.254 fF, and into the oxide over it 0.844, 0.947 and 1.224 fF (em/contact.py on this tree, `em/contact.py LENGTH 4`). The grid puts the contact's edges up to half a step out: a 10 um square on uniform silicon reads 23.54 uS at 0.25 um and 23.32 uS at 0.125 um, against 22.66 uS from Maxwell's figure for a square plate (tests/test_em.py), so the figures read about 2 % high. Half of each conductance and of each silicon capacitance reaches each port in the pi network, 44 to 65 uS and 1.4 to 2.1 fF, which is what the solves show.
+- The ground contact (em/contact.py, a 3D finite-difference solution of one quarter on a grid of 0.25 um at the contact, growing by 1.15 a step to 400 um on every side). The contact is the solve's patch, 2 um around both lead ends and 4 um tall, so 23.1 um long for one narrow turn, 28.1 um for several narrow turns and 43.0 um for the wide class. Its conductance into the epitaxial layer and substrate is 90.86, 101.38 and 130.17 uS, its capacitance into the silicon 2.779, 3.168 and 4.254 fF, and into the oxide over it 0.844, 0.947 and 1.224 fF (`em/contact.py LENGTH 4` on the tree committed as a457a42). The grid puts the contact's edges up to half a step out: a 10 um square on uniform silicon reads 23.54 uS at 0.25 um and 23.32 uS at 0.125 um, against 22.66 uS from Maxwell's figure for a square plate (tests/test_em.py), so the figures read about 2 % high. Half of each conductance and of each silicon capacitance reaches each port in the pi network, 44 to 65 uS and 1.4 to 2.1 fF, which is what the solves show.
 - Class AC factors, the series resistance of the solve at 10 GHz over the drawn DC resistance at each solved diameter, rounded up to 0.05: one narrow turn 1.95, 1.90, 1.90 and 1.75 at d = 60, 75, 90 and 200 um (em_1t_60 1.916, spiral_ls 1.862, spiral_1t 1.884, em_1t_200 1.743), two narrow turns 2.45, 2.40 and 2.55 at 60, 80 and 150 um (2.409, 2.398, 2.508), three narrow turns 2.85, 2.95 and 3.25 at 60, 90 and 120 um (2.832, 2.921, 3.242), two wide turns 2.20, 2.25, 2.35 and 2.70 at 85, 100, 150 and 200 um (2.182, 2.212, 2.347, 2.690). Between them the factor is interpolated linearly. A spiral of another turn count or cross-section is refused until a spiral of its class is solved, and the synthesis draws none outside its class's solved diameters.
 - The skin branch's ratio x at 10 GHz, from a scan of each class against all of its solved spirals (series L within 3 % at 1 and 10 GHz and at 20 GHz where the solved self-resonance lies above 30 GHz, self-resonance within 5 %): 0.2 for one narrow turn, 0.02 for two, 0.15 for three and 1.1 for two wide turns (see "Model against the solve"). The partial-inductance sum is the coil's inductance at DC, and the branch takes x (rs - rdc) / w from it by 10 GHz, as the solve's series L falls from 1 to 10 GHz; the first model took the sum as the L at 10 GHz, which left the three-turn coils 3 % high there.
 
@@ -161,7 +161,7 @@ Our extraction used to read the coil's GDS back into Magic with the kit's fill-o
 
 ## Model against the solve
 
-`make em-compare` (em/compare.py) simulates each solved spiral's schematic instance of inductor2 in ngspice at 27 C, the test cells' from cells/ and the others' from em/coils.spice, reduces it with the same code as the solve and prints it beside models/spiral_em.csv, then the misses against the bounds. Its output on the tree of this change, with the table from the `make em` run named under Solved figures (the model L column is the model's at 1 GHz):
+`make em-compare` (em/compare.py) simulates each solved spiral's schematic instance of inductor2 in ngspice at 27 C, the test cells' from cells/ and the others' from em/coils.spice, reduces it with the same code as the solve and prints it beside models/spiral_em.csv, then the misses against the bounds. Its output on the tree committed as 865be15, with the table from the `make em` run named under Solved figures (the model L column is the model's at 1 GHz):
 
 | spiral | model L (nH) | solved L at 1, 10, 20 GHz (nH) | model over solve at 1, 10, 20 GHz |
 |---|---|---|---|
@@ -199,7 +199,7 @@ Our extraction used to read the coil's GDS back into Magic with the kit's fill-o
 
 It names em_2t_150 as the largest self-resonance error (+4.6 %) and prints "the model holds to every solved spiral": series L within 3 % at 1 and 10 GHz on all fourteen, and at 20 GHz on the eleven whose solved self-resonance lies above 30 GHz, self-resonance within 5 % on the ten that resonate in the sweep and none below 60 GHz on the other four, and Q at 10 GHz at or below the solve on every one. The figures with the least room are em_2t_60's L at 20 GHz (+2.9 %), em_wide_150's L at 20 GHz (+2.7 %), em_3t_120's L at 10 GHz (+2.5 %) and em_2t_150's self-resonance (+4.6 %). em_wide_200's L at 20 GHz reads 7.6 % high, 6 GHz under its self-resonance, where the bound does not hold it.
 
-The first model held the test cells within 10 % in self-resonance. On the same table it put em_2t_150 at +3.2 % only because its silicon shunt was 2.5 times the solve's, and the skin branch of x = 0.06 of its narrow classes left em_3t_60 3.2 % high in L at 10 GHz and 4.6 % at 20 GHz (comparisons with its elements on this tree, outside the repository, not kept). The ratio x of each class comes from a scan of the values below against all of the class's solved spirals, with the final AC factors, by a script outside the repository that wrote each trial model with cells/spirals.tcl and reduced it as em/compare.py does (not kept): one narrow turn 0.2 holds and 0.3, 0.4 and 0.67 miss at 20 GHz (spiral_1t -3.4, -4.3 and -5.6 %); two narrow turns 0.02 holds, 0.04 and 0.06 miss in em_2t_150's self-resonance (over +5.0 % and +5.5 %); three narrow turns 0.1 misses at 20 GHz (em_3t_60 +3.5 %), 0.15 and 0.2 hold, and 0.15 is taken for em_3t_60's self-resonance (+2.6 against +4.2 %); two wide turns 0.67 misses in em_wide_150's L at 20 GHz (+3.9 %), 1.0, 1.1 and 1.2 hold, 1.5 misses in spiral_wide's at 10 GHz (-3.0 %), and 1.1 is taken between em_wide_150's L at 20 GHz and spiral_wide's at 10 GHz, which its extracted netlist reads lower than the schematic. The small ratios of the narrow classes make their excess resistance grow almost as the square of frequency above 10 GHz, so their Q there is below the solve's.
+The first model held the test cells within 10 % in self-resonance. On the same table it put em_2t_150 at +3.2 % only because its silicon shunt was 2.5 times the solve's, and the skin branch of x = 0.06 of its narrow classes left em_3t_60 3.2 % high in L at 10 GHz and 4.6 % at 20 GHz (comparisons with its elements on the solves of 865be15, outside the repository, not kept). The ratio x of each class comes from a scan of the values below against all of the class's solved spirals, with the final AC factors, by a script outside the repository that wrote each trial model with cells/spirals.tcl and reduced it as em/compare.py does (not kept): one narrow turn 0.2 holds and 0.3, 0.4 and 0.67 miss at 20 GHz (spiral_1t -3.4, -4.3 and -5.6 %); two narrow turns 0.02 holds, 0.04 and 0.06 miss in em_2t_150's self-resonance (over +5.0 % and +5.5 %); three narrow turns 0.1 misses at 20 GHz (em_3t_60 +3.5 %), 0.15 and 0.2 hold, and 0.15 is taken for em_3t_60's self-resonance (+2.6 against +4.2 %); two wide turns 0.67 misses in em_wide_150's L at 20 GHz (+3.9 %), 1.0, 1.1 and 1.2 hold, 1.5 misses in spiral_wide's at 10 GHz (-3.0 %), and 1.1 is taken between em_wide_150's L at 20 GHz and spiral_wide's at 10 GHz, which its extracted netlist reads lower than the schematic. The small ratios of the narrow classes make their excess resistance grow almost as the square of frequency above 10 GHz, so their Q there is below the solve's.
 
 tests/test_em.py holds the model to the committed table in CI (`em/compare.py models/spiral_em.csv --hold` prints the same check), fails when one figure of spiral_3t is planted 3.1 % off in L or 5.1 % off in self-resonance either way, holds it at 2.9 % and 4.9 %, and holds L at 20 GHz only where the solved self-resonance lies above 30.0 GHz.
 
@@ -244,7 +244,7 @@ Every solve ran alone on all 8 cores of this machine, 8 MPI ranks of one thread 
 | bar_TopMetal1_30 | 42,914 | 18 | 1.1 |
 | bar_TopMetal1_60 | 62,434 | 29 | 1.4 |
 
-The spirals beside the test cells, each solved alone on 7 of the 8 cores (7 MPI ranks) in `make EM_CORES=7` runs on the tree of this change, while one core ran other work (the ground-contact study and unit tests), so their times are not comparable with the table above to better than a few tens of percent:
+The spirals beside the test cells, each solved alone on 7 of the 8 cores (7 MPI ranks) in `make EM_CORES=7` runs on the tree committed as a457a42 (the spirals are drawn and solved the same at 865be15), while one core ran other work (the ground-contact study and unit tests), so their times are not comparable with the table above to better than a few tens of percent:
 
 | layout | unknowns | solve time (s) | peak memory (GiB) |
 |---|---|---|---|
