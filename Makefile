@@ -58,7 +58,8 @@ signoff-block:
 report:
 	@bin/fortank report build/signoff/$(BLOCK)
 
-tests:
+# The tests read the spiral cells' own extractions, so they are built first.
+tests: tools $(EXTRACTED)
 	@$(call timed,unit tests,tclsh tests/all.tcl)
 
 check: tools

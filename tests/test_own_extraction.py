@@ -166,6 +166,22 @@ class Netlist(unittest.TestCase):
         with self.assertRaisesRegex(own.ExtractionError, "no schematic"):
             own.extract("spiral_pair", self.gds, self.stub, CASES / "absent.spice", SCRATCH / "absent.spice")
 
+    def test_command_line(self):
+        schematic = CASES / "spiral_pair.spice"
+        by_command = SCRATCH / "spiral_pair.command.spice"
+        by_command.unlink(missing_ok=True)
+        subprocess.run([PYTHON, str(ROOT / "extract" / "own.py"), "spiral_pair", str(self.gds), str(self.stub),
+                        str(schematic), str(by_command)], check=True, capture_output=True, timeout=300)
+        self.assertEqual(by_command.read_text().splitlines(), self.extract(schematic))
+
+    def test_command_line_missing_argument(self):
+        out = SCRATCH / "spiral_pair.short.spice"
+        run = subprocess.run([PYTHON, str(ROOT / "extract" / "own.py"), "spiral_pair", str(self.gds), str(self.stub),
+                              str(out)], capture_output=True, text=True, timeout=60)
+        self.assertNotEqual(run.returncode, 0)
+        self.assertEqual(run.stderr.strip(), "usage: own.py CELL GDS STUB_GDS SCHEMATIC OUT_SPICE")
+        self.assertFalse(out.exists())
+
     def test_no_spiral(self):
         with self.assertRaisesRegex(own.ExtractionError, "holds no spiral"):
             own.extract("spiral_pair", self.stub, self.stub, CASES / "spiral_pair.spice", SCRATCH / "stub_only.spice")

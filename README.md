@@ -13,7 +13,7 @@ On a fresh machine:
 | `make` | the main job on the default design: sizes LNA10G (`fortank size designs/lna10g.tcl`), builds every leaf test cell, runs the sign-off of the leaves and of the block and prints `fortank report` of the block |
 | `make check` | installs what is missing, builds the test cells, runs the unit tests and the whole sign-off of the leaves and of the block, and prints `fortank report` of the block |
 
-`make size` runs the sizing alone, `make leaves` builds the layouts (build/gds/) and our own extractions of the spiral cells (build/extract/) alone, and `make tests` runs the unit tests alone (`tclsh tests/all.tcl`, which ends with a line of passed and failed cases). `JOBS` sets how many ngspice runs go at once (default: every core) and `DESIGN` the design file.
+`make size` runs the sizing alone, `make leaves` builds the layouts (build/gds/) and our own extractions of the spiral cells (build/extract/) alone, and `make tests` runs the unit tests (`tclsh tests/all.tcl`, which names each failing case and subtest and ends with a line of passed and failed cases) after building the spiral cells' own extractions that they read. `JOBS` sets how many ngspice runs go at once (default: every core) and `DESIGN` the design file.
 
 `make em` solves every spiral test cell, the spirals of em/coils.tcl (each class at three diameters or more) and four straight bars in the field solver and writes models/spiral_em.csv, the reference that the spiral model is held to ("Field solve of the spiral test cells"). It runs outside CI. The test cells and bars took 33 minutes on 8 cores and at most 10.9 GiB in the run that the note names, and the spirals beside them 1.7 hours of solving on 7 cores and up to 20.6 GiB (the wide coil of 200 um), so the machine needs 24 GiB. It installs the solver with pinned versions (em/requirements.txt) into a virtual environment under build/em. `EM_CORES` and `EM_MESH` (um at the metal edges, default 2) set its cores and mesh. `make em-pair` solves the two spirals with the largest coupling at their floorplan places as one four-port layout (on a mesh of `EM_PAIR_MESH` um, default 4, with `EM_PAIR_AIR` um of air around it, default 1500, and a sweep to `EM_PAIR_LAST` GHz, default 10) and prints the solved mutual inductance and coupling coefficient beside ours. It took 31 minutes on 6 cores and 14.1 GiB in the run that the field-solve note names.
 
@@ -54,4 +54,4 @@ Magic, ngspice, KLayout with its Python module, tclsh (8.6) and the IHP SG13G2 P
 | cmim_unit | cmim_array | capacitance |
 | spiral | spiral_1t, spiral_2t, spiral_3t, spiral_wide, spiral_ls | series inductance at 10 GHz |
 
-The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1 bridges at 45 degrees, so that each turn is its own TopMetal2 piece and the kit's LVS deck reads its width, spacing, diameter and turns exactly. Its lumped model is models/inductor2.lib, whose element values fortank/spiral.tcl computes from the drawn sizes (a partial-inductance sum, the capacitance between the terminals, oxide and silicon to substrate, and a series branch that has the drawn DC resistance at DC and each solved class's stated R at 10 GHz). The model lies within 3 % of the field solve in series L at 1 and 10 GHz, and at 20 GHz where the solved self-resonance lies above 30 GHz, and within 5 % in self-resonance, on every solved spiral, test cell or not ("Field solve of the spiral test cells", section "Model against the solve"). The synthesis draws no coil whose model resonates under 31.5 GHz. cells/spirals.tcl writes the spiral test cells' schematics with it. Magic sees a spiral as plain wire, so the spiral cells are signed off on our own extraction (extract/own.py), in which each spiral becomes an inductor2 line valued by the same code from the drawn geometry, with the spiral's metal capacitance from Magic split between its two terminals. Our extraction refuses a spiral whose schematic turns or leads differ from the drawing by more than 1 %.
+The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1 bridges at 45 degrees, so that each turn is its own TopMetal2 piece and the kit's LVS deck reads its width, spacing, diameter and turns exactly. Its lumped model is models/inductor2.lib, whose element values fortank/spiral.tcl computes from the drawn sizes (a partial-inductance sum, the capacitance between the terminals, oxide and silicon to substrate, and a series branch that has the drawn DC resistance at DC and each solved class's stated R at 10 GHz). The model lies within 3 % of the field solve in series L at 1 and 10 GHz, and at 20 GHz where the solved self-resonance lies above 30 GHz, and within 5 % in self-resonance, on every spiral whose solve is committed in models/spiral_em.csv, test cell or not ("Field solve of the spiral test cells", section "Model against the solve"). That holds for the committed solves only. Against the solves of five coils between the solved diameters, which the fit never used and which are not in this repository, the model reads L within 2.3 % at 1 and 10 GHz but its self-resonance 5.2 to 10.8 % high on four of them ("Fortank architecture", section "Inductor model"). Every coil that the block draws must therefore be solved as drawn, and planned:leaves:check:spiral_resonance stays in signoff/pending until each is held within 5 %. The synthesis draws no coil whose model resonates under 31.5 GHz. cells/spirals.tcl writes the spiral test cells' schematics with it. Magic sees a spiral as plain wire, so the spiral cells are signed off on our own extraction (extract/own.py), in which each spiral becomes an inductor2 line valued by the same code from the drawn geometry, with the spiral's metal capacitance from Magic split between its two terminals. Our extraction refuses a spiral whose schematic turns or leads differ from the drawing by more than 1 %.

@@ -157,7 +157,7 @@ The worst points are ss, 125 C, 1.08 V for S21 and ff, 125 C, 1.08 V for S11 at 
 
 ## Self-resonance of the drawn coils
 
-The spiral model now holds the self-resonance within 5 % of the field solve on every solved spiral, test cell or not (note "Field solve of the spiral test cells"). On it, the coils of the netlist before (commit 75d97d2) resonate lower than that netlist's model put them: its gate coil, 2 wide turns at d = 169.47 um, at 30.4 GHz, and its output coil, 2 wide turns at d = 243.24 um, beyond the solved span, where the first model put it at 19.2 GHz. No class draws the 2.23 nH of that output coil with its self-resonance at 31.5 GHz or more, and the largest coil that can be drawn is 3 narrow turns at about 1.7 nH effective at 10 GHz. An L-section needs at least 1.59 nH of shunt inductance at a 50 ohm load (X = R / sqrt(R / 50 - 1) is least, 100 ohm, at R = 100 ohm) and 2.6 nH effective at LNA10G's 497 ohm (X = 166 ohm), so the output network became a T with Cm1 sized (size::t_section). The drain then sees a capacitive susceptance that Ctank gives up: Ctank falls from 181 fF to 146.5 fF. The gate coil became 3 narrow turns at d = 84.39 um (Q 10.9 at 10 GHz, against 16.6 for 2 wide turns at d = 169.42 um, whose model resonates at 30.4 GHz, under 31.5 GHz), so the series R of Lg and Ls rose from 6.6 to 10.6 ohm and the real part that M1 must give fell.
+The spiral model now holds the self-resonance within 5 % of the field solve on every spiral whose solve is committed, test cell or not (note "Field solve of the spiral test cells"), but reads it 5.2 to 10.8 % high on four of five coils between the solved diameters whose solves are not in this repository ("Fortank architecture", section "Inductor model"). On it, the coils of the netlist before (commit 75d97d2) resonate lower than that netlist's model put them: its gate coil, 2 wide turns at d = 169.47 um, at 30.4 GHz, and its output coil, 2 wide turns at d = 243.24 um, beyond the solved span, where the first model put it at 19.2 GHz. No class draws the 2.23 nH of that output coil with its self-resonance at 31.5 GHz or more, and the largest coil that can be drawn is 3 narrow turns at about 1.7 nH effective at 10 GHz. An L-section needs at least 1.59 nH of shunt inductance at a 50 ohm load (X = R / sqrt(R / 50 - 1) is least, 100 ohm, at R = 100 ohm) and 2.6 nH effective at LNA10G's 497 ohm (X = 166 ohm), so the output network became a T with Cm1 sized (size::t_section). The drain then sees a capacitive susceptance that Ctank gives up: Ctank falls from 181 fF to 146.5 fF. The gate coil became 3 narrow turns at d = 84.39 um (Q 10.9 at 10 GHz, against 16.6 for 2 wide turns at d = 169.42 um, whose model resonates at 30.4 GHz, under 31.5 GHz), so the series R of Lg and Ls rose from 6.6 to 10.6 ohm and the real part that M1 must give fell.
 
 The sp bench at both points, on the netlist before and the one written now (studies/resonance/run.sh on commit 8576a32; each netlist with its own model and coupling, narrow mode, the worse of the ideal and the supplied run):
 

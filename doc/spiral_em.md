@@ -197,7 +197,9 @@ Our extraction used to read the coil's GDS back into Magic with the kit's fill-o
 | spiral_ls | 7.9 | 8.1 | 196.5 | above the sweep |  |
 | spiral_wide | 15.8 | 17.0 | 51.4 | 51.2 | +0.5 % |
 
-It names em_2t_150 as the largest self-resonance error (+4.6 %) and prints "the model holds to every solved spiral": series L within 3 % at 1 and 10 GHz on all fourteen, and at 20 GHz on the eleven whose solved self-resonance lies above 30 GHz, self-resonance within 5 % on the ten that resonate in the sweep and none below 60 GHz on the other four, and Q at 10 GHz at or below the solve on every one. The figures with the least room are em_2t_60's L at 20 GHz (+2.9 %), em_wide_150's L at 20 GHz (+2.7 %), em_3t_120's L at 10 GHz (+2.5 %) and em_2t_150's self-resonance (+4.6 %). em_wide_200's L at 20 GHz reads 7.6 % high, 6 GHz under its self-resonance, where the bound does not hold it.
+It names em_2t_150 as the largest self-resonance error (+4.6 %) and prints "the model holds to every solved spiral", which means every spiral whose solve is in this table: series L within 3 % at 1 and 10 GHz on all fourteen, and at 20 GHz on the eleven whose solved self-resonance lies above 30 GHz, self-resonance within 5 % on the ten that resonate in the sweep and none below 60 GHz on the other four, and Q at 10 GHz at or below the solve on every one. The figures with the least room are em_2t_60's L at 20 GHz (+2.9 %), em_wide_150's L at 20 GHz (+2.7 %), em_3t_120's L at 10 GHz (+2.5 %) and em_2t_150's self-resonance (+4.6 %). em_wide_200's L at 20 GHz reads 7.6 % high, 6 GHz under its self-resonance, where the bound does not hold it.
+
+This holds for the committed solves only. Between solved diameters the model is not yet held within 5 %. Against the solves of five coils that its fit never used, which are not in this repository, it reads L within 2.3 % at 1 and 10 GHz and within 4 % at 20 GHz, but its self-resonance 5.2 to 10.8 % high on four of them ("Fortank architecture", section "Inductor model"). Each coil that the block finally draws is to be solved as drawn, and the row planned:leaves:check:spiral_resonance stays open until then.
 
 The first model held the test cells within 10 % in self-resonance. On the same table it put em_2t_150 at +3.2 % only because its silicon shunt was 2.5 times the solve's, and the skin branch of x = 0.06 of its narrow classes left em_3t_60 3.2 % high in L at 10 GHz and 4.6 % at 20 GHz (comparisons with its elements on the solves of 865be15, outside the repository, not kept). The ratio x of each class comes from a scan of the values below against all of the class's solved spirals, with the final AC factors, by a script outside the repository that wrote each trial model with cells/spirals.tcl and reduced it as em/compare.py does (not kept): one narrow turn 0.2 holds and 0.3, 0.4 and 0.67 miss at 20 GHz (spiral_1t -3.4, -4.3 and -5.6 %); two narrow turns 0.02 holds, 0.04 and 0.06 miss in em_2t_150's self-resonance (over +5.0 % and +5.5 %); three narrow turns 0.1 misses at 20 GHz (em_3t_60 +3.5 %), 0.15 and 0.2 hold, and 0.15 is taken for em_3t_60's self-resonance (+2.6 against +4.2 %); two wide turns 0.67 misses in em_wide_150's L at 20 GHz (+3.9 %), 1.0, 1.1 and 1.2 hold, 1.5 misses in spiral_wide's at 10 GHz (-3.0 %), and 1.1 is taken between em_wide_150's L at 20 GHz and spiral_wide's at 10 GHz, which its extracted netlist reads lower than the schematic. The small ratios of the narrow classes make their excess resistance grow almost as the square of frequency above 10 GHz, so their Q there is below the solve's.
 
