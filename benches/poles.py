@@ -7,7 +7,7 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
-PROBES = ("gate", "vdd")
+PROBES = ("gate", "switch", "vdd")
 MODES = ("narrow", "wide")
 SUPPLIES = ("ideal", "supplied")
 

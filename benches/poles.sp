@@ -1,4 +1,4 @@
-LNA10G right-half-plane pole test by AC injection at M2's gate and at the inner VDD node, in both modes and with both supplies
+LNA10G right-half-plane pole test by AC injection at M2's gate, at M3's gate and at the inner VDD node, in both modes and with both supplies
 xdut rfin rfout wide vdd_in 0 lna10g
 
 * SUPPLY
@@ -20,6 +20,7 @@ rport2 rfout 0 50
 
 * INJECTION
 igate 0 xdut.gate2 dc 0 ac 0
+iswitch 0 xdut.gate3 dc 0 ac 0
 isupply 0 vdd_in dc 0 ac 0
 
 .control
@@ -27,7 +28,9 @@ set wr_vecnames
 set wr_singlescale
 set numdgt = 15
 
-* The sweep starts below the 40 MHz pole of M2's gate feed and stops at
+* The sweep starts at 10 MHz, just below the pole of M3's gate feed (10.3
+* to 11.8 MHz in narrow mode over the corners), and that of M2's gate feed
+* lies above it. A start at 1 MHz finds the same poles. The sweep stops at
 * 100 GHz, above which neither the quasi-static transistor model nor the
 * lumped spiral model holds.
 let points = 200
@@ -57,6 +60,13 @@ foreach supply ideal supplied
     ac dec $&points $&fstart $&fstop
     wrdata poles_gate_{$mode}_{$supply}.dat v(xdut.gate2)
     alter igate acmag = 0
+
+    * SWITCH
+    * 1 A into gate3, behind M3's gate resistor from WIDE.
+    alter iswitch acmag = 1
+    ac dec $&points $&fstart $&fstop
+    wrdata poles_switch_{$mode}_{$supply}.dat v(xdut.gate3)
+    alter iswitch acmag = 0
 
     * VDD
     * The ideal supply holds the inner VDD node, where a current would meet a

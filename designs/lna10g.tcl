@@ -34,3 +34,6 @@ cbypass 20e-12
 rbypass 2
 rcascode 2e3
 ccascode 2e-12
+
+# BANDWIDTH SWITCH
+rswitch 10e3

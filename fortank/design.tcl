@@ -29,6 +29,16 @@ namespace eval design {
         rbypass         number  "damping resistor in series with the supply bypass (ohm)"
         rcascode        number  "feed resistor of the cascode gate (ohm)"
         ccascode        number  "bypass capacitance of the cascode gate (F)"
+        rswitch         number  "feed resistor from WIDE into the gate of M3 (ohm)"
+    }
+
+    # Values that `fortank refine` finds and writes into the design file. Where
+    # one is set it replaces what the equations give.
+    variable refined {
+        lgate           number  "effective gate inductance Lg at the centre (H)"
+        lsource         number  "effective source inductance Ls at the centre (H)"
+        ctank           number  "tank capacitance Ctank (F)"
+        rtank           number  "tank resistor Rtank (ohm)"
     }
 }
 
@@ -44,6 +54,10 @@ proc design::from_file {path root} {
     set child [interp create -safe]
     set values [dict create]
     foreach {key kind about} $settings {
+        interp alias $child $key {} design::setting $key $kind
+    }
+    variable refined
+    foreach {key kind about} $refined {
         interp alias $child $key {} design::setting $key $kind
     }
     variable collected [dict create]
@@ -147,4 +161,41 @@ proc design::models {design} {
     }
     dict set files inductor $inductor
     return $files
+}
+
+# REFINED VALUES
+# Writes values into a design file: a setting that the file has is given its
+# new value where it stands, any other goes under the refined heading at the
+# end, which names the command.
+proc design::write_refined {path values command} {
+    set handle [open $path]
+    set lines [split [string trimright [::read $handle] \n] \n]
+    close $handle
+    set heading "# REFINED"
+    set at [lsearch -exact $lines $heading]
+    if {$at >= 0} {
+        set lines [lrange $lines 0 [expr {$at - 1}]]
+        set lines [lrange $lines 0 [expr {[llength $lines] - 1 - ([lindex $lines end] eq "")}]]
+    }
+    set appended {}
+    dict for {key value} $values {
+        set text [format %.6g $value]
+        set found 0
+        for {set index 0} {$index < [llength $lines]} {incr index} {
+            if {[regexp "^${key}\\s" [lindex $lines $index]]} {
+                lset lines $index "$key $text"
+                set found 1
+            }
+        }
+        if {!$found} {
+            lappend appended "$key $text"
+        }
+    }
+    if {[llength $appended]} {
+        lappend lines "" $heading "# Written by `$command`." {*}$appended
+    }
+    set handle [open $path.partial w]
+    puts $handle [join $lines \n]
+    close $handle
+    file rename -force $path.partial $path
 }

@@ -6,7 +6,7 @@ namespace eval fortank {
     variable here [file dirname [file normalize [info script]]]
 }
 
-foreach part {spiral synthesis floorplan limits design operating paper worst size netlist report} {
+foreach part {spiral synthesis floorplan limits design operating paper worst size netlist report refine} {
     source [file join $fortank::here $part.tcl]
 }
 
@@ -78,7 +78,104 @@ proc fortank::size {args} {
     write_atomic $out [netlist::text $command $design $sizes [file tail $coupling]]
     write_atomic $coupling [netlist::coupling $command $design $sizes]
     write_atomic $params [netlist::params $command $design $sizes]
-    puts "wrote [relative $out], [relative $coupling] and [relative $params]"
+    set estimate [file join $build $name.estimate.spice]
+    write_atomic $estimate [netlist::text $command $design $sizes [file tail $coupling] 1]
+    puts "wrote [relative $out], [relative $coupling], [relative $params] and [relative $estimate]"
+    return [dict create design $design sizes $sizes netlist $out coupling $coupling estimate $estimate]
+}
+
+# REFINE
+# Step 5 of the flow, outside CI: sizes the block, moves Ctank, the match
+# and the bandwidth switch by the sp bench at the corner points, writes the
+# values it keeps into the design file and sizes the block again from it.
+proc fortank::refine {args} {
+    variable root
+    set usage "usage: fortank refine DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\] \[--fixed ccoup\] \[--passes N\]"
+    if {[llength $args] < 1 || [llength $args] % 2 != 1} {
+        error $usage
+    }
+    set path [lindex $args 0]
+    set options [dict create --jobs 2 --out "" --build "" --fixed "" --passes $refine::passes]
+    foreach {key value} [lrange $args 1 end] {
+        if {![dict exists $options $key]} {
+            error $usage
+        }
+        dict set options $key $value
+    }
+    set jobs [dict get $options --jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "fortank: --jobs needs a whole count of one or more, got '$jobs'"
+    }
+    set passes [dict get $options --passes]
+    if {![string is integer -strict $passes] || $passes < 1 || $passes > $refine::passes} {
+        error "fortank: --passes needs a whole count from 1 to $refine::passes, got '$passes'"
+    }
+    set fixed [dict get $options --fixed]
+    if {$fixed ni {"" ccoup}} {
+        error "fortank: --fixed takes ccoup, got '$fixed'"
+    }
+    set name [file rootname [file tail $path]]
+    set build [dict get $options --build]
+    if {$build eq ""} {
+        set build [file join $root build $name]
+    }
+    set started [clock seconds]
+    set design [design::from_file $path $root]
+    set sizes [run $design $build $jobs]
+
+    set folder [file join $build refine]
+    file delete -force $folder
+    file mkdir $folder
+    set points [dict create]
+    foreach point [limits::points [dict get $design limits]] {
+        dict set points [dict get $point name] $point
+    }
+    set state [dict create design $design sizes $sizes models [design::models $design] points $points \
+        folder $folder jobs $jobs coils {} trial 0 fixed $fixed]
+    set refine::count 0
+    set values [refine::values $state]
+    set record {}
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set coupling [file join $folder coupling_$pass.spice]
+        write_atomic $coupling [netlist::coupling "fortank refine" [dict get $state design] [dict get $state sizes]]
+        dict set state coupling $coupling
+        puts ""
+        puts "refinement pass $pass of $passes"
+        foreach loop {centre match ratio} {
+            lassign [refine::$loop state $values] values steps held
+            lappend record [list $pass $loop $steps $held]
+            if {!$held} {
+                puts "miss: the $loop loop of pass $pass did not reach its target in its fixed steps"
+            }
+        }
+        # FLOORPLAN
+        lassign [refine::variant state $values] design_now sizes_now
+        set spirals [dict create]
+        foreach part {lg ls ltank lm} {
+            dict set spirals $part [dict get $sizes_now parts $part]
+        }
+        dict set sizes_now floorplan [floorplan::plan $design_now [dict get $sizes_now parts] $spirals]
+        dict set state design $design_now
+        dict set state sizes $sizes_now
+    }
+
+    # DESIGN FILE
+    design::write_refined $path $values "fortank refine [relative $path]"
+    puts ""
+    puts "wrote the refined values into [relative $path]"
+    set written [size $path --jobs $jobs {*}[expr {[dict get $options --out] eq "" ? {} : [list --out [dict get $options --out]]}] \
+        --build $build]
+
+    # TABLE
+    set netlists [dict create schematic [dict get $written netlist] estimate [dict get $written estimate]]
+    set results [refine::table state $netlists [dict get $written coupling]]
+    refine::report $state $results
+    puts ""
+    puts "loops (pass, loop, steps, target held)"
+    foreach entry $record {
+        puts "  [join $entry {, }]"
+    }
+    puts [format "sp and noise runs: %d in %d s on %d jobs" $refine::count [expr {[clock seconds] - $started}] $jobs]
 }
 
 proc fortank::run {design build jobs} {
@@ -156,6 +253,7 @@ proc fortank::run {design build jobs} {
     dict set parts rbias [list [expr {[dict get $devices rbias_w] * 1e6}] [expr {[dict get $devices rbias_l] * 1e6}]]
     dict set parts rcascode [size::rppd [dict get $design rcascode]]
     dict set parts rtank [size::rppd [dict get $tank rtank]]
+    dict set parts rswitch [size::rppd [dict get $design rswitch]]
     dict set parts rbypass [size::rppd [dict get $design rbypass]]
     dict set parts ccoup [size::mim [dict get $design ccoup]]
     dict set parts ccascode [size::mim [dict get $design ccascode]]
@@ -183,6 +281,8 @@ proc fortank::run {design build jobs} {
         dict set op $point [dict merge $figures [size::estimates $design $sizes $figures $here]]
     }
     report $design $sizes $op $order [dict get $nominal name]
+    dict set sizes op $op
+    dict set sizes nominal [dict get $nominal name]
     return $sizes
 }
 
@@ -311,12 +411,16 @@ proc fortank::main {argv} {
         size {
             size {*}[lrange $argv 1 end]
         }
+        refine {
+            refine {*}[lrange $argv 1 end]
+        }
         report {
             variable root
             puts -nonewline [::report::main $root {*}[lrange $argv 1 end]]
         }
         help - "" {
             puts "usage: fortank size DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\]"
+            puts "usage: fortank refine DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\] \[--fixed ccoup\] \[--passes N\]"
             puts $::report::usage
         }
         default {

@@ -51,13 +51,28 @@ proc netlist::spiral {name a b spiral} {
 }
 
 # sizes: the dict that fortank::run returns. coupling: the name of the file
-# that couples the spirals.
-proc netlist::text {command design sizes coupling} {
+# that couples the spirals. With estimate set, the text is the extraction
+# estimate instead (see netlist::excess).
+proc netlist::text {command design sizes coupling {estimate 0}} {
     set name [dict get $design name]
     set parts [dict get $sizes parts]
-    set lines [list \
+    set gate1 gate1
+    set heading [list \
         "* $name: tuned cascode LNA, written by `$command`" \
-        "* The coupling of its spirals is in $coupling, for a deck's top level." \
+        "* The coupling of its spirals is in $coupling, for a deck's top level."]
+    set extra {}
+    if {$estimate} {
+        set gate1 gate1_inner
+        set heading [list \
+            "* $name: extraction estimate, written by `$command`" \
+            "* The written netlist with the excess that the leaf cells' extraction" \
+            "* measured on M1, M2 and M3 and M1's gate resistance in rfmode 1. It is" \
+            "* for design only and is never signed off." \
+            "* The coupling of its spirals is in $coupling, for a deck's top level."]
+        set extra [excess_lines $design $sizes]
+    }
+    set lines [list \
+        {*}$heading \
         "" \
         ".subckt $name RFIN RFOUT WIDE VDD VSS" \
         "" \
@@ -67,7 +82,7 @@ proc netlist::text {command design sizes coupling} {
         [spiral XLS source1 VSS [dict get $parts ls]] \
         "" \
         "* CASCODE" \
-        [mos XM1 drain1 gate1 source1 VSS sg13_lv_nmos [dict get $design input_fingers] $design] \
+        [mos XM1 drain1 $gate1 source1 VSS sg13_lv_nmos [dict get $design input_fingers] $design] \
         [mos XM2 drain2 gate2 drain1 VSS sg13_lv_nmos [dict get $design cascode_fingers] $design] \
         "" \
         "* BIAS" \
@@ -81,10 +96,12 @@ proc netlist::text {command design sizes coupling} {
         "" \
         "* TANK" \
         "* Ctank returns to VDD across Ltank and Rtank in series, and M3 shorts" \
-        "* Rtank while WIDE is low." \
+        "* Rtank while WIDE is low. M3's gate is fed through Rswitch, so that its" \
+        "* gate overlap capacitances sit in series across Rtank in wide mode." \
         [spiral XLTANK drain2 tank [dict get $parts ltank]] \
         [rppd XRTANK tank VDD [dict get $parts rtank]] \
-        [mos XM3 tank WIDE VDD VDD sg13_lv_pmos [dict get $design switch_fingers] $design] \
+        [rppd XRSW WIDE gate3 [dict get $parts rswitch]] \
+        [mos XM3 tank gate3 VDD VDD sg13_lv_pmos [dict get $design switch_fingers] $design] \
         [mim XCTANK drain2 VDD [dict get $parts ctank]] \
         "" \
         "* OUTPUT MATCH" \
@@ -96,9 +113,72 @@ proc netlist::text {command design sizes coupling} {
         [mim XCBYP VDD bypass [dict get $parts cbypass]] \
         [rppd XRBYP bypass VSS [dict get $parts rbypass]] \
         "" \
+        {*}$extra \
         ".ends $name" \
         ""]
     return [join $lines \n]
+}
+
+# EXTRACTION ESTIMATE
+# The excess that the leaf cells' extraction measured, for a block whose
+# transistors are extracted one device a finger. Each value names its source.
+namespace eval netlist {
+    # The kit's outer fringe (cfrw) counts once a finger instead of once a
+    # device: 2.8 fF over the 7 extra fingers of nmos_array, note "Leaf cells
+    # of LNA10G", section "Drain capacitance of the transistors".
+    variable fringe 0.4e-15
+    # Whole drain capacitance of M2's 48 fingers, 53.3 fF on the schematic
+    # and 78.9 fF extracted, from the same section.
+    variable drain_excess [expr {(78.9 - 53.3) * 1e-15 / 48}]
+    # pmos_coff, the pmos_array's extracted over schematic off capacitance,
+    # 1.203 at its worst corner (ss), note "Leaf cells of LNA10G".
+    variable switch_ratio 1.203
+    # M1's gate resistance in rfmode 1 as 48 single fingers, 1.98 ohm, note
+    # "rfmode of the LNA10G input pair", section "One instance against 48
+    # fingers". Each finger gives 48 times that.
+    variable finger_gate_resistance [expr {1.98 * 48}]
+}
+
+# Values of the estimate's added elements: M1's gate resistance, its gate to
+# source and gate to drain fringe, M2's gate to source fringe and its drain
+# excess, and M3's off capacitance excess, taken at the sizing point and
+# scaled to the drawn switch.
+proc netlist::excess {design sizes} {
+    variable fringe
+    variable drain_excess
+    variable switch_ratio
+    variable finger_gate_resistance
+    set input [dict get $design input_fingers]
+    set cascode [dict get $design cascode_fingers]
+    set op [dict get $sizes op [dict get $sizes nominal]]
+    set measured [dict get $sizes devices switch_fingers]
+    set coff3 [expr {[dict get $op coff3] * [dict get $design switch_fingers] / double($measured)}]
+    return [dict create \
+        rgate1 [expr {$finger_gate_resistance / $input}] \
+        cgs1 [expr {($input - 1) * $fringe}] \
+        cgd1 [expr {($input - 1) * $fringe}] \
+        cgs2 [expr {($cascode - 1) * $fringe}] \
+        cdrain2 [expr {$cascode * $drain_excess}] \
+        coff3 [expr {($switch_ratio - 1.0) * $coff3}]]
+}
+
+proc netlist::excess_lines {design sizes} {
+    set excess [excess $design $sizes]
+    return [list \
+        "* EXTRACTION ESTIMATE" \
+        "* M1's gate resistance in rfmode 1, 1.98 ohm for 48 single fingers (study" \
+        "* \"rfmode of the LNA10G input pair\", section \"One instance against 48 fingers\")" \
+        "RXG1 gate1 gate1_inner [number [dict get $excess rgate1]]" \
+        "* Outer fringe once a finger, 0.4 fF (note \"Leaf cells of LNA10G\", section" \
+        "* \"Drain capacitance of the transistors\", 2.8 fF over nmos_array's 7 extra fingers)" \
+        "CXGS1 gate1_inner source1 [number [dict get $excess cgs1]]" \
+        "CXGD1 gate1_inner drain1 [number [dict get $excess cgd1]]" \
+        "CXGS2 gate2 drain1 [number [dict get $excess cgs2]]" \
+        "* M2's drain, 25.6 fF over its 48 fingers extracted (same section, 53.3 against 78.9 fF)" \
+        "CXD2 drain2 gate2 [number [dict get $excess cdrain2]]" \
+        "* M3's off capacitance, 0.203 of it more extracted (pmos_coff of pmos_array, 1.203 at ss)" \
+        "CXM3 tank VDD [number [dict get $excess coff3]]" \
+        ""]
 }
 
 # COUPLING
@@ -145,7 +225,7 @@ proc netlist::params {command design sizes} {
         }
         lappend lines "dict set params $part {$words}"
     }
-    foreach part {rref rbias rcascode rtank rbypass} {
+    foreach part {rref rbias rcascode rtank rswitch rbypass} {
         lassign [dict get $parts $part] width length
         lappend lines "dict set params $part {w [number $width] l [number $length]}"
     }

@@ -143,12 +143,15 @@ proc operating::spiceinit {models} {
 
 # RUNS
 # Writes run.sp and .spiceinit into each folder and runs ngspice there, at
-# most jobs at once. Returns folder -> figures. Any failed run is an error
-# naming its log, after every started run has ended.
-proc operating::run {runs models jobs {progress ""}} {
+# most jobs at once. Returns folder -> figures, the operating points' own or
+# the names given as wanted. Any failed run is an error naming its log, after
+# every started run has ended.
+proc operating::run {runs models jobs {progress ""} {wanted ""}} {
     variable finished
     variable failures
     variable results
+    variable names
+    set names $wanted
     set failures {}
     set results [dict create]
     set queue {}
@@ -193,6 +196,7 @@ proc operating::run {runs models jobs {progress ""}} {
 proc operating::ended {channel folder} {
     variable failures
     variable results
+    variable names
     read $channel
     if {![eof $channel]} {
         return
@@ -200,7 +204,7 @@ proc operating::ended {channel folder} {
     fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
         lappend failures "ngspice failed in $folder (see [file join $folder run.log]): [lindex [split $message \n] 0]"
-    } elseif {[catch {parse [file join $folder run.log]} figures]} {
+    } elseif {[catch {parse [file join $folder run.log] $names} figures]} {
         lappend failures $figures
     } else {
         dict set results $folder $figures
@@ -210,8 +214,8 @@ proc operating::ended {channel folder} {
 
 # The figures printed as 'name = value'. A missing, repeated or garbled
 # figure, or any error line of ngspice, is an error.
-proc operating::parse {log} {
-    variable figures
+proc operating::parse {log {wanted ""}} {
+    set figures [expr {$wanted eq "" ? $operating::figures : $wanted}]
     if {![file readable $log]} {
         error "operating points: no log $log"
     }
@@ -225,7 +229,7 @@ proc operating::parse {log} {
     }
     set found [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^([a-z0-9]+) = (\S+)$} [string trim $line] -> name value] && $name in $figures} {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} [string trim $line] -> name value] && $name in $figures} {
             if {[dict exists $found $name]} {
                 error "operating points: $name is printed twice in $log"
             }

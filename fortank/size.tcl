@@ -130,6 +130,19 @@ proc size::input_match {design op} {
         set r_gate [dict get $gate resistance]
         set r_source [dict get $degeneration resistance]
     }
+    # Refined values replace the equations' result.
+    if {[dict exists $design lsource] || [dict exists $design lgate]} {
+        if {[dict exists $design lsource]} {
+            set ls [dict get $design lsource]
+            set degeneration [synthesis::spiral $ls $frequency $lead]
+        }
+        if {[dict exists $design lgate]} {
+            set lg [dict get $design lgate]
+            set gate [synthesis::spiral $lg $frequency $lead]
+        }
+        set r_gate [dict get $gate resistance]
+        set r_source [dict get $degeneration resistance]
+    }
     return [dict create cin $cin ls $ls lg $lg gate $gate degeneration $degeneration \
         real [paper::input_resistance [dict get $op gm1] $ls $cin] \
         series [expr {$r_gate + $r_source}]]
@@ -220,6 +233,9 @@ proc size::tank {design op} {
 
     set c_total [paper::tank_capacitance $frequency $inductance]
     set ctank [expr {$c_total - [dict get $op cnode2] - $c_coil - $c_out}]
+    if {[dict exists $design ctank]} {
+        set ctank [dict get $design ctank]
+    }
     if {$ctank <= 0} {
         error "size: Ltank leaves no room for Ctank beside the drain capacitance"
     }
@@ -231,6 +247,9 @@ proc size::tank {design op} {
     set r_wide [expr {$w * $w * $inductance * $inductance * $g_wide}]
     set r_target [expr {$r_wide - [dict get $coil resistance]}]
     set rtank [parallel_inverse $r_target [dict get $op coff3] $w]
+    if {[dict exists $design rtank]} {
+        set rtank [dict get $design rtank]
+    }
 
     return [dict create coil $coil match $match c_coil $c_coil g_coil $g_coil \
         q_narrow $q_narrow r_parallel $r_parallel ctank $ctank cm1 $cm1 cm2 $cm2 output $output \

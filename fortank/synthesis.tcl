@@ -134,6 +134,20 @@ proc synthesis::diameter {target frequency w s turns lead least most} {
 proc synthesis::reach {w s turns lead least most} {
     variable steps
     variable resonance_least
+    variable reached
+    # The span depends on the class alone, and the refinement asks for it on
+    # every trial coil, so it is found once a run.
+    set key [list $w $s $turns $lead $least $most $resonance_least]
+    if {[info exists reached] && [dict exists $reached $key]} {
+        return [dict get $reached $key]
+    }
+    dict set reached $key [find_reach $w $s $turns $lead $least $most]
+    return [dict get $reached $key]
+}
+
+proc synthesis::find_reach {w s turns lead least most} {
+    variable steps
+    variable resonance_least
     set low ""
     for {set d $least} {$d <= $most} {set d [expr {$d + 1.0}]} {
         if {![catch {spiral::frame $w $s $d $turns}]} {

@@ -475,17 +475,25 @@ test netlist-1.2 {Ctank's second node is VDD and its first the drain} -body {
     lsort -unique $nodes
 } -result {{drain2 VDD}}
 
-test netlist-1.3 {Ltank and Rtank in series from the drain to VDD, M3 across Rtank} -body {
+test netlist-1.3 {Ltank and Rtank in series from the drain to VDD, M3 across Rtank, its gate fed from WIDE} -body {
     set found {}
     foreach line $committed {
         switch -glob -- [lindex $line 0] {
-            XLTANK - XRTANK - XM3 {
+            XLTANK - XRTANK - XRSW - XM3 {
                 lappend found [lindex $line 0] [lrange $line 1 3]
             }
         }
     }
     set found
-} -result {XLTANK {drain2 tank VSS} XRTANK {tank VDD VSS} XM3 {tank WIDE VDD}}
+} -result {XLTANK {drain2 tank VSS} XRTANK {tank VDD VSS} XRSW {WIDE gate3 VSS} XM3 {tank gate3 VDD}}
+
+test netlist-1.10 {M3's gate resistor is an rppd of the design's value} -body {
+    set line [lsearch -inline -glob $committed {XRSW *}]
+    regexp {rppd w=(\S+)u l=(\S+)u} $line -> width length
+    set design [design::from_file [file join $root designs lna10g.tcl] $root]
+    # R = (257 ohm l + 70 ohm um) / w at the typical corner, as size::rppd has it.
+    expr {abs((257.0 * $length + 70.0) / $width / [dict get $design rswitch] - 1.0) < 0.005}
+} -result 1
 
 test netlist-1.4 {no m= on any instance} -body {
     set bad {}
@@ -562,6 +570,6 @@ test netlist-1.8 {the layout parameters are written beside the run} -body {
     set params [$child eval {set params}]
     interp delete $child
     lsort [dict keys $params]
-} -result {cbypass ccascode ccoup cm1 cm2 ctank floorplan lg lm ls ltank m1 m2 m3 mb rbias rbypass rcascode rref rtank}
+} -result {cbypass ccascode ccoup cm1 cm2 ctank floorplan lg lm ls ltank m1 m2 m3 mb rbias rbypass rcascode rref rswitch rtank}
 
 cleanupTests

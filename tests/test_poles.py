@@ -7,7 +7,9 @@ import tempfile
 import unittest
 from pathlib import Path
 
-import numpy as np
+# One BLAS thread, set before numpy loads, because the setting in benches/poles.py comes too late here.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -129,20 +131,23 @@ class Cases(unittest.TestCase):
         return subprocess.run([PYTHON, str(ROOT / "benches" / "poles.py")], capture_output=True, text=True,
                               env=dict(os.environ, SIGNOFF_DIR=str(self.folder)), timeout=300)
 
-    # Two unstable cases of unequal damping, first and last, then swapped.
+    # Two unstable cases of unequal damping, first and last, then swapped, on
+    # the outer names and on the switch probe's first and last.
     def test_worst_case_either_order(self):
         strong = [(pair(28e9, -0.02), 3e10)]
         weak = [(pair(15e9, -0.005), 3e10)]
-        for first, last, worst in ((strong, weak, 28e9), (weak, strong, 28e9)):
-            with self.subTest(first=first[0][0]):
-                self.fill({NAMES[0]: first, NAMES[-1]: last})
-                figures = poles.judge(self.folder)
-                self.assertEqual(figures["rhp_poles"], 4)
-                self.assertEqual(figures[f"rhp_{NAMES[0]}"], 2)
-                self.assertEqual(figures[f"rhp_{NAMES[-1]}"], 2)
-                self.assertEqual(sum(figures[f"rhp_{name}"] for name in NAMES[1:-1]), 0)
-                self.assertAlmostEqual(figures["least_damping"], -0.02, delta=0.001)
-                self.assertAlmostEqual(figures["least_damping_ghz"] / (worst / 1e9), 1, delta=0.01)
+        places = ((NAMES[0], NAMES[-1]), ("switch_narrow_ideal", "switch_wide_supplied"))
+        for head, tail in places:
+            for first, last, worst in ((strong, weak, 28e9), (weak, strong, 28e9)):
+                with self.subTest(head=head, tail=tail, first=first[0][0]):
+                    self.fill({head: first, tail: last})
+                    figures = poles.judge(self.folder)
+                    self.assertEqual(figures["rhp_poles"], 4)
+                    self.assertEqual(figures[f"rhp_{head}"], 2)
+                    self.assertEqual(figures[f"rhp_{tail}"], 2)
+                    self.assertEqual(sum(figures[f"rhp_{name}"] for name in NAMES if name not in (head, tail)), 0)
+                    self.assertAlmostEqual(figures["least_damping"], -0.02, delta=0.001)
+                    self.assertAlmostEqual(figures["least_damping_ghz"] / (worst / 1e9), 1, delta=0.01)
 
     def test_all_stable_prints_zero(self):
         self.fill({})
@@ -151,13 +156,16 @@ class Cases(unittest.TestCase):
         self.assertIn("rhp_poles = 0\n", result.stdout)
 
     def test_missing_file(self):
-        self.fill({})
-        (self.folder / f"poles_{NAMES[5]}.dat").unlink()
-        with self.assertRaisesRegex(poles.FitError, f"{NAMES[5]}: .*no such file"):
-            poles.judge(self.folder)
-        result = self.run_post()
-        self.assertEqual(result.returncode, 1)
-        self.assertNotIn("=", result.stdout)
+        for probe in poles.PROBES:
+            name = f"{probe}_wide_ideal"
+            with self.subTest(name=name):
+                self.fill({})
+                (self.folder / f"poles_{name}.dat").unlink()
+                with self.assertRaisesRegex(poles.FitError, f"{name}: .*no such file"):
+                    poles.judge(self.folder)
+                result = self.run_post()
+                self.assertEqual(result.returncode, 1)
+                self.assertNotIn("=", result.stdout)
 
     def test_garbled_files(self):
         good = self.folder / "good.dat"
@@ -278,6 +286,8 @@ class Bench(unittest.TestCase):
                 raise RuntimeError(f"missing {KIT / name}")
         SCRATCH.mkdir(parents=True, exist_ok=True)
         cls.block = ROOT / "netlist" / "lna10g.spice"
+        if not re.search(r"^XM3 \S+ gate3 ", cls.block.read_text(), re.M):
+            raise RuntimeError(f"{cls.block} has no gate3 node at M3's gate, which the switch probe drives")
         cls.negative = stand_in("negative_200", NEGATIVE.format(-200))
         cls.figures = {}
 
@@ -297,47 +307,51 @@ class Bench(unittest.TestCase):
                               f"sigma = {figures['least_damping_sigma_per_ns']:.4g} per ns")
         return cls.figures[name]
 
-    # A 1 A current into xdut.gate2 from the top level must meet the block's own gate2, as a copy
-    # of the block with gate2 on a port shows.
+    # A 1 A current into xdut.gate2 or xdut.gate3 from the top level must meet the block's own node,
+    # as a copy of the block with that node on a port shows.
     def test_inner_node_reached(self):
         text = self.block.read_text()
-        ported = SCRATCH / "ported.spice"
-        ported.write_text(text + "\n" + text.replace(".subckt lna10g RFIN RFOUT WIDE VDD VSS",
-                                                     ".subckt lna10g_port RFIN RFOUT WIDE VDD VSS gate2")
-                          .replace(".ends lna10g", ".ends lna10g_port"))
-        deck = "\n".join([
-            "inner node",
-            "xdut rfin rfout 0 vdd 0 lna10g",
-            "xport rfin2 rfout2 0 vdd2 0 gate2 lna10g_port",
-            "vdd vdd 0 {vdd}",
-            "vdd2 vdd2 0 {vdd}",
-            "r1 rfin 0 50", "r2 rfout 0 50", "r3 rfin2 0 50", "r4 rfout2 0 50",
-            # the copy's spirals coupled as the block's
-            *[line.replace("l.xdut.", "l.xport.").replace(line.split()[0], line.split()[0] + "_port", 1)
-              for line in (ROOT / "netlist" / "lna10g.coupling.spice").read_text().splitlines()
-              if line.startswith("k")],
-            "iinner 0 xdut.gate2 dc 0 ac 1",
-            "iport 0 gate2 dc 0 ac 1",
-            ".control",
-            "ac dec 10 100e6 100e9",
-            "let mismatch = vecmax(mag(v(xdut.gate2) - v(gate2)) / mag(v(gate2)))",
-            "let ohms = vecmin(mag(v(gate2)))",
-            "print mismatch ohms",
-            ".endc",
-            ".end",
-        ])
-        folder = spice(SCRATCH / "inner", ported, deck)
-        log = (folder / "run.log").read_text()
-        mismatch = float(re.search(r"^mismatch = (\S+)", log, re.M).group(1))
-        ohms = float(re.search(r"^ohms = (\S+)", log, re.M).group(1))
-        self.assertGreater(ohms, 0.1)
-        self.assertLess(mismatch, 1e-9)
+        for node in ("gate2", "gate3"):
+            with self.subTest(node=node):
+                ported = SCRATCH / f"ported_{node}.spice"
+                ported.write_text(text + "\n" + text.replace(".subckt lna10g RFIN RFOUT WIDE VDD VSS",
+                                                             f".subckt lna10g_port RFIN RFOUT WIDE VDD VSS {node}")
+                                  .replace(".ends lna10g", ".ends lna10g_port"))
+                deck = "\n".join([
+                    "inner node",
+                    "xdut rfin rfout 0 vdd 0 lna10g",
+                    f"xport rfin2 rfout2 0 vdd2 0 {node} lna10g_port",
+                    "vdd vdd 0 {vdd}",
+                    "vdd2 vdd2 0 {vdd}",
+                    "r1 rfin 0 50", "r2 rfout 0 50", "r3 rfin2 0 50", "r4 rfout2 0 50",
+                    # the copy's spirals coupled as the block's
+                    *[line.replace("l.xdut.", "l.xport.").replace(line.split()[0], line.split()[0] + "_port", 1)
+                      for line in (ROOT / "netlist" / "lna10g.coupling.spice").read_text().splitlines()
+                      if line.startswith("k")],
+                    f"iinner 0 xdut.{node} dc 0 ac 1",
+                    f"iport 0 {node} dc 0 ac 1",
+                    ".control",
+                    "ac dec 10 100e6 100e9",
+                    f"let mismatch = vecmax(mag(v(xdut.{node}) - v({node})) / mag(v({node})))",
+                    f"let ohms = vecmin(mag(v({node})))",
+                    "print mismatch ohms",
+                    ".endc",
+                    ".end",
+                ])
+                folder = spice(SCRATCH / f"inner_{node}", ported, deck)
+                log = (folder / "run.log").read_text()
+                mismatch = float(re.search(r"^mismatch = (\S+)", log, re.M).group(1))
+                ohms = float(re.search(r"^ohms = (\S+)", log, re.M).group(1))
+                self.record.append(f"inner_{node}: mismatch = {mismatch:.3g}, least = {ohms:.4g} ohm")
+                self.assertGreater(ohms, 0.1)
+                self.assertLess(mismatch, 1e-9)
 
     def test_block_has_no_rhp_pole(self):
         figures = self.judged("block", self.block)
         self.assertEqual(figures["rhp_poles"], 0)
         self.assertGreater(figures["least_damping"], 0)
 
+    # M3 conducts in narrow mode, so its gate sees the tank's pair as M2's gate does.
     def test_negative_resistance_flagged(self):
         figures = self.judged("negative_200", self.negative)
         for name in NAMES:

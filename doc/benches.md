@@ -54,11 +54,19 @@ The stretch row (-15 dBm or more) is met at ss and missed at tt and ff.
 
 ## Poles
 
-K and B1 hold only where the block has no pole in the right half-plane with its ports terminated. The pole bench terminates both ports in 50 ohm and injects a 1 A AC current at M2's gate (the inner net `xdut.gate2`) and at the inner VDD node, in both modes and with both supplies, from 10 MHz to 100 GHz at 200 points a decade. With the ideal supply the inner VDD node is held by the source, so there the bench drives 1 V in series with the supply and reads the admittance, whose poles are the same natural frequencies.
+K and B1 hold only where the block has no pole in the right half-plane with its ports terminated. The pole bench terminates both ports in 50 ohm and injects a 1 A AC current at three places, in both modes and with both supplies, from 10 MHz to 100 GHz at 200 points a decade. With the ideal supply the inner VDD node is held by the source, so there the bench drives 1 V in series with the supply and reads the admittance, whose poles are the same natural frequencies.
 
-benches/poles.py fits each of the eight driving-point responses with a rational function by relaxed vector fitting. The order rises from 8 poles until the fit reaches 1e-8 relative rms error, and the fit is repeated with 8 more poles, which must give the same count. A pole whose term stays below 1e-6 of the response over the whole sweep is taken as cancelled by a zero. A pole closer to the axis than a damping ratio of 1e-4 is undecided and fails the run, as does a missing or garbled file or a fit that does not converge. rhp_poles counts the remaining poles right of the axis, a complex pair as two.
+| probe | node | response |
+|---|---|---|
+| gate | M2's gate (`xdut.gate2`) | impedance |
+| switch | M3's gate (`xdut.gate3`), fed from WIDE through about 10 kohm | impedance |
+| vdd | the inner VDD node | impedance, or admittance with the ideal supply |
 
-- Only modes seen from M2's gate or VDD are tested. A mode that cancels at both nodes, or adds less than 1e-6 to both responses, is missed.
+Each response is written as poles_PROBE_MODE_SUPPLY.dat. The pole of M3's gate feed lies just above the sweep's start, between 10.3 MHz (ss) and 11.8 MHz (ff) in narrow mode and near 18 MHz in wide mode (AC runs of the three process corners at -40, 27 and 125 C and 1.08 and 1.32 V). We kept the start at 10 MHz, because a sweep from 1 MHz found the same poles at tt, 27 C, 1.2 V for every probe and at ss, -40 C, 1.08 V for the switch probe (10.95 and 10.26 MHz in narrow mode). These runs were made on the netlist written with M3's gate resistor, before refinement.
+
+benches/poles.py fits each of the twelve driving-point responses with a rational function by relaxed vector fitting. The order rises from 8 poles until the fit reaches 1e-8 relative rms error, and the fit is repeated with 8 more poles, which must give the same count. A pole whose term stays below 1e-6 of the response over the whole sweep is taken as cancelled by a zero. A pole closer to the axis than a damping ratio of 1e-4 is undecided and fails the run, as does a missing or garbled file or a fit that does not converge. rhp_poles counts the remaining poles right of the axis, a complex pair as two.
+
+- Only modes seen from M2's gate, M3's gate or VDD are tested. A mode that cancels at all three nodes, or adds less than 1e-6 to every response, is missed.
 - Poles above 100 GHz are not counted, because neither the transistor model nor the spiral model holds there.
 - The test is small-signal, around the operating point. It says nothing about start-up or large-signal behaviour.
 
@@ -70,6 +78,15 @@ A short transient that starts from a kick (1 mA for 15 ps into M2's gate, 1.5 ns
 |---|---|---|
 | the block | no pole right of the axis, 9.916 GHz at -5.41 per ns | decays, 9.951 GHz at -5.50 per ns |
 | the block with -200 ohm across the tank | 8 poles right of the axis, 9.981 GHz at +1.449 per ns | grows, 9.980 GHz at +1.453 per ns |
+
+With the switch probe added we ran tests/test_poles.py and `signoff sim signoff/lna10g.toml poles --schematic --samples 0 --corner tt` on a copy of the tree that held the netlist written with M3's gate resistor, before refinement. That run was not in CI.
+
+| circuit | fit | transient |
+|---|---|---|
+| the block | no pole right of the axis, least damping 0.123 at 8.582 GHz, nearest the kick 10.28 GHz at -8.94 per ns | decays, 10.52 GHz at -5.64 per ns |
+| the block with -200 ohm across the tank | 12 poles right of the axis (a pair in each narrow-mode response, M3's gate included), 9.846 GHz at +2.08 per ns | grows, 9.885 GHz at +2.00 per ns |
+
+In narrow mode M3 conducts, so the tank's pair is seen from its gate too. A separate fit of that stand-in's switch responses with the functions of benches/poles.py puts the pair's term at up to 1.6 % of the switch probe's response with the ideal supply and 6.4 % with the supplied one, far above the 1e-6 at which a pole is taken as cancelled. At tt the nine points have no right-half-plane pole, and the least damping is 0.1156 at 8.601 GHz (-40 C, 1.32 V), 0.1229 at 8.582 GHz at 27 C, 1.2 V and at most 0.1328 (125 C, 1.08 V). A 1 A current into `xdut.gate2` and into `xdut.gate3` gives the same voltage as the same current into a port of a copy of the block wired to that node, within 2e-15 and 1.1e-11 relative from 0.1 to 100 GHz.
 
 A copy of the block without the supply bypass and the cascode gate's RC, run once with the pole bench of commit 40d871b and 1 nH in the supply on a copy that was not kept, has no right-half-plane pole with 50 ohm ports (least damping 0.045 at 4.69 GHz), and its kick decays. The K of -0.92 that the design review found on a stand-in without bypass says that some terminations could make it oscillate, not that 50 ohm ports do.
 
