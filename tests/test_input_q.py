@@ -87,6 +87,29 @@ class Variant(unittest.TestCase):
         with self.assertRaisesRegex(table.TableError, "no gate coil"):
             table.variant(folder)
 
+    def test_refused_variant(self):
+        folder = Path(tempfile.mkdtemp())
+        reason = "synthesis: no proven spiral class gives 1.937e-09 H at 1e+10 Hz"
+        (folder / "refused").write_text(reason + "\n")
+        self.assertEqual(table.variant(folder), (None, reason))
+
+    def test_garbled_refusal_fails(self):
+        folder = variant_folder()
+        (folder / "refused").write_text("Segmentation fault\n")
+        with self.assertRaisesRegex(table.TableError, "no refusal"):
+            table.variant(folder)
+
+    def test_command_prints_a_refused_row(self):
+        good = variant_folder()
+        refused = good.parent / (good.name + "_refused")
+        refused.mkdir()
+        (refused / "refused").write_text("synthesis: no proven spiral class gives 2e-09 H at 1e+10 Hz\n")
+        run = subprocess.run([sys.executable, str(ROOT / "studies" / "input_q" / "table.py"), str(good.parent),
+                              good.name, refused.name], capture_output=True, text=True, timeout=60)
+        self.assertEqual(run.returncode, 0, run.stderr)
+        self.assertIn(f"| {refused.name} | none | synthesis: no proven spiral class gives 2e-09 H", run.stdout)
+        self.assertIn(f"| {good.name} | schematic | 2 x 8 um", run.stdout)
+
     def test_command_fails_on_a_missing_variant(self):
         folder = variant_folder()
         run = subprocess.run([sys.executable, str(ROOT / "studies" / "input_q" / "table.py"), str(folder.parent),

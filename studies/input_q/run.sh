@@ -40,9 +40,16 @@ done
 # RUNS
 for name in $names; do
     echo "input_q: refining $name"
-    bin/fortank refine "$run/$name/lna10g.tcl" --jobs "$jobs" --fixed ccoup --passes 1 \
-        --out "$run/$name/lna10g.spice" --build "$run/$name/build" > "$run/$name/refine.out" 2>&1 \
-        || fail "fortank refine failed for $name (see $run/$name/refine.out)"
+    if ! bin/fortank refine "$run/$name/lna10g.tcl" --jobs "$jobs" --fixed ccoup --passes 1 \
+        --out "$run/$name/lna10g.spice" --build "$run/$name/build" > "$run/$name/refine.out" 2>&1; then
+        # A variant whose coil no proven spiral class can draw is a result of
+        # the study, kept as the synthesis's refusal; any other failure stops it.
+        last="$(tail -n 1 "$run/$name/refine.out")"
+        case "$last" in
+            "synthesis: no proven spiral class gives "*) echo "$last" > "$run/$name/refused" ;;
+            *) fail "fortank refine failed for $name (see $run/$name/refine.out)" ;;
+        esac
+    fi
 done
 
 # TABLE

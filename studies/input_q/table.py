@@ -5,6 +5,8 @@ usage: table.py RUN_FOLDER NAME...
 Each variant's folder holds the refinement's table (build/refine/table.csv)
 and the netlist that it wrote. S11 is the bench's worst from 9 to 11 GHz
 and every figure the worse of the ideal and the supplied sp or noise run.
+A variant whose coils no proven spiral class can draw holds the synthesis's
+refusal in a file named refused, and its row gives that refusal.
 """
 import csv
 import pathlib
@@ -49,6 +51,14 @@ def gate_coil(netlist):
 
 
 def variant(folder):
+    """The worst figures of both netlists and the gate coil, or None and the
+    synthesis's refusal where the variant's coils could not be drawn."""
+    refused = pathlib.Path(folder, "refused")
+    if refused.exists():
+        reason = refused.read_text().strip()
+        if not reason.startswith("synthesis: no proven spiral class gives "):
+            raise TableError(f"{refused} holds no refusal of the synthesis")
+        return None, reason
     path = pathlib.Path(folder, "build", "refine", "table.csv")
     try:
         with open(path, newline="") as handle:
@@ -75,6 +85,9 @@ def main(argv):
     print("| variant | netlist | gate coil | worst S11 (dB) | least S21 (dB) | worst NF (dB) | least ratio |")
     print("|---|---|---|---|---|---|---|")
     for name, figures, coil in rows:
+        if figures is None:
+            print(f"| {name} | none | {coil} | | | | |")
+            continue
         for kind in ("schematic", "estimate"):
             cells = [f"{figures[kind, figure][0]:.2f} at {figures[kind, figure][1]}" for figure, _ in FIGURES[:3]]
             cells.append(f"{figures[kind, 'bw_ratio'][0]:.3f} at {figures[kind, 'bw_ratio'][1]}")
