@@ -1,5 +1,5 @@
 #!/bin/sh
-# Refines LNA10G at three input sizes and two values of Ccoup, each held
+# Refines LNA10G at four input sizes and two values of Ccoup, each held
 # fixed while Lg, Ls, Ctank, Rtank and M3 are refined in one pass, with
 # today's reference and current. Prints the worse S11 edge, S21 and NF at their worst points
 # on the written netlist and on the extraction estimate, and the gate coil
@@ -23,7 +23,7 @@ mkdir -p "$run"
 # M1's fingers and Ccoup change, and every value that an earlier refinement
 # wrote is dropped, so that each variant starts from the equations.
 names=""
-for fingers in 40 48 64; do
+for fingers in 40 48 56 64; do
     for ccoup in 1e-12 2e-12; do
         name="m1_${fingers}_ccoup_${ccoup}"
         mkdir -p "$run/$name"
