@@ -20,11 +20,11 @@ length 0.13e-6
 input_fingers 48
 cascode_fingers 48
 mirror_fingers 2
-switch_fingers 500
+switch_fingers 625
 
 # PASSIVES
 rbias 5e3
-ccoup 1e-12
+ccoup 1.26712e-12
 ltank 1.0e-9
 cblock 1e-12
 lead 40e-6
@@ -36,4 +36,11 @@ rcascode 2e3
 ccascode 2e-12
 
 # BANDWIDTH SWITCH
-rswitch 10e3
+rswitch 10000
+
+# REFINED
+# Written by `fortank refine designs/lna10g.tcl`.
+lgate 1.5884e-09
+lsource 2.60942e-10
+ctank 1.38924e-13
+rtank 20.34
