@@ -221,8 +221,13 @@ test refine-5.3 {a refined value that is no number is refused by the reader} -bo
     set handle [open [file join $root designs lna10g.tcl]]
     set text [read $handle]
     close $handle
+    # The committed design file may hold a refined Rtank already: its line is
+    # replaced, or the bad line appended where there is none.
+    if {![regsub -line {^rtank .*$} $text {rtank 30ohm} text]} {
+        append text "\nrtank 30ohm"
+    }
     set handle [open $path w]
-    puts $handle "$text\nrtank 30ohm"
+    puts $handle $text
     close $handle
     design::from_file $path $root
 } -returnCodes error -match glob -result {*rtank needs one positive number*}
