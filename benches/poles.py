@@ -16,6 +16,7 @@ ORDERS = range(8, 81, 4)      # poles tried, in this order, until the fit holds
 ITERATIONS = 40               # pole relocations at each order
 FIT_ERROR = 1e-8              # relative rms error the fit must reach
 ORDER_STEP = 8                # the count is repeated at this many more poles
+CONFIRM_TRIES = 3             # higher orders tried for the repeat, 4 poles apart
 NEGLIGIBLE = 1e-6             # largest term over the response for a cancelled pole
 RESOLUTION = 1e-4             # |Re p| over |p| below which the side of the axis is unknown
 LEAST_ROWS = 100
@@ -206,18 +207,24 @@ def identify(frequency, response):
     else:
         raise FitError(f"no order up to {ORDERS[-1]} fits within {FIT_ERROR:g} (last {fit[-1]:.3g})")
 
+    # The repeat takes the first of a few higher orders that fits as well: the
+    # pole relocation does not always converge at a given order (on the refined
+    # netlist, 12 poles fit one response to 9.9e-9, 16 to 7.9e-11, 20 to
+    # 1.9e-8 and 24 to 3.3e-11). Where none fits, the count is undecided.
     s = 2j * np.pi * frequency
-    found = []
-    for tried in (order, order + ORDER_STEP):
-        if tried != order:
-            fit = vector_fit(frequency, response, tried)
-            if fit[-1] > FIT_ERROR:
-                raise FitError(f"{tried} poles fit worse than {order} ({fit[-1]:.3g})")
-        poles, coefficients = fit[0], fit[1]
-        found.append(in_band(standing_poles(s, response, poles, coefficients), frequency[-1]))
+    found = [in_band(standing_poles(s, response, fit[0], fit[1]), frequency[-1])]
+    higher = [order + ORDER_STEP + 4 * index for index in range(CONFIRM_TRIES)]
+    for tried in higher:
+        repeat = vector_fit(frequency, response, tried)
+        if repeat[-1] <= FIT_ERROR:
+            break
+    else:
+        raise FitError(f"no order from {higher[0]} to {higher[-1]} poles fits within {FIT_ERROR:g} "
+                       f"to repeat the count of {order} (last {repeat[-1]:.3g})")
+    found.append(in_band(standing_poles(s, response, repeat[0], repeat[1]), frequency[-1]))
     unstable = [np.sum(poles.real > 0) for poles in found]
     if unstable[0] != unstable[1]:
-        raise FitError(f"{order} poles find {unstable[0]} RHP poles and {order + ORDER_STEP} find {unstable[1]}")
+        raise FitError(f"{order} poles find {unstable[0]} RHP poles and {tried} find {unstable[1]}")
     return order, found[0]
 
 

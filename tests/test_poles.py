@@ -112,6 +112,39 @@ class Identification(unittest.TestCase):
         doublet = (s - zero) * (s - np.conj(zero)) / ((s - pole) * (s - np.conj(pole)))
         self.assertEqual(len(right_half(identified(rational(STABLE) * doublet))), 2)
 
+    # The repeat of the count takes the first of three higher orders that fits
+    # within the bound: 8 and 12 poles above the first order that fits pass,
+    # and where 8, 12 and 16 above all miss the bound the count is undecided.
+    def fits_with_errors(self, errors):
+        """identify() with the errors of some orders replaced, and the orders it fitted."""
+        real = poles.vector_fit
+        tried = []
+
+        def patched(frequency, response, order):
+            tried.append(order)
+            fit = real(frequency, response, order)
+            return fit[:-1] + (errors.get(order, fit[-1]),)
+
+        poles.vector_fit = patched
+        try:
+            return poles.identify(GRID, rational(STABLE)), tried
+        finally:
+            poles.vector_fit = real
+
+    def test_repeat_at_the_next_order_that_fits(self):
+        (order, _), plain = self.fits_with_errors({})
+        self.assertEqual(plain[-2:], [order, order + 8])
+        (again, inside), tried = self.fits_with_errors({order + 8: 2e-8, order + 12: 1.1e-8})
+        self.assertEqual(again, order)
+        self.assertEqual(tried[-3:], [order + 8, order + 12, order + 16])
+        self.assertEqual(len(right_half(inside)), 0)
+
+    def test_repeat_undecided_when_no_higher_order_fits(self):
+        (order, _), tried = self.fits_with_errors({})
+        errors = {order + 8: 2e-8, order + 12: 1.1e-8, order + 16: 1.01e-8}
+        with self.assertRaisesRegex(poles.FitError, f"no order from {order + 8} to {order + 16} poles fits"):
+            self.fits_with_errors(errors)
+
     def test_no_fit_fails(self):
         noise = np.random.default_rng(7).normal(size=len(GRID)) * 1e-3
         with self.assertRaisesRegex(poles.FitError, "fits within"):

@@ -64,7 +64,7 @@ K and B1 hold only where the block has no pole in the right half-plane with its 
 
 Each response is written as poles_PROBE_MODE_SUPPLY.dat. The pole of M3's gate feed lies just above the sweep's start, between 10.3 MHz (ss) and 11.8 MHz (ff) in narrow mode and near 18 MHz in wide mode (AC runs of the three process corners at -40, 27 and 125 C and 1.08 and 1.32 V). We kept the start at 10 MHz, because a sweep from 1 MHz found the same poles at tt, 27 C, 1.2 V for every probe and at ss, -40 C, 1.08 V for the switch probe (10.95 and 10.26 MHz in narrow mode). These runs were made on the netlist written with M3's gate resistor, before refinement.
 
-benches/poles.py fits each of the twelve driving-point responses with a rational function by relaxed vector fitting. The order rises from 8 poles until the fit reaches 1e-8 relative rms error, and the fit is repeated with 8 more poles, which must give the same count. A pole whose term stays below 1e-6 of the response over the whole sweep is taken as cancelled by a zero. A pole closer to the axis than a damping ratio of 1e-4 is undecided and fails the run, as does a missing or garbled file or a fit that does not converge. rhp_poles counts the remaining poles right of the axis, a complex pair as two.
+benches/poles.py fits each of the twelve driving-point responses with a rational function by relaxed vector fitting. The order rises from 8 poles until the fit reaches 1e-8 relative rms error, and the fit is repeated with 8 more poles, which must give the same count. The pole relocation does not converge at every order: on the refined netlist one response at ff, 27 C, 1.08 V fitted to 9.9e-9 with 12 poles, 7.9e-11 with 16, 1.9e-8 with 20 and 3.3e-11 with 24. The repeat therefore takes the first of 8, 12 and 16 more poles that fits within the bound, and the run fails where none does. A pole whose term stays below 1e-6 of the response over the whole sweep is taken as cancelled by a zero. A pole closer to the axis than a damping ratio of 1e-4 is undecided and fails the run, as does a missing or garbled file or a fit that does not converge. rhp_poles counts the remaining poles right of the axis, a complex pair as two.
 
 - Only modes seen from M2's gate, M3's gate or VDD are tested. A mode that cancels at all three nodes, or adds less than 1e-6 to every response, is missed.
 - Poles above 100 GHz are not counted, because neither the transistor model nor the spiral model holds there.

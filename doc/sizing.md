@@ -1,6 +1,6 @@
 # Sizing of LNA10G
 
-LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, with the bandwidth regulation of "A power efficient bandwidth regulation technique for a low-noise high-gain RF wideband amplifier" (section 2). Fortank sizes it from designs/lna10g.tcl with `bin/fortank size designs/lna10g.tcl` and writes netlist/lna10g.spice, the coupling of its spirals in netlist/lna10g.coupling.spice and build/lna10g/params.tcl. Every figure in this note was printed by that command on commit 9e735bb, whose sizes are the committed ones, and the floorplan and coupling on fa25253, unless another run is named.
+LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, with the bandwidth regulation of "A power efficient bandwidth regulation technique for a low-noise high-gain RF wideband amplifier" (section 2). Fortank sizes it from designs/lna10g.tcl with `bin/fortank size designs/lna10g.tcl` and writes netlist/lna10g.spice, the coupling of its spirals in netlist/lna10g.coupling.spice and build/lna10g/params.tcl. The design file holds the values that `bin/fortank refine designs/lna10g.tcl --jobs 5` found and wrote under its heading "REFINED" (see "Refinement"). That run was made on the tree of commit dfb8832, and its output was committed as 8cca16d. The circuit table, the figures at the sizing point, the figures over the 27 points and the floorplan are those that the run printed when it sized the block again from the refined design file, unless another run is named.
 
 ## Circuit
 
@@ -9,15 +9,16 @@ LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, 
 | M1, input device | XM1 | sg13_lv_nmos, w = 96 um, ng = 48, l = 0.13 um |
 | M2, cascode | XM2 | sg13_lv_nmos, w = 96 um, ng = 48, gate on VDD through Rcas |
 | Mb, bias diode | XMB | sg13_lv_nmos, w = 4 um, ng = 2 (mirror ratio 24) |
-| M3, bandwidth switch | XM3 | sg13_lv_pmos, w = 1000 um, ng = 500, across Rtank |
-| Rref, Rbias | XRREF, XRBIAS | rppd, 1 x 7.95 um (set by simulation) and 1 x 19.18 um (5 kohm) |
-| Ccoup | XCCOUP_1 | cmim, 25.77 um square, 1 pF |
-| Lg | XLG | spiral, w 8, s 5, d 169.47 um, 2 turns, 1.572 nH and Q 19.5 at 10 GHz |
-| Ls | XLS | spiral, w 5, s 2.1, d 78.83 um, 1 turn, 0.206 nH and Q 8.2 |
-| Ltank | XLTANK | spiral, w 8, s 5, d 117.92 um, 2 turns, 1.000 nH and Q 17.7 |
-| Rtank | XRTANK | rppd, 29 x 0.52 um, 7.06 ohm aimed at |
-| Ctank | XCTANK_1 | cmim, 181.3 fF, from the drain to VDD across Ltank and Rtank |
-| Cm1, Lm, Cm2 | XCM1_1, XLM, XCM2_1 | 1 pF, spiral w 8, s 5, d 243.24 um, 2 turns (2.599 nH, Q 20.5), 88.2 fF |
+| M3, bandwidth switch | XM3 | sg13_lv_pmos, w = 1250 um, ng = 625, across Rtank, gate on gate3 |
+| Rswitch | XRSW | rppd, 1 x 38.64 um (10 kohm), from WIDE to M3's gate |
+| Rref, Rbias | XRREF, XRBIAS | rppd, 1 x 7.89 um (set by simulation) and 1 x 19.18 um (5 kohm) |
+| Ccoup | XCCOUP_1 | cmim, 29.01 um square, 1.267 pF |
+| Lg | XLG | spiral, w 5, s 2.1, d 84.28 um, 3 turns, 1.588 nH and Q 10.9 at 10 GHz |
+| Ls | XLS | spiral, w 5, s 2.1, d 99.52 um, 1 turn, 0.261 nH and Q 8.8 |
+| Ltank | XLTANK | spiral, w 8, s 5, d 120.47 um, 2 turns, 1.000 nH and Q 16.7 |
+| Rtank | XRTANK | rppd, 10 x 0.52 um, 20.34 ohm aimed at |
+| Ctank | XCTANK_1 | cmim, 9.57 um square, 138.9 fF, from the drain to VDD across Ltank and Rtank |
+| Cm1, Lm, Cm2 | XCM1_1, XLM, XCM2_1 | T network: 46.1 fF, spiral w 5, s 2.1, d 88.18 um, 3 turns (1.685 nH, Q 11.0) to VSS, 141.3 fF |
 | Rcas, Ccas | XRCAS, XCCAS_1 | 2 kohm and 2 pF on M2's gate |
 | Cbyp, Rbyp | XCBYP_1 to _6, XRBYP | 20 pF in six units in series with 2 ohm, VDD to VSS |
 
@@ -45,9 +46,10 @@ Capacitors become square MIM units of at most 50 um, repeated as separate instan
 |---|---|---|
 | current | 4.8 mA in M1 at tt, 27 C, 1.2 V | the plan's budget. The worst supply current over the 27 points is then 7.57 mA against the 8 mA row |
 | mirror_fingers | 2 | a ratio of 24 keeps the reference branch at 0.2 mA |
-| switch_fingers | 500 | 1 mm of M3, inside the 0.6 to 1.5 mm window of the design review. Ron is 1.98 ohm and the off capacitance 586 fF at tt |
+| switch_fingers | 625 | set by the refinement, which tries 0.75, 1, 1.25 and 1.5 times the size it starts from and keeps the one that holds the bandwidth ratio with the highest least S21. 1.25 mm of M3, inside the 0.6 to 1.5 mm window of the design review. Ron is 1.58 ohm and the off capacitance 732 fF at tt |
+| rswitch | 10 kohm | M3's gate is fed from WIDE through an rppd resistor, so that in wide mode its gate overlap capacitances sit in series across Rtank instead of to ground, with a pole near 10 to 18 MHz (note "Benches of LNA10G", section Poles) |
 | ltank | 1.0 nH | the plan's value. With 1.5 nH the output coil grows to 4.6 nH |
-| ccoup, cblock | 1 pF each | Ccoup sets Lg through equation 3. cblock is Cm1 where the output network is an L-section; LNA10G's is a T, which sizes Cm1 itself |
+| ccoup, cblock | 1 pF in the design file, 1.267 pF refined; 1 pF | Ccoup sets Lg through equation 3, and the refinement moves it with Lg and Ls. cblock is Cm1 where the output network is an L-section; LNA10G's is a T, which sizes Cm1 itself |
 | rbias | 5 kohm | the paper's moderate bias feed |
 | cbypass, rbypass, rcascode, ccascode | 20 pF, 2 ohm, 2 kohm, 2 pF | the damped supply bypass and the cascode gate's RC feed (design review, finding 6) |
 
@@ -55,84 +57,84 @@ The input pair uses the kit's rfmode 0. The study "rfmode of the LNA10G input pa
 
 ## Figures at the sizing point
 
-From `fortank size designs/lna10g.tcl` on commit 8576a32.
+From the sizing that closed the refinement run (8cca16d). Ls and Ctank are the refined values, so gm1 Ls / Cin is no longer the 50 ohm less the series R that equation 4 would set: the refinement holds the worse S11 edge at the ss and ff points, where gm1 is lowest and highest, not the real part at tt.
 
 | quantity | value |
 |---|---|
 | gate capacitance Cgs + (1 + gm1/gm2) Cgd | 166.2 fF |
-| gm1, gm2 | 35.07 mS, 34.64 mS |
-| gm1 Ls / Cin | 39.4 ohm |
-| series R of Lg and Ls | 10.6 ohm |
-| M2's drain node (AC, with M1 under it) | 65.7 fF |
-| tank Q in narrow mode | 10.96 |
-| tank parallel resistance | 497 ohm |
-| output network | T, Cm1 47.9 fF, Cm2 141.3 fF |
-| Ctank | 146.5 fF |
+| gm1, gm2 | 35.05 mS, 34.62 mS |
+| gm1 Ls / Cin | 55.0 ohm |
+| series R of Lg and Ls | 11.0 ohm |
+| M2's drain node (AC, with M1 under it) | 65.2 fF |
+| tank Q in narrow mode | 11.77 |
+| tank parallel resistance | 529 ohm |
+| output network | T, Cm1 46.1 fF, Cm2 141.3 fF |
+| Ctank | 138.9 fF |
 
 ## Over the 27 points
 
-The tool prints every point. The extremes, with the point that is worst for each quantity's sense (`fortank size` on commit 8576a32; the device rows are those of the run before it within rounding):
+The tool prints every point. The extremes, with the point that is worst for each quantity's sense (the sizing that closed the refinement run, 8cca16d):
 
 | quantity | least | greatest | worst |
 |---|---|---|---|
-| M1 drain current | 2.89 mA (ss, -40 C, 1.08 V) | 7.24 mA (ff, 125 C, 1.32 V) | greatest |
-| supply current | 3.04 mA (ss, -40 C, 1.08 V) | 7.57 mA (ff, 125 C, 1.32 V) | greatest |
+| M1 drain current | 2.90 mA (ss, -40 C, 1.08 V) | 7.21 mA (ff, 125 C, 1.32 V) | greatest |
+| supply current | 3.05 mA (ss, -40 C, 1.08 V) | 7.54 mA (ff, 125 C, 1.32 V) | greatest |
 | gm1 | 24.0 mS (ss, 125 C, 1.08 V) | 46.9 mS (ff, -40 C, 1.32 V) | least |
 | gate capacitance | 156.2 fF (ss, 125 C, 1.08 V) | 176.7 fF (ff, -40 C, 1.08 V) | greatest |
-| M2's drain node | 63.2 fF (ss, -40 C, 1.08 V) | 69.4 fF (ff, 125 C, 1.32 V) | greatest |
-| M1's Vds | 0.328 V (ss, -40 C, 1.08 V) | 0.580 V (ff, 125 C, 1.32 V) | least |
-| M3 on-resistance | 1.32 ohm (ff, -40 C, 1.32 V) | 2.88 ohm (ss, 125 C, 1.08 V) | greatest |
-| real part by equation 4 | 39.4 ohm (ss, 125 C, 1.08 V) | 60.3 ohm (ff, -40 C, 1.32 V) | least |
-| tank centre by equation 16 | 9.721 GHz (ss, 125 C, 1.32 V) | 10.300 GHz (ff, -40 C, 1.08 V) | both |
+| M2's drain node | 62.8 fF (ss, -40 C, 1.08 V) | 68.5 fF (ff, 125 C, 1.32 V) | greatest |
+| M1's Vds | 0.327 V (ss, -40 C, 1.08 V) | 0.580 V (ff, 125 C, 1.32 V) | least |
+| M3 on-resistance | 1.05 ohm (ff, -40 C, 1.32 V) | 2.31 ohm (ss, 125 C, 1.08 V) | greatest |
+| real part by equation 4 | 51.1 ohm (ss, 125 C, 1.08 V) | 80.4 ohm (ff, -40 C, 1.32 V) | least |
+| tank centre by equation 16 | 9.895 GHz (ss, 125 C, 1.32 V) | 10.471 GHz (ff, -40 C, 1.08 V) | both |
 
-The tank centre moves by -2.8 to +3.0 %, and most of it is the MIM corner (the kit's cmim is 10 % larger at wcs and 10 % smaller at bcs). The devices alone move it by under 1 %. The real part by equation 4 follows gm1 and spans 39 to 60 ohm.
+The tank centre by equation 16 moves by -2.7 to +2.9 % about its tt value (10.173 GHz), and most of it is the MIM corner (the kit's cmim is 10 % larger at wcs and 10 % smaller at bcs). The devices alone move it by under 1 %. The equation reads the tt centre 1.7 % above the sp bench's narrow-mode peak, on which the refinement set Ctank (10.000 GHz). The real part by equation 4 follows gm1 and spans 51 to 80 ohm, and it reads 16 % above the block's own at tt (next section).
 
 ## Figures against a second simulation
 
-tests/operating.test compares each kind of figure in the table with a separate ngspice run of its own (tt, 27 C, 1.2 V, M1 at 4.8 mA). The figures below are the table it printed in `tclsh tests/all.tcl` on the netlist and model of commit 8576a32. The estimates are compared with the netlist that the tool writes into the test's scratch folder, driven at RFIN with 50 ohm at RFOUT.
+tests/operating.test compares each kind of figure in the table with a separate ngspice run of its own (tt, 27 C, 1.2 V, M1 at 4.8 mA). The figures below are the table it printed in `make tests` on the refined netlist and design file of commit 8cca16d. The estimates are compared with the netlist that the tool writes into the test's scratch folder, driven at RFIN with 50 ohm at RFOUT.
 
 | figure | tool | second simulation | ratio |
 |---|---|---|---|
 | gate capacitance (AC at 1 GHz) | 166.1 fF | 160.9 fF | 1.032 |
 | gm1 | 35.07 mS | 35.07 mS | 1.000 |
 | M2's drain, source held (cdd + cgdol + cjd) | 55.62 fF | 57.06 fF | 0.975 |
-| M2's drain node at 10 GHz, capacitance | 63.13 fF | 63.13 fF | 1.000 |
-| M2's drain node at 10 GHz, conductance | 332.8 uS | 334.0 uS | 0.996 |
-| M3 on-resistance | 1.979 ohm | 1.967 ohm | 1.006 |
-| M3 off capacitance | 585.5 fF | 585.5 fF | 1.000 |
-| real part of Zin at 10 GHz | 50.0 ohm | 48.3 ohm | 1.035 |
-| tank centre | 9.999 GHz | 9.921 GHz | 1.008 |
-| supply current | 5.031 mA | 5.031 mA | 1.000 |
+| M2's drain node at 10 GHz, capacitance | 63.24 fF | 63.24 fF | 1.000 |
+| M2's drain node at 10 GHz, conductance | 330.8 uS | 332.0 uS | 0.996 |
+| M3 on-resistance | 1.583 ohm | 1.574 ohm | 1.006 |
+| M3 off capacitance | 732.2 fF | 732.2 fF | 1.000 |
+| real part of Zin at 10 GHz | 66.0 ohm | 56.7 ohm | 1.164 |
+| tank centre | 10.17 GHz | 10.14 GHz | 1.003 |
+| supply current | 5.03 mA | 5.03 mA | 1.000 |
 
-Leaving out cgsol, the Miller factor or its sign misses the AC gate capacitance by 23 to 50 %, so the comparison has teeth. The real part now lies within its 10 % bound. On the netlist before (commit 9136730's run) the block read 44.8 ohm against the tool's 50 ohm, a listed miss: the paper's equation leaves out the feedback of the resonant drain through the cascode, and the block had read 48.2 ohm before the tool took the output coil's capacitance into the tank. With the T output network the block reads 48.3 ohm. Which part of the change closed it was not studied apart, so the equation's gap may open again with another output network.
+Leaving out cgsol, the Miller factor or its sign misses the AC gate capacitance by 23 to 50 %, so the comparison has teeth. The real part misses its 10 % bound again and operating-5.1 is a listed miss. On the netlist before refinement (8576a32) the paper's real part gave 50.0 ohm against the block's 48.3 ohm; the refinement set Ls 40 % above the equation's value (0.261 against 0.187 nH), and the gap grew with it to 66.0 against 56.7 ohm. On the netlist before that (9136730's run) it had been 50 against 44.8 ohm, and the block had read 48.2 ohm before the tool took the output coil's capacitance into the tank, so the drain's load reaches the input through M1's Cgd, which the equation leaves out. How much of today's gap that is was not studied.
 
 ## Floorplan and coupling
 
-Fortank places the four spirals around a square device area, one on each side with its leads toward the devices: Lg to the west (RFIN's side), Lm to the east (RFOUT's side), Ltank to the north and Ls to the south under M1. Each octagon stands one lead length (40 um) off the device area, and both lead ends land on its edge. The device area is sized from the leaves' footprints at half fill (MIM units with 2 um around the plate, rppd bodies with their contacts, fingers at the gate pitch), 211 um square for LNA10G. Each spiral slides along its side in 20 um steps, every placement that keeps 30 um of clear space (coil to coil, coil to another spiral's leads and coil to the device area) is tried, and the one whose largest coupling coefficient is least is kept, the smaller block breaking a tie. The places go into build/lna10g/params.tcl as `floorplan` (centres, turns of the leaf counterclockwise, sides, the device area and the block's size), and the layout is to place the spirals there. The figures below were printed by `bin/fortank size designs/lna10g.tcl` on commit fa25253.
+Fortank places the four spirals around a square device area, one on each side with its leads toward the devices: Lg to the west (RFIN's side), Lm to the east (RFOUT's side), Ltank to the north and Ls to the south under M1. Each octagon stands one lead length (40 um) off the device area, and both lead ends land on its edge. The device area is sized from the leaves' footprints at half fill (MIM units with 2 um around the plate, rppd bodies with their contacts, fingers at the gate pitch), 211 um square for LNA10G. Each spiral slides along its side in 20 um steps, every placement that keeps 30 um of clear space (coil to coil, coil to another spiral's leads and coil to the device area) is tried, and the one whose largest coupling coefficient is least is kept, the smaller block breaking a tie. The places go into build/lna10g/params.tcl as `floorplan` (centres, turns of the leaf counterclockwise, sides, the device area and the block's size), and the layout is to place the spirals there. The figures below were printed by the sizing that closed the refinement run (8cca16d).
 
 | spiral | centre x, y (um) | turn | side |
 |---|---|---|---|
-| Lg | 105.7, 174.3 | 90 | west |
-| Ls | 357.0, 44.4 | 180 | south |
-| Ltank | 317.0, 459.8 | 0 | north |
-| Lm | 645.1, 194.3 | 270 | east |
+| Lg | 61.3, 294.0 | 90 | west |
+| Ls | 187.2, 54.8 | 180 | south |
+| Ltank | 347.2, 479.8 | 0 | north |
+| Lm | 475.0, 154.0 | 270 | east |
 
-The block is 788 x 540 um (0.43 mm2), and the least clear space is 40.0 um, from Lg to the device area.
+The block is 538 x 561 um (0.30 mm2), and the least clear space is 40.0 um, from Lg to the device area. On commit fa25253, whose gate and output coils were 2 wide turns of 169 and 243 um, it was 788 x 540 um.
 
 The mutual inductance of a pair is the sum of the segment code's mutual inductances (fortank/spiral.tcl) over every pair of placed segments, leads and bridges included, less the same sum with the second spiral's image in the die's backside. The backside is taken as ground 184 um under the silicon's top, as in the field-solve stack, and the image carries the opposite current. For coils 400 um apart the image adds about 40 % to the free-space coupling (Ltank and Lm at the floorplan of 9e735bb: -4.65 pH free and -6.47 pH with the image, from em/pair.tcl on fa25253). k is M over the root of both main inductors (l1 of inductor2):
 
 | pair | M (pH) | k |
 |---|---|---|
-| Lg, Ltank | -4.969 | -0.00438 |
-| Lg, Lm | -3.300 | -0.00190 |
-| Lg, Ls | -1.865 | -0.00364 |
-| Ltank, Lm | -6.076 | -0.00432 |
-| Ltank, Ls | 0.004 | +0.00001 |
-| Lm, Ls | -2.760 | -0.00434 |
+| Lg, Ltank | -2.567 | -0.00278 |
+| Lg, Lm | -0.655 | -0.00069 |
+| Lg, Ls | -1.157 | -0.00276 |
+| Ltank, Lm | -2.177 | -0.00230 |
+| Ltank, Ls | -0.113 | -0.00027 |
+| Lm, Ls | -1.035 | -0.00240 |
 
-Side by side with their current in the same sense, two coils couple negatively. The octagons sit at the corners of the device area rather than face to face, so the largest k is 0.0044, against about 0.02 for two coils facing each other 30 um apart. tests/floorplan.test holds the pair code to Neumann's formula for two parallel bars and for a bar and its image, and to a midpoint sum over two placed coils and over a coil and the other's image, with both orders.
+Side by side with their current in the same sense, two coils couple negatively. The octagons sit at the corners of the device area rather than face to face, so the largest k is 0.0028 (0.0044 on fa25253), against about 0.02 for two coils facing each other 30 um apart. tests/floorplan.test holds the pair code to Neumann's formula for two parallel bars and for a bar and its image, and to a midpoint sum over two placed coils and over a coil and the other's image, with both orders.
 
-ngspice couples no inductors of two instances from inside a subcircuit (a K line there naming xlg.l1 or l.xlg.l1 fails with "coupling to non-existent inductor"). The K lines therefore name the flattened inductors of the block's instance xdut (l.xdut.xlg.l1) in a file of their own, which signoff/lna10g.toml includes at every deck's top level, and every bench names its instance of the block xdut. The block's subcircuit keeps no K line, so LVS sees the same devices as before. tests/test_benches.py checks that the configuration includes the file, that every bench names the block xdut, and that ngspice takes the K lines, which move the input impedance at tt by 4.9 ohm (that test's deck run by hand on fa25253). The extracted netlist will carry the same lines for as long as our extraction names the spirals as the schematic does.
+ngspice couples no inductors of two instances from inside a subcircuit (a K line there naming xlg.l1 or l.xlg.l1 fails with "coupling to non-existent inductor"). The K lines therefore name the flattened inductors of the block's instance xdut (l.xdut.xlg.l1) in a file of their own, which signoff/lna10g.toml includes at every deck's top level, and every bench names its instance of the block xdut. The block's subcircuit keeps no K line, so LVS sees the same devices as before. tests/test_benches.py checks that the configuration includes the file, that every bench names the block xdut, and that ngspice takes the K lines, which move the input impedance at tt by 4.9 ohm (that test's deck, run on its own on fa25253). The extracted netlist will carry the same lines for as long as our extraction names the spirals as the schematic does.
 
 `make em-pair` solves the pair with the largest k as one four-port layout and compares it (note "Field solve of the spiral test cells", Coupling of two spirals).
 
@@ -172,10 +174,130 @@ The sp bench at both points, on the netlist before and the one written now (stud
 |  | S11 at 11 GHz (dB) | -15.05 | -22.08 |
 |  | least K, narrow mode | 3.88 | 6.05 |
 
-The match moved toward 9 GHz (1.2 dB better at the 9 GHz edge at tt, 2.1 dB worse at 11 GHz), and S21 at the gain-limited point rose by 0.3 dB. Which change moved the match was not studied apart. The match is still off centre, and S11 still misses at the 9 GHz edge (-9.34 dB at ss, 125 C, 1.08 V at worst over the 27 points, in `signoff run signoff/lna10g.toml` on the netlist and model of 8576a32). The bandwidth ratio fell from 1.248 to 1.123 at its worst point, ff, 125 C, 1.08 V (1.123 to 1.201 over the 27 points in the same run). The sizing's wide-mode step sets Rtank from the tank's conductance and the output network's at 10 GHz only, and the T network's conductance at the drain changes faster with frequency than the L-section's did; that reading was not checked by a run of its own. S11 over 30 mismatch samples at tt now meets its row. Its closure is the next work (schematic closure at the 27 points), which will also weigh the gate coil's lower Q against a larger Ccoup or more input fingers, which would let Lg shrink to a wide coil that resonates high enough.
+The match moved toward 9 GHz (1.2 dB better at the 9 GHz edge at tt, 2.1 dB worse at 11 GHz), and S21 at the gain-limited point rose by 0.3 dB. Which change moved the match was not studied apart. The match is still off centre, and S11 still misses at the 9 GHz edge (-9.34 dB at ss, 125 C, 1.08 V at worst over the 27 points, in `signoff run signoff/lna10g.toml` on the netlist and model of 8576a32). The bandwidth ratio fell from 1.248 to 1.123 at its worst point, ff, 125 C, 1.08 V (1.123 to 1.201 over the 27 points in the same run). The sizing's wide-mode step sets Rtank from the tank's conductance and the output network's at 10 GHz only, and the T network's conductance at the drain changes faster with frequency than the L-section's did; that reading was not checked by a run of its own. S11 over 30 mismatch samples at tt now meets its row. The refinement below (section "Refinement") moved the match and set Rtank and M3 on the bench, and the input-Q study (section "Input Q") weighs the gate coil's lower Q against a larger Ccoup or more input fingers, which would let Lg shrink to a wide coil that resonates high enough.
+
+## Refinement
+
+The equations size the block at tt, 27 C, 1.2 V. The refinement (step 5 of the sizing tool in "Fortank architecture") moves the passives and the bandwidth switch on the project's own sp bench at the corner points, on the written netlist and on an extraction estimate, and writes what it finds into the design file. `bin/fortank refine designs/lna10g.tcl --jobs 5` made the values committed in 8cca16d. It ran on the tree of dfb8832 with 5 ngspice runs at once, on a machine of 8 cores whose other 3 ran the input-Q study at the same time, and used 2518 sp and noise runs in 1237 s.
+
+### The extraction estimate
+
+`fortank size` and `fortank refine` write build/lna10g/lna10g.estimate.spice: the written netlist with the excess that the leaf test cells' extraction measured, which the transistor model's own operating point does not hold. It is never signed off. Each element names its source in the file:
+
+| element | between | value for LNA10G | source |
+|---|---|---|---|
+| RXG1 | M1's gate and an inner gate node | 1.98 ohm | M1's gate resistance in rfmode 1, 48 single fingers (study "rfmode of the LNA10G input pair", section "One instance against 48 fingers") |
+| CXGS1, CXGD1 | M1's inner gate to its source and to its drain | 18.8 fF each | the outer fringe once a finger, 0.4 fF over 47 finger gaps (note "Leaf cells of LNA10G", section "Drain capacitance of the transistors": 2.8 fF over nmos_array's 7 extra fingers) |
+| CXGS2 | M2's gate to its source | 18.8 fF | the same fringe on M2 |
+| CXD2 | M2's drain to its gate | 25.6 fF | M2's drain, 25.6 fF over its 48 fingers extracted (same section, 53.3 against 78.9 fF) |
+| CXM3 | the tank node to VDD | 148.6 fF | M3's off capacitance, 0.203 of it more extracted (pmos_coff of pmos_array, 1.203 at ss), on 732 fF at tt |
+
+tests/refine.test works out each value by hand from the design and the sizing's operating point.
+
+### The loops
+
+Each pass sizes the block from the design file, then:
+
+1. Centre: Ctank by secant steps on the narrow-mode S21 peak at tt, 27 C, 1.2 V of the written netlist, until the peak lies within 0.5 % of 10 GHz, at most 4 steps. The bench reads the peak on its 25 MHz grid.
+2. Match: Lg, Ls and Ccoup by a compass search that minimises the worse S11 edge (the bench's worst from 9 to 11 GHz) over the ss and ff points of the written netlist (finding 17 of the design review). Each step tries every parameter up and down by the step in one batch of runs, moves to the best trial that gains 0.005 dB or more and widens the step by half up to 16 %, or else halves it; a round ends after 16 steps or under 0.25 %. The search runs on the active points, the three worst and the worst of each process as the sizing's worst-corner code picks them, and after each round all 18 points are run and the worst is added, at most 3 rounds.
+3. Ratio: for M3 at 0.75, 1, 1.25 and 1.5 times the size the pass starts from, Rtank is scanned on a grid from 8 to 136.7 ohm in steps of 1.5 times, which spans both sides of the ratio's maximum (findings 19 and 20), the maximum is found by 6 steps of golden section between the grid neighbours of the best, and the least Rtank on the rising side that holds the target is found by 6 steps of bisection. The target is the design's 1.3 plus 0.02, the least ratio over the active ss and ff points of both netlists. M3's size that holds it with the highest least S21 on the written netlist is kept.
+
+The match runs on the written netlist alone. On the extraction estimate the added gate capacitance moves the input resonance down, which the re-centring after extraction is to correct; in an earlier run of the same search on a working copy, not kept, the least worst S11 over both netlists stalled near -9.4 dB.
+
+Each loop stops at its step count and reports a miss if its target is not held. In this run every loop held:
+
+| pass | loop | steps | result |
+|---|---|---|---|
+| 1 | centre | 2 | Ctank 146.5 to 136.5 fF, peak 9.800 to 10.025 GHz |
+| 1 | match | 30 (16 and 14 in two rounds) | worst S11 on the active points -9.95 to -11.59 dB on 3 points, -10.73 dB on 4 |
+| 1 | ratio | 46 | M3 375, 500, 625, 750 fingers: least ratio 1.332, 1.325, 1.321 and 1.319 (a miss), least S21 8.07, 8.43, 8.64, 8.78 dB; 625 kept |
+| 2 | centre | 2 | Ctank 136.5 to 138.9 fF, peak 10.050 to 10.000 GHz |
+| 2 | match | 8 | worst S11 -10.72 to -10.73 dB on 3 points |
+| 2 | ratio | 40 | M3 469, 625, 781, 938 fingers: least ratio 1.323, 1.325, 1.306 and 1.253 (both misses), least S21 8.43, 8.71, 8.89, 9.03 dB; 625 kept, Rtank 20.34 ohm |
+
+The ratio's maximum in Rtank lay well inside the grid for every M3 size that held (1.725 at 53.7 ohm for 375 fingers, 1.388 at 31.1 ohm for 625), and the kept Rtank lies on its rising side. A larger M3 gives more S21 in narrow mode but a lower maximum ratio, because its off capacitance loads the tank in wide mode, so the ratio sets M3's size.
+
+A plain grid over the same parameters at the same resolution would need far more runs. Ctank at 0.5 % over 10 % either way is 41 runs at one point. Lg, Ls and Ccoup at 0.25 % over the span that the search crossed (Ls moved 40 %, Ccoup 27 %), 40 % either way, is 339 values each, 3.9e7 trials at 18 points, 7.0e8 runs. Rtank at about the bisection's last step (2 to 3 %, taken as 2 %) from 8 to 136.7 ohm is 143 values, for 4 sizes of M3 at 36 points (the ss and ff points of both netlists), 2.1e4 runs. A pass would take about 7.0e8 runs and two passes 1.4e9, against 2518 here, which include the 108 sp and noise runs of the tables below.
+
+### The block at the 27 points
+
+The tables that the run printed for the netlist written from the refined design file (8cca16d), the sp bench in narrow mode and the noise bench, each figure the worse of the ideal and the supplied run. `fortank size` on the committed design file writes the committed netlist again (tests/fortank.test, netlist-1.7).
+
+On the written netlist:
+
+| point | S11 (dB) | S21 (dB) | NF (dB) | bw_ratio | narrow peak (GHz) | Idd (mA) |
+|---|---|---|---|---|---|---|
+| tt, -40 C, 1.08 V | -12.75 | 11.74 | 1.62 | 1.483 | 10.075 | 3.715 |
+| tt, -40 C, 1.2 V | -12.11 | 12.81 | 1.47 | 1.497 | 10.050 | 4.820 |
+| tt, -40 C, 1.32 V | -11.54 | 13.59 | 1.37 | 1.509 | 10.050 | 5.982 |
+| tt, 27 C, 1.08 V | -12.08 | 10.92 | 2.18 | 1.461 | 10.025 | 3.932 |
+| tt, 27 C, 1.2 V | -12.18 | 11.92 | 2.01 | 1.476 | 10.000 | 5.030 |
+| tt, 27 C, 1.32 V | -11.90 | 12.66 | 1.90 | 1.488 | 10.000 | 6.178 |
+| tt, 125 C, 1.08 V | -11.19 | 9.35 | 3.12 | 1.429 | 9.975 | 4.205 |
+| tt, 125 C, 1.2 V | -11.38 | 10.29 | 2.91 | 1.443 | 9.950 | 5.268 |
+| tt, 125 C, 1.32 V | -11.44 | 11.00 | 2.77 | 1.454 | 9.925 | 6.375 |
+| ss, -40 C, 1.08 V | -12.49 | 11.34 | 1.72 | 1.544 | 9.825 | 3.046 |
+| ss, -40 C, 1.2 V | -12.77 | 12.53 | 1.55 | 1.567 | 9.800 | 4.039 |
+| ss, -40 C, 1.32 V | -12.79 | 13.38 | 1.43 | 1.584 | 9.775 | 5.088 |
+| ss, 27 C, 1.08 V | -11.70 | 10.39 | 2.33 | 1.514 | 9.775 | 3.213 |
+| ss, 27 C, 1.2 V | -11.98 | 11.51 | 2.12 | 1.536 | 9.750 | 4.197 |
+| ss, 27 C, 1.32 V | -12.05 | 12.32 | 1.99 | 1.553 | 9.750 | 5.233 |
+| ss, 125 C, 1.08 V | -10.77 | 8.70 | 3.34 | 1.471 | 9.725 | 3.446 |
+| ss, 125 C, 1.2 V | -11.09 | 9.75 | 3.08 | 1.491 | 9.700 | 4.401 |
+| ss, 125 C, 1.32 V | -11.27 | 10.52 | 2.92 | 1.508 | 9.700 | 5.398 |
+| ff, -40 C, 1.08 V | -11.14 | 11.94 | 1.52 | 1.414 | 10.350 | 4.609 |
+| ff, -40 C, 1.2 V | -10.84 | 12.86 | 1.40 | 1.424 | 10.325 | 5.852 |
+| ff, -40 C, 1.32 V | -10.56 | 13.55 | 1.33 | 1.431 | 10.300 | 7.153 |
+| ff, 27 C, 1.08 V | -11.77 | 11.16 | 2.06 | 1.401 | 10.275 | 4.848 |
+| ff, 27 C, 1.2 V | -11.33 | 12.02 | 1.93 | 1.410 | 10.275 | 6.079 |
+| ff, 27 C, 1.32 V | -10.96 | 12.68 | 1.83 | 1.418 | 10.250 | 7.362 |
+| ff, 125 C, 1.08 V | -11.33 | 9.62 | 2.98 | 1.378 | 10.225 | 5.123 |
+| ff, 125 C, 1.2 V | -11.38 | 10.44 | 2.81 | 1.387 | 10.200 | 6.311 |
+| ff, 125 C, 1.32 V | -11.34 | 11.08 | 2.68 | 1.393 | 10.175 | 7.543 |
+
+Worst: S11 -10.56 dB at ff, -40 C, 1.32 V; S21 8.70 dB and NF 3.34 dB at ss, 125 C, 1.08 V; bw_ratio 1.378 at ff, 125 C, 1.08 V; Idd 7.543 mA at ff, 125 C, 1.32 V. The narrow peak at tt, 27 C, 1.2 V lies at 10.000 GHz.
+
+On the extraction estimate:
+
+| point | S11 (dB) | S21 (dB) | NF (dB) | bw_ratio | narrow peak (GHz) | Idd (mA) |
+|---|---|---|---|---|---|---|
+| tt, -40 C, 1.08 V | -9.15 | 9.32 | 2.06 | 1.427 | 9.400 | 3.715 |
+| tt, -40 C, 1.2 V | -9.26 | 10.39 | 1.85 | 1.438 | 9.375 | 4.820 |
+| tt, -40 C, 1.32 V | -9.31 | 11.18 | 1.71 | 1.446 | 9.350 | 5.982 |
+| tt, 27 C, 1.08 V | -9.63 | 8.40 | 2.71 | 1.407 | 9.400 | 3.932 |
+| tt, 27 C, 1.2 V | -9.65 | 9.40 | 2.48 | 1.418 | 9.375 | 5.030 |
+| tt, 27 C, 1.32 V | -9.64 | 10.15 | 2.32 | 1.426 | 9.350 | 6.178 |
+| tt, 125 C, 1.08 V | -10.26 | 6.73 | 3.82 | 1.377 | 9.400 | 4.205 |
+| tt, 125 C, 1.2 V | -10.17 | 7.66 | 3.53 | 1.387 | 9.350 | 5.268 |
+| tt, 125 C, 1.32 V | -10.09 | 8.37 | 3.34 | 1.395 | 9.350 | 6.375 |
+| ss, -40 C, 1.08 V | -9.52 | 8.33 | 2.23 | 1.463 | 9.200 | 3.046 |
+| ss, -40 C, 1.2 V | -9.74 | 9.52 | 1.97 | 1.480 | 9.175 | 4.039 |
+| ss, -40 C, 1.32 V | -9.91 | 10.39 | 1.81 | 1.492 | 9.150 | 5.088 |
+| ss, 27 C, 1.08 V | -10.08 | 7.36 | 2.94 | 1.440 | 9.175 | 3.213 |
+| ss, 27 C, 1.2 V | -10.19 | 8.49 | 2.65 | 1.456 | 9.150 | 4.197 |
+| ss, 27 C, 1.32 V | -10.27 | 9.31 | 2.46 | 1.469 | 9.125 | 5.233 |
+| ss, 125 C, 1.08 V | -10.79 | 5.67 | 4.14 | 1.405 | 9.175 | 3.446 |
+| ss, 125 C, 1.2 V | -10.77 | 6.71 | 3.79 | 1.420 | 9.150 | 4.401 |
+| ss, 125 C, 1.32 V | -10.75 | 7.48 | 3.56 | 1.432 | 9.125 | 5.398 |
+| ff, -40 C, 1.08 V | -8.44 | 10.05 | 1.90 | 1.385 | 9.625 | 4.609 |
+| ff, -40 C, 1.2 V | -8.44 | 10.96 | 1.74 | 1.390 | 9.600 | 5.852 |
+| ff, -40 C, 1.32 V | -8.41 | 11.65 | 1.62 | 1.395 | 9.575 | 7.153 |
+| ff, 27 C, 1.08 V | -8.86 | 9.13 | 2.52 | 1.367 | 9.625 | 4.848 |
+| ff, 27 C, 1.2 V | -8.80 | 9.99 | 2.34 | 1.373 | 9.600 | 6.079 |
+| ff, 27 C, 1.32 V | -8.72 | 10.65 | 2.21 | 1.377 | 9.575 | 7.362 |
+| ff, 125 C, 1.08 V | -9.43 | 7.44 | 3.58 | 1.340 | 9.625 | 5.123 |
+| ff, 125 C, 1.2 V | -9.30 | 8.24 | 3.35 | 1.346 | 9.600 | 6.311 |
+| ff, 125 C, 1.32 V | -9.17 | 8.87 | 3.19 | 1.350 | 9.600 | 7.543 |
+
+Worst: S11 -8.41 dB at ff, -40 C, 1.32 V; S21 5.67 dB and NF 4.14 dB at ss, 125 C, 1.08 V; bw_ratio 1.340 at ff, 125 C, 1.08 V.
+
+- bw_ratio holds 1.3 at every point of both netlists, with the worse of both supplies: 1.378 at least on the written netlist and 1.340 on the estimate. The last trial of the ratio loop read 1.325 at least over its active points; the netlist sized again from the design file (its floorplan and coupling planned again and Rtank drawn as 10 x 0.52 um) reads 1.340 on the estimate, a difference that was not traced.
+- S11 meets the specification's -10 dB on the written netlist at every point, but not our margin of -11 dB (the next issue's), and S21 at ss, 125 C, 1.08 V has 0.70 dB over its 8 dB limit.
+- The estimate costs 1.9 to 3.0 dB of S21 and 0.3 to 0.8 dB of NF, and moves the narrow peak down by 5.7 to 7.0 % (6.25 % at tt, 27 C, 1.2 V, to 9.375 GHz): M2's drain excess and M3's extra off capacitance load the tank, and M1's fringe the input. S11 on the estimate misses -10 dB at 18 of the 27 points because the input resonance moves down with it. These are what the re-centring after extraction must take back; on the estimate the bias issue's S21 margin is already short (5.67 dB at ss, 125 C, 1.08 V).
+- The worst S11 on the written netlist (-10.56 dB) is 0.17 dB short of the match loop's last figure (-10.73 dB), because the ratio loop moved Rtank and M3 after it and the final sizing planned the floorplan and coupling again.
 
 ## Open points
 
-- The supply current peaks at 7.57 mA at ff, 125 C and 1.32 V, 0.43 mA inside its row.
+- The supply current peaks at 7.54 mA at ff, 125 C and 1.32 V, 0.46 mA inside its row (the refinement run, 8cca16d).
 - The equations do not see the spirals' terminal capacitance at the gate and the source, the bias feed or the MIM units' bottom plates.
 - The device area is an estimate from footprints. The layout will show whether 211 um holds the devices and their routes.
