@@ -86,6 +86,15 @@ With the switch probe added we ran tests/test_poles.py and `signoff sim signoff/
 | the block | no pole right of the axis, least damping 0.123 at 8.582 GHz, nearest the kick 10.28 GHz at -8.94 per ns | decays, 10.52 GHz at -5.64 per ns |
 | the block with -200 ohm across the tank | 12 poles right of the axis (a pair in each narrow-mode response, M3's gate included), 9.846 GHz at +2.08 per ns | grows, 9.885 GHz at +2.00 per ns |
 
+On the refined netlist (commit 8cca16d), tests/test_poles.py in `make tests` on 8cca16d's tree and `signoff run signoff/lna10g.toml` on 2d2fb02 (the bench with the repeat described above) gave:
+
+| circuit | fit | transient |
+|---|---|---|
+| the block | no pole right of the axis at any of the 27 points; least damping 0.1143 at 9.054 GHz (ff, -40 C, 1.32 V), 0.1297 at 8.663 GHz at tt, 27 C, 1.2 V; nearest the kick 10.44 GHz at -8.65 per ns | decays, 10.66 GHz at -6.06 per ns |
+| the block with -200 ohm across the tank | 12 poles right of the axis, 10.06 GHz at +2.66 per ns | grows, 10.10 GHz at +2.55 per ns |
+
+With -250 and -240 ohm across the tank the block now has its pair right of the axis (damping -0.0029 and -0.0095), so those cases pass and have left the list of misses. The kick's two cases stay listed (tests/misses).
+
 In narrow mode M3 conducts, so the tank's pair is seen from its gate too. A separate fit of that stand-in's switch responses with the functions of benches/poles.py puts the pair's term at up to 1.6 % of the switch probe's response with the ideal supply and 6.4 % with the supplied one, far above the 1e-6 at which a pole is taken as cancelled. At tt the nine points have no right-half-plane pole, and the least damping is 0.1156 at 8.601 GHz (-40 C, 1.32 V), 0.1229 at 8.582 GHz at 27 C, 1.2 V and at most 0.1328 (125 C, 1.08 V). A 1 A current into `xdut.gate2` and into `xdut.gate3` gives the same voltage as the same current into a port of a copy of the block wired to that node, within 2e-15 and 1.1e-11 relative from 0.1 to 100 GHz.
 
 A copy of the block without the supply bypass and the cascode gate's RC, run once with the pole bench of commit 40d871b and 1 nH in the supply on a copy that was not kept, has no right-half-plane pole with 50 ohm ports (least damping 0.045 at 4.69 GHz), and its kick decays. The K of -0.92 that the design review found on a stand-in without bypass says that some terminations could make it oscillate, not that 50 ohm ports do.
@@ -163,7 +172,29 @@ The least B1 lies at 0.1 GHz at every inductance. 1 nH and 0.2 ohm cost at most 
 | ip1db (stretch) | -16.26 dBm | ff | -15 dBm or more | missed at tt and ff |
 | poles (own) | 0 | every point | 0 | met |
 
-The missed rows stay in signoff/pending with these figures until the schematic closure centres the match and sets Rtank and M3.
+The missed rows stayed in signoff/pending with these figures until the refinement centred the match and set Rtank and M3 (next section).
+
+## Figures on the refined netlist
+
+`signoff run signoff/lna10g.toml` on commit 2d2fb02, whose netlist is the one that `fortank refine` wrote (8cca16d), with `fortank report` of that run. The run ended SIGNOFF OPEN: every row of the specification is met on the schematic and stays open until the layout exists, and the three planted faults were caught.
+
+| row | worst | at | limit | state on the schematic |
+|---|---|---|---|---|
+| s21 | 8.70 dB | ss, 125 C, 1.08 V | 8 dB or more | met |
+| s11 | -10.56 dB | ff, -40 C, 1.32 V | -10 dB or less | met |
+| nf | 3.34 dB | ss, 125 C, 1.08 V | 4.5 dB or less | met |
+| idd | 7.54 mA | ff, 125 C, 1.32 V | 8 mA or less | met |
+| bw_ratio | 1.378 | ff, 125 C, 1.08 V | 1.25 or more | met |
+| k_narrow, k_wide | 3.04, 9.34 | ff, -40 C, 1.32 V | 1 or more | met |
+| b1_narrow, b1_wide | 5.2e-6 | ff, -40 C, 1.32 V | 0 or more | met |
+| s21_mismatch | 11.78 dB | tt, sample 7 | 8 dB or more | met |
+| s11_mismatch | -11.54 dB | tt, sample 16 | -10 dB or less | met |
+| s22 (stretch) | -10.19 dB | ff, -40 C, 1.08 V | -10 dB or less | met |
+| s12 (stretch) | -30.60 dB | ff, 125 C, 1.08 V | -25 dB or less | met |
+| ip1db (stretch) | -14.99 dBm | ff | -15 dBm or more | met |
+| poles (own) | 0 | every point | 0 | met |
+
+The supply costs at most 0.30 dB of S21 (ff, -40 C, 1.32 V) and 0.18 dB at the worst point. The margins that the next issue aims at (S11 -11 dB, S21 9 dB on both netlists) are not met: S11 lacks 0.44 dB at ff, -40 C, 1.32 V and S21 0.30 dB at ss, 125 C, 1.08 V, and the extraction estimate's figures (note "Sizing of LNA10G", section "Refinement") are further off.
 
 ## Run time
 
