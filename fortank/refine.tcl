@@ -498,7 +498,11 @@ proc refine::report {state results} {
         idd_ma           "Idd mA"    %.3f max
     }
     set order [dict keys [dict get $state points]]
-    set csv [list "netlist,point,[join [dict keys $columns] ,]"]
+    set names {}
+    foreach {name title format sense} $columns {
+        lappend names $name
+    }
+    set csv [list "netlist,point,[join $names ,]"]
     foreach kind {schematic estimate} {
         foreach point $order {
             set row [list $kind $point]

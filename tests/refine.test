@@ -232,6 +232,34 @@ test refine-5.3 {a refined value that is no number is refused by the reader} -bo
     design::from_file $path $root
 } -returnCodes error -match glob -result {*rtank needs one positive number*}
 
+# TABLE
+# Two points of both netlists with a distinct value in every column, so that
+# a header out of step with its rows shows.
+test refine-5.4 {the table's header names each column of its rows} -setup {
+    set folder [file join $scratch report]
+    file mkdir $folder
+    set state [dict create folder $folder points [dict create \
+        ss/125C/1.08V [dict create name ss/125C/1.08V] ff/-40C/1.32V [dict create name ff/-40C/1.32V]]]
+    set results [dict create]
+    set value 0
+    foreach kind {schematic estimate} {
+        foreach point {ss/125C/1.08V ff/-40C/1.32V} {
+            foreach name {s11_db s21_db nf_db bw_ratio fpeak_narrow_ghz idd_ma} {
+                dict set results [list $kind $point] $name [incr value]
+            }
+        }
+    }
+} -body {
+    set printed [refine::report $state $results]
+    set handle [open [file join $folder table.csv]]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set header [split [lindex $lines 0] ,]
+    set row [split [lindex $lines 3] ,]
+    list [lindex $lines 0] [lindex $row [lsearch $header point]] [lindex $row [lsearch $header nf_db]] \
+        [lindex $row [lsearch $header idd_ma]] [llength $lines]
+} -output * -match glob -result {netlist,point,s11_db,s21_db,nf_db,bw_ratio,fpeak_narrow_ghz,idd_ma ss/125C/1.08V 15 18 5}
+
 # DECK
 test refine-6.1 {the deck carries the corner, the supply and the bench without its title} -body {
     set models [design::models [design::from_file [file join $root designs lna10g.tcl] $root]]

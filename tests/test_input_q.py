@@ -76,6 +76,15 @@ class Variant(unittest.TestCase):
         with self.assertRaisesRegex(table.TableError, "s21_db at p3"):
             table.variant(variant_folder(garble=3))
 
+    def test_header_out_of_step_fails(self):
+        folder = variant_folder()
+        path = folder / "build" / "refine" / "table.csv"
+        lines = path.read_text().splitlines()
+        lines[0] = "netlist,point,s11_db,%.2f,s21_db,nf_db,bw_ratio,%.3f,fpeak_narrow_ghz,idd_ma"
+        path.write_text("\n".join(lines) + "\n")
+        with self.assertRaisesRegex(table.TableError, "header"):
+            table.variant(folder)
+
     def test_missing_table_fails(self):
         folder = Path(tempfile.mkdtemp())
         with self.assertRaisesRegex(table.TableError, "no table"):

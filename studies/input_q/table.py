@@ -14,6 +14,7 @@ import re
 import sys
 
 FIGURES = (("s11_db", "max"), ("s21_db", "min"), ("nf_db", "max"), ("bw_ratio", "min"))
+COLUMNS = ["netlist", "point", "s11_db", "s21_db", "nf_db", "bw_ratio", "fpeak_narrow_ghz", "idd_ma"]
 
 
 class TableError(Exception):
@@ -62,9 +63,13 @@ def variant(folder):
     path = pathlib.Path(folder, "build", "refine", "table.csv")
     try:
         with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
+            reader = csv.DictReader(handle)
+            rows = list(reader)
+            header = reader.fieldnames
     except OSError:
         raise TableError(f"no table {path}") from None
+    if header != COLUMNS:
+        raise TableError(f"{path} has the header {','.join(header or [])}, not {','.join(COLUMNS)}")
     figures = {}
     for kind in ("schematic", "estimate"):
         chosen = [row for row in rows if row.get("netlist") == kind]
