@@ -296,6 +296,39 @@ Worst: S11 -8.41 dB at ff, -40 C, 1.32 V; S21 5.67 dB and NF 4.14 dB at ss, 125 
 - The estimate costs 1.9 to 3.0 dB of S21 and 0.3 to 0.8 dB of NF, and moves the narrow peak down by 5.7 to 7.0 % (6.25 % at tt, 27 C, 1.2 V, to 9.375 GHz): M2's drain excess and M3's extra off capacitance load the tank, and M1's fringe the input. S11 on the estimate misses -10 dB at 18 of the 27 points because the input resonance moves down with it. These are what the re-centring after extraction must take back; on the estimate the bias issue's S21 margin is already short (5.67 dB at ss, 125 C, 1.08 V).
 - The worst S11 on the written netlist (-10.56 dB) is 0.17 dB short of the match loop's last figure (-10.73 dB), because the ratio loop moved Rtank and M3 after it and the final sizing planned the floorplan and coupling again.
 
+## Input Q
+
+The gate coil is the input's largest loss: at 48 fingers and Ccoup of 1 pF its model asks about 1.6 nH, which only 3 narrow turns can draw with the self-resonance at 31.5 GHz or more (Q 10.9, against 16 to 19 for 2 wide turns). More fingers raise the gate capacitance and a larger Ccoup takes less of the series reactance, so both lower the Lg that the match asks. studies/input_q/run.sh refines the block at 40, 48, 56 and 64 fingers of M1, each with Ccoup held at 1 and at 2 pF, with today's reference and the current of 4.8 mA at tt, in one pass of `fortank refine --fixed ccoup --passes 1`. Every variant starts from the equations, with no earlier refined value.
+
+The study ran as `studies/input_q/run.sh 4` on the tree of commit bbea478, 4 ngspice runs at once, while the main refinement used the other cores for its first 20 minutes. Each variant took 1263 to 1652 sp and noise runs in 789 to 926 s, and every loop held its target. That version of `fortank refine` wrote table.csv with a header out of step with its rows (fixed in 813e242), so the header line of each variant's table was replaced by the fixed one before studies/input_q/table.py read it. The rows were written in that column order, and the figures of one row were compared with the variant's printed table. Each figure is the worst over the 27 points, the worse of the ideal and the supplied run.
+
+| M1 fingers | Ccoup | gate coil | netlist | worst S11 (dB) | least S21 (dB) | worst NF (dB) | least bw_ratio |
+|---|---|---|---|---|---|---|---|
+| 40 | 1 pF | none: no proven class draws 1.937 nH | | | | | |
+| 40 | 2 pF | none: no proven class draws 1.807 nH | | | | | |
+| 48 | 1 pF | 3 narrow turns, d 86.43 um | schematic | -10.43 | 8.61 | 3.37 | 1.374 |
+| | | | estimate | -8.31 | 5.68 | 4.16 | 1.338 |
+| 48 | 2 pF | 3 narrow turns, d 80.99 um | schematic | -10.72 | 8.81 | 3.29 | 1.417 |
+| | | | estimate | -8.57 | 5.82 | 4.07 | 1.337 |
+| 56 | 1 pF | 2 wide turns, d 159.93 um | schematic | -11.66 | 8.33 | 3.09 | 1.375 |
+| | | | estimate | -9.47 | 5.37 | 3.96 | 1.332 |
+| 56 | 2 pF | 2 wide turns, d 149.41 um | schematic | -11.99 | 8.22 | 3.05 | 1.374 |
+| | | | estimate | -9.87 | 5.35 | 3.91 | 1.331 |
+| 64 | 1 pF | 2 wide turns, d 148.76 um | schematic | -12.54 | 7.86 | 3.14 | 1.375 |
+| | | | estimate | -10.17 | 4.89 | 4.09 | 1.331 |
+| 64 | 2 pF | 2 wide turns, d 137.03 um | schematic | -13.14 | 7.81 | 3.10 | 1.375 |
+| | | | estimate | -10.73 | 4.91 | 4.04 | 1.330 |
+
+S21, NF and the ratio are worst at ss, 125 C, 1.08 V and ff, 125 C, 1.08 V in every variant. S11 is worst at ff, -40 C, 1.32 V on the schematic and at ff, -40 C, 1.32 V (48 fingers) or 1.08 V (56 and 64) on the estimate. The refined block of the section above (48 fingers, Ccoup moved freely to 1.267 pF, two passes) reads -10.56, 8.70 and 3.34 dB on the schematic.
+
+- At 40 fingers no proven spiral class draws the gate coil that the equations ask, so the block cannot be sized.
+- From 56 fingers on, Lg falls within the reach of 2 wide turns (at most 1.477 nH under 31.5 GHz of self-resonance), and the higher Q improves S11 and NF at once: 56 fingers at 2 pF gain 1.3 dB of worst S11 and 0.24 dB of NF over 48 at 2 pF on the schematic.
+- Every step in fingers costs S21 at the gain-limited point, 0.3 to 0.6 dB from 48 to 56 and 0.4 to 0.5 dB more to 64, because M1's current stays at 4.8 mA while its gate capacitance grows.
+- 2 pF of Ccoup improves S11 by 0.3 to 0.6 dB over 1 pF at every size, at 0.05 to 0.1 dB of S21 from 56 fingers on, and 0.2 dB more S21 at 48 fingers.
+- The bandwidth ratio is set by Rtank and M3 and barely moves. No variant meets the S21 limit of 8 dB on the extraction estimate.
+
+We keep 48 fingers. S21 at ss, 125 C, 1.08 V is the row with the least margin on both netlists, and more fingers give it away for S11 and NF margin that the block already has on the schematic. Ccoup is to be held at 2 pF, which is better than 1 pF and than the refined 1.267 pF on all three figures (one pass against two for the refined block). The design file keeps the refined values of the section above for now, because the bias study refines the block again with each reference, and the input size and Ccoup are applied there. Should the bias raise S21 at the gain-limited point by more than about 0.6 dB, 56 fingers with the wide gate coil are worth weighing again, and the study is to be run again with the reference kept.
+
 ## Open points
 
 - The supply current peaks at 7.54 mA at ff, 125 C and 1.32 V, 0.46 mA inside its row (the refinement run, 8cca16d).
