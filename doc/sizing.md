@@ -334,3 +334,5 @@ We keep 48 fingers. S21 at ss, 125 C, 1.08 V is the row with the least margin on
 - The supply current peaks at 7.54 mA at ff, 125 C and 1.32 V, 0.46 mA inside its row (the refinement run, 8cca16d).
 - The equations do not see the spirals' terminal capacitance at the gate and the source, the bias feed or the MIM units' bottom plates.
 - The device area is an estimate from footprints. The layout will show whether 211 um holds the devices and their routes.
+- On the extraction estimate S21 is 5.67 dB at ss, 125 C, 1.08 V, under the 8 dB limit, and S11 misses -10 dB at 18 points with the narrow peak 6 % low. The re-centring after extraction takes back the frequency, but not the gain that M1's gate resistance and fringe and M2's drain excess cost, which the bias must supply.
+- The paper's real part reads 16 % above the block's at tt with the refined Ls (operating-5.1, a listed miss).
