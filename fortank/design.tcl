@@ -32,6 +32,12 @@ namespace eval design {
         rswitch         number  "feed resistor from WIDE into the gate of M3 (ohm)"
     }
 
+    # Settings with a default where the design file leaves them out
+    variable optional {
+        reference       text    "bias reference of M1: resistor (Rref into Mb) or beta (beta multiplier into Mb)"
+    }
+    variable defaults {reference resistor}
+
     # Values that `fortank refine` finds and writes into the design file. Where
     # one is set it replaces what the equations give.
     variable refined {
@@ -57,7 +63,8 @@ proc design::from_file {path root} {
         interp alias $child $key {} design::setting $key $kind
     }
     variable refined
-    foreach {key kind about} $refined {
+    variable optional
+    foreach {key kind about} [concat $optional $refined] {
         interp alias $child $key {} design::setting $key $kind
     }
     variable collected [dict create]
@@ -67,7 +74,11 @@ proc design::from_file {path root} {
         set line [expr {[dict exists $options -errorline] ? [dict get $options -errorline] : "?"}]
         error "design: $path, line $line: $message"
     }
-    set values $collected
+    variable defaults
+    set values [dict merge $defaults $collected]
+    if {[dict get $values reference] ni {resistor beta}} {
+        error "design: $path: reference must be resistor or beta, not [dict get $values reference]"
+    }
     foreach {key kind about} $settings {
         if {![dict exists $values $key]} {
             error "design: $path does not set $key ($about)"

@@ -36,6 +36,10 @@ proc floorplan::device_area {design parts} {
     foreach fingers {input_fingers cascode_fingers mirror_fingers switch_fingers} {
         set area [expr {$area + [dict get $design $fingers] * $pitch * $height}]
     }
+    dict for {part device} [netlist::reference_devices [dict get $design reference]] {
+        lassign $device model fingers finger length
+        set area [expr {$area + $fingers * ($length + 0.38e-6) * ($finger + 3e-6) * 1e12}]
+    }
     variable fill
     set side [expr {ceil(sqrt($area / $fill))}]
     return [list $side $side]

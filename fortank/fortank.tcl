@@ -191,7 +191,7 @@ proc fortank::run {design build jobs} {
     set devices [dict create rsource 0 rsource_skin 0 lsource_skin 0 rdrain 0 rdrain_skin 0 ldrain_skin 0 \
         lsource 0 lgate 0 rgate 0 \
         cgate [dict get $design ccoup] rport [dict get $design source]]
-    foreach key {finger length input_fingers cascode_fingers mirror_fingers switch_fingers} {
+    foreach key {finger length input_fingers cascode_fingers mirror_fingers switch_fingers reference} {
         dict set devices $key [dict get $design $key]
     }
     lassign [size::rppd [dict get $design rbias]] width length

@@ -2,6 +2,26 @@
 
 namespace eval netlist {
     variable instance xdut
+
+    # Beta multiplier of the beta reference, studied in studies/bias: instance,
+    # drain, gate, source, bulk, model, fingers, finger width and length (m).
+    # Its loop resistor XRS is sized like Rref. XMP3 sources into Mb.
+    variable beta {
+        XMN1 ngate ngate VSS   VSS sg13_lv_nmos 1  2e-6    0.13e-6
+        XMN2 pgate ngate degen VSS sg13_lv_nmos 8  2e-6    0.13e-6
+        XMP1 pgate pgate VDD   VDD sg13_lv_pmos 16 2e-6    1e-6
+        XMP2 ngate pgate VDD   VDD sg13_lv_pmos 16 2e-6    1e-6
+        XMP3 bias  pgate VDD   VDD sg13_lv_pmos 64 2e-6    1e-6
+    }
+
+    # While the NMOS gate line is low the long XMS1 holds sense high and XMS3
+    # pulls the PMOS gate line down into it. Once the loop runs, XMS2 holds
+    # sense near VSS and XMS3 is off.
+    variable startup {
+        XMS1 sense VSS   VDD   VDD sg13_lv_pmos 1  0.15e-6 10e-6
+        XMS2 sense ngate VSS   VSS sg13_lv_nmos 1  1e-6    0.13e-6
+        XMS3 pgate sense ngate VSS sg13_lv_nmos 1  1e-6    0.13e-6
+    }
 }
 
 proc netlist::um {metres} {
@@ -19,9 +39,54 @@ proc netlist::number {value} {
     return [format %.6g $value]
 }
 
-proc netlist::rppd {name a b sizes} {
+proc netlist::rppd {name a b sizes {body VSS}} {
     lassign $sizes width length
-    return "$name $a $b VSS rppd w=[number $width]u l=[number $length]u b=0"
+    return "$name $a $b $body rppd w=[number $width]u l=[number $length]u b=0"
+}
+
+# BIAS REFERENCE
+# The reference that feeds Mb's drain (node bias): Rref from VDD, or the beta
+# multiplier with XRS as its loop resistor and its start-up devices. nodes
+# maps VDD, VSS and bias to the names of the caller's deck.
+proc netlist::reference_lines {reference resistor {nodes {VDD VDD VSS VSS bias bias}}} {
+    variable beta
+    variable startup
+    set rename [list apply {{nodes word} {
+        expr {[dict exists $nodes $word] ? [dict get $nodes $word] : $word}
+    }} $nodes]
+    if {$reference eq "resistor"} {
+        return [list [rppd XRREF [{*}$rename VDD] [{*}$rename bias] $resistor [{*}$rename VSS]]]
+    }
+    set lines [list "* BETA MULTIPLIER"]
+    foreach {name drain gate source bulk model fingers finger length} $beta {
+        lappend lines [device $name [lmap node [list $drain $gate $source $bulk] {{*}$rename $node}] \
+            $model $fingers $finger $length]
+    }
+    lappend lines [rppd XRS degen [{*}$rename VSS] $resistor [{*}$rename VSS]]
+    lappend lines "* START-UP"
+    foreach {name drain gate source bulk model fingers finger length} $startup {
+        lappend lines [device $name [lmap node [list $drain $gate $source $bulk] {{*}$rename $node}] \
+            $model $fingers $finger $length]
+    }
+    return $lines
+}
+
+proc netlist::device {name nodes model fingers finger length} {
+    return "$name [join $nodes] $model w=[um [expr {$finger * $fingers}]]u l=[um $length]u ng=$fingers"
+}
+
+# Beta multiplier and start-up devices as {fingers finger length} in m, for
+# the floorplan's device area and the layout parameters.
+proc netlist::reference_devices {reference} {
+    variable beta
+    variable startup
+    set found [dict create]
+    if {$reference eq "beta"} {
+        foreach {name drain gate source bulk model fingers finger length} [concat $beta $startup] {
+            dict set found [string tolower $name] [list $model $fingers $finger $length]
+        }
+    }
+    return $found
 }
 
 # One instance for each MIM unit, top plate first.
@@ -86,7 +151,7 @@ proc netlist::text {command design sizes coupling {estimate 0}} {
         [mos XM2 drain2 gate2 drain1 VSS sg13_lv_nmos [dict get $design cascode_fingers] $design] \
         "" \
         "* BIAS" \
-        [rppd XRREF VDD bias [dict get $parts rref]] \
+        {*}[reference_lines [dict get $design reference] [dict get $parts rref]] \
         [mos XMB bias bias VSS VSS sg13_lv_nmos [dict get $design mirror_fingers] $design] \
         [rppd XRBIAS bias gate1 [dict get $parts rbias]] \
         "" \
@@ -216,6 +281,12 @@ proc netlist::params {command design sizes} {
             mb mirror_fingers nmos m3 switch_fingers pmos] {
         set count [dict get $design $fingers]
         lappend lines "dict set params $part {device $model fingers $count finger [um [dict get $design finger]] length [um [dict get $design length]]}"
+    }
+    lappend lines "dict set params reference [dict get $design reference]"
+    dict for {part device} [reference_devices [dict get $design reference]] {
+        lassign $device model fingers finger length
+        set kind [string range $model end-3 end]
+        lappend lines "dict set params $part {device $kind fingers $fingers finger [um $finger] length [um $length]}"
     }
     foreach part {lg ls ltank lm} {
         set spiral [dict get $parts $part]

@@ -14,7 +14,8 @@ namespace eval operating {
 
 # DECK
 # devices: dict with finger, length, input_fingers, cascode_fingers,
-# mirror_fingers, switch_fingers, rref_w, rref_l, rbias_w, rbias_l, and the
+# mirror_fingers, switch_fingers, reference (resistor or beta), rref_w and
+# rref_l (Rref, or the beta multiplier's loop resistor), rbias_w, rbias_l, and the
 # series branch of the spirals in M1's source and M2's drain as the inductor
 # model has it: the DC resistance (rsource, rdrain, ohm at 27 C) and the skin
 # branch (rsource_skin and lsource_skin, rdrain_skin and ldrain_skin). The
@@ -47,7 +48,7 @@ proc operating::deck {point models devices frequency} {
         "" \
         "* CORE" \
         "vdd vdd 0 [dict get $point vdd]" \
-        "xrref vdd nb 0 rppd w=[um $rref_w]u l=[um $rref_l]u b=0" \
+        {*}[netlist::reference_lines $reference [list [um $rref_w] [um $rref_l]] {VDD vdd VSS 0 bias nb}] \
         "xmb nb nb 0 0 sg13_lv_nmos w=${wb}u l=${l}u ng=$mirror_fingers" \
         "xrbias nb g1 0 rppd w=[um $rbias_w]u l=[um $rbias_l]u b=0" \
         "xm1 d1 g1 s1 0 sg13_lv_nmos w=${w1}u l=${l}u ng=$input_fingers" \

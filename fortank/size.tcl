@@ -67,6 +67,9 @@ proc size::bias {design models point devices folder} {
     set reference [expr {$target / $ratio}]
     if {[dict exists $devices rref_l]} {
         set length [expr {[dict get $devices rref_l] * 1e6}]
+    } elseif {[dict get $devices reference] eq "beta"} {
+        # The beta multiplier of studies/bias gives about 4.4 mA with 10.2 um.
+        set length 10.0
     } else {
         set length [lindex [rppd [expr {([dict get $point vdd] - 0.65) / $reference}]] 1]
     }

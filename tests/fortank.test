@@ -420,6 +420,42 @@ test bad-1.11 {a centre just past the upper band edge} -body {
     bad_run [variant outside "centre 10e9" "centre 11.001e9"]
 } -match glob -result {1 0 {*the centre 11.001e9 Hz is not inside the band}}
 
+test bad-1.12 {a bias reference that the tool does not draw} -body {
+    bad_run [variant bandgap "bandwidth_ratio 1.3" "bandwidth_ratio 1.3\nreference bandgap"]
+} -match glob -result {1 0 {*reference must be resistor or beta, not bandgap}}
+
+# BIAS REFERENCE
+test reference-1.1 {a design file without a reference takes the resistor} -body {
+    dict get [design::from_file [file join $root designs lna10g.tcl] $root] reference
+} -result resistor
+
+test reference-1.2 {the resistor reference is Rref from VDD into Mb's drain} -body {
+    netlist::reference_lines resistor {1 7.89}
+} -result {{XRREF VDD bias VSS rppd w=1u l=7.89u b=0}}
+
+test reference-1.3 {the beta reference is the multiplier, its loop resistor and its start-up} -body {
+    set lines [netlist::reference_lines beta {1 10.2}]
+    list [llength $lines] [lindex $lines 0] [lsearch -inline -glob $lines {XMP3 *}] \
+        [lsearch -inline -glob $lines {XRS *}] [lsearch $lines {\* START-UP}] \
+        [lrange [lmap line [lrange $lines [expr {[lsearch $lines {\* START-UP}] + 1}] end] {lindex $line 0}] 0 end]
+} -result {11 {* BETA MULTIPLIER} {XMP3 bias pgate VDD VDD sg13_lv_pmos w=128u l=1u ng=64} {XRS degen VSS VSS rppd w=1u l=10.2u b=0} 7 {XMS1 XMS2 XMS3}}
+
+test reference-1.4 {the floorplan counts the beta multiplier's devices} -body {
+    set design [design::from_file [file join $root designs lna10g.tcl] $root]
+    set parts [dict create]
+    foreach part {ccoup ccascode ctank cm1 cm2 cbypass} {
+        dict set parts $part {1 10}
+    }
+    foreach part {rref rbias rcascode rtank rbypass} {
+        dict set parts $part {1 10}
+    }
+    set resistor [lindex [floorplan::device_area $design $parts] 0]
+    set beta [lindex [floorplan::device_area [dict replace $design reference beta] $parts] 0]
+    # 105 fingers of the multiplier and 3 start-up devices, about 720 um2 of
+    # footprint and 1440 um2 at half fill.
+    expr {$beta > $resistor}
+} -result 1
+
 # A kit tree with every file but the resistor corners.
 test bad-1.6 {a missing model file} -setup {
     set kit [file join $scratch pdk ihp-sg13g2 libs.tech ngspice]
@@ -570,6 +606,6 @@ test netlist-1.8 {the layout parameters are written beside the run} -body {
     set params [$child eval {set params}]
     interp delete $child
     lsort [dict keys $params]
-} -result {cbypass ccascode ccoup cm1 cm2 ctank floorplan lg lm ls ltank m1 m2 m3 mb rbias rbypass rcascode rref rswitch rtank}
+} -result {cbypass ccascode ccoup cm1 cm2 ctank floorplan lg lm ls ltank m1 m2 m3 mb rbias rbypass rcascode reference rref rswitch rtank}
 
 cleanupTests

@@ -119,19 +119,22 @@ proc tool {name} {
 }
 
 proc tool_figures {} {
-    set design [dict get [plan] design]
+    return [bias_figures [dict get [plan] design] [file join $::scratch bias]]
+}
+
+proc bias_figures {design folder} {
     set devices [dict create rsource 0 rsource_skin 0 lsource_skin 0 rdrain 0 rdrain_skin 0 ldrain_skin 0 \
         lsource 0 lgate 0 rgate 0 rref_w 1e-6 \
         cgate [dict get $design ccoup] rport [dict get $design source]]
-    foreach key {finger length input_fingers cascode_fingers mirror_fingers switch_fingers} {
+    foreach key {finger length input_fingers cascode_fingers mirror_fingers switch_fingers reference} {
         dict set devices $key [dict get $design $key]
     }
     lassign [size::rppd [dict get $design rbias]] width length
     dict set devices rbias_w [expr {$width * 1e-6}]
     dict set devices rbias_l [expr {$length * 1e-6}]
-    lassign [size::bias $design [dict get [plan] models] [dict get [plan] point] $devices \
-        [file join $::scratch bias]] devices results run
-    return [dict get $results $run]
+    lassign [size::bias $design [dict get [plan] models] [dict get [plan] point] $devices $folder] \
+        devices results run
+    return [dict merge [dict get $results $run] [dict create rref_l [dict get $devices rref_l]]]
 }
 
 # SECOND SIMULATION OF THE DEVICES
@@ -470,5 +473,28 @@ foreach entry $record {
     lassign $entry name unit tool value
     puts [format "%-10s %-5s %12.4g %12.4g %8.4f" $name $unit $tool $value [expr {$tool / $value}]]
 }
+
+# BETA REFERENCE
+# The beta multiplier takes Rref's place: the secant on its loop resistor sets
+# M1's current, and the supply carries the multiplier's own branches (about
+# 0.1 mA in studies/bias) beside M1, M2's shared current and Mb's 1/24 of it.
+test operating-7.1 {the beta reference sets M1 to the design current through its loop resistor} -body {
+    set design [dict replace [dict get [plan] design] reference beta current 4.35e-3]
+    set figures [bias_figures $design [file join $::scratch beta]]
+    set own [expr {[dict get $figures idd] - [dict get $figures id1] * (1.0 + 2.0 / 48)}]
+    list [expr {abs([dict get $figures id1] / 4.35e-3 - 1.0) <= 0.002}] \
+        [inside {8 13} [expr {[dict get $figures rref_l] * 1e6}]] [inside {50e-6 200e-6} $own]
+} -result {1 1 1}
+
+test operating-7.2 {the beta reference's deck holds the multiplier and its start-up on the deck's nodes} -body {
+    set design [dict get [plan] design]
+    set devices [dict create finger 2e-6 length 0.13e-6 input_fingers 48 cascode_fingers 48 mirror_fingers 2 \
+        switch_fingers 625 reference beta rref_w 1e-6 rref_l 10e-6 rbias_w 1e-6 rbias_l 19e-6 \
+        rsource 1 rsource_skin 1 lsource_skin 1e-11 rdrain 1 rdrain_skin 1 ldrain_skin 1e-11 \
+        lsource 1e-10 lgate 1e-9 rgate 1 cgate 1e-12 rport 50]
+    set deck [split [operating::deck [dict get [plan] point] [dict get [plan] models] $devices 10e9] \n]
+    list [lsearch -inline -glob $deck {XMP3 *}] [lsearch -inline -glob $deck {XRS *}] \
+        [lsearch -inline -glob $deck {XMS3 *}] [llength [lsearch -all -glob $deck {xrref *}]]
+} -result {{XMP3 nb pgate vdd vdd sg13_lv_pmos w=128u l=1u ng=64} {XRS degen 0 0 rppd w=1u l=10u b=0} {XMS3 pgate sense ngate 0 sg13_lv_nmos w=1u l=0.13u ng=1} 0}
 
 cleanupTests
