@@ -96,7 +96,8 @@ far as the parts that exist allow.
    k = 0.02, and 25 pH between Ltank and Lg can move Zin by about 19 ohm.
    Fortank now places the spirals at the corners of the device area, chooses
    the places for the least largest coupling, and writes the K lines of every
-   pair (largest k 0.0044, Lg and Ltank) for every deck's top level (note
+   pair (largest k 0.0028 on the refined netlist of 8cca16d, Lg and Ltank)
+   for every deck's top level (note
    "Sizing of LNA10G", Floorplan and coupling). Our extraction must still
    compute the coupling from the drawn positions, so
    planned:lna10g:check:spiral_coupling stays open.
@@ -242,3 +243,55 @@ netlist).
 
 Re-centring after extraction still sets frequency only. Setting Ls on
 Re(Zin) again after extraction is part of the re-centring work.
+
+Refinement and the bias
+-----------------------
+
+``fortank refine`` moves the passives and the bandwidth switch on the sp
+bench at the corner points, on the written netlist and on the extraction
+estimate (note "Sizing of LNA10G", Refinement). The figures below are from the
+refinement run committed as 8cca16d, ``signoff run signoff/lna10g.toml`` on
+commit 2d2fb02 and tests/refine.test, unless another run is named.
+
+==  ==========================================  ===============  ==========================================
+#   finding                                     state            what covers it
+==  ==========================================  ===============  ==========================================
+16  a start-up ramp cannot catch a missing      open             beta multiplier with start-up devices in
+    start-up device                                              studies/bias; the opened-loop crossing
+                                                                 count finds one operating point at all 27
+                                                                 points with the start-up devices removed
+                                                                 as well, so it cannot catch
+                                                                 startup_removed as planned (below)
+17  S11 centred at one point                    fixed            the match minimises the worse S11 edge
+                                                                 over every ss and ff point
+                                                                 (refine-2.1, refine-2.2); -10.56 dB at
+                                                                 worst, ff, -40 C, 1.32 V
+19  the bandwidth ratio at the named extremes   fixed            Rtank and M3 over every ss and ff point of
+                                                                 both netlists (refine-3.1 to 3.4); least
+                                                                 1.378 on the schematic and 1.340 on the
+                                                                 estimate, at ff, 125 C, 1.08 V
+20  the ratio's maximum in Rtank                fixed            M3's gate through 10 kohm of rppd; the
+                                                                 Rtank grid spans both sides of the
+                                                                 maximum (refine-3.3); M3's off capacitance
+                                                                 1.203 times in the estimate (refine-7.1);
+                                                                 the pole bench probes M3's gate
+21  the S21 margin against M1's extraction      open             the estimate beside the netlist and the
+                                                                 ratio loop on both; S21 on the estimate is
+                                                                 5.67 dB at ss, 125 C, 1.08 V, under the
+                                                                 8 dB row, for the bias and re-centring
+24  the tank centre at two points               fixed            Ctank on the narrow peak at tt, 27 C,
+                                                                 1.2 V within 0.5 % (refine-1.1); 10.000
+                                                                 GHz on the refined netlist
+==  ==========================================  ===============  ==========================================
+
+Finding 16 does not hold in the models as the review ran it.
+``studies/bias/run.sh`` opens the beta multiplier's loop at the NMOS gate
+line and sweeps that line from VSS to VDD at every point. With the gate line
+at VSS, Mn2 still carries eight times Mn1's subthreshold current, so the loop
+leaves the dead state by itself and the count is one with or without the
+start-up devices. With 10 Mohm from the returned node to VSS, which stands
+for leakage on the gate line and is a value of our choosing, the removed case
+shows three crossings at the 15 points at -40 C and 27 C other than ff,
+27 C, and one at the rest. The supply ramp ends within 9 uA of the operating
+point with or without the start-up devices.
+
