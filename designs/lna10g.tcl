@@ -10,7 +10,7 @@ band 9e9 11e9
 source 50
 load 50
 inductor_q 10
-current 4.8e-3
+current 4.35e-3
 bandwidth_ratio 1.3
 
 # DEVICES
@@ -20,11 +20,11 @@ length 0.13e-6
 input_fingers 48
 cascode_fingers 48
 mirror_fingers 2
-switch_fingers 625
+switch_fingers 781
 
 # PASSIVES
 rbias 5e3
-ccoup 1.26712e-12
+ccoup 2e-12
 ltank 1.0e-9
 cblock 1e-12
 lead 40e-6
@@ -38,9 +38,15 @@ ccascode 2e-12
 # BANDWIDTH SWITCH
 rswitch 10000
 
+# BIAS
+# A beta multiplier feeds Mb (studies/bias). M1's current at the sizing point
+# is set lower than with Rref, so that the supply current stays under 7.5 mA
+# at ff, 125 C, 1.32 V.
+reference beta
+
 # REFINED
-# Written by `fortank refine designs/lna10g.tcl`.
-lgate 1.5884e-09
-lsource 2.60942e-10
-ctank 1.38924e-13
-rtank 20.34
+# Written by `fortank refine build/studies/bias_refine/beta/lna10g.tcl`.
+lgate 1.50977e-09
+lsource 2.72837e-10
+ctank 1.38325e-13
+rtank 24.7513
