@@ -397,8 +397,8 @@ test bad-1.2 {a design file naming a kit that is not installed} -body {
 } -match glob -result {1 0 {design: kit 'nokit' is not installed under *}}
 
 test bad-1.3 {a value with a unit word} -body {
-    bad_run [variant unit "current 4.8e-3" "current 4.8mA"]
-} -match glob -result {1 0 {*current needs one positive number, got '4.8mA'}}
+    bad_run [variant unit "current 4.35e-3" "current 4.35mA"]
+} -match glob -result {1 0 {*current needs one positive number, got '4.35mA'}}
 
 test bad-1.4 {a setting left out} -body {
     bad_run [variant no_tank "ltank 1.0e-9" ""]
@@ -421,13 +421,14 @@ test bad-1.11 {a centre just past the upper band edge} -body {
 } -match glob -result {1 0 {*the centre 11.001e9 Hz is not inside the band}}
 
 test bad-1.12 {a bias reference that the tool does not draw} -body {
-    bad_run [variant bandgap "bandwidth_ratio 1.3" "bandwidth_ratio 1.3\nreference bandgap"]
+    bad_run [variant bandgap "reference beta" "reference bandgap"]
 } -match glob -result {1 0 {*reference must be resistor or beta, not bandgap}}
 
 # BIAS REFERENCE
 test reference-1.1 {a design file without a reference takes the resistor} -body {
-    dict get [design::from_file [file join $root designs lna10g.tcl] $root] reference
-} -result resistor
+    list [dict get [design::from_file [variant noreference "reference beta" ""] $root] reference] \
+        [dict get [design::from_file [file join $root designs lna10g.tcl] $root] reference]
+} -result {resistor beta}
 
 test reference-1.2 {the resistor reference is Rref from VDD into Mb's drain} -body {
     netlist::reference_lines resistor {1 7.89}
@@ -449,7 +450,7 @@ test reference-1.4 {the floorplan counts the beta multiplier's devices} -body {
     foreach part {rref rbias rcascode rtank rbypass} {
         dict set parts $part {1 10}
     }
-    set resistor [lindex [floorplan::device_area $design $parts] 0]
+    set resistor [lindex [floorplan::device_area [dict replace $design reference resistor] $parts] 0]
     set beta [lindex [floorplan::device_area [dict replace $design reference beta] $parts] 0]
     # 105 fingers of the multiplier and 3 start-up devices, about 720 um2 of
     # footprint and 1440 um2 at half fill.
@@ -549,7 +550,7 @@ test netlist-1.5 {one instance for each transistor, with w and ng} -body {
         }
     }
     set found
-} -result {XM1 2 XM2 2 XMB 2 XM3 2}
+} -result {XM1 2 XM2 2 XMN1 2 XMN2 2 XMS2 1 XMS3 1 XMB 2 XM3 2}
 
 test netlist-1.6 {every spiral is an inductor2 with its model values} -body {
     set found {}
@@ -606,6 +607,6 @@ test netlist-1.8 {the layout parameters are written beside the run} -body {
     set params [$child eval {set params}]
     interp delete $child
     lsort [dict keys $params]
-} -result {cbypass ccascode ccoup cm1 cm2 ctank floorplan lg lm ls ltank m1 m2 m3 mb rbias rbypass rcascode reference rref rswitch rtank}
+} -result {cbypass ccascode ccoup cm1 cm2 ctank floorplan lg lm ls ltank m1 m2 m3 mb rbias rbypass rcascode reference rref rswitch rtank xmn1 xmn2 xmp1 xmp2 xmp3 xms1 xms2 xms3}
 
 cleanupTests

@@ -28,7 +28,7 @@ proc runner::tcl_results {output} {
     }
     dict set result passed $pass
     set failures {}
-    foreach {-> test} [regexp -all -inline {==== (\S+) \S.* FAILED} $output] {
+    foreach {-> test} [regexp -all -inline -line {^==== (\S+) \S.* FAILED$} $output] {
         lappend failures $test
     }
     dict set result failures $failures

@@ -68,6 +68,14 @@ test runner-3.1 {a tcltest failure is named} -body {
     runner::tcl_results "==== size-1.1 a case FAILED\nall.test:\tTotal\t3\tPassed\t2\tSkipped\t0\tFailed\t1"
 } -result {passed 2 failures size-1.1 sound 1}
 
+# tcltest prints each failure twice, with its description and then alone.
+test runner-3.4 {two tcltest failures in one file are both named} -body {
+    runner::tcl_results [join [list \
+        "==== bad-1.3 a value with a unit word FAILED" "==== Contents of test case:" "" "---- Result was:" "" \
+        "==== bad-1.3 FAILED" "" "==== netlist-1.5 one instance for each transistor FAILED" "" \
+        "==== netlist-1.5 FAILED" "fortank.test:\tTotal\t9\tPassed\t7\tSkipped\t0\tFailed\t2"] \n]
+} -result {passed 7 failures {bad-1.3 netlist-1.5} sound 1}
+
 test runner-3.2 {a count of failures that disagrees with the names read is unsound} -body {
     dict get [runner::tcl_results "all.test:\tTotal\t3\tPassed\t2\tSkipped\t0\tFailed\t1"] sound
 } -result 0

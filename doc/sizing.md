@@ -1,6 +1,6 @@
 # Sizing of LNA10G
 
-LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, with the bandwidth regulation of "A power efficient bandwidth regulation technique for a low-noise high-gain RF wideband amplifier" (section 2). Fortank sizes it from designs/lna10g.tcl with `bin/fortank size designs/lna10g.tcl` and writes netlist/lna10g.spice, the coupling of its spirals in netlist/lna10g.coupling.spice and build/lna10g/params.tcl. The design file holds the values that `bin/fortank refine designs/lna10g.tcl --jobs 5` found and wrote under its heading "REFINED" (see "Refinement"). That run was made on the tree of commit dfb8832, and its output was committed as 8cca16d. The circuit table, the figures at the sizing point, the figures over the 27 points and the floorplan are those that the run printed when it sized the block again from the refined design file, unless another run is named.
+LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, with the bandwidth regulation of "A power efficient bandwidth regulation technique for a low-noise high-gain RF wideband amplifier" (section 2). Fortank sizes it from designs/lna10g.tcl with `bin/fortank size designs/lna10g.tcl` and writes netlist/lna10g.spice, the coupling of its spirals in netlist/lna10g.coupling.spice and build/lna10g/params.tcl. M1 is biased from a beta multiplier, and the design file holds the values that the bias study's refinement with that reference found and wrote under its heading "REFINED" (section "Bias", `studies/bias/refine.sh 4` on commit b5dd588, committed as 8ce9d1e). The circuit table, the figures at the sizing point, the figures over the 27 points and the floorplan are those that `bin/fortank size designs/lna10g.tcl` printed on 8ce9d1e, unless another run is named. The section "Refinement" records the first refinement, with the resistor reference and Ccoup moved freely (8cca16d).
 
 ## Circuit
 
@@ -9,16 +9,19 @@ LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, 
 | M1, input device | XM1 | sg13_lv_nmos, w = 96 um, ng = 48, l = 0.13 um |
 | M2, cascode | XM2 | sg13_lv_nmos, w = 96 um, ng = 48, gate on VDD through Rcas |
 | Mb, bias diode | XMB | sg13_lv_nmos, w = 4 um, ng = 2 (mirror ratio 24) |
-| M3, bandwidth switch | XM3 | sg13_lv_pmos, w = 1250 um, ng = 625, across Rtank, gate on gate3 |
+| M3, bandwidth switch | XM3 | sg13_lv_pmos, w = 1562 um, ng = 781, across Rtank, gate on gate3 |
 | Rswitch | XRSW | rppd, 1 x 38.64 um (10 kohm), from WIDE to M3's gate |
-| Rref, Rbias | XRREF, XRBIAS | rppd, 1 x 7.89 um (set by simulation) and 1 x 19.18 um (5 kohm) |
-| Ccoup | XCCOUP_1 | cmim, 29.01 um square, 1.267 pF |
-| Lg | XLG | spiral, w 5, s 2.1, d 84.28 um, 3 turns, 1.588 nH and Q 10.9 at 10 GHz |
-| Ls | XLS | spiral, w 5, s 2.1, d 99.52 um, 1 turn, 0.261 nH and Q 8.8 |
+| beta multiplier | XMN1, XMN2, XMP1, XMP2, XMP3 | sg13_lv_nmos 2 um (1 finger) and 16 um (8 fingers) at 0.13 um; sg13_lv_pmos 32, 32 and 128 um at 1 um, XMP3 into Mb |
+| XRS | XRS | rppd, 1 x 10.31 um (set by simulation), in XMN2's source |
+| start-up | XMS1, XMS2, XMS3 | sg13_lv_pmos 0.15 x 10 um, sg13_lv_nmos 1 x 0.13 um twice |
+| Rbias | XRBIAS | rppd, 1 x 19.18 um (5 kohm) |
+| Ccoup | XCCOUP_1 | cmim, 36.46 um square, 2 pF |
+| Lg | XLG | spiral, w 5, s 2.1, d 81.00 um, 3 turns, 1.510 nH and Q 10.9 at 10 GHz |
+| Ls | XLS | spiral, w 5, s 2.1, d 103.64 um, 1 turn, 0.273 nH and Q 9.0 |
 | Ltank | XLTANK | spiral, w 8, s 5, d 120.47 um, 2 turns, 1.000 nH and Q 16.7 |
-| Rtank | XRTANK | rppd, 10 x 0.52 um, 20.34 ohm aimed at |
-| Ctank | XCTANK_1 | cmim, 9.57 um square, 138.9 fF, from the drain to VDD across Ltank and Rtank |
-| Cm1, Lm, Cm2 | XCM1_1, XLM, XCM2_1 | T network: 46.1 fF, spiral w 5, s 2.1, d 88.18 um, 3 turns (1.685 nH, Q 11.0) to VSS, 141.3 fF |
+| Rtank | XRTANK | rppd, 9 x 0.59 um, 24.75 ohm aimed at |
+| Ctank | XCTANK_1 | cmim, 9.55 um square, 138.3 fF, from the drain to VDD across Ltank and Rtank |
+| Cm1, Lm, Cm2 | XCM1_1, XLM, XCM2_1 | T network: 44.8 fF, spiral w 5, s 2.1, d 88.18 um, 3 turns (1.685 nH, Q 11.0) to VSS, 141.3 fF |
 | Rcas, Ccas | XRCAS, XCCAS_1 | 2 kohm and 2 pF on M2's gate |
 | Cbyp, Rbyp | XCBYP_1 to _6, XRBYP | 20 pF in six units in series with 2 ohm, VDD to VSS |
 
@@ -44,12 +47,13 @@ Capacitors become square MIM units of at most 50 um, repeated as separate instan
 
 | setting | value | reason |
 |---|---|---|
-| current | 4.8 mA in M1 at tt, 27 C, 1.2 V | the plan's budget. The worst supply current over the 27 points is then 7.57 mA against the 8 mA row |
-| mirror_fingers | 2 | a ratio of 24 keeps the reference branch at 0.2 mA |
-| switch_fingers | 625 | set by the refinement, which tries 0.75, 1, 1.25 and 1.5 times the size it starts from and keeps the one that holds the bandwidth ratio with the highest least S21. 1.25 mm of M3, inside the 0.6 to 1.5 mm window of the design review. Ron is 1.58 ohm and the off capacitance 732 fF at tt |
+| current | 4.35 mA in M1 at tt, 27 C, 1.2 V | with the beta multiplier, the most that keeps the supply current under 7.5 mA at ff, 125 C, 1.32 V (7.29 mA). The resistor reference took the plan's 4.8 mA |
+| reference | beta | the beta multiplier holds gm1 and the supply current over the corners better than Rref (section "Bias") |
+| mirror_fingers | 2 | a ratio of 24 keeps Mb's branch at 0.2 mA |
+| switch_fingers | 781 | set by the refinement, which tries 0.75, 1, 1.25 and 1.5 times the size it starts from and keeps the one that holds the bandwidth ratio with the highest least S21. 1.56 mm of M3, just over the 0.6 to 1.5 mm window of the design review, which the refinement's search over both netlists replaces. Ron is 1.27 ohm and the off capacitance 915 fF at tt |
 | rswitch | 10 kohm | M3's gate is fed from WIDE through an rppd resistor, so that in wide mode its gate overlap capacitances sit in series across Rtank instead of to ground, with a pole near 10 to 18 MHz (note "Benches of LNA10G", section Poles) |
 | ltank | 1.0 nH | the plan's value. With 1.5 nH the output coil grows to 4.6 nH |
-| ccoup, cblock | 1 pF in the design file, 1.267 pF refined; 1 pF | Ccoup sets Lg through equation 3, and the refinement moves it with Lg and Ls. cblock is Cm1 where the output network is an L-section; LNA10G's is a T, which sizes Cm1 itself |
+| ccoup, cblock | 2 pF, held; 1 pF | Ccoup sets Lg through equation 3. 2 pF gave better S11, S21 and NF than 1 pF and the 1.267 pF that the first refinement found (section "Input Q"). cblock is Cm1 where the output network is an L-section; LNA10G's is a T, which sizes Cm1 itself |
 | rbias | 5 kohm | the paper's moderate bias feed |
 | cbypass, rbypass, rcascode, ccascode | 20 pF, 2 ohm, 2 kohm, 2 pF | the damped supply bypass and the cascode gate's RC feed (design review, finding 6) |
 
@@ -57,82 +61,83 @@ The input pair uses the kit's rfmode 0. The study "rfmode of the LNA10G input pa
 
 ## Figures at the sizing point
 
-From the sizing that closed the refinement run (8cca16d). Ls and Ctank are the refined values, so gm1 Ls / Cin is no longer the 50 ohm less the series R that equation 4 would set: the refinement holds the worse S11 edge at the ss and ff points, where gm1 is lowest and highest, not the real part at tt.
+From `fortank size designs/lna10g.tcl` on 8ce9d1e. Ls and Ctank are the refined values, so gm1 Ls / Cin is no longer the 50 ohm less the series R that equation 4 would set: the refinement holds the worse S11 edge at the ss and ff points, where gm1 is lowest and highest, not the real part at tt.
 
 | quantity | value |
 |---|---|
-| gate capacitance Cgs + (1 + gm1/gm2) Cgd | 166.2 fF |
-| gm1, gm2 | 35.05 mS, 34.62 mS |
-| gm1 Ls / Cin | 55.0 ohm |
-| series R of Lg and Ls | 11.0 ohm |
-| M2's drain node (AC, with M1 under it) | 65.2 fF |
-| tank Q in narrow mode | 11.77 |
-| tank parallel resistance | 529 ohm |
-| output network | T, Cm1 46.1 fF, Cm2 141.3 fF |
-| Ctank | 138.9 fF |
+| M1's current | 4.35 mA |
+| gate capacitance Cgs + (1 + gm1/gm2) Cgd | 164.9 fF |
+| gm1, gm2 | 33.14 mS, 32.59 mS |
+| gm1 Ls / Cin | 54.8 ohm |
+| series R of Lg and Ls | 10.6 ohm |
+| M2's drain node (AC, with M1 under it) | 64.9 fF |
+| tank Q in narrow mode | 12.51 |
+| tank parallel resistance | 557 ohm |
+| output network | T, Cm1 44.8 fF, Cm2 141.3 fF |
+| Ctank | 138.3 fF |
 
 ## Over the 27 points
 
-The tool prints every point. The extremes, with the point that is worst for each quantity's sense (the sizing that closed the refinement run, 8cca16d):
+The tool prints every point. The extremes, with the point that is worst for each quantity's sense (`fortank size designs/lna10g.tcl` on 8ce9d1e):
 
 | quantity | least | greatest | worst |
 |---|---|---|---|
-| M1 drain current | 2.90 mA (ss, -40 C, 1.08 V) | 7.21 mA (ff, 125 C, 1.32 V) | greatest |
-| supply current | 3.05 mA (ss, -40 C, 1.08 V) | 7.54 mA (ff, 125 C, 1.32 V) | greatest |
-| gm1 | 24.0 mS (ss, 125 C, 1.08 V) | 46.9 mS (ff, -40 C, 1.32 V) | least |
-| gate capacitance | 156.2 fF (ss, 125 C, 1.08 V) | 176.7 fF (ff, -40 C, 1.08 V) | greatest |
-| M2's drain node | 62.8 fF (ss, -40 C, 1.08 V) | 68.5 fF (ff, 125 C, 1.32 V) | greatest |
-| M1's Vds | 0.327 V (ss, -40 C, 1.08 V) | 0.580 V (ff, 125 C, 1.32 V) | least |
-| M3 on-resistance | 1.05 ohm (ff, -40 C, 1.32 V) | 2.31 ohm (ss, 125 C, 1.08 V) | greatest |
-| real part by equation 4 | 51.1 ohm (ss, 125 C, 1.08 V) | 80.4 ohm (ff, -40 C, 1.32 V) | least |
-| tank centre by equation 16 | 9.895 GHz (ss, 125 C, 1.32 V) | 10.471 GHz (ff, -40 C, 1.08 V) | both |
+| M1 drain current | 2.71 mA (ss, -40 C, 1.08 V) | 6.82 mA (ff, 125 C, 1.32 V) | greatest |
+| supply current | 2.92 mA (ss, -40 C, 1.08 V) | 7.29 mA (ff, 125 C, 1.32 V) | greatest |
+| gm1 | 25.3 mS (ss, 125 C, 1.08 V) | 41.1 mS (ff, -40 C, 1.32 V) | least |
+| gate capacitance | 155.9 fF (ss, 125 C, 1.32 V) | 176.5 fF (ff, -40 C, 1.08 V) | greatest |
+| M2's drain node | 62.6 fF (ss, -40 C, 1.08 V) | 68.2 fF (ff, 125 C, 1.32 V) | greatest |
+| M1's Vds | 0.334 V (ss, -40 C, 1.08 V) | 0.589 V (ff, 125 C, 1.32 V) | least |
+| M3 on-resistance | 0.84 ohm (ff, -40 C, 1.32 V) | 1.84 ohm (ss, 125 C, 1.08 V) | greatest |
+| real part by equation 4 | 54.1 ohm (ss, -40 C, 1.08 V) | 76.1 ohm (ff, 27 C, 1.32 V) | least |
+| tank centre by equation 16 | 9.920 GHz (ss, 125 C, 1.32 V) | 10.494 GHz (ff, -40 C, 1.08 V) | both |
 
-The tank centre by equation 16 moves by -2.7 to +2.9 % about its tt value (10.173 GHz), and most of it is the MIM corner (the kit's cmim is 10 % larger at wcs and 10 % smaller at bcs). The devices alone move it by under 1 %. The equation reads the tt centre 1.7 % above the sp bench's narrow-mode peak, on which the refinement set Ctank (10.000 GHz). The real part by equation 4 follows gm1 and spans 51 to 80 ohm, and it reads 16 % above the block's own at tt (next section).
+With the beta multiplier gm1 spans 25.3 to 41.1 mS, where Rref gave 24.0 to 46.9 mS, and the least real part by equation 4 moves from ss, 125 C, 1.08 V to ss, -40 C, 1.08 V, where M1's current is now least. The tank centre by equation 16 moves by -2.7 to +2.9 % about its tt value (10.199 GHz), and most of it is the MIM corner (the kit's cmim is 10 % larger at wcs and 10 % smaller at bcs). The equation reads the tt centre 1.5 % above the sp bench's narrow-mode peak (10.050 GHz), on which the refinement set Ctank within its 0.5 %. The real part by equation 4 reads about 16 % above the block's own at tt (next section).
 
 ## Figures against a second simulation
 
-tests/operating.test compares each kind of figure in the table with a separate ngspice run of its own (tt, 27 C, 1.2 V, M1 at 4.8 mA). The figures below are the table it printed in `make tests` on the refined netlist and design file of commit 8cca16d. The estimates are compared with the netlist that the tool writes into the test's scratch folder, driven at RFIN with 50 ohm at RFOUT.
+tests/operating.test compares each kind of figure in the table with a separate ngspice run of its own (tt, 27 C, 1.2 V, M1 at the design's current, 4.35 mA, through the beta multiplier). The figures below are the table it printed in `make tests` on the design file and netlist of 8ce9d1e. The estimates are compared with the netlist that the tool writes into the test's scratch folder, driven at RFIN with 50 ohm at RFOUT.
 
 | figure | tool | second simulation | ratio |
 |---|---|---|---|
-| gate capacitance (AC at 1 GHz) | 166.1 fF | 160.9 fF | 1.032 |
-| gm1 | 35.07 mS | 35.07 mS | 1.000 |
-| M2's drain, source held (cdd + cgdol + cjd) | 55.62 fF | 57.06 fF | 0.975 |
-| M2's drain node at 10 GHz, capacitance | 63.24 fF | 63.24 fF | 1.000 |
-| M2's drain node at 10 GHz, conductance | 330.8 uS | 332.0 uS | 0.996 |
-| M3 on-resistance | 1.583 ohm | 1.574 ohm | 1.006 |
-| M3 off capacitance | 732.2 fF | 732.2 fF | 1.000 |
-| real part of Zin at 10 GHz | 66.0 ohm | 56.7 ohm | 1.164 |
-| tank centre | 10.17 GHz | 10.14 GHz | 1.003 |
-| supply current | 5.03 mA | 5.03 mA | 1.000 |
+| gate capacitance (AC at 1 GHz) | 164.8 fF | 159.8 fF | 1.031 |
+| gm1 | 33.17 mS | 33.17 mS | 1.000 |
+| M2's drain, source held (cdd + cgdol + cjd) | 55.59 fF | 56.95 fF | 0.976 |
+| M2's drain node at 10 GHz, capacitance | 63.27 fF | 63.28 fF | 1.000 |
+| M2's drain node at 10 GHz, conductance | 321.0 uS | 322.2 uS | 0.996 |
+| M3 on-resistance | 1.267 ohm | 1.259 ohm | 1.006 |
+| M3 off capacitance | 914.9 fF | 914.9 fF | 1.000 |
+| real part of Zin at 10 GHz | 65.5 ohm | 56.7 ohm | 1.155 |
+| tank centre | 10.20 GHz | 10.18 GHz | 1.002 |
+| supply current | 4.663 mA | 4.663 mA | 1.000 |
 
-Leaving out cgsol, the Miller factor or its sign misses the AC gate capacitance by 23 to 50 %, so the comparison has teeth. The real part misses its 10 % bound again and operating-5.1 is a listed miss. On the netlist before refinement (8576a32) the paper's real part gave 50.0 ohm against the block's 48.3 ohm; the refinement set Ls 40 % above the equation's value (0.261 against 0.187 nH), and the gap grew with it to 66.0 against 56.7 ohm. On the netlist before that (9136730's run) it had been 50 against 44.8 ohm, and the block had read 48.2 ohm before the tool took the output coil's capacitance into the tank, so the drain's load reaches the input through M1's Cgd, which the equation leaves out. How much of today's gap that is was not studied.
+Leaving out cgsol, the Miller factor or its sign misses the AC gate capacitance by 23 to 50 %, so the comparison has teeth. The real part misses its 10 % bound and operating-5.1 is a listed miss. On the netlist before refinement (8576a32) the paper's real part gave 50.0 ohm against the block's 48.3 ohm. The refinements set Ls about 40 % above the equation's value (0.261 against 0.187 nH on 8cca16d, 0.273 against 0.196 nH now), and the gap grew with it, to 66.0 against 56.7 ohm on 8cca16d and 65.5 against 56.7 ohm now. On the netlist before that (9136730's run) it had been 50 against 44.8 ohm, and the block had read 48.2 ohm before the tool took the output coil's capacitance into the tank, so the drain's load reaches the input through M1's Cgd, which the equation leaves out. How much of today's gap that is was not studied.
 
 ## Floorplan and coupling
 
-Fortank places the four spirals around a square device area, one on each side with its leads toward the devices: Lg to the west (RFIN's side), Lm to the east (RFOUT's side), Ltank to the north and Ls to the south under M1. Each octagon stands one lead length (40 um) off the device area, and both lead ends land on its edge. The device area is sized from the leaves' footprints at half fill (MIM units with 2 um around the plate, rppd bodies with their contacts, fingers at the gate pitch), 211 um square for LNA10G. Each spiral slides along its side in 20 um steps, every placement that keeps 30 um of clear space (coil to coil, coil to another spiral's leads and coil to the device area) is tried, and the one whose largest coupling coefficient is least is kept, the smaller block breaking a tie. The places go into build/lna10g/params.tcl as `floorplan` (centres, turns of the leaf counterclockwise, sides, the device area and the block's size), and the layout is to place the spirals there. The figures below were printed by the sizing that closed the refinement run (8cca16d).
+Fortank places the four spirals around a square device area, one on each side with its leads toward the devices: Lg to the west (RFIN's side), Lm to the east (RFOUT's side), Ltank to the north and Ls to the south under M1. Each octagon stands one lead length (40 um) off the device area, and both lead ends land on its edge. The device area is sized from the leaves' footprints at half fill (MIM units with 2 um around the plate, rppd bodies with their contacts, fingers at the gate pitch), 211 um square for LNA10G. Each spiral slides along its side in 20 um steps, every placement that keeps 30 um of clear space (coil to coil, coil to another spiral's leads and coil to the device area) is tried, and the one whose largest coupling coefficient is least is kept, the smaller block breaking a tie. The places go into build/lna10g/params.tcl as `floorplan` (centres, turns of the leaf counterclockwise, sides, the device area and the block's size), and the layout is to place the spirals there. The figures below were printed by `fortank size designs/lna10g.tcl` on 8ce9d1e.
 
 | spiral | centre x, y (um) | turn | side |
 |---|---|---|---|
-| Lg | 61.3, 294.0 | 90 | west |
-| Ls | 187.2, 54.8 | 180 | south |
-| Ltank | 347.2, 479.8 | 0 | north |
-| Lm | 475.0, 154.0 | 270 | east |
+| Lg | 59.7, 302.1 | 90 | west |
+| Ls | 187.9, 56.8 | 180 | south |
+| Ltank | 347.9, 491.9 | 0 | north |
+| Lm | 479.7, 162.1 | 270 | east |
 
-The block is 538 x 561 um (0.30 mm2), and the least clear space is 40.0 um, from Lg to the device area. On commit fa25253, whose gate and output coils were 2 wide turns of 169 and 243 um, it was 788 x 540 um.
+The block is 543 x 573 um (0.31 mm2), and the least clear space is 40.0 um, from Lg to the device area. On commit fa25253, whose gate and output coils were 2 wide turns of 169 and 243 um, it was 788 x 540 um.
 
 The mutual inductance of a pair is the sum of the segment code's mutual inductances (fortank/spiral.tcl) over every pair of placed segments, leads and bridges included, less the same sum with the second spiral's image in the die's backside. The backside is taken as ground 184 um under the silicon's top, as in the field-solve stack, and the image carries the opposite current. For coils 400 um apart the image adds about 40 % to the free-space coupling (Ltank and Lm at the floorplan of 9e735bb: -4.65 pH free and -6.47 pH with the image, from em/pair.tcl on fa25253). k is M over the root of both main inductors (l1 of inductor2):
 
 | pair | M (pH) | k |
 |---|---|---|
-| Lg, Ltank | -2.567 | -0.00278 |
-| Lg, Lm | -0.655 | -0.00069 |
-| Lg, Ls | -1.157 | -0.00276 |
-| Ltank, Lm | -2.177 | -0.00230 |
-| Ltank, Ls | -0.113 | -0.00027 |
-| Lm, Ls | -1.035 | -0.00240 |
+| Lg, Ltank | -2.279 | -0.00254 |
+| Lg, Lm | -0.573 | -0.00062 |
+| Lg, Ls | -1.113 | -0.00265 |
+| Ltank, Lm | -2.077 | -0.00219 |
+| Ltank, Ls | -0.120 | -0.00028 |
+| Lm, Ls | -1.053 | -0.00238 |
 
-Side by side with their current in the same sense, two coils couple negatively. The octagons sit at the corners of the device area rather than face to face, so the largest k is 0.0028 (0.0044 on fa25253), against about 0.02 for two coils facing each other 30 um apart. tests/floorplan.test holds the pair code to Neumann's formula for two parallel bars and for a bar and its image, and to a midpoint sum over two placed coils and over a coil and the other's image, with both orders.
+Side by side with their current in the same sense, two coils couple negatively. The octagons sit at the corners of the device area rather than face to face, so the largest k is 0.0027 (0.0044 on fa25253), against about 0.02 for two coils facing each other 30 um apart. tests/floorplan.test holds the pair code to Neumann's formula for two parallel bars and for a bar and its image, and to a midpoint sum over two placed coils and over a coil and the other's image, with both orders.
 
 ngspice couples no inductors of two instances from inside a subcircuit (a K line there naming xlg.l1 or l.xlg.l1 fails with "coupling to non-existent inductor"). The K lines therefore name the flattened inductors of the block's instance xdut (l.xdut.xlg.l1) in a file of their own, which signoff/lna10g.toml includes at every deck's top level, and every bench names its instance of the block xdut. The block's subcircuit keeps no K line, so LVS sees the same devices as before. tests/test_benches.py checks that the configuration includes the file, that every bench names the block xdut, and that ngspice takes the K lines, which move the input impedance at tt by 4.9 ohm (that test's deck, run on its own on fa25253). The extracted netlist will carry the same lines for as long as our extraction names the spirals as the schematic does.
 
@@ -327,11 +332,66 @@ S21, NF and the ratio are worst at ss, 125 C, 1.08 V and ff, 125 C, 1.08 V in ev
 - 2 pF of Ccoup improves S11 by 0.3 to 0.6 dB over 1 pF at every size, at 0.05 to 0.1 dB of S21 from 56 fingers on, and 0.2 dB more S21 at 48 fingers.
 - The bandwidth ratio is set by Rtank and M3 and barely moves. No variant meets the S21 limit of 8 dB on the extraction estimate.
 
-We keep 48 fingers. S21 at ss, 125 C, 1.08 V is the row with the least margin on both netlists, and more fingers give it away for S11 and NF margin that the block already has on the schematic. Ccoup is to be held at 2 pF, which is better than 1 pF and than the refined 1.267 pF on all three figures (one pass against two for the refined block). The design file keeps the refined values of the section above for now, because the bias study refines the block again with each reference, and the input size and Ccoup are applied there. Should the bias raise S21 at the gain-limited point by more than about 0.6 dB, 56 fingers with the wide gate coil are worth weighing again, and the study is to be run again with the reference kept.
+We keep 48 fingers. S21 at ss, 125 C, 1.08 V is the row with the least margin on both netlists, and more fingers give it away for S11 and NF margin that the block already has on the schematic. Ccoup is to be held at 2 pF, which is better than 1 pF and than the refined 1.267 pF on all three figures (one pass against two for the refined block). The bias study refined the block again with each reference at 48 fingers and 2 pF (section "Bias"), and the committed design is that refinement. Should the bias raise S21 at the gain-limited point by more than about 0.6 dB, 56 fingers with the wide gate coil are worth weighing again, and the study is to be run again with the reference kept.
+
+## Bias
+
+Rref lets M1's current follow the supply and the process, and S21 at ss, 125 C, 1.08 V, the gain-limited point, follows gm1. We compared it with a beta multiplier of sg13_lv devices and an rppd loop resistor, with its own start-up devices, which sources its current into Mb in Rref's place (studies/bias, whose note gives the circuit and a first comparison on a DC bench). XMN2 is eight times XMN1 with XRS in its source, the PMOS mirror is 1 um long to lower its drain conductance, and XMP3 gives four times XMP1's current to Mb. The design setting `reference beta` draws it, and the tool sets XRS by the same secant on M1's current at tt, 27 C, 1.2 V as Rref.
+
+A constant-gm reference held at its tt value would ask more gm1 at ss, 125 C, 1.08 V than M1 can give within the supply current, so its current at tt sits lower: 4.35 mA, which leaves 7.29 mA of supply current at ff, 125 C, 1.32 V, under our 7.5 mA margin. The resistor reference keeps the plan's 4.8 mA.
+
+`studies/bias/refine.sh 4` on commit b5dd588 refined the block with each reference from the equations, at 48 fingers with Ccoup held at 2 pF (section "Input Q"), in two passes. Both ran side by side with 4 jobs each on 8 cores: the resistor reference took 2268 sp and noise runs in 1308 s, the beta multiplier 2516 in 1689 s, and every loop held its target. studies/bias/refine_table.py gives the worst points (gm1 and Idd from the final sizing, the rest the worse of both supplies):
+
+| reference | netlist | least gm1 (mS) | worst S11 (dB) | least S21 (dB) | worst NF (dB) | least bw_ratio | greatest Idd (mA) |
+|---|---|---|---|---|---|---|---|
+| resistor | schematic | 24.04 at ss/125C/1.08V | -10.75 at ff/-40C/1.32V | 8.55 at ss/125C/1.08V | 3.32 at ss/125C/1.08V | 1.357 at ff/125C/1.08V | 7.54 at ff/125C/1.32V |
+| resistor | estimate | 24.04 at ss/125C/1.08V | -8.72 at ff/-40C/1.32V | 5.63 at ss/125C/1.08V | 4.10 at ss/125C/1.08V | 1.323 at ff/125C/1.08V | 7.54 at ff/125C/1.32V |
+| beta | schematic | 25.30 at ss/125C/1.08V | -11.05 at ff/-40C/1.32V | 9.09 at ss/125C/1.08V | 3.23 at ss/125C/1.08V | 1.412 at ff/125C/1.08V | 7.29 at ff/125C/1.32V |
+| beta | estimate | 25.30 at ss/125C/1.08V | -8.65 at ff/-40C/1.08V | 6.09 at ss/125C/1.08V | 3.99 at ss/125C/1.08V | 1.328 at ff/125C/1.08V | 7.29 at ff/125C/1.32V |
+
+At every point (S11, S21 and NF in dB on the written netlist and, marked est., on the extraction estimate):
+
+| point | resistor gm1 mS | resistor Idd mA | resistor S11 | resistor S21 | resistor NF | resistor est. S11 | resistor est. S21 | resistor est. NF | beta gm1 mS | beta Idd mA | beta S11 | beta S21 | beta NF | beta est. S11 | beta est. S21 | beta est. NF |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt/-40C/1.08V | 30.72 | 3.722 | -12.95 | 11.50 | 1.60 | -9.65 | 9.23 | 2.04 | 30.29 | 3.723 | -13.05 | 11.72 | 1.62 | -9.51 | 9.38 | 2.05 |
+| tt/-40C/1.2V | 36.25 | 4.827 | -12.17 | 12.53 | 1.46 | -9.74 | 10.27 | 1.83 | 33.28 | 4.270 | -12.67 | 12.42 | 1.52 | -9.62 | 10.07 | 1.91 |
+| tt/-40C/1.32V | 41.42 | 5.990 | -11.50 | 13.28 | 1.36 | -9.75 | 11.04 | 1.69 | 35.87 | 4.779 | -12.30 | 12.94 | 1.46 | -9.69 | 10.59 | 1.82 |
+| tt/27C/1.08V | 30.08 | 3.937 | -12.32 | 10.69 | 2.16 | -10.11 | 8.32 | 2.69 | 30.30 | 4.084 | -12.34 | 11.01 | 2.16 | -9.97 | 8.56 | 2.68 |
+| tt/27C/1.2V | 35.07 | 5.034 | -12.22 | 11.66 | 1.99 | -10.09 | 9.29 | 2.45 | 33.14 | 4.663 | -12.20 | 11.68 | 2.04 | -10.02 | 9.22 | 2.52 |
+| tt/27C/1.32V | 39.69 | 6.182 | -11.75 | 12.37 | 1.88 | -10.04 | 10.02 | 2.29 | 35.60 | 5.203 | -12.01 | 12.18 | 1.97 | -10.04 | 9.71 | 2.41 |
+| tt/125C/1.08V | 27.33 | 4.207 | -11.41 | 9.16 | 3.10 | -10.70 | 6.66 | 3.78 | 29.03 | 4.830 | -11.64 | 9.70 | 3.02 | -10.48 | 7.14 | 3.68 |
+| tt/125C/1.2V | 31.37 | 5.268 | -11.48 | 10.06 | 2.89 | -10.58 | 7.57 | 3.50 | 31.62 | 5.472 | -11.57 | 10.36 | 2.88 | -10.48 | 7.78 | 3.49 |
+| tt/125C/1.32V | 35.09 | 6.373 | -11.41 | 10.75 | 2.75 | -10.46 | 8.26 | 3.31 | 33.81 | 6.065 | -11.45 | 10.84 | 2.79 | -10.44 | 8.26 | 3.35 |
+| ss/-40C/1.08V | 27.24 | 3.053 | -12.70 | 11.15 | 1.71 | -10.16 | 8.28 | 2.21 | 26.17 | 2.920 | -12.51 | 11.25 | 1.75 | -10.00 | 8.25 | 2.26 |
+| ss/-40C/1.2V | 32.46 | 4.047 | -12.73 | 12.30 | 1.53 | -10.38 | 9.44 | 1.95 | 28.90 | 3.388 | -12.50 | 12.04 | 1.63 | -10.20 | 9.03 | 2.08 |
+| ss/-40C/1.32V | 37.26 | 5.097 | -12.51 | 13.12 | 1.42 | -10.51 | 10.28 | 1.79 | 31.27 | 3.825 | -12.41 | 12.62 | 1.55 | -10.34 | 9.60 | 1.97 |
+| ss/27C/1.08V | 26.50 | 3.218 | -11.84 | 10.21 | 2.31 | -10.71 | 7.32 | 2.92 | 26.22 | 3.236 | -11.82 | 10.46 | 2.32 | -10.57 | 7.44 | 2.93 |
+| ss/27C/1.2V | 31.15 | 4.203 | -11.93 | 11.30 | 2.11 | -10.80 | 8.41 | 2.63 | 28.81 | 3.738 | -11.81 | 11.21 | 2.18 | -10.70 | 8.18 | 2.73 |
+| ss/27C/1.32V | 35.39 | 5.238 | -11.83 | 12.08 | 1.97 | -10.84 | 9.21 | 2.44 | 31.03 | 4.206 | -11.74 | 11.76 | 2.09 | -10.78 | 8.73 | 2.60 |
+| ss/125C/1.08V | 24.04 | 3.450 | -10.90 | 8.55 | 3.32 | -11.40 | 5.63 | 4.10 | 25.30 | 3.896 | -11.15 | 9.09 | 3.23 | -11.19 | 6.09 | 3.99 |
+| ss/125C/1.2V | 27.78 | 4.403 | -11.11 | 9.57 | 3.06 | -11.35 | 6.65 | 3.76 | 27.63 | 4.459 | -11.18 | 9.81 | 3.06 | -11.25 | 6.78 | 3.76 |
+| ss/125C/1.32V | 31.16 | 5.400 | -11.17 | 10.32 | 2.90 | -11.29 | 7.41 | 3.53 | 29.57 | 4.980 | -11.15 | 10.34 | 2.95 | -11.27 | 7.30 | 3.60 |
+| ff/-40C/1.08V | 35.56 | 4.615 | -11.44 | 11.65 | 1.51 | -8.79 | 9.91 | 1.88 | 35.23 | 4.648 | -11.32 | 11.84 | 1.52 | -8.65 | 10.07 | 1.90 |
+| ff/-40C/1.2V | 41.40 | 5.859 | -11.08 | 12.53 | 1.39 | -8.77 | 10.81 | 1.72 | 38.38 | 5.255 | -11.19 | 12.44 | 1.45 | -8.68 | 10.67 | 1.79 |
+| ff/-40C/1.32V | 46.89 | 7.160 | -10.75 | 13.19 | 1.31 | -8.72 | 11.48 | 1.61 | 41.12 | 5.820 | -11.05 | 12.90 | 1.39 | -8.69 | 11.12 | 1.71 |
+| ff/27C/1.08V | 34.64 | 4.852 | -11.96 | 10.88 | 2.05 | -9.18 | 9.01 | 2.50 | 35.03 | 5.064 | -11.84 | 11.16 | 2.05 | -9.04 | 9.25 | 2.50 |
+| ff/27C/1.2V | 39.91 | 6.082 | -11.46 | 11.72 | 1.91 | -9.10 | 9.85 | 2.31 | 38.04 | 5.706 | -11.59 | 11.74 | 1.96 | -9.03 | 9.82 | 2.37 |
+| ff/27C/1.32V | 44.82 | 7.363 | -11.05 | 12.34 | 1.82 | -9.00 | 10.48 | 2.19 | 40.65 | 6.303 | -11.37 | 12.18 | 1.89 | -9.00 | 10.26 | 2.28 |
+| ff/125C/1.08V | 31.15 | 5.123 | -11.70 | 9.38 | 2.96 | -9.72 | 7.33 | 3.55 | 33.12 | 5.918 | -11.83 | 9.84 | 2.90 | -9.49 | 7.76 | 3.48 |
+| ff/125C/1.2V | 35.42 | 6.308 | -11.61 | 10.17 | 2.78 | -9.57 | 8.12 | 3.32 | 35.92 | 6.630 | -11.68 | 10.44 | 2.78 | -9.44 | 8.33 | 3.31 |
+| ff/125C/1.32V | 39.39 | 7.538 | -11.43 | 10.78 | 2.66 | -9.43 | 8.73 | 3.16 | 38.29 | 7.287 | -11.48 | 10.89 | 2.69 | -9.38 | 8.77 | 3.20 |
+
+We keep the beta multiplier. It holds more margin on every row at its worst point on the written netlist: 0.30 dB more of S11, 0.54 dB more of S21 at ss, 125 C, 1.08 V, 0.09 dB less NF, 0.055 more of the bandwidth ratio and 0.25 mA less supply current. gm1 at the gain-limited point rises from 24.0 to 25.3 mS while gm1 at ff, -40 C, 1.32 V falls from 46.9 to 41.1 mS. Its cost is at tt and at the cold points, where M1 now draws less (4.35 against 4.8 mA at tt, 27 C, 1.2 V), and sets no worst point of a row. On the written netlist the block now meets our margins of the next closure at its worst points (S11 -11.05 dB, S21 9.09 dB, NF 3.23 dB, Idd 7.29 mA, bw_ratio 1.412). On the extraction estimate S11 (-8.65 dB) and S21 (6.09 dB) are far from them, and NF (3.99 dB) barely meets 4.0 dB.
+
+The design file now holds the beta variant's refined values (the study's command is named in its heading), and `fortank size designs/lna10g.tcl` writes the same netlist as the study did.
+
+### Start-up
+
+A beta multiplier has a second operating point with no current. studies/bias/run.sh opens its loop at the NMOS gate line, sweeps that line from VSS to VDD in 401 points at every corner point, and counts the sign changes of the returned voltage less the forced one. It finds one operating point at all 27 points, and also with the start-up devices removed: at the gate line's zero XMN2 carries eight times XMN1's subthreshold current, so the loop leaves the dead state by itself in the models. Only with 10 Mohm from the returned node to VSS, a stand-in for leakage of our choosing, does the removed case show three crossings, at the 15 points at -40 and 27 C other than ff, 27 C. A short supply ramp ends within 9 uA of the operating point with or without the start-up devices. The crossing count therefore cannot catch a netlist with the start-up devices left out, and neither the count nor the ramp current is a row yet.
 
 ## Open points
 
-- The supply current peaks at 7.54 mA at ff, 125 C and 1.32 V, 0.46 mA inside its row (the refinement run, 8cca16d).
+- The supply current peaks at 7.29 mA at ff, 125 C and 1.32 V, 0.71 mA inside its row (8ce9d1e).
 - The equations do not see the spirals' terminal capacitance at the gate and the source, the bias feed or the MIM units' bottom plates.
 - The device area is an estimate from footprints. The layout will show whether 211 um holds the devices and their routes.
 - On the extraction estimate S21 is 5.67 dB at ss, 125 C, 1.08 V, under the 8 dB limit, and S11 misses -10 dB at 18 points with the narrow peak 6 % low. The re-centring after extraction takes back the frequency, but not the gain that M1's gate resistance and fringe and M2's drain excess cost, which the bias must supply.
