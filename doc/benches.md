@@ -93,7 +93,16 @@ On the refined netlist (commit 8cca16d), tests/test_poles.py in `make tests` on 
 | the block | no pole right of the axis at any of the 27 points; least damping 0.1143 at 9.054 GHz (ff, -40 C, 1.32 V), 0.1297 at 8.663 GHz at tt, 27 C, 1.2 V; nearest the kick 10.44 GHz at -8.65 per ns | decays, 10.66 GHz at -6.06 per ns |
 | the block with -200 ohm across the tank | 12 poles right of the axis, 10.06 GHz at +2.66 per ns | grows, 10.10 GHz at +2.55 per ns |
 
-With -250 and -240 ohm across the tank the block now has its pair right of the axis (damping -0.0029 and -0.0095), so those cases pass and have left the list of misses. The kick's two cases stay listed (tests/misses).
+With -250 and -240 ohm across the tank the block now has its pair right of the axis (damping -0.0029 and -0.0095), so those cases pass and have left the list of misses.
+
+With the beta multiplier (design and netlist of 8ce9d1e, tests/test_poles.py in `make tests` on that tree and `signoff run signoff/lna10g.toml` on it):
+
+| circuit | fit | transient |
+|---|---|---|
+| the block | no pole right of the axis at any of the 27 points; least damping 0.1264 at 10.45 GHz at tt, 27 C, 1.2 V, at -8.37 per ns | decays, 10.62 GHz at -6.38 per ns |
+| the block with -200 ohm across the tank | 12 poles right of the axis, 10.10 GHz at +3.10 per ns | grows, 10.13 GHz at +3.00 per ns |
+
+The least damped pole is now the tank's own, and the kick rings 1.6 % from it and decays at 0.76 of its rate, so both kick cases pass and have left the list of misses. The rate lies just inside the test's 25 %, and why the ringing decays slower than the fitted pole was not studied.
 
 In narrow mode M3 conducts, so the tank's pair is seen from its gate too. A separate fit of that stand-in's switch responses with the functions of benches/poles.py puts the pair's term at up to 1.6 % of the switch probe's response with the ideal supply and 6.4 % with the supplied one, far above the 1e-6 at which a pole is taken as cancelled. At tt the nine points have no right-half-plane pole, and the least damping is 0.1156 at 8.601 GHz (-40 C, 1.32 V), 0.1229 at 8.582 GHz at 27 C, 1.2 V and at most 0.1328 (125 C, 1.08 V). A 1 A current into `xdut.gate2` and into `xdut.gate3` gives the same voltage as the same current into a port of a copy of the block wired to that node, within 2e-15 and 1.1e-11 relative from 0.1 to 100 GHz.
 
@@ -176,25 +185,25 @@ The missed rows stayed in signoff/pending with these figures until the refinemen
 
 ## Figures on the refined netlist
 
-`signoff run signoff/lna10g.toml` on commit 2d2fb02, whose netlist is the one that `fortank refine` wrote (8cca16d), with `fortank report` of that run. The run ended SIGNOFF OPEN: every row of the specification is met on the schematic and stays open until the layout exists, and the three planted faults were caught.
+`signoff run signoff/lna10g.toml` on the design and netlist of 8ce9d1e (the beta multiplier, Ccoup 2 pF, refined by the bias study), with `fortank report` of that run. The run ended SIGNOFF OPEN: every row of the specification is met on the schematic and stays open until the layout exists, and the four planted faults were caught.
 
 | row | worst | at | limit | state on the schematic |
 |---|---|---|---|---|
-| s21 | 8.70 dB | ss, 125 C, 1.08 V | 8 dB or more | met |
-| s11 | -10.56 dB | ff, -40 C, 1.32 V | -10 dB or less | met |
-| nf | 3.34 dB | ss, 125 C, 1.08 V | 4.5 dB or less | met |
-| idd | 7.54 mA | ff, 125 C, 1.32 V | 8 mA or less | met |
-| bw_ratio | 1.378 | ff, 125 C, 1.08 V | 1.25 or more | met |
-| k_narrow, k_wide | 3.04, 9.34 | ff, -40 C, 1.32 V | 1 or more | met |
+| s21 | 9.09 dB | ss, 125 C, 1.08 V | 8 dB or more | met |
+| s11 | -11.05 dB | ff, -40 C, 1.32 V | -10 dB or less | met |
+| nf | 3.23 dB | ss, 125 C, 1.08 V | 4.5 dB or less | met |
+| idd | 7.29 mA | ff, 125 C, 1.32 V | 8 mA or less | met |
+| bw_ratio | 1.412 | ff, 125 C, 1.08 V | 1.25 or more | met |
+| k_narrow, k_wide | 3.23, 9.56 | ff, -40 C, 1.32 V | 1 or more | met |
 | b1_narrow, b1_wide | 5.2e-6 | ff, -40 C, 1.32 V | 0 or more | met |
-| s21_mismatch | 11.78 dB | tt, sample 7 | 8 dB or more | met |
-| s11_mismatch | -11.54 dB | tt, sample 16 | -10 dB or less | met |
-| s22 (stretch) | -10.19 dB | ff, -40 C, 1.08 V | -10 dB or less | met |
-| s12 (stretch) | -30.60 dB | ff, 125 C, 1.08 V | -25 dB or less | met |
-| ip1db (stretch) | -14.99 dBm | ff | -15 dBm or more | met |
+| s21_mismatch | 11.43 dB | tt, sample 26 | 8 dB or more | met |
+| s11_mismatch | -11.72 dB | tt, sample 16 | -10 dB or less | met |
+| s22 (stretch) | -10.02 dB | ff, -40 C, 1.32 V | -10 dB or less | met, by 0.02 dB |
+| s12 (stretch) | -30.58 dB | ff, 125 C, 1.08 V | -25 dB or less | met |
+| ip1db (stretch) | -14.45 dBm | ff | -15 dBm or more | met |
 | poles (own) | 0 | every point | 0 | met |
 
-The supply costs at most 0.30 dB of S21 (ff, -40 C, 1.32 V) and 0.18 dB at the worst point. The margins that the next issue aims at (S11 -11 dB, S21 9 dB on both netlists) are not met: S11 lacks 0.44 dB at ff, -40 C, 1.32 V and S21 0.30 dB at ss, 125 C, 1.08 V, and the extraction estimate's figures (note "Sizing of LNA10G", section "Refinement") are further off.
+The supply costs at most 0.31 dB of S21 (ff, -40 C, 1.32 V) and 0.19 dB at the worst point. On the first refined netlist (8cca16d, resistor reference, run on 2d2fb02) the same rows read S21 8.70 dB, S11 -10.56 dB, NF 3.34 dB, Idd 7.54 mA and bw_ratio 1.378. The written netlist now meets the next closure's margins at its worst points (S11 -11 dB, S21 9 dB, NF 4.0 dB, Idd 7.5 mA, bw_ratio 1.3), but the extraction estimate does not (note "Sizing of LNA10G", section "Bias").
 
 ## Run time
 
