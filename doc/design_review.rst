@@ -256,12 +256,12 @@ commit 2d2fb02 and tests/refine.test, unless another run is named.
 ==  ==========================================  ===============  ==========================================
 #   finding                                     state            what covers it
 ==  ==========================================  ===============  ==========================================
-16  a start-up ramp cannot catch a missing      open             beta multiplier with start-up devices in
-    start-up device                                              studies/bias; the opened-loop crossing
-                                                                 count finds one operating point at all 27
-                                                                 points with the start-up devices removed
-                                                                 as well, so it cannot catch
-                                                                 startup_removed as planned (below)
+16  a start-up ramp cannot catch a missing      covered, not     the start-up bench's crossing count (at
+    start-up device                             as planned       most one) and the supply current after a
+                                                                 start from the dead state (at least 2 mA),
+                                                                 own rows at every point; startup_removed
+                                                                 is caught by the current, not by the
+                                                                 count (below)
 17  S11 centred at one point                    fixed            the match minimises the worse S11 edge
                                                                  over every ss and ff point
                                                                  (refine-2.1, refine-2.2); -10.56 dB at
@@ -293,5 +293,10 @@ start-up devices. With 10 Mohm from the returned node to VSS, which stands
 for leakage on the gate line and is a value of our choosing, the removed case
 shows three crossings at the 15 points at -40 C and 27 C other than ff,
 27 C, and one at the rest. The supply ramp ends within 9 uA of the operating
-point with or without the start-up devices.
+point with or without the start-up devices. The block's start-up bench
+therefore also starts the reference from its dead state, with the PMOS gate
+line held at the supply through the ramp and released at 1 us. At tt, 27 C,
+1.2 V the block draws 4.66 mA 1 us later and a copy without the start-up
+devices 0.08 uA (tests/test_startup.py on 8ce9d1e's netlist), and the fault
+startup_removed is caught by that test.
 

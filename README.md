@@ -39,6 +39,7 @@ signoff/lna10g.limits.toml and signoff/pending are copies of the locked specific
 | noise | benches/noise.sp | NF at 10 GHz with a noiseless source and load, referred to 290 K |
 | p1db | benches/p1db.sp | input 1 dB compression from six 5 ns transients at 10 GHz |
 | poles | benches/poles.sp, benches/poles.py | right-half-plane poles seen at M2's gate, M3's gate and the inner VDD node, both modes, both supplies (our own row, gated by a goal) |
+| startup | benches/startup.sp, benches/startup.py | operating points of the beta reference's opened loop and the supply current 1 us after a start from the dead state (our own rows, gated by goals) |
 
 The note "Benches of LNA10G" (under doc/) gives their methods, their checks and the block's figures. `studies/supply/run.sh` runs the sp and pole benches with 0.2, 0.5 and 1 nH in the supply at every corner point, `studies/noise_load/run.sh` shows what a noisy load would add to the NF, and `studies/floorplan/run.sh` runs the sp bench on the first netlist and on the netlists with the coils' drawn DC resistance and the spirals' coupling. They run outside CI.
 

@@ -1,6 +1,6 @@
 # Benches of LNA10G
 
-LNA10G is judged by four ngspice benches under benches/, which `signoff run signoff/lna10g.toml` runs at every corner point of the specification (tt, ss and ff, each at -40, 27 and 125 C and at 1.08, 1.2 and 1.32 V) and over 30 mismatch samples at tt. Each deck instantiates the block as `xdut rfin rfout wide vdd_in 0 lna10g`, takes its supply from `{vdd}` and prints its figures as `name = value`. signoff supplies the models, the temperature, the supply and the netlist. Every figure below comes from `signoff run signoff/lna10g.toml` on commit bc33a6d, on the schematic (netlist/lna10g.spice as written by the sizing core), unless another run is named.
+LNA10G is judged by five ngspice benches under benches/, which `signoff run signoff/lna10g.toml` runs at every corner point of the specification (tt, ss and ff, each at -40, 27 and 125 C and at 1.08, 1.2 and 1.32 V) and over 30 mismatch samples at tt. Each deck instantiates the block as `xdut rfin rfout wide vdd_in 0 lna10g`, takes its supply from `{vdd}` and prints its figures as `name = value`. signoff supplies the models, the temperature, the supply and the netlist. Every figure below comes from `signoff run signoff/lna10g.toml` on commit bc33a6d, on the schematic (netlist/lna10g.spice as written by the sizing core), unless another run is named.
 
 | bench | deck | figures | rows |
 |---|---|---|---|
@@ -8,6 +8,7 @@ LNA10G is judged by four ngspice benches under benches/, which `signoff run sign
 | noise | benches/noise.sp | nf_db, nf_ideal_db | nf |
 | p1db | benches/p1db.sp | ip1db_dbm, with the small-signal gain and the gain at each level | ip1db |
 | poles | benches/poles.sp with benches/poles.py | rhp_poles, the count of each case, the least damping | poles (our own) |
+| startup | benches/startup.sp with benches/startup.py | crossings, drive_at_vss_ua, idd_release_ma | startup_crossings, startup_idd (our own) |
 
 ## Supply and mode
 
@@ -107,6 +108,17 @@ The least damped pole is now the tank's own, and the kick rings 1.6 % from it an
 In narrow mode M3 conducts, so the tank's pair is seen from its gate too. A separate fit of that stand-in's switch responses with the functions of benches/poles.py puts the pair's term at up to 1.6 % of the switch probe's response with the ideal supply and 6.4 % with the supplied one, far above the 1e-6 at which a pole is taken as cancelled. At tt the nine points have no right-half-plane pole, and the least damping is 0.1156 at 8.601 GHz (-40 C, 1.32 V), 0.1229 at 8.582 GHz at 27 C, 1.2 V and at most 0.1328 (125 C, 1.08 V). A 1 A current into `xdut.gate2` and into `xdut.gate3` gives the same voltage as the same current into a port of a copy of the block wired to that node, within 2e-15 and 1.1e-11 relative from 0.1 to 100 GHz.
 
 A copy of the block without the supply bypass and the cascode gate's RC, run once with the pole bench of commit 40d871b and 1 nH in the supply on a copy that was not kept, has no right-half-plane pole with 50 ohm ports (least damping 0.045 at 4.69 GHz), and its kick decays. The K of -0.92 that the design review found on a stand-in without bypass says that some terminations could make it oscillate, not that 50 ohm ports do.
+
+## Start-up
+
+The beta reference has a second operating point with no current in it, and a plain supply ramp cannot show whether the start-up devices take it out of that state, because the ramp starts with the PMOS gate line at VSS and the mirror on (design review, finding 16). The start-up bench does two things at every corner point.
+
+- It opens the reference's loop at its NMOS gate line. In the DC analyses a switch ties that line to a swept source, from VSS to VDD in 400 steps, and the source's current is what the loop would put into the line. Each sign change is an operating point, and samples within 1 pA of zero carry no sign. `crossings` is their count, and `drive_at_vss_ua` the current at VSS, which is what pulls the loop out of the dead state.
+- It ramps the supply from 0 to VDD in 1 us through 1 nH and 0.2 ohm, with a second switch holding the PMOS gate line at the supply, which is the dead state, and releases it at 1 us. `idd_release_ma` is the supply current at 2 us.
+
+Both switches are bench elements with 1 ohm on and 1 Tohm off. The rows are our own stretch rows, gated by goals: at most one crossing and at least 2 mA, which lies below the least supply current of the live block (2.92 mA at ss, -40 C, 1.08 V).
+
+At tt, 27 C, 1.2 V on the netlist of 8ce9d1e (tests/test_startup.py in `make tests`), the block has one crossing, 608 uA of drive at VSS and 4.659 mA at 2 us, within 1 % of the supply current of a plain operating point, and the crossing lies within one step of the operating point's gate line voltage. A copy without the start-up devices has one crossing as well, because at VSS XMN2 still carries eight times XMN1's subthreshold current (0.67 nA of drive), but it draws 0.08 uA at 2 us. The crossing count therefore cannot catch the fault startup_removed, which test_crossings_catch_removed_startup lists as a miss, and the start-up test on the block's netlist catches it through the current after release.
 
 ## Checks of the benches
 

@@ -387,7 +387,7 @@ The design file now holds the beta variant's refined values (the study's command
 
 ### Start-up
 
-A beta multiplier has a second operating point with no current. studies/bias/run.sh opens its loop at the NMOS gate line, sweeps that line from VSS to VDD in 401 points at every corner point, and counts the sign changes of the returned voltage less the forced one. It finds one operating point at all 27 points, and also with the start-up devices removed: at the gate line's zero XMN2 carries eight times XMN1's subthreshold current, so the loop leaves the dead state by itself in the models. Only with 10 Mohm from the returned node to VSS, a stand-in for leakage of our choosing, does the removed case show three crossings, at the 15 points at -40 and 27 C other than ff, 27 C. A short supply ramp ends within 9 uA of the operating point with or without the start-up devices. The crossing count therefore cannot catch a netlist with the start-up devices left out, and neither the count nor the ramp current is a row yet.
+A beta multiplier has a second operating point with no current. studies/bias/run.sh opens its loop at the NMOS gate line, sweeps that line from VSS to VDD in 401 points at every corner point, and counts the sign changes of the returned voltage less the forced one. It finds one operating point at all 27 points, and also with the start-up devices removed: at the gate line's zero XMN2 carries eight times XMN1's subthreshold current, so the loop leaves the dead state by itself in the models. Only with 10 Mohm from the returned node to VSS, a stand-in for leakage of our choosing, does the removed case show three crossings, at the 15 points at -40 and 27 C other than ff, 27 C. A short supply ramp ends within 9 uA of the operating point with or without the start-up devices. The crossing count therefore cannot catch a netlist with the start-up devices left out. The block's start-up bench (note "Benches of LNA10G", section Start-up) keeps the count as a row and adds a start from the dead state, with the PMOS gate line held at the supply through the ramp, after which the block without its start-up devices stays dead. The fault startup_removed is caught there.
 
 ## Open points
 
