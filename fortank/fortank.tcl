@@ -90,12 +90,12 @@ proc fortank::size {args} {
 # values it keeps into the design file and sizes the block again from it.
 proc fortank::refine {args} {
     variable root
-    set usage "usage: fortank refine DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\] \[--fixed ccoup\] \[--passes N\]"
+    set usage "usage: fortank refine DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\] \[--fixed ccoup\] \[--passes N\] \[--on schematic|estimate\]"
     if {[llength $args] < 1 || [llength $args] % 2 != 1} {
         error $usage
     }
     set path [lindex $args 0]
-    set options [dict create --jobs 2 --out "" --build "" --fixed "" --passes $refine::passes]
+    set options [dict create --jobs 2 --out "" --build "" --fixed "" --passes $refine::passes --on schematic]
     foreach {key value} [lrange $args 1 end] {
         if {![dict exists $options $key]} {
             error $usage
@@ -114,6 +114,10 @@ proc fortank::refine {args} {
     if {$fixed ni {"" ccoup}} {
         error "fortank: --fixed takes ccoup, got '$fixed'"
     }
+    set on [dict get $options --on]
+    if {$on ni {schematic estimate}} {
+        error "fortank: --on takes schematic or estimate, got '$on'"
+    }
     set name [file rootname [file tail $path]]
     set build [dict get $options --build]
     if {$build eq ""} {
@@ -131,7 +135,7 @@ proc fortank::refine {args} {
         dict set points [dict get $point name] $point
     }
     set state [dict create design $design sizes $sizes models [design::models $design] points $points \
-        folder $folder jobs $jobs coils {} trial 0 fixed $fixed]
+        folder $folder jobs $jobs coils {} trial 0 fixed $fixed on $on]
     set refine::count 0
     set values [refine::values $state]
     set record {}
@@ -420,7 +424,7 @@ proc fortank::main {argv} {
         }
         help - "" {
             puts "usage: fortank size DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\]"
-            puts "usage: fortank refine DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\] \[--fixed ccoup\] \[--passes N\]"
+            puts "usage: fortank refine DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\] \[--fixed ccoup\] \[--passes N\] \[--on schematic|estimate\]"
             puts $::report::usage
         }
         default {

@@ -228,6 +228,12 @@ proc refine::pairs {state kinds processes} {
     return $pairs
 }
 
+# The netlist that the centre and the match loops run on: the written one,
+# or the extraction estimate where the state asks for it (--on estimate).
+proc refine::searched {state} {
+    expr {[dict exists $state on] ? [dict get $state on] : "schematic"}
+}
+
 # CENTRE
 # Ctank by secant steps on the narrow-mode S21 peak at the sizing point of
 # the written netlist, taking the node's other capacitance from the sizing.
@@ -238,7 +244,7 @@ proc refine::centre {stateName values} {
     set target [expr {[dict get $state design centre] * 1e-9}]
     set sizes [dict get $state sizes]
     set rest [expr {[dict get $sizes tank c_total] - [dict get $sizes tank ctank]}]
-    set pair [list schematic [dict get $sizes nominal]]
+    set pair [list [searched $state] [dict get $sizes nominal]]
     for {set step 1} {$step <= $centre_steps} {incr step} {
         set measured [lindex [measure state [list $values] [list $pair]] 0]
         set peak [dict get $measured $pair fpeak_narrow_ghz]
@@ -270,7 +276,7 @@ proc refine::match {stateName values} {
     variable match_most
     variable match_last
     variable rounds
-    set all [pairs $state {schematic} {ss ff}]
+    set all [pairs $state [list [searched $state]] {ss ff}]
     set measured [lindex [measure state [list $values] $all] 0]
     set active [active $state $measured s11_db max]
     set steps 0

@@ -113,6 +113,25 @@ test refine-2.2 {the match holds the written netlist's ss and ff points only} -s
     lsort [refine::pairs $state {schematic} {ss ff}]
 } -cleanup restore -result {{schematic ff/-40C/1.32V} {schematic ff/125C/1.08V} {schematic ss/-40C/1.32V} {schematic ss/125C/1.08V}}
 
+# The centre and the match run on the estimate's points where the state asks.
+test refine-2.4 {with --on estimate the centre and the match run on the estimate} -setup {
+    set ::seen {}
+    fake {apply {{values pair} {
+        lappend ::seen [lindex $pair 0]
+        dict create s11_db -10.0 fpeak_narrow_ghz 10.0
+    }}}
+} -body {
+    set state [dict replace [state] on estimate]
+    set values [dict create ctank 150e-15 lgate 1.5e-9 lsource 2e-10 ccoup 1e-12]
+    refine::centre state $values
+    refine::match state $values
+    list [lsort -unique $::seen] [refine::searched [state]]
+} -cleanup restore -result {estimate schematic}
+
+test refine-2.5 {a netlist to search on that is neither is refused} -body {
+    fortank::refine [file join $root designs lna10g.tcl] --on nokit
+} -returnCodes error -result {fortank: --on takes schematic or estimate, got 'nokit'}
+
 # BANDWIDTH RATIO
 # A ratio with a maximum of 1.5 at 40 ohm, falling on both sides, lower at
 # ff than at ss: ratio = 1 + peak x exp(1 - x) with x = R / 40 ohm.
