@@ -197,7 +197,7 @@ The missed rows stayed in signoff/pending with these figures until the refinemen
 
 ## Figures on the refined netlist
 
-`signoff run signoff/lna10g.toml` on the design and netlist of 8ce9d1e (the beta multiplier, Ccoup 2 pF, refined by the bias study), with `fortank report` of that run. The run ended SIGNOFF OPEN: every row of the specification is met on the schematic and stays open until the layout exists, and the four planted faults were caught.
+`signoff run signoff/lna10g.toml` on the design and netlist of 8ce9d1e (the beta multiplier, Ccoup 2 pF, refined by the bias study), with `fortank report` of that run; the start-up rows and the fault startup_removed are from the same run on the tree of the start-up bench's commit, whose netlist is the same. The run ended SIGNOFF OPEN: every row of the specification is met on the schematic and stays open until the layout exists, and the five planted faults were caught.
 
 | row | worst | at | limit | state on the schematic |
 |---|---|---|---|---|
@@ -214,6 +214,8 @@ The missed rows stayed in signoff/pending with these figures until the refinemen
 | s12 (stretch) | -30.58 dB | ff, 125 C, 1.08 V | -25 dB or less | met |
 | ip1db (stretch) | -14.45 dBm | ff | -15 dBm or more | met |
 | poles (own) | 0 | every point | 0 | met |
+| startup_crossings (own) | 1 | every point | 1 or fewer | met |
+| startup_idd (own) | 2.92 mA | ss, -40 C, 1.08 V | 2 mA or more | met (the drive at VSS is 335 uA at least, at ss, 125 C, 1.08 V) |
 
 The supply costs at most 0.31 dB of S21 (ff, -40 C, 1.32 V) and 0.19 dB at the worst point. On the first refined netlist (8cca16d, resistor reference, run on 2d2fb02) the same rows read S21 8.70 dB, S11 -10.56 dB, NF 3.34 dB, Idd 7.54 mA and bw_ratio 1.378. The written netlist now meets the next closure's margins at its worst points (S11 -11 dB, S21 9 dB, NF 4.0 dB, Idd 7.5 mA, bw_ratio 1.3), but the extraction estimate does not (note "Sizing of LNA10G", section "Bias").
 
