@@ -197,7 +197,7 @@ The missed rows stayed in signoff/pending with these figures until the refinemen
 
 ## Figures on the refined netlist
 
-`signoff run signoff/lna10g.toml` on the design and netlist of 8ce9d1e (the beta multiplier, Ccoup 2 pF, refined by the bias study), with `fortank report` of that run; the start-up rows and the fault startup_removed are from the same run on the tree of the start-up bench's commit, whose netlist is the same. The run ended SIGNOFF OPEN: every row of the specification is met on the schematic and stays open until the layout exists, and the five planted faults were caught.
+`signoff run signoff/lna10g.toml` on the design and netlist of 8ce9d1e (the beta multiplier, Ccoup 2 pF, refined by the bias study), with `fortank report` of that run; the start-up rows and the fault startup_removed are from the same run on the tree of 39d50ca, whose netlist is the same. The run ended SIGNOFF OPEN: every row of the specification is met on the schematic and stays open until the layout exists, and the five planted faults were caught.
 
 | row | worst | at | limit | state on the schematic |
 |---|---|---|---|---|
