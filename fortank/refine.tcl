@@ -330,7 +330,8 @@ proc refine::match {stateName values} {
 # neighbours of the best, and the least Rtank on the rising side that holds
 # the target is found by bisection. The least ratio is taken over the active
 # pairs, which grow as in the match. The M3 size kept is the one that holds
-# the target with the highest least S21.
+# the target with the highest least S21 on the netlist that the centre and
+# the match run on.
 proc refine::ratio {stateName values} {
     upvar 1 $stateName state
     variable switch_scales
@@ -344,7 +345,8 @@ proc refine::ratio {stateName values} {
         dict set trial switch_fingers [expr {max(1, int(round($designed * $scale)))}]
         lassign [rtank state $trial $target] trial used held measured
         incr steps $used
-        set gain [worst_value [dict filter $measured script {pair figures} {expr {[lindex $pair 0] eq "schematic"}}] \
+        set kind [searched $state]
+        set gain [worst_value [dict filter $measured script {pair figures} {expr {[lindex $pair 0] eq $kind}}] \
             s21_db min]
         set least [worst_value $measured bw_ratio min]
         log [format "ratio: M3 of %d fingers, Rtank %.2f ohm, least ratio %.3f, least S21 %.2f dB%s" \

@@ -183,6 +183,25 @@ test refine-3.4 {the M3 size kept is the one that holds the target with the most
     list $held [dict get $values switch_fingers]
 } -cleanup restore -result {1 750}
 
+# S21 that rises with M3 on the written netlist and falls on the estimate,
+# with every size holding the ratio.
+proc opposed {values pair} {
+    set fingers [dict get $values switch_fingers]
+    set x [expr {[dict get $values rtank] / 40.0}]
+    set gain [expr {[lindex $pair 0] eq "schematic" ? 8.0 + $fingers / 500.0 : 10.0 - $fingers / 500.0}]
+    dict create bw_ratio [expr {1.0 + 0.6 * $x * exp(1.0 - $x)}] s21_db $gain
+}
+
+test refine-3.5 {M3 is kept by the S21 of the netlist that the loops search} -setup {
+    fake opposed
+} -body {
+    set state [state]
+    set written [lindex [refine::ratio state [dict create rtank 10 switch_fingers 500]] 0]
+    set state [dict replace [state] on estimate]
+    set estimate [lindex [refine::ratio state [dict create rtank 10 switch_fingers 500]] 0]
+    list [dict get $written switch_fingers] [dict get $estimate switch_fingers]
+} -cleanup restore -result {750 375}
+
 # WORST PAIRS
 test refine-4.1 {the worst pairs in either order} -body {
     set one [dict create {schematic a} {s11_db -9.0} {estimate b} {s11_db -8.0} {schematic c} {s11_db -12.0}]
