@@ -385,7 +385,7 @@ class CouplingCarried(unittest.TestCase):
     def test_every_bench_names_the_block_xdut(self):
         import tomllib
         benches = tomllib.loads(self.CONFIG.read_text())["bench"]
-        self.assertEqual(len(benches), 4)
+        self.assertEqual(len(benches), 5)
         for bench in benches:
             text = (ROOT / bench["deck"]).read_text()
             self.assertEqual(len(re.findall(r"^xdut\s.*\blna10g\s*$", text, re.M)), 1, bench["deck"])
