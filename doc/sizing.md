@@ -389,10 +389,23 @@ The design file now holds the beta variant's refined values (the study's command
 
 A beta multiplier has a second operating point with no current. studies/bias/run.sh opens its loop at the NMOS gate line, sweeps that line from VSS to VDD in 401 points at every corner point, and counts the sign changes of the returned voltage less the forced one. It finds one operating point at all 27 points, and also with the start-up devices removed: at the gate line's zero XMN2 carries eight times XMN1's subthreshold current, so the loop leaves the dead state by itself in the models. Only with 10 Mohm from the returned node to VSS, a stand-in for leakage of our choosing, does the removed case show three crossings, at the 15 points at -40 and 27 C other than ff, 27 C. A short supply ramp ends within 9 uA of the operating point with or without the start-up devices. The crossing count therefore cannot catch a netlist with the start-up devices left out. The block's start-up bench (note "Benches of LNA10G", section Start-up) keeps the count as a row and adds a start from the dead state, with the PMOS gate line held at the supply through the ramp, after which the block without its start-up devices stays dead. The fault startup_removed is caught there.
 
+## Closure on the extraction estimate
+
+Our margins for the closure are S11 -11 dB or better, S21 9 dB or more, NF 4.0 dB or less, Idd 7.5 mA or less and bw_ratio 1.3 or more at every point, on the written netlist and on the extraction estimate. The written netlist of 8ce9d1e meets all five at its worst points (section "Bias"), and the sign-off run on it finds K above 3, B1 above 0 and no right-half-plane pole (note "Benches of LNA10G"). K, B1 and the poles were not run on the estimate. On the estimate S11 and S21 miss, and four recorded attempts did not reach them (worst S11, least S21 and worst NF on the estimate, each the worse of both supplies):
+
+| attempt | run | S11 (dB) | S21 (dB) | NF (dB) | bw_ratio |
+|---|---|---|---|---|---|
+| 1. first refinement, resistor reference, Ccoup moved freely | `fortank refine designs/lna10g.tcl --jobs 5`, 8cca16d | -8.41 | 5.67 | 4.14 | 1.340 |
+| 2. resistor reference, Ccoup 2 pF | `studies/bias/refine.sh 4` on b5dd588 | -8.72 | 5.63 | 4.10 | 1.323 |
+| 3. beta reference, Ccoup 2 pF (committed) | the same run | -8.65 | 6.09 | 3.99 | 1.328 |
+| 4. as 3, centre and match searched on the estimate | `studies/estimate/run.sh 7` on 56e1b85 | -13.25 | 7.08 | 3.50 | 1.330 |
+
+The fourth attempt runs the centre and the match on the estimate itself (`fortank refine --on estimate`), which is what re-centring after extraction will do on the extracted netlist. It took 2834 sp and noise runs in 1209 s on 7 jobs, and every loop held. Ctank fell to 117.4 fF and Lg to 1.139 nH, which 2 wide turns draw (d 133.66 um), and M3 to 733 fingers. The estimate's S11 then reaches -13.25 dB and its NF 3.50 dB, but its S21 at ss, 125 C, 1.08 V stays at 7.08 dB, under the 8 dB row and 1.9 dB short of our margin. The written netlist of that attempt is 6.8 % off centre (10.675 GHz at tt, 27 C, 1.2 V) and its S11 is -6.83 dB, so it was not kept. The best figures on the estimate are therefore S11 -13.25 dB (attempt 4) and S21 7.08 dB (attempt 4), and the S21 target is out of reach with the passives, the bias and the input size studied here: centring takes back the estimate's frequency shift, but not the gain that M1's gate resistance and fringe and M2's drain excess cost at the gain-limited point. The layout issue will show the extracted figure that the estimate stands for.
+
 ## Open points
 
 - The supply current peaks at 7.29 mA at ff, 125 C and 1.32 V, 0.71 mA inside its row (8ce9d1e).
 - The equations do not see the spirals' terminal capacitance at the gate and the source, the bias feed or the MIM units' bottom plates.
 - The device area is an estimate from footprints. The layout will show whether 211 um holds the devices and their routes.
-- On the extraction estimate S21 is 5.67 dB at ss, 125 C, 1.08 V, under the 8 dB limit, and S11 misses -10 dB at 18 points with the narrow peak 6 % low. The re-centring after extraction takes back the frequency, but not the gain that M1's gate resistance and fringe and M2's drain excess cost, which the bias must supply.
+- On the extraction estimate S21 is 6.09 dB at ss, 125 C, 1.08 V, under the 8 dB limit, and 7.08 dB at best once the estimate's own tank and match are centred (section "Closure on the extraction estimate").
 - The paper's real part reads 16 % above the block's at tt with the refined Ls (operating-5.1, a listed miss).
