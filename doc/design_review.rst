@@ -276,9 +276,11 @@ commit 2d2fb02 and tests/refine.test, unless another run is named.
                                                                  1.203 times in the estimate (refine-7.1);
                                                                  the pole bench probes M3's gate
 21  the S21 margin against M1's extraction      open             the estimate beside the netlist and the
-                                                                 ratio loop on both; S21 on the estimate is
-                                                                 5.67 dB at ss, 125 C, 1.08 V, under the
-                                                                 8 dB row, for the bias and re-centring
+                                                                 ratio loop on both; with the beta
+                                                                 reference S21 on the estimate is 6.09 dB
+                                                                 at ss, 125 C, 1.08 V, and 7.08 dB with
+                                                                 the estimate itself centred
+                                                                 (studies/estimate), under the 8 dB row
 24  the tank centre at two points               fixed            Ctank on the narrow peak at tt, 27 C,
                                                                  1.2 V within 0.5 % (refine-1.1); 10.000
                                                                  GHz on the refined netlist
