@@ -21,7 +21,7 @@ On a fresh machine:
 
 `bin/fortank size DESIGN [--jobs N] [--out NETLIST] [--build FOLDER]` sizes a block from its design file. It takes the corners from the locked limits file that the design names, runs an ngspice operating point of the devices in their drawn form at every corner, temperature and supply (27 points for LNA10G, one thread a run, each in its own folder under build/lna10g/op), sizes the input match, the tank and the output match from the paper's equations at the tt corner, turns each inductance into a spiral of a class that the leaf work proved, places the spirals around the device area and computes the mutual inductance of every pair, and writes netlist/lna10g.spice and netlist/lna10g.coupling.spice (both committed) and build/lna10g/params.tcl for the layout. The coupling file holds K lines that name the flattened inductors of the block's instance xdut, because ngspice couples no inductors of two instances from inside a subcircuit, so signoff/lna10g.toml includes it at every deck's top level and every bench names the block xdut. Where the design file holds refined values (lgate, lsource, ctank and rtank under the heading REFINED, which `fortank refine` writes), they take the place of the equations' values, so the committed design file alone gives the committed netlist. It also writes the extraction estimate (below). The design setting `reference` chooses M1's bias reference: `resistor` (Rref from VDD into Mb, the default) or `beta` (a beta multiplier with its start-up devices, whose loop resistor the tool sizes as it sizes Rref). It prints the operating points of all 27 points and names the worst point of each quantity. A run that fails (a design file it cannot read, a kit or model file that is missing, an ngspice run that crashes) exits non-zero and leaves no netlist. The note "Sizing of LNA10G" (under doc/) gives the design and its figures.
 
-`bin/fortank refine DESIGN [--jobs N] [--out NETLIST] [--build FOLDER] [--fixed ccoup] [--passes N]` refines a sized block by the project's sp bench and runs outside CI. It sizes the block, then moves Ctank until the narrow-mode S21 peak at tt, 27 C, 1.2 V lies within 0.5 % of the centre, Lg, Ls and Ccoup to the least worst S11 from 9 to 11 GHz over the ss and ff points of the written netlist, and Rtank and M3 until the bandwidth ratio holds the design's target at every ss and ff point of the written netlist and of the extraction estimate, in two passes with a fixed step count in every loop. The extraction estimate (build/NAME/NAME.estimate.spice, which `fortank size` writes too) is the written netlist with the excess that the leaf cells' extraction measured on M1, M2 and M3 and M1's gate resistance in rfmode 1, each element naming its source, and it is never signed off. The command writes the values it keeps into the design file under a heading that names it, sizes the block again from that file as `fortank size` does, and prints the sp and noise figures of both netlists at all 27 points with the worst point of each, the step count of every loop and its count of bench runs. A loop that does not reach its target in its steps is printed as a miss. `--fixed ccoup` holds Ccoup at the design file's value, and `--passes 1` runs the first pass alone. The note "Sizing of LNA10G" gives its figures.
+`bin/fortank refine DESIGN [--jobs N] [--out NETLIST] [--build FOLDER] [--fixed ccoup] [--passes N] [--on schematic|estimate]` refines a sized block by the project's sp bench and runs outside CI. It sizes the block, then moves Ctank until the narrow-mode S21 peak at tt, 27 C, 1.2 V lies within 0.5 % of the centre, Lg, Ls and Ccoup to the least worst S11 from 9 to 11 GHz over the ss and ff points of the written netlist, and Rtank and M3 until the bandwidth ratio holds the design's target at every ss and ff point of the written netlist and of the extraction estimate, in two passes with a fixed step count in every loop. The extraction estimate (build/NAME/NAME.estimate.spice, which `fortank size` writes too) is the written netlist with the excess that the leaf cells' extraction measured on M1, M2 and M3 and M1's gate resistance in rfmode 1, each element naming its source, and it is never signed off. The command writes the values it keeps into the design file under a heading that names it, sizes the block again from that file as `fortank size` does, and prints the sp and noise figures of both netlists at all 27 points with the worst point of each, the step count of every loop and its count of bench runs. A loop that does not reach its target in its steps is printed as a miss. `--fixed ccoup` holds Ccoup at the design file's value, `--passes 1` runs the first pass alone, and `--on estimate` runs the centre and the match on the extraction estimate instead of the written netlist, as the study of the closure on the estimate does (studies/estimate). The note "Sizing of LNA10G" gives its figures.
 
 `bin/fortank report [RUN] [--limits FILE] [--config FILE]` prints the figures of a sign-off run, without a verdict. RUN is the run's folder (default build/signoff/lna10g, holding spec/values.csv, or values.csv when copied, beside report.json) or a values.csv itself. Rows and limits come from the locked limits file (default signoff/lna10g.limits.toml) and our own rows from the configuration (default signoff/lna10g.toml). Each row is printed with its worst point or sample (by the sizing's worst-corner code), its limit, its margin in the row's unit (positive inside the limit) and its count of points, for each netlist of the run apart. For every row with an ideal-supply twin (s21 and s21_ideal, s11, nf, bw_ratio) the supply loss follows, which is how much worse the row is than the ideal figure at the same point, at the row's worst point and where it is largest. A row without values is printed as not measured with the reason from report.json. A missing file or column, an unknown row, a garbled number and a value missing where another row of the same bench and sweep has one stop the command with a non-zero exit, as does a row with both a min and a max or a statistic.
 
