@@ -226,7 +226,7 @@ A plain grid over the same parameters at the same resolution would need far more
 
 ### The block at the 27 points
 
-The tables that the run printed for the netlist written from the refined design file (8cca16d), the sp bench in narrow mode and the noise bench, each figure the worse of the ideal and the supplied run. `fortank size` on the committed design file writes the committed netlist again (tests/fortank.test, netlist-1.7).
+The tables that the run printed for the netlist written from the refined design file (8cca16d), the sp bench in narrow mode and the noise bench, each figure the worse of the ideal and the supplied run. On that commit, as now, `fortank size` on the committed design file wrote the committed netlist again (tests/fortank.test, netlist-1.7). The design has since moved to the bias study's refinement (section "Bias").
 
 On the written netlist:
 
