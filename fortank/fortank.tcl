@@ -33,21 +33,36 @@ namespace eval fortank {
     }
 }
 
-# SIZE
-proc fortank::size {args} {
-    variable root
-    set usage "usage: fortank size DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\]"
-    if {[llength $args] < 1 || [llength $args] % 2 != 1} {
+# OPTIONS
+# A design file followed by --key value pairs among the defaults given.
+# Returns the path and the options.
+proc fortank::arguments {arguments defaults usage} {
+    if {[llength $arguments] < 1 || [llength $arguments] % 2 != 1} {
         error $usage
     }
-    set path [lindex $args 0]
-    set options [dict create --jobs 2 --out "" --build ""]
-    foreach {key value} [lrange $args 1 end] {
+    set options $defaults
+    foreach {key value} [lrange $arguments 1 end] {
         if {![dict exists $options $key]} {
             error $usage
         }
         dict set options $key $value
     }
+    return [list [lindex $arguments 0] $options]
+}
+
+proc fortank::jobs {options} {
+    set jobs [dict get $options --jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "fortank: --jobs needs a whole count of one or more, got '$jobs'"
+    }
+    return $jobs
+}
+
+# SIZE
+proc fortank::size {args} {
+    variable root
+    set usage "usage: fortank size DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\]"
+    lassign [arguments $args [dict create --jobs 2 --out "" --build ""] $usage] path options
     # A failed run leaves no netlist or parameters that could pass for its
     # own. The default paths follow the design's name, so a design file that
     # cannot be read clears the files of the name the file bears.
@@ -64,10 +79,7 @@ proc fortank::size {args} {
     set coupling [netlist::coupling_path $out]
     file delete $out $coupling $params
 
-    set jobs [dict get $options --jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "fortank: --jobs needs a whole count of one or more, got '$jobs'"
-    }
+    set jobs [jobs $options]
     set design [design::from_file $path $root]
     if {[dict get $design name] ne $name} {
         error "fortank: $path names the block [dict get $design name], not $name"
@@ -91,21 +103,9 @@ proc fortank::size {args} {
 proc fortank::refine {args} {
     variable root
     set usage "usage: fortank refine DESIGN \[--jobs N\] \[--out NETLIST\] \[--build FOLDER\] \[--fixed ccoup\] \[--passes N\] \[--on schematic|estimate\]"
-    if {[llength $args] < 1 || [llength $args] % 2 != 1} {
-        error $usage
-    }
-    set path [lindex $args 0]
-    set options [dict create --jobs 2 --out "" --build "" --fixed "" --passes $refine::passes --on schematic]
-    foreach {key value} [lrange $args 1 end] {
-        if {![dict exists $options $key]} {
-            error $usage
-        }
-        dict set options $key $value
-    }
-    set jobs [dict get $options --jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "fortank: --jobs needs a whole count of one or more, got '$jobs'"
-    }
+    lassign [arguments $args [dict create --jobs 2 --out "" --build "" --fixed "" --passes $refine::passes \
+        --on schematic] $usage] path options
+    set jobs [jobs $options]
     set passes [dict get $options --passes]
     if {![string is integer -strict $passes] || $passes < 1 || $passes > $refine::passes} {
         error "fortank: --passes needs a whole count from 1 to $refine::passes, got '$passes'"

@@ -75,8 +75,9 @@ proc netlist::device {name nodes model fingers finger length} {
     return "$name [join $nodes] $model w=[um [expr {$finger * $fingers}]]u l=[um $length]u ng=$fingers"
 }
 
-# Beta multiplier and start-up devices as {fingers finger length} in m, for
-# the floorplan's device area and the layout parameters.
+# Beta multiplier and start-up devices as {model fingers finger length},
+# finger and length in m, for the floorplan's device area and the layout
+# parameters.
 proc netlist::reference_devices {reference} {
     variable beta
     variable startup

@@ -132,7 +132,6 @@ proc synthesis::diameter {target frequency w s turns lead least most} {
 # the least, or "" when there is none. The self-resonance falls as the coil
 # grows, so the largest diameter is found by bisection.
 proc synthesis::reach {w s turns lead least most} {
-    variable steps
     variable resonance_least
     variable reached
     # The span depends on the class alone, and the refinement asks for it on

@@ -29,7 +29,7 @@ decks.py writes the decks as `refine::deck` does, with cornerMOSlv.lib `mos_<pro
 
 ## Operating points
 
-Every figure in this note comes from one run of `studies/bias/run.sh /tmp/bias_run` (ngspice-45, 189 decks, 18 s with two runs at a time). Ib is Mb's current.
+Every figure in this note comes from one run of `studies/bias/run.sh /tmp/bias_run` on the tree of 4814d89 with one comment line of bench.spice in its earlier wording (ngspice-45, 189 decks, 18 s with two runs at a time). Ib is Mb's current.
 
 | point | rppd Id1 mA | rppd gm1 mS | rppd Idd mA | rppd Ib uA | cgm Id1 mA | cgm gm1 mS | cgm Idd mA | cgm Ib uA |
 |---|---|---|---|---|---|---|---|---|
