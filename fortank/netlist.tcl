@@ -18,7 +18,7 @@ namespace eval netlist {
     # pulls the PMOS gate line down into it. Once the loop runs, XMS2 holds
     # sense near VSS and XMS3 is off.
     variable startup {
-        XMS1 sense VSS   VDD   VDD sg13_lv_pmos 1  0.15e-6 10e-6
+        XMS1 sense VSS   VDD   VDD sg13_lv_pmos 1  1e-6    10e-6
         XMS2 sense ngate VSS   VSS sg13_lv_nmos 1  1e-6    0.13e-6
         XMS3 pgate sense ngate VSS sg13_lv_nmos 1  1e-6    0.13e-6
     }

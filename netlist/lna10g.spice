@@ -21,7 +21,7 @@ XMP2 ngate pgate VDD VDD sg13_lv_pmos w=32u l=1u ng=16
 XMP3 bias pgate VDD VDD sg13_lv_pmos w=128u l=1u ng=64
 XRS degen VSS VSS rppd w=1u l=10.31u b=0
 * START-UP
-XMS1 sense VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
+XMS1 sense VSS VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 XMS2 sense ngate VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMS3 pgate sense ngate VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMB bias bias VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2

@@ -13,7 +13,7 @@ LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, 
 | Rswitch | XRSW | rppd, 1 x 38.64 um (10 kohm), from WIDE to M3's gate |
 | beta multiplier | XMN1, XMN2, XMP1, XMP2, XMP3 | sg13_lv_nmos 2 um (1 finger) and 16 um (8 fingers) at 0.13 um; sg13_lv_pmos 32, 32 and 128 um at 1 um, XMP3 into Mb |
 | XRS | XRS | rppd, 1 x 10.31 um (set by simulation), in XMN2's source |
-| start-up | XMS1, XMS2, XMS3 | sg13_lv_pmos 0.15 x 10 um, sg13_lv_nmos 1 x 0.13 um twice |
+| start-up | XMS1, XMS2, XMS3 | sg13_lv_pmos 1 x 10 um, sg13_lv_nmos 1 x 0.13 um twice |
 | Rbias | XRBIAS | rppd, 1 x 19.18 um (5 kohm) |
 | Ccoup | XCCOUP_1 | cmim, 36.46 um square, 2 pF |
 | Lg | XLG | spiral, w 5, s 2.1, d 81.00 um, 3 turns, 1.510 nH and Q 10.9 at 10 GHz |
@@ -24,6 +24,8 @@ LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, 
 | Cm1, Lm, Cm2 | XCM1_1, XLM, XCM2_1 | T network: 44.8 fF, spiral w 5, s 2.1, d 88.18 um, 3 turns (1.685 nH, Q 11.0) to VSS, 141.3 fF |
 | Rcas, Ccas | XRCAS, XCCAS_1 | 2 kohm and 2 pF on M2's gate |
 | Cbyp, Rbyp | XCBYP_1 to _6, XRBYP | 20 pF in six units in series with 2 ohm, VDD to VSS |
+
+XMS1 was 0.15 um wide in the bias study. Our PMOS finger cannot draw a finger under 0.3 um, where the contact column fits, so the layout draws XMS1 at 1 um, and the start-up rows still hold on the schematic (least supply current 1 us after release 2.92 mA at ss, -40 C, 1.08 V, `signoff sim signoff/lna10g.toml startup --schematic`, run on this change).
 
 The spiral sizes are inner diameters, and every spiral has 40 um of straight lead on its octagon side (the underpass lead follows from the turns). Inductances and Q are the spiral model's effective series values at 10 GHz, with the capacitance between the terminals included.
 
