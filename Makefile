@@ -22,9 +22,9 @@ EXTRACTED := $(COILED:%=build/extract/%.spice)
 # Each step prints its time, so that CI shows where the minutes go.
 timed = start=$$(date +%s); $(2); status=$$?; echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all size leaves signoff-leaves signoff-block report tests check clean em em-mesh em-pair em-compare
+.PHONY: all size block leaves signoff-leaves signoff-block report tests check clean em em-mesh em-pair em-compare
 .SECONDARY:
-all: size signoff-leaves signoff-block report
+all: size block signoff-leaves signoff-block report
 
 # SIZING
 # Writes netlist/$(BLOCK).spice, which is committed, and build/$(BLOCK)/params.tcl.
@@ -48,24 +48,56 @@ build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LEAVES)
 	@test -s $@ || { echo "layout: $* wrote no GDS"; exit 1; }
 	@$(PYTHON) layout/ind_pins.py $@ || { rm -f $@; exit 1; }
 
+# BLOCK LAYOUT
+# The block is drawn from the parameters that `make size` writes, and gets
+# our own extraction, as the spiral cells do.
+PARAMS := build/$(BLOCK)/params.tcl
+BLOCK_LAYOUT := layout/$(BLOCK).tcl layout/build.tcl $(LEAVES) fortank/spiral.tcl fortank/floorplan.tcl
+
+block: build/extract/$(BLOCK).spice
+
+$(PARAMS):
+	@$(MAKE) --no-print-directory size
+
+build/gds/$(BLOCK).gds: $(PARAMS) $(BLOCK_LAYOUT)
+	@mkdir -p build/log build/gds
+	@$(call timed,layout $(BLOCK),CELL=$(BLOCK) CELL_FILE=layout/$(BLOCK).tcl PARAMS=$(PARAMS) GDS=$@ \
+	  $(MAGIC) layout/build.tcl </dev/null >build/log/$(BLOCK).layout.log 2>&1 \
+	  || { tail -n 5 build/log/$(BLOCK).layout.log; exit 1; })
+	@test -s $@ || { echo "layout: $(BLOCK) wrote no GDS"; exit 1; }
+	@$(PYTHON) layout/ind_pins.py $@ || { rm -f $@; exit 1; }
+
+build/extract/$(BLOCK).stub.gds: $(PARAMS) $(BLOCK_LAYOUT)
+	@mkdir -p build/log build/extract
+	@FORTANK_STUB=1 CELL=$(BLOCK) CELL_FILE=layout/$(BLOCK).tcl PARAMS=$(PARAMS) GDS=$@ \
+	  $(MAGIC) layout/build.tcl </dev/null >build/log/$(BLOCK).stub.log 2>&1 \
+	  || { tail -n 5 build/log/$(BLOCK).stub.log; exit 1; }
+
+build/extract/$(BLOCK).spice: build/gds/$(BLOCK).gds build/extract/$(BLOCK).stub.gds netlist/$(BLOCK).spice \
+  extract/own.py extract/stub_nets.tcl extract/coil_cap.tcl fortank/spiral.tcl
+	@$(call timed,extraction $(BLOCK),$(PYTHON) extract/own.py --rc $(BLOCK) build/gds/$(BLOCK).gds \
+	  build/extract/$(BLOCK).stub.gds netlist/$(BLOCK).spice $@)
+
 signoff-leaves: leaves
 	@$(call timed,signoff leaves,signoff run signoff/leaves.toml)
 
-signoff-block:
+signoff-block: block
 	@$(call timed,signoff $(BLOCK),signoff run signoff/$(BLOCK).toml)
 
 # The block's figures by row, with the loss of the supply impedance.
 report:
 	@bin/fortank report build/signoff/$(BLOCK)
 
-# The tests read the spiral cells' own extractions, so they are built first.
-tests: tools $(EXTRACTED)
+# The tests read the own extractions of the spiral cells and of the block, so
+# they are built first.
+tests: tools $(EXTRACTED) build/extract/$(BLOCK).spice
 	@$(call timed,unit tests,tclsh tests/all.tcl)
 
 check: tools
 	@$(call timed,leaf cells,$(MAKE) --no-print-directory leaves)
 	@$(MAKE) --no-print-directory tests
 	@$(MAKE) --no-print-directory signoff-leaves
+	@$(MAKE) --no-print-directory block
 	@$(MAKE) --no-print-directory signoff-block
 	@$(MAKE) --no-print-directory report
 

@@ -1,9 +1,11 @@
 """Our own extraction of a cell that holds spirals, which Magic cannot extract as inductors.
 
-usage: own.py CELL GDS STUB_GDS SCHEMATIC OUT_SPICE
+usage: own.py [--rc] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE
 
 Magic extracts the stub layout (each spiral reduced to its lead ends) flat
-with capacitance, and each spiral cell alone for its metal capacitance to
+with capacitance, and with --rc the wire resistance of the nets where it
+matters as well, each spiral then joining its net at the piece nearest its
+lead. Each spiral cell is extracted alone for its metal capacitance to
 substrate. Each spiral then becomes an inductor2 line with cpar = 0, sized
 from the drawn geometry as read here and valued by fortank/spiral.tcl, with
 half of its metal capacitance on each terminal. A drawn spiral must have a
@@ -194,6 +196,42 @@ def elements(path):
     return lines
 
 
+def pieces(folder, top):
+    """{net: [(piece, x, y)]} of the wire pieces that extresist wrote (um); a net left whole has none."""
+    path = Path(folder) / f"{top}_flat.res.ext"
+    if not path.is_file():
+        raise ExtractionError(f"Magic wrote no wire pieces for {top} ({path.name})")
+    found = {}
+    scale = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] == "scale":
+            scale = float(words[3]) / 100
+        elif words and words[0] == "rnode":
+            if scale is None or len(words) < 6:
+                raise ExtractionError(f"cannot read the wire piece line '{line}' of {path.name}")
+            piece = words[1].strip('"')
+            net = piece.rsplit(".", 1)[0]
+            found.setdefault(net, []).append((piece, float(words[4]) * scale, float(words[5]) * scale))
+    return found
+
+
+def nearest(net, point, found):
+    """The piece of net closest to point, or the net itself where extresist left it whole."""
+    if net not in found:
+        return net
+    x, y = point
+    return min(found[net], key=lambda piece: (piece[1] - x) ** 2 + (piece[2] - y) ** 2)[0]
+
+
+PIECE = re.compile(r"^(\S+)\.([nt]\d+)$")
+
+
+def renamed(line):
+    """A netlist line with extresist's NET.nK pieces written NET__nK, as ngspice reads a dot as hierarchy."""
+    return " ".join(PIECE.sub(r"\1__\2", word) for word in line.split())
+
+
 def substrate(folder, top):
     text = (Path(folder) / f"{top}_flat.ext").read_text()
     match = re.search(r'^substrate "([^"]+)"', text, re.M)
@@ -295,7 +333,7 @@ def ports(schematic, cell):
     raise ExtractionError(f"{schematic} has no .subckt {cell}")
 
 
-def extract(cell, gds, stub_gds, schematic, out):
+def extract(cell, gds, stub_gds, schematic, out, rc=False):
     names = ports(schematic, cell)
     coils = spirals(gds, cell)
     if not coils:
@@ -308,8 +346,9 @@ def extract(cell, gds, stub_gds, schematic, out):
     pins = folder / "pins.txt"
     pins.write_text("".join(f"{coil['name']}.{key} {PIN_LAYERS[key][0]} {x:.4f} {y:.4f}\n"
                             for coil in coils for key, (x, y) in coil["terminals"].items()))
-    magic("stub_nets.tcl", folder, GDS=Path(stub_gds).resolve(), TOP=cell, PINS=pins)
+    magic("stub_nets.tcl", folder, GDS=Path(stub_gds).resolve(), TOP=cell, PINS=pins, RC=int(rc))
     nets = dict(line.split() for line in (folder / "nets.txt").read_text().splitlines())
+    found = pieces(folder, cell) if rc else {}
     ground = substrate(folder, cell)
     bare = folder / "coils.gds"
     layout = db.Layout()
@@ -320,7 +359,7 @@ def extract(cell, gds, stub_gds, schematic, out):
     layout.write(str(bare))
     magic("coil_cap.tcl", folder, GDS=bare, COILS=" ".join(sorted({coil["cell"] for coil in coils})))
 
-    lines = elements(folder / f"{cell}.stub.spice")
+    lines = [renamed(line) for line in elements(folder / f"{cell}.stub.spice")]
     for coil in coils:
         metal = sum(number(line.split()[3]) for line in elements(folder / f"{coil['cell']}.coil.spice")
                     if line[0] in "Cc")
@@ -329,14 +368,20 @@ def extract(cell, gds, stub_gds, schematic, out):
         la, lb = nets[f"{coil['name']}.LA"], nets[f"{coil['name']}.LB"]
         if la == lb:
             raise ExtractionError(f"the terminals of {coil['name']} ({coil['cell']}) are shorted in the stub layout")
+        la = renamed(nearest(la, coil["terminals"]["LA"], found))
+        lb = renamed(nearest(lb, coil["terminals"]["LB"], found))
+        if la == lb:
+            raise ExtractionError(f"the terminals of {coil['name']} ({coil['cell']}) are shorted in the stub layout")
         words = model_words(coil["sizes"])
         drawn_ls = number(dict(word.split("=") for word in words)["ls"])
         if not close(coil["schematic"]["ls"], drawn_ls):
             raise ExtractionError(f"{coil['schematic']['name']} in the schematic has ls = {coil['schematic']['ls']:.4g}, "
                                   f"but the model gives {drawn_ls:.4g} for the drawing, so the schematic is stale")
-        lines.append(f"X{coil['name']} {la} {lb} {ground} inductor2 {' '.join(words)} cpar=0")
-        lines.append(f"C{coil['name']}a {la} {ground} {metal / 2:.6g}")
-        lines.append(f"C{coil['name']}b {lb} {ground} {metal / 2:.6g}")
+        # The schematic's instance name, which the block's coupling file names.
+        name = coil["schematic"]["name"][1:]
+        lines.append(f"X{name} {la} {lb} {ground} inductor2 {' '.join(words)} cpar=0")
+        lines.append(f"C{name}a {la} {ground} {metal / 2:.6g}")
+        lines.append(f"C{name}b {lb} {ground} {metal / 2:.6g}")
 
     missing = [name for name in names if not any(name in line.split()[1:] for line in lines)]
     if missing:
@@ -347,12 +392,14 @@ def extract(cell, gds, stub_gds, schematic, out):
 
 
 def main(argv):
-    if len(argv) != 6:
+    rc = len(argv) > 1 and argv[1] == "--rc"
+    words = argv[2:] if rc else argv[1:]
+    if len(words) != 5:
         raise SystemExit(__doc__.strip().splitlines()[2])
     try:
-        extract(*argv[1:])
+        extract(*words, rc=rc)
     except ExtractionError as error:
-        Path(argv[5]).unlink(missing_ok=True)
+        Path(words[4]).unlink(missing_ok=True)
         raise SystemExit(f"own extraction: {error}")
 
 

@@ -1,5 +1,6 @@
 # Run by Magic in batch. Extracts the stub layout of TOP (each spiral reduced
-# to its lead ends) flat with capacitance, and names the net at each spiral
+# to its lead ends) flat with capacitance (and wire resistance where RC
+# is 1), and names the net at each spiral
 # terminal listed in PINS (lines of: key layer x y, in um).
 set status [catch {
     drc off
@@ -7,11 +8,24 @@ set status [catch {
     load $env(TOP)
     flatten $env(TOP)_flat
     load $env(TOP)_flat
+    select top cell
     cd $env(OUT)
     extract all
     ext2spice hierarchy off
     ext2spice cthresh 0
     ext2spice format ngspice
+
+    # WIRE RESISTANCE
+    # extresist splits each net whose wiring resistance matters into pieces
+    # (NET.nK, NET.tK at device terminals) and writes their places to the
+    # .res.ext file, where our extraction finds the piece at each spiral lead.
+    if {[info exists env(RC)] && $env(RC)} {
+        ext2sim labels on
+        ext2sim
+        extresist tolerance 10
+        extresist all
+        ext2spice extresist on
+    }
     ext2spice -o $env(TOP).stub.spice
 
     set handle [open $env(PINS)]

@@ -179,12 +179,71 @@ class Netlist(unittest.TestCase):
         run = subprocess.run([PYTHON, str(ROOT / "extract" / "own.py"), "spiral_pair", str(self.gds), str(self.stub),
                               str(out)], capture_output=True, text=True, timeout=60)
         self.assertNotEqual(run.returncode, 0)
-        self.assertEqual(run.stderr.strip(), "usage: own.py CELL GDS STUB_GDS SCHEMATIC OUT_SPICE")
+        self.assertEqual(run.stderr.strip(), "usage: own.py [--rc] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE")
         self.assertFalse(out.exists())
 
     def test_no_spiral(self):
         with self.assertRaisesRegex(own.ExtractionError, "holds no spiral"):
             own.extract("spiral_pair", self.stub, self.stub, CASES / "spiral_pair.spice", SCRATCH / "stub_only.spice")
+
+
+class Pieces(unittest.TestCase):
+    """Wire pieces of extresist: where each spiral joins its net, and their names in the netlist."""
+
+    def write(self, text):
+        folder = Path(tempfile.mkdtemp(dir=SCRATCH))
+        (folder / "top_flat.res.ext").write_text(text)
+        return folder
+
+    @classmethod
+    def setUpClass(cls):
+        SCRATCH.mkdir(parents=True, exist_ok=True)
+
+    def test_places_in_um(self):
+        found = own.pieces(self.write('scale 1000 1 0.5\nrnode "tank.n0" 0 181.7 54062 67032 0\n'), "top")
+        self.assertEqual(found, {"tank": [("tank.n0", 270.31, 335.16)]})
+
+    def test_nearest_either_order(self):
+        first, second = ("gate1.n0", 10.0, 0.0), ("gate1.t1", 0.0, 0.0)
+        for order in ([first, second], [second, first]):
+            with self.subTest(order=order[0][0]):
+                self.assertEqual(own.nearest("gate1", (1.0, 0.5), {"gate1": order}), "gate1.t1")
+                self.assertEqual(own.nearest("gate1", (9.0, 0.5), {"gate1": order}), "gate1.n0")
+
+    def test_whole_net(self):
+        self.assertEqual(own.nearest("VSS", (0.0, 0.0), {"gate1": [("gate1.n0", 0.0, 0.0)]}), "VSS")
+
+    def test_no_pieces_file(self):
+        with self.assertRaisesRegex(own.ExtractionError, "no wire pieces"):
+            own.pieces(Path(tempfile.mkdtemp(dir=SCRATCH)), "top")
+
+    def test_command_line_with_resistance(self):
+        schematic = CASES / "spiral_pair.spice"
+        out = SCRATCH / "spiral_pair.rc.spice"
+        out.unlink(missing_ok=True)
+        build("spiral_pair"), build("spiral_pair", stub=True)
+        subprocess.run([PYTHON, str(ROOT / "extract" / "own.py"), "--rc", "spiral_pair",
+                        str(SCRATCH / "spiral_pair.gds"), str(SCRATCH / "spiral_pair.stub.gds"), str(schematic),
+                        str(out)], check=True, capture_output=True, timeout=300)
+        lines = out.read_text().splitlines()
+        self.assertEqual(terminal_faults(lines), [])
+        elements = [line.split() for line in lines if line[:1] in ("R", "C", "X")]
+        self.assertTrue(elements)
+        self.assertFalse([words for words in elements if own.PIECE.match(words[1]) or own.PIECE.match(words[2])],
+                         "a wire piece keeps its dot")
+
+    def test_garbled_piece(self):
+        with self.assertRaisesRegex(own.ExtractionError, "cannot read the wire piece"):
+            own.pieces(self.write('scale 1000 1 0.5\nrnode "tank.n0" 0 181.7\n'), "top")
+
+    def test_piece_before_scale(self):
+        with self.assertRaisesRegex(own.ExtractionError, "cannot read the wire piece"):
+            own.pieces(self.write('rnode "tank.n0" 0 181.7 54062 67032 0\n'), "top")
+
+    def test_renamed(self):
+        line = "X5 drain1.t26 gate1 source1.n3 VSS sg13_lv_nmos ad=0.38p pd=2.38u w=2u"
+        self.assertEqual(own.renamed(line), "X5 drain1__t26 gate1 source1__n3 VSS sg13_lv_nmos ad=0.38p pd=2.38u w=2u")
+        self.assertEqual(own.renamed("R3 match.n4 match.t0 0.533568"), "R3 match__n4 match__t0 0.533568")
 
 
 class Substrate(unittest.TestCase):
