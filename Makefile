@@ -75,7 +75,7 @@ build/extract/$(BLOCK).stub.gds: $(PARAMS) $(BLOCK_LAYOUT)
 
 build/extract/$(BLOCK).spice: build/gds/$(BLOCK).gds build/extract/$(BLOCK).stub.gds netlist/$(BLOCK).spice \
   extract/own.py extract/stub_nets.tcl extract/coil_cap.tcl fortank/spiral.tcl
-	@$(call timed,extraction $(BLOCK),$(PYTHON) extract/own.py --rc $(BLOCK) build/gds/$(BLOCK).gds \
+	@$(call timed,extraction $(BLOCK),$(PYTHON) extract/own.py $(BLOCK) build/gds/$(BLOCK).gds \
 	  build/extract/$(BLOCK).stub.gds netlist/$(BLOCK).spice $@)
 
 signoff-leaves: leaves

@@ -76,10 +76,11 @@ def schematic_device(path=SCHEMATIC, name=DEVICE):
 
 
 def fingers(path, device):
-    """Extracted single-finger instances of a schematic device, each with its drain and source side.
+    """Extracted finger instances of a schematic device, each with its drain and source side and its count.
 
     A finger belongs to the device when its gate's base net is the device's gate. Magic may write
     either diffusion first, so the side whose base net is the device's drain is taken as the drain.
+    Our extraction writes like fingers as one instance with m, which counts m fingers.
     """
     found = []
     for words in statements(path):
@@ -106,6 +107,7 @@ def fingers(path, device):
             "source_area": number(values[source[0]]),
             "source_perimeter": number(values[source[1]]),
             "width": number(values["w"]),
+            "count": number(values.get("m", "1")),
         })
     if not found:
         raise CapacitanceError(f"{path}: no {MODEL} finger has its gate on {device['gate']}")
@@ -115,7 +117,7 @@ def fingers(path, device):
 def geometry(found):
     """Summed drain and source diffusion of a finger array."""
     keys = ("drain_area", "drain_perimeter", "source_area", "source_perimeter", "width")
-    return {key: sum(finger[key] for finger in found) for key in keys}
+    return {key: sum(finger[key] * finger.get("count", 1) for finger in found) for key in keys}
 
 
 # DECKS
@@ -234,7 +236,7 @@ def compare(schematic=SCHEMATIC, extracted=EXTRACTED, folder=None, name=DEVICE):
         where = Path(folder or scratch)
         drawn = simulate(schematic_deck(device), where / "schematic")
         laid = simulate(extracted_deck(found, name), where / "extracted")
-    result = {"fingers": len(found)}
+    result = {"fingers": round(sum(finger["count"] for finger in found))}
     for key, value in drawn.items():
         result[f"{key}_schematic"] = value
     for key, value in laid.items():

@@ -232,6 +232,65 @@ def renamed(line):
     return " ".join(PIECE.sub(r"\1__\2", word) for word in line.split())
 
 
+# FINGERS
+# Magic extracts every finger of an array as its own transistor. Fingers
+# on the same nets (or wire pieces) with the same sizes are written as one
+# instance with m, which the kit's model takes into its multiplier and into
+# the spread of its mismatch (over the square root of m), so the netlist
+# simulates in seconds instead of minutes. Nothing else changes: with wire
+# resistance the fingers of an array meet their nets at different pieces
+# and stay apart.
+
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SIDES = {"ad": "as", "pd": "ps", "as": "ad", "ps": "pd"}
+
+
+def transistor(line):
+    """(name, [d, g, s, b], model, {parameter: text}) of a transistor line, or None for any other line."""
+    words = line.split()
+    if len(words) < 6 or words[0][0] not in "Xx" or words[5] not in TRANSISTORS:
+        return None
+    values = {}
+    for word in words[6:]:
+        key, equals, text = word.partition("=")
+        if not equals or not text:
+            raise ExtractionError(f"cannot read the transistor line '{line}'")
+        values[key] = text
+    return words[0], words[1:5], words[5], values
+
+
+def facing(nets, values):
+    """A finger with its drain and source in the order that sorts first, with its sides to match."""
+    swapped = [nets[2], nets[1], nets[0], nets[3]]
+    turned = {SIDES.get(key, key): text for key, text in values.items()}
+    if (swapped, sorted(turned.items())) < (list(nets), sorted(values.items())):
+        return swapped, turned
+    return list(nets), values
+
+
+def merged(lines):
+    """The lines with like fingers joined into one instance with m, transistors first."""
+    others, groups = [], {}
+    for line in lines:
+        found = transistor(line)
+        if not found:
+            others.append(line)
+            continue
+        name, nets, model, values = found
+        if "m" in values:
+            raise ExtractionError(f"{name} already has m = {values['m']}")
+        nets, values = facing(nets, values)
+        key = (model, tuple(nets), tuple(sorted(values.items())))
+        groups.setdefault(key, []).append(name)
+    written = []
+    for (model, nets, values), names in groups.items():
+        words = [names[0], *nets, model] + [f"{key}={text}" for key, text in values]
+        if len(names) > 1:
+            words.append(f"m={len(names)}")
+        written.append(" ".join(words))
+    return written + others
+
+
 def substrate(folder, top):
     text = (Path(folder) / f"{top}_flat.ext").read_text()
     match = re.search(r'^substrate "([^"]+)"', text, re.M)
@@ -383,6 +442,7 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False):
         lines.append(f"C{name}a {la} {ground} {metal / 2:.6g}")
         lines.append(f"C{name}b {lb} {ground} {metal / 2:.6g}")
 
+    lines = merged(lines)
     missing = [name for name in names if not any(name in line.split()[1:] for line in lines)]
     if missing:
         raise ExtractionError(f"the extraction of {cell} has no net for the ports {' '.join(missing)}")

@@ -362,7 +362,8 @@ proc lna10g::core {params width height} {
         via2 $x $drain_y
         rect metal3 [expr {$x - 0.2}] [expr {$drain_y - 0.15}] [expr {$x + 0.2}] 23.0
     }
-    stack 3 7 20 22.5 [expr {$r2x2 - 1.5}] 27.5
+    rect metal3 [expr {$dx1 + 1.0}] 22.4 [expr {$r2x2 - 1.5}] 23.0
+    stack 3 7 38.5 22.5 [expr {$r2x2 - 1.5}] 27.5
 
     # gate1: Metal2 west from M1's gate strip to the route on TopMetal2
     lassign [dict get $one G] gx1 gy1 gx2 gy2
@@ -470,20 +471,44 @@ proc lna10g::core {params width height} {
     # BIAS
     bias $params
 
+    # DRAIN ROUTE
+    # One 3 um TopMetal2 line at 45 degrees from M2's drain plate to Ltank's
+    # lead, the shortest path across the area, which keeps the wiring on the
+    # tank node small. Its corners at 45 degrees lie inside the plate and
+    # inside the lead's run, so the outline keeps no acute angle.
+    lassign [dict get $leads ltank_a] lx1 ly lx2 -
+    set run_x1 $lx1
+    set run_x2 [expr {$lx1 + 3.0}]
+    set start_x 39.0
+    set start_y 23.0
+    set across 4.25
+    set rise [expr {$run_x2 - 0.1 - $across - $start_x}]
+    set end_y [expr {$start_y + $rise}]
+    diagonal metal7 $start_x $start_y $across $rise
+    rect metal7 $run_x1 [expr {$end_y - 1.0}] $run_x2 [expr {$ly - 10.0}]
+    rect metal7 $lx1 [expr {$ly - 10.0}] $lx2 [expr {$ly + 0.5}]
+    label drain2 metal7 $run_x1 [expr {$end_y + 2}] $run_x2 [expr {$end_y + 4}]
+
     # OUTPUT MATCH
+    # Cm1 hangs on the drain route beside Ltank, and the match node runs
+    # down the east side to Lm and Cm2.
     set cm1 [dict get $params cm1]
     set cm2 [dict get $params cm2]
-    lassign [mim [dict get $cm1 side] 1 1 196 12] mx1 my1 mx2 my2
-    rect metal6 [expr {$mx1 + 1}] [expr {$my2 - 1}] [expr {$mx2 - 1}] 26.5
-    stack 6 7 [expr {$mx1 + 1}] 23.5 [expr {$mx2 - 1}] 26.5
+    set cm1_y [expr {$end_y + 6.0}]
+    lassign [mim [dict get $cm1 side] 1 1 [expr {$run_x2 + 4.0}] $cm1_y] mx1 my1 mx2 my2
+    rect metal6 $run_x1 [expr {$my1 + 1}] [expr {$mx1 + 1.5}] [expr {$my2 - 1}]
+    stack 6 7 $run_x1 [expr {$my1 + 1}] [expr {$run_x2 - 0.5}] [expr {$my2 - 1}]
+    set match_x1 [expr {$mx2 + 3.0}]
+    set match_x2 [expr {$match_x1 + 3.0}]
+    stack 5 7 $match_x1 [expr {$my1 + 0.2}] $match_x2 [expr {$my1 + 3.2}]
+    rect metal5 [expr {$mx2 + 0.6}] [expr {$my1 + 0.2}] $match_x1 [expr {$my1 + 3.2}]
     lassign [dict get $leads lm_a] lx ly1 - ly2
-    stack 5 7 209 [expr {$ly1 + 0.3}] 214 [expr {$ly2 - 0.3}]
-    rect metal7 209 $ly1 [expr {$lx + 0.5}] $ly2
-    rect metal5 [expr {$mx2 + 0.6}] [expr {$my1 - 0.6}] 211 [expr {$my1 + 2}]
-    rect metal5 209 [expr {$ly2 - 0.3}] 211 [expr {$my1 + 2}]
-    label match metal7 210 $ly1 212 $ly2
+    rect metal7 $match_x1 $ly1 $match_x2 [expr {$my1 + 3.2}]
+    rect metal7 $match_x1 $ly1 [expr {$lx + 0.5}] $ly2
+    stack 6 7 [expr {$match_x2 + 0.5}] [expr {$ly1 + 0.3}] 214 [expr {$ly2 - 0.3}]
+    label match metal7 $match_x1 60 $match_x2 62
     lassign [mim [dict get $cm2 side] 1 1 183 2.5] nx1 ny1 nx2 ny2
-    rect metal6 [expr {$nx2 - 1.15}] [expr {$ly1 + 0.8}] 209 [expr {$ly2 - 1.2}]
+    rect metal6 [expr {$nx2 - 1.15}] [expr {$ly1 + 0.8}] 214 [expr {$ly2 - 1.2}]
     rect metal5 [expr {$nx1 + 1}] 0.3 [expr {$nx1 + 7}] [expr {$ny1 - 0.6}]
     label RFOUT metal5 [expr {$nx1 + 1}] 0.3 [expr {$nx1 + 7}] 1.9
     lassign [dict get $leads lm_b] lx ly1 - ly2
@@ -491,85 +516,82 @@ proc lna10g::core {params width height} {
     stack 1 6 212.5 [expr {$ly1 + 0.5}] 215.5 [expr {$ly2 - 0.5}]
     rect metal1 213 0.2 215.5 [expr {$ly1 + 0.5}]
 
-    # DRAIN ROUTE
-    lassign [dict get $leads ltank_a] lx1 ly lx2 -
-    rect metal7 18 23.5 211 28.5
-    rect metal7 206 23.5 211 211
-    rect metal7 184 206 211 211
-    rect metal7 $lx1 206 $lx2 [expr {$ly + 0.5}]
-    label drain2 metal7 206 100 211 102
-
     # TANK
-    set ctank [dict get $params ctank]
-    lassign [mim [dict get $ctank side] 1 1 182 194] tx1 ty1 tx2 ty2
-    rect metal6 184 [expr {$ty2 - 1}] 189 208.5
-    stack 6 7 184 205.5 189 208.5
-    rect metal5 184 170 189 [expr {$ty1 - 0.6}]
-    rect metal5 149 170 189 173
-    stack 4 6 149 170 155 175
-    rect metal6 148 [expr {$by2 - 2}] 156 195.55
-
+    # Rtank sits at the end of Ltank's tank lead, with M3 beside it. The
+    # M3 array's drains gather on a Metal3 strap at Rtank's upper head and
+    # its sources on a Metal4 strap at the lower head, both short and wide,
+    # so that little wiring resistance adds to M3's on-resistance.
     set rtank [dict get $params rtank]
     lassign [dict get $leads ltank_b] lx1 ly lx2 -
     set tank_x [expr {($lx1 + $lx2) / 2.0 - [dict get $rtank w] / 2.0}]
     set tank_r [rppd [dict get $rtank w] [dict get $rtank l] $tank_x 196]
-    set pad [head [dict get $tank_r B] 2.5]
+    set tank_right [expr {$tank_x + [dict get $rtank w]}]
+    set pad [head [dict get $tank_r B] 3.8]
     lassign $pad px1 py1 px2 py2
-    set tank_low [expr {$py2 - 1.5}]
-    stack 2 6 [expr {$px1 + 0.3}] $tank_low [expr {$px2 - 0.3}] $py2
-    rect metal6 $lx1 [expr {$py2 - 1.5}] $lx2 [expr {$ly + 0.5}]
-    label tank metal6 $lx1 205 $lx2 207
+    stack 2 3 [expr {$px1 + 0.3}] [expr {$py2 - 1.5}] [expr {$px2 - 0.3}] $py2
+    set tank_strap [list 118 [expr {$py2 - 1.7}] $tank_right [expr {$py2 + 3.3}]]
+    rect metal3 {*}$tank_strap
+    stack 3 6 [expr {$lx1 + 0.4}] [expr {$py2 + 0.6}] [expr {$lx2 - 0.4}] [expr {$py2 + 3.0}]
+    rect metal6 $lx1 [expr {$py2 + 0.25}] $lx2 [expr {$ly + 0.5}]
+    label tank metal6 $lx1 [expr {$ly - 4}] $lx2 [expr {$ly - 2}]
     set pad [head [dict get $tank_r A] -2.5]
     lassign $pad px1 py1 px2 py2
-    stack 2 6 [expr {$px1 + 0.3}] $py1 [expr {$px2 - 0.3}] [expr {$py1 + 1.5}]
-    rect metal6 155 [expr {$py1 - 0.35}] [expr {$px1 + 0.5}] [expr {$py1 + 1.85}]
+    stack 2 4 [expr {$px1 + 0.3}] $py1 [expr {$px2 - 0.3}] [expr {$py1 + 1.5}]
+    set supply_strap [list 118 $py1 181.0 [expr {$py1 + 5.0}]]
+    rect metal4 {*}$supply_strap
 
-    switch_device $params [expr {$tank_low + 0.5}]
+    # Ctank on the drain route, its VDD plate on the supply strap, and the
+    # strap to the bypass plates on TopMetal1
+    set ctank [dict get $params ctank]
+    lassign [mim [dict get $ctank side] 1 1 182 194] tx1 ty1 tx2 ty2
+    rect metal6 184 [expr {$ty2 - 1}] 189 208.5
+    stack 6 7 184 205.5 189 208.5
+    rect metal7 184 205.5 [expr {$run_x1 + 1.0}] 208.5
+    stack 4 5 178.0 [expr {$py1 + 0.5}] 181.0 [expr {$py1 + 4.5}]
+    rect metal5 178.0 [expr {$py1 + 0.5}] [expr {$tx1 - 0.5}] [expr {$py1 + 4.5}]
+    stack 4 6 171.0 [expr {$py1 + 0.5}] 176.0 [expr {$py1 + 4.5}]
+    rect metal6 170.65 [expr {$by2 - 2}] 176.35 [expr {$py1 + 4.85}]
+
+    switch_device $params $tank_strap $supply_strap
 }
 
 # M3 in rows across Rtank, its gate fed from WIDE through Rswitch.
-proc lna10g::switch_device {params drain_top} {
+proc lna10g::switch_device {params tank_strap supply_strap} {
     lassign [device $params m3] fingers finger length
-    set rows 5
+    set rows 11
     set counts {}
     for {set row 0} {$row < $rows} {incr row} {
         lappend counts [expr {$fingers / $rows + ($row < $fingers % $rows)}]
     }
-    set x 62
-    set y 176
+    set x 118
+    set y 150
     set pitch [finger::pitch $length]
     set bank [pmos_rows $counts $finger $length $x $y]
     set supply {}
     set drains {}
     set first [expr {$x + 0.46}]
-    for {set index 0} {$index * 5.1 < [lindex $counts 0] * $pitch - 3} {incr index} {
+    set last [expr {$first + [lindex $counts end] * $pitch}]
+    for {set index 0} {$first + 4.55 + $index * 5.1 < $last - 0.3} {incr index} {
         lappend supply [snap [expr {$first + 2.0 + $index * 5.1}]]
         lappend drains [snap [expr {$first + 4.55 + $index * 5.1}]]
     }
     lassign [pmos_supply $bank $supply] low high
-    rect metal4 $x 173.5 156 174.5
+    lassign $supply_strap - strap_low - -
     foreach sx $supply {
-        rect metal4 [expr {$sx - 0.2}] 173.5 [expr {$sx + 0.2}] $low
+        rect metal4 [expr {$sx - 0.2}] $high [expr {$sx + 0.2}] [expr {$strap_low + 0.5}]
     }
-    set top 197.8
+    lassign $tank_strap - - - tank_top
     foreach dx $drains {
-        set inside 0
         foreach row $bank {
             lassign [dict get $row D] x1 y1 x2 y2
-            if {$dx >= $x1 + 0.15 && $dx <= $x2 - 0.15} {
-                via2 $dx [expr {($y1 + $y2) / 2.0}]
-                set inside 1
-            }
+            via2 $dx [expr {($y1 + $y2) / 2.0}]
         }
-        if {$inside} {
-            lassign [dict get [lindex $bank 0] D] - y1 - -
-            rect metal3 [expr {$dx - 0.2}] $y1 [expr {$dx + 0.2}] $top
-        }
+        lassign [dict get [lindex $bank 0] D] - y1 - -
+        rect metal3 [expr {$dx - 0.2}] $y1 [expr {$dx + 0.2}] $tank_top
     }
-    rect metal3 $x $top 161 $drain_top
 
     # gate3
-    set gate_x 60.5
+    set gate_x 116.5
     foreach row $bank {
         lassign [dict get $row G] x1 y1 x2 y2
         rect metal2 [expr {$gate_x - 0.3}] $y1 [expr {$x1 + 0.04}] $y2
@@ -578,15 +600,28 @@ proc lna10g::switch_device {params drain_top} {
     lassign [dict get [lindex $bank end] G] - - - gtop
     lassign [dict get [lindex $bank 0] G] - gbottom - -
     set rswitch [dict get $params rswitch]
-    set switch_r [rppd [dict get $rswitch w] [dict get $rswitch l] 56 150]
+    set switch_r [rppd [dict get $rswitch w] [dict get $rswitch l] 112 150]
     set pad [head [dict get $switch_r B] 1.0]
     lassign $pad px1 py1 px2 py2
     via2 [expr {($px1 + $px2) / 2.0}] [expr {$py2 - 0.3}]
     rect metal3 $px1 [expr {$py2 - 0.6}] [expr {$gate_x + 0.2}] $py2
     rect metal3 [expr {$gate_x - 0.2}] [expr {min($py2 - 0.6, $gbottom - 0.05)}] [expr {$gate_x + 0.2}] [expr {max($py2, $gtop + 0.05)}]
-    label gate3 metal3 [expr {$gate_x - 0.2}] 180 [expr {$gate_x + 0.2}] 181
+    label gate3 metal3 [expr {$gate_x - 0.2}] 170 [expr {$gate_x + 0.2}] 171
     set pad [head [dict get $switch_r A] -1.5]
     label WIDE metal2 {*}$pad
+}
+
+# A TopMetal line at 45 degrees, up and to the right: its lower edge runs
+# from (x, y) across by across um, and it rises by rise um.
+proc lna10g::diagonal {layer x y across rise} {
+    variable origin
+    lassign $origin ox oy
+    set x [snap [expr {$x + $ox}]]
+    set y [snap [expr {$y + $oy}]]
+    set rise [snap $rise]
+    set across [snap $across]
+    polygon $layer $x $y [expr {$x + $across}] $y [expr {$x + $across + $rise}] [expr {$y + $rise}] \
+        [expr {$x + $rise}] [expr {$y + $rise}]
 }
 
 # BIAS REFERENCE

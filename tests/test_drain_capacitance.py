@@ -223,7 +223,7 @@ class Diffusion(unittest.TestCase):
 
     def test_fingers_of_m2(self):
         values = self.device["values"]
-        self.assertEqual(len(self.found), round(bench.number(values["ng"])))
+        self.assertEqual(sum(finger["count"] for finger in self.found), round(bench.number(values["ng"])))
         self.assertAlmostEqual(self.sums["width"] / bench.number(values["w"]), 1)
         for finger in self.found:
             self.assertEqual(bench.base(finger["words"][2]), self.device["gate"])

@@ -246,6 +246,68 @@ class Pieces(unittest.TestCase):
         self.assertEqual(own.renamed("R3 match.n4 match.t0 0.533568"), "R3 match__n4 match__t0 0.533568")
 
 
+FINGER = "sg13_lv_nmos ad=0.38p as=0.68p l=0.13u pd=2.38u ps=4.68u w=2u"
+
+
+class Fingers(unittest.TestCase):
+    """Like fingers joined into one instance with m."""
+
+    @classmethod
+    def setUpClass(cls):
+        SCRATCH.mkdir(parents=True, exist_ok=True)
+
+    def test_like_fingers_join(self):
+        lines = [f"X1 d g s VSS {FINGER}", f"X2 d g s VSS {FINGER}", "C1 d VSS 1f"]
+        self.assertEqual(own.merged(lines), [f"X1 d g s VSS {FINGER} m=2", "C1 d VSS 1f"])
+
+    def test_turned_finger_joins_either_order(self):
+        turned = "X2 s g d VSS sg13_lv_nmos ad=0.68p as=0.38p l=0.13u pd=4.68u ps=2.38u w=2u"
+        for lines in ([f"X1 d g s VSS {FINGER}", turned], [turned, f"X1 d g s VSS {FINGER}"]):
+            with self.subTest(first=lines[0].split()[0]):
+                merged = own.merged(lines)
+                self.assertEqual(len(merged), 1)
+                self.assertTrue(merged[0].endswith("m=2"))
+                words = merged[0].split()
+                values = dict(word.split("=") for word in words[6:])
+                # the side that faces the source net keeps the source's larger area
+                side = "as" if words[3] == "s" else "ad"
+                self.assertEqual(values[side], "0.68p")
+
+    def test_unlike_fingers_stay_apart(self):
+        other = FINGER.replace("ad=0.38p", "ad=0.39p")
+        self.assertEqual(len(own.merged([f"X1 d g s VSS {FINGER}", f"X2 d g s VSS {other}"])), 2)
+        self.assertEqual(len(own.merged([f"X1 d__t1 g s VSS {FINGER}", f"X2 d__t2 g s VSS {FINGER}"])), 2)
+
+    def test_garbled_finger(self):
+        with self.assertRaisesRegex(own.ExtractionError, "cannot read the transistor line"):
+            own.merged(["X1 d g s VSS sg13_lv_nmos ad=0.38p w 2u"])
+
+    def test_finger_with_m(self):
+        with self.assertRaisesRegex(own.ExtractionError, "already has m"):
+            own.merged([f"X1 d g s VSS {FINGER} m=2"])
+
+    def test_same_simulation(self):
+        """Four fingers and their joined instance draw the same current and drain capacitance in ngspice."""
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+        fingers = [f"X{index} d g s 0 {FINGER}" for index in range(4)]
+        folder = Path(tempfile.mkdtemp(dir=SCRATCH))
+        (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit}/osdi/psp103.osdi\n")
+        results = []
+        for body in (fingers, own.merged(fingers)):
+            deck = "\n".join(["* fingers", f".lib {kit}/models/cornerMOSlv.lib mos_tt", *body, "vd d 0 dc 0.8 ac 1",
+                              "vg g 0 0.6", "vs s 0 0", ".control", "op", "print -i(vd)",
+                              "ac lin 1 1e6 1e6", "print imag(i(vd))", ".endc", ".end", ""])
+            run = subprocess.run(["ngspice", "-b"], input=deck, capture_output=True, text=True, timeout=120,
+                                 cwd=folder, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
+            values = [float(line.split("=")[1]) for line in run.stdout.splitlines()
+                      if line.strip().startswith(("-i(vd)", "imag(i(vd))")) and "=" in line]
+            self.assertEqual(len(values), 2, run.stdout[-500:] + run.stderr[-500:])
+            results.append(values)
+        self.assertGreater(results[0][0], 1e-4)
+        for single, joined in zip(*results):
+            self.assertAlmostEqual(joined / single, 1.0, places=6)
+
+
 class Substrate(unittest.TestCase):
     """The model's capacitance to substrate against what our extraction carries, for every test cell.
 
