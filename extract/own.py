@@ -291,6 +291,31 @@ def merged(lines):
     return written + others
 
 
+# FLOATING NODES
+# Magic gives each rppd body a node of its own, joined to nothing but its
+# coupling capacitors, and such a node leaves the DC operating point
+# singular. Those capacitors are dropped and counted in the netlist's
+# header, because a node in series between two small capacitors carries
+# next to nothing.
+
+def floating(lines, ports):
+    """(kept lines, dropped capacitor lines, the dropped nodes) for nodes that touch only capacitors."""
+    kinds = {}
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "Cc":
+            nets = words[1:3]
+        else:
+            found = transistor(line)
+            nets = found[1] if found else [word for word in words[1:] if "=" not in word][:-1]
+        for net in nets:
+            kinds.setdefault(net, set()).add(words[0][0].upper())
+    nodes = {net for net, kind in kinds.items() if kind == {"C"} and net not in ports}
+    kept = [line for line in lines if not (line[0] in "Cc" and set(line.split()[1:3]) & nodes)]
+    dropped = [line for line in lines if line[0] in "Cc" and set(line.split()[1:3]) & nodes]
+    return kept, dropped, sorted(nodes)
+
+
 def substrate(folder, top):
     text = (Path(folder) / f"{top}_flat.ext").read_text()
     match = re.search(r'^substrate "([^"]+)"', text, re.M)
@@ -446,8 +471,13 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False):
     missing = [name for name in names if not any(name in line.split()[1:] for line in lines)]
     if missing:
         raise ExtractionError(f"the extraction of {cell} has no net for the ports {' '.join(missing)}")
-    text = [f"* {cell}: own extraction, written by extract/own.py from {Path(gds).name} and {Path(stub_gds).name}",
-            f".subckt {cell} {' '.join(names)}", *lines, f".ends {cell}", ""]
+    lines, dropped, nodes = floating(lines, names)
+    text = [f"* {cell}: own extraction, written by extract/own.py from {Path(gds).name} and {Path(stub_gds).name}"]
+    if dropped:
+        total = sum(number(line.split()[3]) for line in dropped)
+        text.append(f"* {len(dropped)} capacitors ({total * 1e15:.3g} fF in all) dropped on {len(nodes)} nodes that "
+                    f"touch no conductor: {' '.join(nodes)}")
+    text += [f".subckt {cell} {' '.join(names)}", *lines, f".ends {cell}", ""]
     Path(out).write_text("\n".join(text))
 
 

@@ -308,6 +308,28 @@ class Fingers(unittest.TestCase):
             self.assertAlmostEqual(joined / single, 1.0, places=6)
 
 
+class Floating(unittest.TestCase):
+    """Nodes that touch only capacitors, such as Magic's rppd bodies."""
+
+    LINES = ["X1 a b VSS rppd l=1u w=1u", "C1 a_1_2# a 0.2f", "C2 a_1_2# VSS 6.7f", "C3 a VSS 1f", "R1 b c 2",
+             "C4 c VSS 1f"]
+
+    def test_body_dropped(self):
+        kept, dropped, nodes = own.floating(self.LINES, ["a", "VSS"])
+        self.assertEqual(nodes, ["a_1_2#"])
+        self.assertEqual(dropped, ["C1 a_1_2# a 0.2f", "C2 a_1_2# VSS 6.7f"])
+        self.assertEqual(kept, ["X1 a b VSS rppd l=1u w=1u", "C3 a VSS 1f", "R1 b c 2", "C4 c VSS 1f"])
+
+    def test_port_kept(self):
+        kept, dropped, nodes = own.floating(["C1 RFIN VSS 1f", "X1 RFIN b VSS rppd l=1u w=1u"] + ["C2 p VSS 1f"],
+                                            ["RFIN", "p", "VSS"])
+        self.assertEqual((dropped, nodes), ([], []))
+
+    def test_transistor_node_kept(self):
+        lines = [f"X1 d g s VSS {FINGER}", "C1 g VSS 1f"]
+        self.assertEqual(own.floating(lines, [])[0], lines)
+
+
 class Substrate(unittest.TestCase):
     """The model's capacitance to substrate against what our extraction carries, for every test cell.
 

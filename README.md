@@ -2,7 +2,7 @@
 
 Fortank sizes tuned cascode LNAs on the IHP SG13G2 PDK and carries them to a signed-off layout. It sizes from the equations of "A power efficient bandwidth regulation technique for a low-noise high-gain RF wideband amplifier" and from ngspice operating points, writes the SPICE netlist, and drives a Magic Tcl layout generator that tiles our own leaf cells. The first block is LNA10G, a single-stage inductively degenerated cascode LNA centred at 10 GHz.
 
-The sizing tool (bin/fortank, the Tcl package under fortank/) writes the schematic netlist of LNA10G from its design file, designs/lna10g.tcl, and the block's benches judge it against its specification at every corner point. The block is not laid out yet. Its leaf cells are, each on a test cell with a hand-written schematic, a short bench and our own extraction where Magic cannot serve.
+The sizing tool (bin/fortank, the Tcl package under fortank/) writes the schematic netlist of LNA10G and the layout parameters from its design file, designs/lna10g.tcl. layout/lna10g.tcl draws the block from those parameters by tiling our own leaf cells, each of which is signed off first on a test cell with a hand-written schematic, a short bench and our own extraction where Magic cannot serve. The block's benches judge the schematic and our own extraction of the layout against the specification at every corner point.
 
 ## Commands
 
@@ -10,10 +10,10 @@ On a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default design: sizes LNA10G (`fortank size designs/lna10g.tcl`), builds every leaf test cell, runs the sign-off of the leaves and of the block and prints `fortank report` of the block |
-| `make check` | installs what is missing, builds the test cells, runs the unit tests and the whole sign-off of the leaves and of the block, and prints `fortank report` of the block |
+| `make` | the main job on the default design: sizes LNA10G (`fortank size designs/lna10g.tcl`), draws and extracts the block, builds every leaf test cell, runs the sign-off of the leaves and of the block and prints `fortank report` of the block |
+| `make check` | installs what is missing, builds the test cells and the block, runs the unit tests and the whole sign-off of the leaves and of the block, and prints `fortank report` of the block |
 
-`make size` runs the sizing alone, `make leaves` builds the layouts (build/gds/) and our own extractions of the spiral cells (build/extract/) alone, and `make tests` runs the unit tests (`tclsh tests/all.tcl`, which names each failing case and subtest and ends with a line of passed and failed cases) after building the spiral cells' own extractions that they read. `JOBS` sets how many ngspice runs go at once (default: every core) and `DESIGN` the design file.
+`make size` runs the sizing alone, `make block` draws the block (build/gds/lna10g.gds) and writes our own extraction of it (build/extract/lna10g.spice), sizing first where build/lna10g/params.tcl is missing, `make leaves` builds the layouts (build/gds/) and our own extractions of the spiral cells (build/extract/) alone, and `make tests` runs the unit tests (`tclsh tests/all.tcl`, which names each failing case and subtest and ends with a line of passed and failed cases) after building the own extractions of the spiral cells and of the block that they read. `JOBS` sets how many ngspice runs go at once (default: every core) and `DESIGN` the design file.
 
 `make em` solves every spiral test cell, the spirals of em/coils.tcl (each class at three diameters or more) and four straight bars in the field solver and writes models/spiral_em.csv, the reference that the spiral model is held to ("Field solve of the spiral test cells"). It runs outside CI. The test cells and bars took 33 minutes on 8 cores and at most 10.9 GiB in the run that the note names, and the spirals beside them 1.7 hours of solving on 7 cores and up to 20.6 GiB (the wide coil of 200 um), so the machine needs 24 GiB. It installs the solver with pinned versions (em/requirements.txt) into a virtual environment under build/em. `EM_CORES` and `EM_MESH` (um at the metal edges, default 2) set its cores and mesh. `make em-pair` solves the two spirals with the largest coupling at their floorplan places as one four-port layout (on a mesh of `EM_PAIR_MESH` um, default 4, with `EM_PAIR_AIR` um of air around it, default 1500, and a sweep to `EM_PAIR_LAST` GHz, default 10) and prints the solved mutual inductance and coupling coefficient beside ours. It took 31 minutes on 6 cores and 14.1 GiB in the run that the field-solve note names.
 
@@ -27,7 +27,7 @@ On a fresh machine:
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff run signoff/leaves.toml` judges the leaf cells: DRC and LVS with the kit's decks, extraction, the benches over the tt, ss and ff corners, and the planted faults under tests/faults/. `signoff run signoff/lna10g.toml` judges LNA10G against its specification on the schematic until the layout exists, and runs the block's planted faults. Until then it ends in SIGNOFF OPEN at best, because every row after extraction is still on the pending list. Items not met yet are listed in signoff/pending with their reason, and CI prints that list.
+Sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff run signoff/leaves.toml` judges the leaf cells: DRC and LVS with the kit's decks, extraction, the benches over the tt, ss and ff corners, and the planted faults under tests/faults/. `signoff run signoff/lna10g.toml` judges LNA10G: DRC and LVS of its layout with the kit's decks, our own extraction (extract/own.py), every row of the specification on that extraction with the schematic beside it, and the block's planted faults. It ends in SIGNOFF OPEN at best while rows of the specification still miss after extraction and stay on the pending list. Items not met yet are listed in signoff/pending with their reason, and CI prints that list.
 
 signoff/lna10g.limits.toml and signoff/pending are copies of the locked specification of LNA10G and are never edited here, apart from dropping or narrowing pending rows as they are met.
 
@@ -58,3 +58,7 @@ Magic, ngspice, KLayout with its Python module, tclsh (8.6) and the IHP SG13G2 P
 | spiral | spiral_1t, spiral_2t, spiral_3t, spiral_wide, spiral_ls | series inductance at 10 GHz |
 
 The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1 bridges at 45 degrees, so that each turn is its own TopMetal2 piece and the kit's LVS deck reads its width, spacing, diameter and turns exactly. Its lumped model is models/inductor2.lib, whose element values fortank/spiral.tcl computes from the drawn sizes (a partial-inductance sum, the capacitance between the terminals, oxide and silicon to substrate, and a series branch that has the drawn DC resistance at DC and each solved class's stated R at 10 GHz). The model lies within 3 % of the field solve in series L at 1 and 10 GHz, and at 20 GHz where the solved self-resonance lies above 30 GHz, and within 5 % in self-resonance, on every spiral whose solve is committed in models/spiral_em.csv, test cell or not ("Field solve of the spiral test cells", section "Model against the solve"). That holds for the committed solves only. Against the solves of five coils between the solved diameters, which the fit never used and which are not in this repository, the model reads L within 2.3 % at 1 and 10 GHz but its self-resonance 5.2 to 10.8 % high on four of them ("Fortank architecture", section "Inductor model"). Every coil that the block draws must therefore be solved as drawn, and planned:leaves:check:spiral_resonance stays in signoff/pending until each is held within 5 %. The synthesis draws no coil whose model resonates under 31.5 GHz. cells/spirals.tcl writes the spiral test cells' schematics with it. Magic sees a spiral as plain wire, so the spiral cells are signed off on our own extraction (extract/own.py), in which each spiral becomes an inductor2 line valued by the same code from the drawn geometry, with the spiral's metal capacitance from Magic split between its two terminals. Our extraction refuses a spiral whose schematic turns or leads differ from the drawing by more than 1 %.
+
+## Layout
+
+layout/lna10g.tcl draws LNA10G in Magic from build/lna10g/params.tcl. The four spirals sit where the floorplan of the sizing puts them, leads toward the device area in the middle, and the devices, resistors and MIM arrays are tiled from the leaf cells inside that area and routed from Metal1 to TopMetal2. The ports RFIN, RFOUT, WIDE, VDD and VSS and the inner nets that the benches probe are labelled on metal in the top cell. Our own extraction stands in for Magic's, because Magic sees a spiral as wire. Magic extracts the block with capacitance with each spiral reduced to its lead ends, each spiral becomes an inductor2 line valued from its drawn geometry under its schematic name, and like fingers are joined into one instance with m. `extract/own.py --rc` adds Magic's wire resistance, which keeps every finger apart and simulates too slowly for the benches' limits, so the signed-off extraction carries capacitance only. The note "Layout of LNA10G" (under doc/) gives the floorplan, the figures of the extraction and the time of each step.
