@@ -5,6 +5,7 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+FIGURES = ROOT / "build" / "tests" / "drain_capacitance"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import drain_capacitance as bench  # noqa: E402
@@ -82,6 +83,12 @@ def scaled(factor):
         return result
     return edit
 
+
+
+# The figures go to a file, because the test runner reads unittest's own lines.
+def record(name, lines):
+    FIGURES.mkdir(parents=True, exist_ok=True)
+    (FIGURES / name).write_text("\n".join(lines) + "\n")
 
 class Comparison(unittest.TestCase):
     def test_limit_in_both_orders(self):
@@ -231,8 +238,8 @@ class Diffusion(unittest.TestCase):
 
     def test_against_formula(self):
         lines = [f"{key}: extracted {self.sums[key]:.5g}, formula {self.expected[key]:.5g}" for key in self.expected]
-        print("\nM2 diffusion, " + "; ".join(lines), file=sys.stderr)
-        self.assertEqual(diffusion_faults(self.sums, self.expected), [])
+        record("diffusion.txt", lines)
+        self.assertEqual(diffusion_faults(self.sums, self.expected), [], "; ".join(lines))
 
     def test_factor_of_two_is_seen(self):
         doubled = {key: value * 2 for key, value in self.sums.items()}
@@ -263,7 +270,7 @@ class Capacitance(unittest.TestCase):
     def test_junction_within_limit(self):
         result = self.result
         lines = [f"{name} = {value:.6g}" for name, value in result.items()]
-        print("\nM2 drain capacitance\n" + "\n".join(lines), file=sys.stderr)
+        record("capacitance.txt", lines)
         self.assertEqual(result["fingers"], round(bench.number(bench.schematic_device(SCHEMATIC)["values"]["ng"])))
         self.assertLessEqual(result["junction_deviation"], bench.LIMIT,
                              f"junction change {result['junction_schematic']:.4g} F in the schematic, "

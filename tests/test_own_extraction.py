@@ -286,8 +286,9 @@ class Fingers(unittest.TestCase):
         with self.assertRaisesRegex(own.ExtractionError, "already has m"):
             own.merged([f"X1 d g s VSS {FINGER} m=2"])
 
+    # Four fingers and their joined instance draw the same current and drain
+    # capacitance in ngspice.
     def test_same_simulation(self):
-        """Four fingers and their joined instance draw the same current and drain capacitance in ngspice."""
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
         fingers = [f"X{index} d g s 0 {FINGER}" for index in range(4)]
         folder = Path(tempfile.mkdtemp(dir=SCRATCH))
