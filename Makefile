@@ -52,6 +52,8 @@ build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LEAVES)
 # The block is drawn from the parameters that `make size` writes, and gets
 # our own extraction, as the spiral cells do.
 PARAMS := build/$(BLOCK)/params.tcl
+# Gate nets of the fingers that take the kit's gate resistance (rfmode 1).
+RF_GATES := gate1,gate2
 BLOCK_LAYOUT := layout/$(BLOCK).tcl layout/build.tcl $(LEAVES) fortank/spiral.tcl fortank/floorplan.tcl
 
 block: build/extract/$(BLOCK).spice
@@ -74,8 +76,8 @@ build/extract/$(BLOCK).stub.gds: $(PARAMS) $(BLOCK_LAYOUT)
 	  || { tail -n 5 build/log/$(BLOCK).stub.log; exit 1; }
 
 build/extract/$(BLOCK).spice: build/gds/$(BLOCK).gds build/extract/$(BLOCK).stub.gds netlist/$(BLOCK).spice \
-  extract/own.py extract/stub_nets.tcl extract/coil_cap.tcl fortank/spiral.tcl
-	@$(call timed,extraction $(BLOCK),$(PYTHON) extract/own.py $(BLOCK) build/gds/$(BLOCK).gds \
+  extract/own.py extract/stub_nets.tcl extract/coil_cap.tcl extract/coupling.tcl fortank/spiral.tcl fortank/floorplan.tcl
+	@$(call timed,extraction $(BLOCK),$(PYTHON) extract/own.py --routes build/gds/$(BLOCK).routes --coupling --gate-resistance $(RF_GATES) $(BLOCK) build/gds/$(BLOCK).gds \
 	  build/extract/$(BLOCK).stub.gds netlist/$(BLOCK).spice $@)
 
 signoff-leaves: leaves

@@ -156,12 +156,18 @@ def schematic_deck(device):
     return deck(f"drain capacitance of {device['name']}, schematic", [line])
 
 
+# Our extraction gives the fingers rfmode 1 for their gate resistance, and
+# rfmode 1 also changes the model's junction and fringe, by 13.8 % in M2's
+# junction change on the tree where it was added. The fingers run in the
+# schematic's rfmode 0 here, so that the comparison is of the finger form
+# against the single instance alone.
 def extracted_deck(found, name=DEVICE):
     lines = []
     for finger in found:
         words = finger["words"]
         order = "d g s b" if finger["drain_first"] else "s g d b"
-        lines.append(f"{words[0]} {order} {MODEL} " + " ".join(words[6:]))
+        lines.append(f"{words[0]} {order} {MODEL} " + " ".join(word for word in words[6:]
+                                                            if not word.startswith("rfmode=")))
     return deck(f"drain capacitance of {name}, extracted fingers", lines)
 
 

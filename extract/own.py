@@ -1,6 +1,6 @@
 """Our own extraction of a cell that holds spirals, which Magic cannot extract as inductors.
 
-usage: own.py [--rc] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE
+usage: own.py [--rc] [--routes FILE] [--coupling] [--gate-resistance NETS] [--without silicon] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE
 
 Magic extracts the stub layout (each spiral reduced to its lead ends) flat
 with capacitance, and with --rc the wire resistance of the nets where it
@@ -8,9 +8,16 @@ matters as well, each spiral then joining its net at the piece nearest its
 lead. Each spiral cell is extracted alone for its metal capacitance to
 substrate. Each spiral then becomes an inductor2 line with cpar = 0, sized
 from the drawn geometry as read here and valued by fortank/spiral.tcl, with
-half of its metal capacitance on each terminal. A drawn spiral must have a
-schematic inductor2 with its w, s and d whose turns and leads agree within
-1 %, because the kit's LVS deck does not compare the leads.
+half of its metal capacitance on each terminal, through the model's silicon
+network. A drawn spiral must have a schematic inductor2 with its w, s and d
+whose turns and leads agree within 1 %, because the kit's LVS deck does not
+compare the leads. Like fingers are joined into one instance with m, the
+fingers whose gates are on the nets named by --gate-resistance (comma
+separated) get rfmode 1, the inductance of the routes that the layout lists (--routes)
+goes into the spirals they end on, and with --coupling the coupling of
+every pair of spirals at their drawn places goes to OUT with
+.coupling.spice for its suffix. --without silicon puts the spirals' metal
+capacitance straight on the substrate, for studies.
 """
 
 import os
@@ -165,7 +172,11 @@ def spirals(path, top_name):
             inside = db.Point(box.center().x, box.bottom + (box.height() // 4))
             point = trans * inside
             terminals[key] = (point.x * layout.dbu, point.y * layout.dbu)
-        found.append({"name": f"L{number + 1}", "cell": cell.name, "sizes": sizes, "terminals": terminals})
+        outer = sizes["d"] + 2 * sizes["turns"] * sizes["w"] + 2 * (sizes["turns"] - 1) * sizes["s"]
+        middle = db.DPoint(outer / 2, outer / 2)
+        placed = (trans * db.Point(round(middle.x / layout.dbu), round(middle.y / layout.dbu)))
+        found.append({"name": f"L{number + 1}", "cell": cell.name, "sizes": sizes, "terminals": terminals,
+                      "centre": (placed.x * layout.dbu, placed.y * layout.dbu), "angle": trans.angle})
     return found
 
 
@@ -316,6 +327,136 @@ def floating(lines, ports):
     return kept, dropped, sorted(nodes)
 
 
+# ROUTES
+# The layout writes each RF route's centre lines and the terminals at its
+# far end (layout/NAME.routes). A route that ends on a spiral's terminal,
+# with nothing between, is carried in that spiral's series inductance ls,
+# which is exact. signoff takes no inductor outside a kit device into our
+# extraction, so a route that ends on fingers or a MIM plate is computed and
+# listed in the header, and stands in the route study alone.
+
+def read_routes(path):
+    """[{name, net, far, segments}] of a routes file; a garbled line stops the extraction."""
+    if not Path(path).is_file():
+        raise ExtractionError(f"no routes file at {path}")
+    routes = []
+    for number_, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "route" and len(words) >= 5 and words[3] in ("spiral", "fingers", "mim"):
+            routes.append({"name": words[1], "net": words[2], "far": words[3:], "segments": []})
+        elif words[0] == "segment" and len(words) == 7 and routes:
+            routes[-1]["segments"].append(words[1:])
+        else:
+            raise ExtractionError(f"cannot read line {number_} of {path}: '{line}'")
+    if not routes or any(not route["segments"] for route in routes):
+        raise ExtractionError(f"{path} holds a route without segments, or no route")
+    return routes
+
+
+def route_inductance(segments):
+    """Series inductance (H) of a route's centre lines, by the spiral model's segment code."""
+    text = " ".join("{" + " ".join(segment) + "}" for segment in segments)
+    try:
+        run = subprocess.run(["tclsh", str(MODEL), "route", text], capture_output=True, text=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ExtractionError(f"the route inductance did not run: {error}") from None
+    if run.returncode != 0:
+        raise ExtractionError(f"the spiral model refused the route {text}: {run.stderr.strip()[-300:]}")
+    return number(run.stdout.strip())
+
+
+def carry_routes(lines, routes):
+    """The lines with each route that ends on a spiral's terminal added to its ls, and a note for every route."""
+    notes = []
+    for route in routes:
+        inductance = route_inductance(route["segments"])
+        kind, *far = route["far"]
+        carried = False
+        if kind == "spiral":
+            name, terminal = far
+            index = {"la": 1, "lb": 2}.get(terminal)
+            hits = [n for n, line in enumerate(lines) if line.split()[0] == name and "inductor2" in line.split()]
+            if index is None or len(hits) != 1:
+                raise ExtractionError(f"route {route['name']}: no spiral {name} with a terminal {terminal}")
+            words = lines[hits[0]].split()
+            if words[index].split("__")[0] != route["net"]:
+                raise ExtractionError(f"route {route['name']}: {name}'s {terminal} is on {words[index]}, "
+                                      f"not on {route['net']}")
+            words = [f"ls={number(word[3:]) + inductance:.6g}" if word.startswith("ls=") else word for word in words]
+            lines[hits[0]] = " ".join(words)
+            carried = True
+        notes.append(f"* route {route['name']} ({route['net']}, far end {' '.join(route['far'])}): "
+                     f"{inductance * 1e12:.4g} pH" + (f", in {far[0]}'s ls" if carried
+                                                      else ", not carried (no kit device to hold it)"))
+    return lines, notes
+
+
+# SILICON UNDER THE SPIRALS
+# Each spiral's metal capacitance from Magic goes on the model's own silicon
+# network (csa with rsa, csb with rsb, to the substrate), because the silicon
+# under a coil is no ground at 10 GHz. The field from the lead ends to the
+# silicon's ground contact (cga, cgb) goes straight to the substrate, as in
+# the model.
+
+def silicon(name, terminal, node, ground, metal, values):
+    side = {"a": ("csa", "rsa", "cga"), "b": ("csb", "rsb", "cgb")}[terminal]
+    missing = [key for key in side if key not in values]
+    if missing:
+        raise ExtractionError(f"the spiral model gave {name} no {', '.join(missing)}")
+    inner = f"{name}_s{terminal}"
+    return [f"C{name}{terminal} {node} {inner} {metal:.6g}",
+            f"C{name}s{terminal} {inner} {ground} {values[side[0]]}",
+            f"R{name}s{terminal} {inner} {ground} {values[side[1]]}",
+            f"C{name}g{terminal} {node} {ground} {values[side[2]]}"]
+
+
+# GATE RESISTANCE
+# rfmode 1 gives the fingers of the signal path, named by their gate nets,
+# the kit model's gate resistance (and its charge model), which rfmode 0
+# leaves out. Other devices keep rfmode 0, in which their leaf cells were
+# signed off: rfmode 1 on M3 also moves its off capacitance, which took the
+# bandwidth ratio at ss, 125 C, 1.08 V from 1.292 to 1.199.
+
+def with_gate_resistance(lines, gates):
+    written, hit = [], set()
+    for line in lines:
+        found = transistor(line)
+        if found and "rfmode" in found[3]:
+            raise ExtractionError(f"{found[0]} already has rfmode = {found[3]['rfmode']}")
+        if found and found[1][1].split("__")[0] in gates:
+            hit.add(found[1][1].split("__")[0])
+            written.append(f"{line} rfmode=1")
+        else:
+            written.append(line)
+    if set(gates) - hit:
+        raise ExtractionError(f"no finger has its gate on {' '.join(sorted(set(gates) - hit))}")
+    return written
+
+
+# DRAWN COUPLING
+# The mutual inductance of every pair of spirals, from their places in the
+# drawing, by the floorplan's code, written as the netlist's coupling file is.
+
+def drawn_coupling(coils, instance="xdut"):
+    rows = []
+    for coil in coils:
+        sizes = coil["sizes"]
+        x, y = coil["centre"]
+        rows.append(" ".join([coil["schematic"]["name"][1:].lower(), *(f"{sizes[key]:.6g}" for key in
+                             ("w", "s", "d", "turns", "lead_a", "lead_b")), f"{coil['angle']:.6g}", f"{x:.6g}",
+                             f"{y:.6g}"]))
+    try:
+        run = subprocess.run(["tclsh", str(HERE / "coupling.tcl"), instance], input="\n".join(rows), capture_output=True,
+                             text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ExtractionError(f"the drawn coupling did not run: {error}") from None
+    if run.returncode != 0 or not run.stdout.strip():
+        raise ExtractionError(f"the drawn coupling failed: {run.stderr.strip()[-300:]}")
+    return run.stdout
+
+
 def substrate(folder, top):
     text = (Path(folder) / f"{top}_flat.ext").read_text()
     match = re.search(r'^substrate "([^"]+)"', text, re.M)
@@ -417,7 +558,7 @@ def ports(schematic, cell):
     raise ExtractionError(f"{schematic} has no .subckt {cell}")
 
 
-def extract(cell, gds, stub_gds, schematic, out, rc=False):
+def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=(), coupling=False, gates=()):
     names = ports(schematic, cell)
     coils = spirals(gds, cell)
     if not coils:
@@ -464,10 +605,20 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False):
         # The schematic's instance name, which the block's coupling file names.
         name = coil["schematic"]["name"][1:]
         lines.append(f"X{name} {la} {lb} {ground} inductor2 {' '.join(words)} cpar=0")
-        lines.append(f"C{name}a {la} {ground} {metal / 2:.6g}")
-        lines.append(f"C{name}b {lb} {ground} {metal / 2:.6g}")
+        if "silicon" in without:
+            lines.append(f"C{name}a {la} {ground} {metal / 2:.6g}")
+            lines.append(f"C{name}b {lb} {ground} {metal / 2:.6g}")
+        else:
+            values = dict(word.split("=") for word in words)
+            lines += silicon(name, "a", la, ground, metal / 2, values)
+            lines += silicon(name, "b", lb, ground, metal / 2, values)
 
     lines = merged(lines)
+    if gates:
+        lines = with_gate_resistance(lines, gates)
+    notes = []
+    if routes:
+        lines, notes = carry_routes(lines, read_routes(routes))
     missing = [name for name in names if not any(name in line.split()[1:] for line in lines)]
     if missing:
         raise ExtractionError(f"the extraction of {cell} has no net for the ports {' '.join(missing)}")
@@ -477,17 +628,37 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False):
         total = sum(number(line.split()[3]) for line in dropped)
         text.append(f"* {len(dropped)} capacitors ({total * 1e15:.3g} fF in all) dropped on {len(nodes)} nodes that "
                     f"touch no conductor: {' '.join(nodes)}")
+    text += notes
     text += [f".subckt {cell} {' '.join(names)}", *lines, f".ends {cell}", ""]
     Path(out).write_text("\n".join(text))
+    if coupling:
+        if len(coils) < 2:
+            raise ExtractionError(f"{cell} holds {len(coils)} spiral, so it has no coupling")
+        Path(out).with_suffix(".coupling.spice").write_text(f"* {cell}: coupling of the spirals at their drawn places, written by extract/own.py "
+                            f"from {Path(gds).name}\n" + drawn_coupling(coils))
 
 
 def main(argv):
-    rc = len(argv) > 1 and argv[1] == "--rc"
-    words = argv[2:] if rc else argv[1:]
+    words = list(argv[1:])
+    options = {"rc": False, "routes": None, "without": (), "coupling": False, "gates": ()}
+    while words and words[0].startswith("--"):
+        flag = words.pop(0)
+        if flag == "--rc":
+            options["rc"] = True
+        elif flag == "--coupling":
+            options["coupling"] = True
+        elif flag == "--routes" and words:
+            options["routes"] = words.pop(0)
+        elif flag == "--without" and words and words[0] == "silicon":
+            options["without"] = (words.pop(0),)
+        elif flag == "--gate-resistance" and words:
+            options["gates"] = tuple(words.pop(0).split(","))
+        else:
+            raise SystemExit(__doc__.strip().splitlines()[2])
     if len(words) != 5:
         raise SystemExit(__doc__.strip().splitlines()[2])
     try:
-        extract(*words, rc=rc)
+        extract(*words, **options)
     except ExtractionError as error:
         Path(words[4]).unlink(missing_ok=True)
         raise SystemExit(f"own extraction: {error}")

@@ -368,6 +368,43 @@ proc spiral::pair_mutual {first second} {
     return [expr {[free_mutual $first $second] - [free_mutual $first [backside $second]]}]
 }
 
+# Series inductance of a drawn route, its centre lines given as
+# {metal width x0 y0 x1 y1} in um, in henry. TopMetal segments add their
+# partial inductances and mutuals as a spiral's do. A segment on a lower
+# metal (m2 to m5, 0.49 um thick in the Process Specification) adds its own
+# partial inductance only, because the stack here holds no heights for it.
+proc spiral::route {segments} {
+    variable metal
+    set top {}
+    set total 0.0
+    foreach segment $segments {
+        if {[llength $segment] != 6} {
+            error "spiral: a route segment is {metal width x0 y0 x1 y1}, got '$segment'"
+        }
+        lassign $segment name width x0 y0 x1 y1
+        foreach value [list $width $x0 $y0 $x1 $y1] {
+            if {![string is double -strict $value]} {
+                error "spiral: '$value' in route segment '$segment' is not a length"
+            }
+        }
+        set length [expr {hypot($x1 - $x0, $y1 - $y0)}]
+        if {$length <= 0 || $width <= 0} {
+            error "spiral: route segment '$segment' has no length or width"
+        }
+        if {$name in {tm1 tm2}} {
+            lappend top [list $x0 $y0 $x1 $y1 $name $width -1]
+        } elseif {$name in {m2 m3 m4 m5}} {
+            set total [expr {$total + [self_inductance $length $width 0.49]}]
+        } else {
+            error "spiral: no metal '$name' for a route (tm1, tm2, m2 to m5)"
+        }
+    }
+    if {[llength $top]} {
+        set total [expr {$total + [tcl::mathop::+ {*}[shares $top]]}]
+    }
+    return $total
+}
+
 proc spiral::inductance {w s d turns lead_a lead_b} {
     return [tcl::mathop::+ {*}[shares [path $w $s $d $turns $lead_a $lead_b]]]
 }
@@ -741,8 +778,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 }
                 puts [spiral::leads {*}[lrange $argv 1 end]]
             }
+            route {
+                if {[llength $argv] != 2} {
+                    error "usage: spiral.tcl route SEGMENTS"
+                }
+                puts [format %.6g [spiral::route [lindex $argv 1]]]
+            }
             default {
-                error "usage: spiral.tcl instance|leads ..."
+                error "usage: spiral.tcl instance|leads|route ..."
             }
         }
     } message]

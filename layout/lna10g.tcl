@@ -10,6 +10,7 @@ namespace eval lna10g {
     variable origin {0 0}
     variable params
     variable grid 0.005
+    variable routes {}
 }
 
 # DRAWING
@@ -31,6 +32,35 @@ proc lna10g::label {text layer x1 y1 x2 y2} {
     lassign $origin ox oy
     leaf::port $text $layer [snap [expr {$x1 + $ox}]] [snap [expr {$y1 + $oy}]] \
         [snap [expr {$x2 + $ox}]] [snap [expr {$y2 + $oy}]]
+}
+
+# ROUTES
+# Each RF route is kept as its centre lines, {metal width x0 y0 x1 y1} in
+# area coordinates, with the net that it is part of and the terminals at its
+# far end, so that our extraction can put its inductance in series there.
+# A far end is: spiral NAME TERMINAL, fingers GATE_NET (the fingers' side on
+# the route's net), or mim TOP_NET BOTTOM_NET (the plate on the route's net).
+proc lna10g::route {name net far segments} {
+    variable routes
+    lappend routes [list $name $net $far [lmap segment $segments {lmap value $segment {
+        expr {[string is double -strict $value] ? [format %.4f $value] : $value}
+    }}]]
+}
+
+# Lines of the routes file, which our extraction reads beside the GDS.
+proc lna10g::write_routes {path} {
+    variable routes
+    set lines {}
+    foreach entry $routes {
+        lassign $entry name net far segments
+        lappend lines "route $name $net $far"
+        foreach segment $segments {
+            lappend lines "segment $segment"
+        }
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
 }
 
 proc lna10g::place {cell x y {orient 0}} {
@@ -342,6 +372,8 @@ proc lna10g::core {params width height} {
     lassign [dict get $leads ls_a] lx1 - lx2 ly
     rect metal7 $lx1 [expr {$ly - 0.5}] $lx2 2.5
     label source1 metal7 $lx1 2 $lx2 2.5
+    set lead_x [expr {($lx1 + $lx2) / 2.0}]
+    route source1 source1 {spiral XLS la} [list [list tm2 5 $lead_x $ly $lead_x 4.0]]
 
     # drain1: Metal3 from M1's drain bar to M2's source strip
     lassign [dict get $one D] dx1 dy1 dx2 dy2
@@ -373,6 +405,12 @@ proc lna10g::core {params width height} {
     rect metal7 2 [expr {$gy1 - 2}] 7 $ly2
     rect metal7 [expr {$lx + 0.5}] $ly1 7 $ly2
     label gate1 metal7 2 60 7 62
+    set lead_y [expr {($ly1 + $ly2) / 2.0}]
+    set escape_y [expr {($gy1 - 0.4 + $gy2) / 2.0}]
+    route gate1 gate1 {spiral XLG la} [list \
+        [list tm2 5 $lx $lead_y 4.5 $lead_y] \
+        [list tm2 5 4.5 $lead_y 4.5 [expr {$gy1 - 0.25}]] \
+        [list m2 0.7 4.5 $escape_y $gx1 $escape_y]]
 
     # gate2: Metal2 east from M2's gate strip, up to Ccas on TopMetal1
     lassign [dict get $two G] gx1 gy1 gx2 gy2
@@ -407,6 +445,11 @@ proc lna10g::core {params width height} {
     label gate_in metal6 20 $ly1 26 $ly2
     rect metal5 0.5 [expr {$cy1 + 1}] [expr {$cx1 - 0.5}] [expr {$cy1 + 6}]
     label RFIN metal5 0.5 [expr {$cy1 + 1}] 2 [expr {$cy1 + 6}]
+    set lead_y [expr {($ly1 + $ly2) / 2.0}]
+    route gate_in gate_in {spiral XLG lb} [list \
+        [list tm1 5 $lx $lead_y 23 $lead_y] \
+        [list tm1 6 23 $lead_y 23 [expr {$cy2 - 1}]]]
+    route RFIN RFIN {mim gate_in RFIN} [list [list m5 5 0.5 [expr {$cy1 + 3.5}] [expr {$cx1 - 0.6}] [expr {$cy1 + 3.5}]]]
 
     # Ccas: its ground plate to M2's ring
     lassign $cas cx1 cy1 cx2 cy2
@@ -488,6 +531,12 @@ proc lna10g::core {params width height} {
     rect metal7 $run_x1 [expr {$end_y - 1.0}] $run_x2 [expr {$ly - 10.0}]
     rect metal7 $lx1 [expr {$ly - 10.0}] $lx2 [expr {$ly + 0.5}]
     label drain2 metal7 $run_x1 [expr {$end_y + 2}] $run_x2 [expr {$end_y + 4}]
+    set run_x [expr {$run_x1 + 1.5}]
+    set lead_x [expr {($lx1 + $lx2) / 2.0}]
+    route drain2 drain2 {fingers gate2} [list \
+        [list tm2 3 [expr {$start_x + $across / 2}] $start_y [expr {$start_x + $across / 2 + $rise}] $end_y] \
+        [list tm2 3 $run_x $end_y $run_x [expr {$ly - 10.0}]] \
+        [list tm2 8 $lead_x [expr {$ly - 10.0}] $lead_x $ly]]
 
     # OUTPUT MATCH
     # Cm1 hangs on the drain route beside Ltank, and the match node runs
@@ -507,10 +556,16 @@ proc lna10g::core {params width height} {
     rect metal7 $match_x1 $ly1 [expr {$lx + 0.5}] $ly2
     stack 6 7 [expr {$match_x2 + 0.5}] [expr {$ly1 + 0.3}] 214 [expr {$ly2 - 0.3}]
     label match metal7 $match_x1 60 $match_x2 62
+    set match_x [expr {$match_x1 + 1.5}]
+    set lead_y [expr {($ly1 + $ly2) / 2.0}]
+    route match match {mim drain2 match} [list \
+        [list tm2 3 $match_x [expr {$my1 + 1.7}] $match_x $lead_y] \
+        [list tm2 5 $match_x $lead_y $lx $lead_y]]
     lassign [mim [dict get $cm2 side] 1 1 183 2.5] nx1 ny1 nx2 ny2
     rect metal6 [expr {$nx2 - 1.15}] [expr {$ly1 + 0.8}] 214 [expr {$ly2 - 1.2}]
     rect metal5 [expr {$nx1 + 1}] 0.3 [expr {$nx1 + 7}] [expr {$ny1 - 0.6}]
     label RFOUT metal5 [expr {$nx1 + 1}] 0.3 [expr {$nx1 + 7}] 1.9
+    route RFOUT RFOUT {mim match RFOUT} [list [list m5 6 [expr {$nx1 + 4}] [expr {$ny1 - 0.6}] [expr {$nx1 + 4}] 0.3]]
     lassign [dict get $leads lm_b] lx ly1 - ly2
     rect metal6 212 $ly1 [expr {$lx + 0.5}] $ly2
     stack 1 6 212.5 [expr {$ly1 + 0.5}] 215.5 [expr {$ly2 - 0.5}]
@@ -828,5 +883,9 @@ proc lna10g {} {
 
     lassign [dict get $params floorplan device] dx0 dy0 dx1 dy1
     set lna10g::origin [list $dx0 $dy0]
+    set lna10g::routes {}
     lna10g::core $params [expr {$dx1 - $dx0}] [expr {$dy1 - $dy0}]
+    if {[info exists ::env(GDS)]} {
+        lna10g::write_routes [file rootname $::env(GDS)].routes
+    }
 }

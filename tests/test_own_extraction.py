@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -134,10 +135,16 @@ class Netlist(unittest.TestCase):
         self.assertIn("d=80u nr_r=2", other)
         # Each spiral's metal capacitance is split evenly over its own two terminals.
         self.assertEqual(terminal_faults(lines), [])
-        halves = [line.split() for line in lines if line.startswith("CL")]
+        halves = [line.split() for line in lines if re.fullmatch(r"CL\d[ab]", line.split()[0])]
         self.assertEqual(len(halves), 4)
         for first, second in zip(halves[::2], halves[1::2]):
             self.assertEqual(first[3], second[3])
+        # each half reaches VSS through the model's silicon network, beside the lead ends' own field
+        for words in halves:
+            name, side = words[0][1:-1], words[0][-1]
+            self.assertEqual(words[2], f"{name}_s{side}")
+            self.assertIn(f"R{name}s{side} {name}_s{side} VSS", "\n".join(lines))
+            self.assertTrue([line for line in lines if line.startswith(f"C{name}g{side} {words[1]} VSS ")])
             self.assertGreater(float(first[3]), 1e-15)
 
     def test_terminal_check_sees_one_terminal(self):
@@ -179,7 +186,7 @@ class Netlist(unittest.TestCase):
         run = subprocess.run([PYTHON, str(ROOT / "extract" / "own.py"), "spiral_pair", str(self.gds), str(self.stub),
                               str(out)], capture_output=True, text=True, timeout=60)
         self.assertNotEqual(run.returncode, 0)
-        self.assertEqual(run.stderr.strip(), "usage: own.py [--rc] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE")
+        self.assertEqual(run.stderr.strip(), "usage: own.py [--rc] [--routes FILE] [--coupling] [--without silicon,gate] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE")
         self.assertFalse(out.exists())
 
     def test_no_spiral(self):
@@ -343,7 +350,7 @@ class Substrate(unittest.TestCase):
                 extracted = ROOT / "build" / "extract" / f"{cell}.spice"
                 self.assertTrue(extracted.is_file(), f"{extracted} is missing; run make leaves first")
                 metal = sum(own.number(line.split()[3]) for line in extracted.read_text().splitlines()
-                            if line.startswith("CL1"))
+                            if line.split()[:1] in (["CL1a"], ["CL1b"]))
                 words = [line for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines()
                          if line.startswith("XL1")][0].split()
                 values = dict(word.split("=") for word in words if "=" in word)

@@ -11,7 +11,9 @@ mkdir -p build/studies/extraction
 sed -e 's|build/extract/lna10g.spice|build/extract/lna10g.rc.spice|' -e 's|^minutes = 5$|minutes = 60|' \
     signoff/lna10g.toml > build/studies/extraction/lna10g_rc.toml
 grep -q 'lna10g.rc.spice' build/studies/extraction/lna10g_rc.toml
+# signoff sim exits non-zero where a row misses, which is no failure of the
+# study, so its status is printed and the other form still runs.
 for config in signoff/lna10g.toml build/studies/extraction/lna10g_rc.toml; do
     echo "== $config"
-    signoff sim "$config" sp --corner tt --at temp=27 --at vdd=1.2 --samples 0
+    signoff sim "$config" sp --corner tt --at temp=27 --at vdd=1.2 --samples 0 || echo "(signoff sim exited with $?)"
 done
