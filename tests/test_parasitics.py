@@ -179,7 +179,7 @@ class Silicon(unittest.TestCase):
             agrees(0.0, 1.0, 0.10)
 
     def test_metal_on_ground_is_seen(self):
-        # Magic's metal capacitance straight on VSS, as before the silicon network, reads ten times too much.
+        # Magic's metal capacitance straight on VSS, as before the silicon network, reads about 17 times as much.
         text = needed(EXTRACTED).read_text()
         lines = [line for line in text.splitlines() if not line.startswith(("CLGsa", "RLGsa", "CLGga"))]
         lines = [re.sub(r"^(CLGa \S+) LG_sa ", r"\1 VSS ", line) for line in lines]

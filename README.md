@@ -61,4 +61,4 @@ The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1
 
 ## Layout
 
-layout/lna10g.tcl draws LNA10G in Magic from build/lna10g/params.tcl. The four spirals sit where the floorplan of the sizing puts them, leads toward the device area in the middle, and the devices, resistors and MIM arrays are tiled from the leaf cells inside that area and routed from Metal1 to TopMetal2. The ports RFIN, RFOUT, WIDE, VDD and VSS and the inner nets that the benches probe are labelled on metal in the top cell. Our own extraction stands in for Magic's, because Magic sees a spiral as wire. Magic extracts the block with capacitance with each spiral reduced to its lead ends, each spiral becomes an inductor2 line valued from its drawn geometry under its schematic name, and like fingers are joined into one instance with m. `extract/own.py --rc` adds Magic's wire resistance, which keeps every finger apart and simulates too slowly for the benches' limits, so the signed-off extraction carries capacitance only. The note "Layout of LNA10G" (under doc/) gives the floorplan, the figures of the extraction and the time of each step.
+layout/lna10g.tcl draws LNA10G in Magic from build/lna10g/params.tcl. The four spirals sit where the floorplan of the sizing puts them, leads toward the device area in the middle, and the devices, resistors and MIM arrays are tiled from the leaf cells inside that area and routed from Metal1 to TopMetal2. The ports RFIN, RFOUT, WIDE, VDD and VSS and the inner nets that the benches probe are labelled on metal in the top cell. Our own extraction stands in for Magic's, because Magic sees a spiral as wire. Magic extracts the block with capacitance with each spiral reduced to its lead ends, each spiral becomes an inductor2 line valued from its drawn geometry under its schematic name with its metal capacitance on the model's silicon network, like fingers are joined into one instance with m, M1 and M2 take the kit's gate resistance (rfmode 1), and the inductance of the routes that end on a spiral, computed from the drawn centre lines that the layout writes, goes into that spiral. The coupling of the spirals is computed again from the drawing and held to the netlist's by a test. signoff takes no other inductor into our extraction, so the drain and match lines' inductance stands only in the extraction study (studies/extraction). `extract/own.py --rc` adds Magic's wire resistance, which keeps every finger apart and simulates too slowly for the benches' limits, so the signed-off extraction carries no wire resistance. The note "Layout of LNA10G" (under doc/) gives the floorplan, the figures of the extraction and the time of each step.
