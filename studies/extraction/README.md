@@ -11,7 +11,7 @@ Two runs, both outside CI, on our extraction of the block's layout (note "Layout
 | capacitance, fingers joined | 4.666 | 2.31 | -8.49 | -3.13 | 1.424 | 4.36 | 6 s |
 | capacitance and wire resistance, fingers apart | 4.654 | -1.97 | -8.30 | -2.59 | 1.097 | 7.32 | 6 min 41 s |
 
-The wire resistance takes the bandwidth ratio from 1.424 to 1.097, so the wiring of M3 and Rtank adds resistance that rivals Rtank in narrow mode, which the signed-off form, with capacitance only, does not show. Where that resistance sits was not found in this run. The straps of M3 were drawn 5 um wide for this reason, and the vias from each row to them are single cuts.
+The wire resistance takes the bandwidth ratio from 1.424 to 1.097, so the wiring of M3 and Rtank adds resistance in series with M3 in narrow mode, which the signed-off form, with capacitance only, does not show. A conductance solve of the resistors of that netlist, with every finger terminal of M3 tied together, gives 2.21 ohm from M3's drains to Rtank's tank head and 2.39 ohm from its sources to Rtank's VDD head. That is a lower bound, and already more than M3's own on-resistance (1.84 ohm at ss, 125 C, 1.08 V in the sizing table). The straps of M3 are 5 um wide, and the vias from each row to them are single cuts.
 
 ## Parasitics one at a time
 
