@@ -219,7 +219,7 @@ class Diffusion(unittest.TestCase):
         cls.expected = kit_diffusion(bench.number(values["w"]), round(bench.number(values["ng"])))
         cls.sums = bench.geometry(cls.found)
 
-    # The formula is coded here by hand, so a change to the kit's text must be looked at before it is trusted.
+    # The formula is written out here from the kit's expressions, so a change to the kit's text must be looked at before it is trusted.
     def test_formula_is_the_kits(self):
         text = MOSLV.read_text()
         for expression in ("ad='max(w/ng,wmin)*z2/2*ng'", "pd='(max(w/ng,wmin)+z2)*ng'",

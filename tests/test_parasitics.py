@@ -29,7 +29,7 @@ def needed(path):
 # ROUTES
 
 def bar(length, width, thickness):
-    """A straight bar's partial self inductance by hand, in henry (lengths in um)."""
+    """A straight bar's partial self inductance from its closed form (Grover), in henry (lengths in um)."""
     total = width + thickness
     return MU0 / (2 * math.pi) * length * 1e-6 * (math.log(2 * length / total) + 0.50049 + total / (3 * length))
 
