@@ -57,7 +57,7 @@ Magic, ngspice, KLayout with its Python module, tclsh (8.6) and the IHP SG13G2 P
 | cmim_unit | cmim_array | capacitance |
 | spiral | spiral_1t, spiral_2t, spiral_3t, spiral_wide, spiral_ls | series inductance at 10 GHz |
 
-The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1 bridges at 45 degrees, so that each turn is its own TopMetal2 piece and the kit's LVS deck reads its width, spacing, diameter and turns exactly. Its lumped model is models/inductor2.lib, whose element values fortank/spiral.tcl computes from the drawn sizes (a partial-inductance sum, the capacitance between the terminals, oxide and silicon to substrate, and a series branch that has the drawn DC resistance at DC and each solved class's stated R at 10 GHz). The model lies within 3 % of the field solve in series L at 1 and 10 GHz, and at 20 GHz where the solved self-resonance lies above 30 GHz, and within 5 % in self-resonance, on every spiral whose solve is committed in models/spiral_em.csv, test cell or not ("Field solve of the spiral test cells", section "Model against the solve"). That holds for the committed solves only. Against the solves of five coils between the solved diameters, which the fit never used and which are not in this repository, the model reads L within 2.3 % at 1 and 10 GHz but its self-resonance 5.2 to 10.8 % high on four of them ("Fortank architecture", section "Inductor model"). Every coil that the block draws must therefore be solved as drawn, and planned:leaves:check:spiral_resonance stays in signoff/pending until each is held within 5 %. The synthesis draws no coil whose model resonates under 31.5 GHz. cells/spirals.tcl writes the spiral test cells' schematics with it. Magic sees a spiral as plain wire, so the spiral cells are signed off on our own extraction (extract/own.py), in which each spiral becomes an inductor2 line valued by the same code from the drawn geometry, with the spiral's metal capacitance from Magic split between its two terminals. Our extraction refuses a spiral whose schematic turns or leads differ from the drawing by more than 1 %.
+The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1 bridges at 45 degrees, so that each turn is its own TopMetal2 piece and the kit's LVS deck reads its width, spacing, diameter and turns exactly. Its lumped model is models/inductor2.lib, whose element values fortank/spiral.tcl computes from the drawn sizes (a partial-inductance sum, the capacitance between the terminals, oxide and silicon to substrate, and a series branch that has the drawn DC resistance at DC and each solved class's stated R at 10 GHz). The model lies within 3 % of the field solve in series L at 1 and 10 GHz, and at 20 GHz where the solved self-resonance lies above 30 GHz, and within 5 % in self-resonance, on every spiral whose solve is committed in models/spiral_em.csv, test cell or not ("Field solve of the spiral test cells", section "Model against the solve"). That holds for the committed solves only. Against the solves of five coils between the solved diameters, which the fit never used and which are not in this repository, the model reads L within 2.3 % at 1 and 10 GHz but its self-resonance 5.2 to 10.8 % high on four of them ("Fortank architecture", section "Inductor model"). Every coil that the block draws must therefore be solved as drawn, and planned:leaves:check:spiral_resonance stays in signoff/pending until each is held within 5 %. The synthesis draws no coil whose model resonates under 31.5 GHz. cells/spirals.tcl writes the spiral test cells' schematics with it. Magic sees a spiral as plain wire, so the spiral cells are signed off on our own extraction (extract/own.py), in which each spiral becomes an inductor2 line valued by the same code from the drawn geometry, with the spiral's metal capacitance from Magic split between its two terminals and taken to the substrate through the model's silicon network. Our extraction refuses a spiral whose schematic turns or leads differ from the drawing by more than 1 %.
 
 ## Layout
 

@@ -142,7 +142,7 @@ fortank/spiral.tcl computes every element of inductor2 from w, s, d, the turns a
 
 The first model's silicon was a column under each half of the footprint down to a grounded backside 184 um below, as in the single-pi model of Yue and Wong ("Physical modeling of spiral inductors on silicon"). The solver's stack grounds no backside: its silicon reaches ground only through the port's patch. The solves of the spirals beside the test cells show it. The shunt at each port (Y11 + Y21) is 1.9 to 2.6 fF at 20 GHz and 44 to 59 uS at 10 GHz on every solved narrow spiral from d = 60 to 200 um, where the first model's column grew with the footprint from 1.1 to 7.8 fF (a reduction of the solves and of both models on the solves of 865be15 with a script outside the repository, not kept). With the silicon grounded under the coil the terminals' coupling through it stayed small, and the first model put em_2t_150's self-resonance at 30.1 GHz against 29.1 GHz solved only because its shunt was 2.5 times the solve's (a comparison on the solves of 865be15 with the first model's elements, not kept).
 
-The extracted netlist sets cpar = 0, which drops ca, cb, cga and cgb, because Magic carries the metal capacitance there as capacitors to VSS. It keeps cp and cps, the capacitance between the terminals, which Magic does not see (the first model dropped cps there too). With the silicon under the coil on VSS in the extracted view, the coupling through it is counted twice there, once as cps and once as Magic's capacitance to VSS. The silicon network belongs in our extraction, which is planned with the route inductance.
+The extracted netlist sets cpar = 0, which drops ca, cb, cga and cgb from the instance, because Magic carries the metal capacitance there. Our extraction puts that capacitance, half on each terminal, through the model's own silicon network (csa with rsa, csb with rsb) and cga and cgb straight to the substrate, as the schematic's instance has them (note "Layout of LNA10G"). It keeps cp and cps, the capacitance between the terminals, which Magic does not see (the first model dropped cps there too).
 
 Four kinds of figure of the model come from our own studies rather than from the kit.
 
