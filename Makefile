@@ -99,7 +99,6 @@ check: tools
 	@$(call timed,leaf cells,$(MAKE) --no-print-directory leaves)
 	@$(MAKE) --no-print-directory tests
 	@$(MAKE) --no-print-directory signoff-leaves
-	@$(MAKE) --no-print-directory block
 	@$(MAKE) --no-print-directory signoff-block
 	@$(MAKE) --no-print-directory report
 

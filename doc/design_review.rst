@@ -52,8 +52,9 @@ Layout of the block
 -------------------
 
 The block's layout (note "Layout of LNA10G") is clean in the kit's DRC and
-LVS decks in ``signoff run signoff/lna10g.toml`` on the tree that follows
-commit c4c7658, which caught all nine of the block's faults:
+LVS decks in ``signoff run signoff/lna10g.toml`` on the tree of commit
+c1538dd, which caught all nine of the block's faults then (the run on
+4e9e63f caught the tenth, spiral_moved, as well):
 
 ==  ==========================================  ===============  ==========================================
 #   finding                                     state            what covers it

@@ -340,7 +340,7 @@ def read_routes(path):
     if not Path(path).is_file():
         raise ExtractionError(f"no routes file at {path}")
     routes = []
-    for number_, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for row, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
         if not words:
             continue
@@ -349,7 +349,7 @@ def read_routes(path):
         elif words[0] == "segment" and len(words) == 7 and routes:
             routes[-1]["segments"].append(words[1:])
         else:
-            raise ExtractionError(f"cannot read line {number_} of {path}: '{line}'")
+            raise ExtractionError(f"cannot read line {row} of {path}: '{line}'")
     if not routes or any(not route["segments"] for route in routes):
         raise ExtractionError(f"{path} holds a route without segments, or no route")
     return routes
@@ -595,8 +595,6 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
             raise ExtractionError(f"the terminals of {coil['name']} ({coil['cell']}) are shorted in the stub layout")
         la = renamed(nearest(la, coil["terminals"]["LA"], found))
         lb = renamed(nearest(lb, coil["terminals"]["LB"], found))
-        if la == lb:
-            raise ExtractionError(f"the terminals of {coil['name']} ({coil['cell']}) are shorted in the stub layout")
         words = model_words(coil["sizes"])
         drawn_ls = number(dict(word.split("=") for word in words)["ls"])
         if not close(coil["schematic"]["ls"], drawn_ls):

@@ -351,7 +351,7 @@ proc lna10g::spiral {part} {
 # end 1 um inside the area: Lg on the west side (gate1 on TopMetal2,
 # gate_in on TopMetal1), Ls on the south (source1, VSS), Ltank on the
 # north (drain2, tank) and Lm on the east (match, VSS).
-proc lna10g::core {params width height} {
+proc lna10g::core {params} {
     set leads [lead_ends $params]
 
     # CASCODE
@@ -758,7 +758,6 @@ proc lna10g::bias {params} {
     lassign [device $params xms1] fingers w l
     set s1 [pmos_rows [list $fingers] $w $l 132 19]
 
-    set tops {}
     foreach rows [list $p3 $p12 $s1] xs {{60 66 72 78 84 90 96 102} {108 114 120 126} {137.5}} {
         lassign [pmos_supply $rows $xs] low high
         foreach x $xs {
@@ -881,10 +880,10 @@ proc lna10g {} {
     }
     load lna10g -silent
 
-    lassign [dict get $params floorplan device] dx0 dy0 dx1 dy1
+    lassign [dict get $params floorplan device] dx0 dy0
     set lna10g::origin [list $dx0 $dy0]
     set lna10g::routes {}
-    lna10g::core $params [expr {$dx1 - $dx0}] [expr {$dy1 - $dy0}]
+    lna10g::core $params
     if {[info exists ::env(GDS)]} {
         lna10g::write_routes [file rootname $::env(GDS)].routes
     }

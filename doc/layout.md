@@ -47,7 +47,7 @@ Magic sees a spiral as plain wire, so the block is signed off on our own extract
 
 `extract/own.py --rc` adds Magic's wire resistance (extresist). It keeps every finger apart, because each meets its net at a piece of its own, so it writes 1008 transistors and about 7500 resistors, and the sp bench needs about 7 minutes a point, where the bench has five. The signed-off extraction therefore carries no wire resistance. In the extraction study, the wire resistance took the bandwidth ratio at tt from 1.424 to 1.097, which the signed-off form does not show.
 
-signoff finds 1385.8 fF of wiring capacitance in our extraction (pex). Without the spirals' own metal, the nets that move the block most are these (fF).
+signoff finds 1385.8 fF of wiring capacitance in our extraction (pex). Without the spirals' own metal, the nets that move the block most are these (fF, summed from the capacitor lines of our extraction on the same tree, whose Magic wiring the later steps of the extraction leave as it is).
 
 | net | wiring | largest parts |
 |---|---|---|

@@ -25,7 +25,7 @@ LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, 
 | Rcas, Ccas | XRCAS, XCCAS_1 | 2 kohm and 2 pF on M2's gate |
 | Cbyp, Rbyp | XCBYP_1 to _6, XRBYP | 20 pF in six units in series with 2 ohm, VDD to VSS |
 
-XMS1 was 0.15 um wide in the bias study. Our PMOS finger cannot draw a finger under 0.3 um, where the contact column fits, so the layout draws XMS1 at 1 um, and the start-up rows still hold on the schematic (least supply current 1 us after release 2.92 mA at ss, -40 C, 1.08 V, `signoff sim signoff/lna10g.toml startup --schematic`, run on this change).
+XMS1 was 0.15 um wide in the bias study. Our PMOS finger cannot draw a finger under 0.3 um, where the contact column fits, so the layout draws XMS1 at 1 um, and the start-up rows still hold on the schematic (least supply current 1 us after release 2.92 mA at ss, -40 C, 1.08 V, `signoff sim signoff/lna10g.toml startup --schematic`, run on the tree of commit 63ca5fe).
 
 The spiral sizes are inner diameters, and every spiral has 40 um of straight lead on its octagon side (the underpass lead follows from the turns). Inductances and Q are the spiral model's effective series values at 10 GHz, with the capacitance between the terminals included.
 

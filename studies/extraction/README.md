@@ -15,7 +15,7 @@ The wire resistance takes the bandwidth ratio from 1.424 to 1.097, so the wiring
 
 ## Parasitics one at a time
 
-`python3 studies/extraction/table.py build/studies/extraction/table` builds our extraction before the four additions (Magic's capacitance with like fingers joined) and adds them one at a time. The route inductance is put in here as inductors in series at each route's far end, which signoff does not take, so the signed-off form carries only the routes that end on a spiral, in that spiral's series inductance. Each form runs studies/extraction/centre.sp (ideal supply, narrow mode) at tt, 27 C, 1.2 V and the project's noise bench at tt and at ss, 125 C, 1.08 V. On the tree where this note was written:
+`python3 studies/extraction/table.py build/studies/extraction/table` builds our extraction before the four additions (Magic's capacitance with like fingers joined) and adds them one at a time. The route inductance is put in here as inductors in series at each route's far end, which signoff does not take, so the signed-off form carries only the routes that end on a spiral, in that spiral's series inductance. Each form runs studies/extraction/centre.sp (ideal supply, narrow mode) at tt, 27 C, 1.2 V and the project's noise bench at tt and at ss, 125 C, 1.08 V. On the tree of commit 4e9e63f:
 
 | form | Idd (mA) | S21 (dB) | S11 at 9 GHz (dB) | S11 at 11 GHz (dB) | Re(Zin) at 10 GHz (ohm) | centre (GHz) | NF tt (dB) | NF ss, 125 C, 1.08 V (dB) |
 |---|---|---|---|---|---|---|---|---|
