@@ -14,6 +14,8 @@ LNA10G is judged by five ngspice benches under benches/, which `signoff run sign
 
 The sp, noise and pole benches run every point twice, once with an ideal supply and once with 1 nH and 0.2 ohm in series with VDD. Both come from one netlist. A resistor `rideal` across the supply impedance is 1 uohm for the ideal run and is altered to 1 Tohm for the supplied one. Each figure of a row is the worse of the two, because the ideal source shorts the on-chip bypass and would hide its loss. WIDE is driven by a source that the control script sets to 0 V (narrow mode) and then to the operating point's VDD (wide mode), so both modes come from one run.
 
+Every bench ties VSS to the ground of both ports with no impedance between them. Inductance in series with VSS adds to the degeneration and couples the output to the input, so it moves the match and can take K below 1. The block's VSS must reach the RF ground of both ports directly.
+
 ## S-parameters
 
 The sp bench sweeps 0.1 to 30 GHz in 25 MHz steps (1197 points), so 9, 10 and 11 GHz lie on the grid and the band holds 81 points with both edges. The bench stops with an error if it finds fewer than 81 points in the band or no point at 10 GHz.

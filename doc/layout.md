@@ -29,7 +29,7 @@ Inside the area the parts are placed as follows (area coordinates, um).
 | RFOUT | Metal5 | Cm2's lower plate at the south edge |
 | WIDE | Metal2 | Rswitch's lower head |
 | VDD | TopMetal1 | the bypass's upper plates |
-| VSS | Metal1 | the strip along the south edge of the area |
+| VSS | Metal1 | the strip along the south edge of the area, and the RF ground of both ports |
 | gate1, gate_in, source1, drain1, drain2, tank, gate2, gate3, match, bypass, degen, ngate, pgate, bias, sense | the net's own metal | inner nets, labelled so that the extraction names them as the schematic does and the benches can probe them |
 
 The kit's DRC deck finds nothing on the block (8 s) and its LVS deck matches 33 devices and the 5 ports (7 s), with the spirals read as inductor2 by their drawn w, s, d and turns.
