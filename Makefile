@@ -54,6 +54,9 @@ build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LEAVES)
 PARAMS := build/$(BLOCK)/params.tcl
 # Gate nets of the fingers that take the kit's gate resistance (rfmode 1).
 RF_GATES := gate1,gate2
+# Nets whose wire resistance our extraction carries: the tank's loop through
+# Ltank, M3 or Rtank, and Ctank, and the supply that M3 and Ctank share.
+RC_NETS := tank,VDD,drain2
 BLOCK_LAYOUT := layout/$(BLOCK).tcl layout/build.tcl $(LEAVES) fortank/spiral.tcl fortank/floorplan.tcl
 
 block: build/extract/$(BLOCK).spice
@@ -77,7 +80,7 @@ build/extract/$(BLOCK).stub.gds: $(PARAMS) $(BLOCK_LAYOUT)
 
 build/extract/$(BLOCK).spice: build/gds/$(BLOCK).gds build/extract/$(BLOCK).stub.gds netlist/$(BLOCK).spice \
   extract/own.py extract/stub_nets.tcl extract/coil_cap.tcl extract/coupling.tcl fortank/spiral.tcl fortank/floorplan.tcl
-	@$(call timed,extraction $(BLOCK),$(PYTHON) extract/own.py --routes build/gds/$(BLOCK).routes --coupling --gate-resistance $(RF_GATES) $(BLOCK) build/gds/$(BLOCK).gds \
+	@$(call timed,extraction $(BLOCK),$(PYTHON) extract/own.py --resistance $(RC_NETS) --routes build/gds/$(BLOCK).routes --coupling --gate-resistance $(RF_GATES) $(BLOCK) build/gds/$(BLOCK).gds \
 	  build/extract/$(BLOCK).stub.gds netlist/$(BLOCK).spice $@)
 
 signoff-leaves: leaves

@@ -1,6 +1,6 @@
 """Our own extraction of a cell that holds spirals, which Magic cannot extract as inductors.
 
-usage: own.py [--rc] [--routes FILE] [--coupling] [--gate-resistance NETS] [--without silicon] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE
+usage: own.py [--rc | --resistance NETS] [--routes FILE] [--coupling] [--gate-resistance NETS] [--without silicon] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE
 
 Magic extracts the stub layout (each spiral reduced to its lead ends) flat
 with capacitance, and with --rc the wire resistance of the nets where it
@@ -28,6 +28,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 
 HERE = Path(__file__).resolve().parent
 MODEL = HERE.parent / "fortank" / "spiral.tcl"
@@ -302,6 +303,160 @@ def merged(lines):
     return written + others
 
 
+# FINGER TILES
+# With the wire resistance of named nets (--resistance), Magic puts every
+# finger on wire pieces of its own, and M3's 781 fingers apart took the sp
+# bench minutes a point. The rows of every array in our layouts run along
+# x, so fingers of one kind whose terminals lie in one tile of 60 um along
+# the row and 1 um across it are joined at one node for each terminal. That
+# shorts only the row's own bar between the straps that feed it, each
+# under fingers of about a kilohm, and a test holds the block's narrow-mode
+# loop with its fingers joined to the one with every finger apart.
+TILE = (60.0, 1.0)
+# The metals' largest temperature coefficient in the Process Specification
+# (TopMetal2, 3800 ppm/K, against 3400 to 3700 for the others), so that no
+# wire is too cool at 125 C. Vias and contacts have no coefficient given.
+WIRE_TC = 3.8e-3
+
+
+def base(node):
+    return node.split("__")[0]
+
+
+def tiled(lines, found, tile=TILE):
+    """(lines with the pieces of like fingers in one tile joined, fingers on pieces, tiles)."""
+    places = {renamed(piece): (x, y) for held in found.values() for piece, x, y in held}
+    groups = {}
+    for line in lines:
+        finger = transistor(line)
+        if not finger:
+            continue
+        name, nets, model, values = finger
+        held = [net for net in (nets[0], nets[2], nets[3]) if net in places]
+        if not held:
+            continue
+        if (base(nets[2]), base(nets[0])) < (base(nets[0]), base(nets[2])):
+            nets = [nets[2], nets[1], nets[0], nets[3]]
+            values = {SIDES.get(key, key): text for key, text in values.items()}
+        x, y = places[held[0]]
+        key = (model, tuple(base(net) for net in nets), tuple(sorted(values.items())),
+               int(x // tile[0]), int(y // tile[1]))
+        groups.setdefault(key, []).append(nets)
+
+    joined = {}
+
+    def root(node):
+        while joined.get(node, node) != node:
+            node = joined[node]
+        return node
+
+    for members in groups.values():
+        for index in (0, 1, 2, 3):
+            held = sorted({nets[index] for nets in members if nets[index] in places})
+            for node in held[1:]:
+                first, other = root(held[0]), root(node)
+                if first != other:
+                    joined[max(first, other)] = min(first, other)
+
+    written = []
+    for line in lines:
+        words = line.split()
+        words = [words[0]] + [root(word) if word in places else word for word in words[1:]]
+        if words[0][0] in "Rr" and words[1] == words[2]:
+            continue
+        written.append(" ".join(words))
+    return written, sum(len(members) for members in groups.values()), len(groups)
+
+
+# WIRE NODES
+# extresist leaves thousands of pieces on a large net, and the sp bench's
+# time grows with the node count. Every piece that holds no device terminal
+# or port is taken out of the resistor network exactly (the Schur
+# complement of the network's conductance matrix). The capacitors of a piece taken out go to the kept
+# piece that sets most of its voltage. That moves nothing that matters,
+# because such a piece's own time constant (a few ohm with a few fF) is
+# three decades under 1/(2 pi 30 GHz).
+def reduced(lines, ports, found):
+    """(lines with the wire pieces that hold no terminal taken out, pieces before, pieces after)."""
+    places = {renamed(piece) for held in found.values() for piece, _, _ in held}
+    resistors, capacitors, fixed, others = [], [], set(ports), []
+    for line in lines:
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind == "R" and len(words) == 4:
+            value = number(words[3])
+            if value <= 0:
+                raise ExtractionError(f"the wire resistor '{line}' is not above zero")
+            resistors.append((words[1], words[2], value))
+        elif kind == "C" and len(words) == 4:
+            capacitors.append((words[1], words[2], number(words[3])))
+        else:
+            fixed.update(words[1:])
+            others.append(line)
+    nodes = sorted({node for first, second, _ in resistors for node in (first, second)})
+    index = {node: position for position, node in enumerate(nodes)}
+    kept = {node for node in nodes if node not in places or node in fixed}
+
+    # A wire island with no terminal keeps one piece, so that the elimination stays regular.
+    neighbours = {node: set() for node in nodes}
+    for first, second, _ in resistors:
+        neighbours[first].add(second)
+        neighbours[second].add(first)
+    seen = set()
+    for node in nodes:
+        if node in seen:
+            continue
+        island, stack = {node}, [node]
+        while stack:
+            for other in neighbours[stack.pop()]:
+                if other not in island:
+                    island.add(other)
+                    stack.append(other)
+        seen |= island
+        if not island & kept:
+            kept.add(min(island))
+
+    size = len(nodes)
+    matrix = np.zeros((size, size))
+    for first, second, value in resistors:
+        one, other = index[first], index[second]
+        matrix[one, one] += 1.0 / value
+        matrix[other, other] += 1.0 / value
+        matrix[one, other] -= 1.0 / value
+        matrix[other, one] -= 1.0 / value
+    keep = [index[node] for node in nodes if node in kept]
+    drop = [index[node] for node in nodes if node not in kept]
+    names = [nodes[position] for position in keep]
+    if drop:
+        transfer = -np.linalg.solve(matrix[np.ix_(drop, drop)], matrix[np.ix_(drop, keep)])
+        kept_matrix = matrix[np.ix_(keep, keep)] + matrix[np.ix_(keep, drop)] @ transfer
+    else:
+        transfer = np.zeros((0, len(keep)))
+        kept_matrix = matrix[np.ix_(keep, keep)]
+
+    written = []
+    for one in range(len(keep)):
+        for other in range(one + 1, len(keep)):
+            value = -kept_matrix[one, other]
+            if value > 0:
+                written.append(f"Rw{len(written)} {names[one]} {names[other]} {1.0 / value:.6g}")
+
+    # each piece taken out hands its capacitors to the kept piece that sets most of its voltage
+    nearest = {nodes[position]: names[int(np.argmax(transfer[row]))] for row, position in enumerate(drop)}
+    summed = {}
+    for first, second, value in capacitors:
+        ends = tuple(sorted((nearest.get(first, first), nearest.get(second, second))))
+        if ends[0] != ends[1]:
+            summed[ends] = summed.get(ends, 0.0) + value
+    written += [f"Cw{count} {one} {other} {value:.6g}" for count, ((one, other), value) in enumerate(sorted(summed.items()))]
+    return others + written, len([node for node in nodes if node in places]), len([node for node in names if node in places])
+
+
+def warm(lines):
+    """The wire resistors with the metals' temperature coefficient."""
+    return [f"{line} tc1={WIRE_TC}" if line[0] in "Rr" else line for line in lines]
+
+
 # FLOATING NODES
 # Magic gives each rppd body a node of its own, joined to nothing but its
 # coupling capacitors, and such a node leaves the DC operating point
@@ -558,7 +713,8 @@ def ports(schematic, cell):
     raise ExtractionError(f"{schematic} has no .subckt {cell}")
 
 
-def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=(), coupling=False, gates=()):
+def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=(), coupling=False, gates=(),
+            resistance=()):
     names = ports(schematic, cell)
     coils = spirals(gds, cell)
     if not coils:
@@ -571,9 +727,14 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
     pins = folder / "pins.txt"
     pins.write_text("".join(f"{coil['name']}.{key} {PIN_LAYERS[key][0]} {x:.4f} {y:.4f}\n"
                             for coil in coils for key, (x, y) in coil["terminals"].items()))
-    magic("stub_nets.tcl", folder, GDS=Path(stub_gds).resolve(), TOP=cell, PINS=pins, RC=int(rc))
+    settings = {"RC_NETS": ",".join(resistance)} if resistance else {}
+    magic("stub_nets.tcl", folder, GDS=Path(stub_gds).resolve(), TOP=cell, PINS=pins, RC=int(rc or bool(resistance)),
+          **settings)
     nets = dict(line.split() for line in (folder / "nets.txt").read_text().splitlines())
-    found = pieces(folder, cell) if rc else {}
+    found = pieces(folder, cell) if rc or resistance else {}
+    whole = [net for net in resistance if net not in found]
+    if whole:
+        raise ExtractionError(f"Magic left {' '.join(whole)} without wire pieces, so no wire resistance was extracted there")
     ground = substrate(folder, cell)
     bare = folder / "coils.gds"
     layout = db.Layout()
@@ -611,6 +772,15 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
             lines += silicon(name, "a", la, ground, metal / 2, values)
             lines += silicon(name, "b", lb, ground, metal / 2, values)
 
+    tiles = None
+    if resistance:
+        lines, fingers, count = tiled(lines, found)
+        lines, before, after = reduced(lines, names, found)
+        lines = warm(lines)
+        tiles = (f"* wire resistance of {', '.join(resistance)} by Magic's extresist at the kit's typical sheet and via "
+                 f"resistance, with tc1 = {WIRE_TC:g}/K; {fingers} fingers on those nets joined in {count} tiles of "
+                 f"{TILE[0]:g} x {TILE[1]:g} um; {before} wire pieces, of which {before - after} that hold no terminal "
+                 f"were taken out of the network")
     lines = merged(lines)
     if gates:
         lines = with_gate_resistance(lines, gates)
@@ -627,6 +797,8 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
         text.append(f"* {len(dropped)} capacitors ({total * 1e15:.3g} fF in all) dropped on {len(nodes)} nodes that "
                     f"touch no conductor: {' '.join(nodes)}")
     text += notes
+    if tiles:
+        text.append(tiles)
     text += [f".subckt {cell} {' '.join(names)}", *lines, f".ends {cell}", ""]
     Path(out).write_text("\n".join(text))
     if coupling:
@@ -638,7 +810,7 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
 
 def main(argv):
     words = list(argv[1:])
-    options = {"rc": False, "routes": None, "without": (), "coupling": False, "gates": ()}
+    options = {"rc": False, "routes": None, "without": (), "coupling": False, "gates": (), "resistance": ()}
     while words and words[0].startswith("--"):
         flag = words.pop(0)
         if flag == "--rc":
@@ -651,6 +823,8 @@ def main(argv):
             options["without"] = (words.pop(0),)
         elif flag == "--gate-resistance" and words:
             options["gates"] = tuple(words.pop(0).split(","))
+        elif flag == "--resistance" and words:
+            options["resistance"] = tuple(words.pop(0).split(","))
         else:
             raise SystemExit(__doc__.strip().splitlines()[2])
     if len(words) != 5:

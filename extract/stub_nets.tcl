@@ -19,10 +19,16 @@ set status [catch {
     # extresist splits each net whose wiring resistance matters into pieces
     # (NET.nK, NET.tK at device terminals) and writes their places to the
     # .res.ext file, where our extraction finds the piece at each spiral lead.
+    # RC_NETS, where set, limits it to the nets that it names.
     if {[info exists env(RC)] && $env(RC)} {
         ext2sim labels on
         ext2sim
         extresist tolerance 10
+        if {[info exists env(RC_NETS)]} {
+            foreach net [split $env(RC_NETS) ,] {
+                extresist include $net
+            }
+        }
         extresist all
         ext2spice extresist on
     }

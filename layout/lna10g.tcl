@@ -572,81 +572,148 @@ proc lna10g::core {params} {
     rect metal1 213 0.2 215.5 [expr {$ly1 + 0.5}]
 
     # TANK
-    # Rtank sits at the end of Ltank's tank lead, with M3 beside it. The
-    # M3 array's drains gather on a Metal3 strap at Rtank's upper head and
-    # its sources on a Metal4 strap at the lower head, both short and wide,
-    # so that little wiring resistance adds to M3's on-resistance.
+    # Rtank sits at the end of Ltank's tank lead, with M3 centred under it
+    # and Ctank beside M3, so that the narrow-mode loop from the lead through
+    # M3 and Ctank to the drain lead stays short. M3's drains rise on wide
+    # Metal3 verticals to a Metal3 strap at Rtank's upper head, which a via
+    # stack along its whole length joins to a TopMetal1 plate on the lead,
+    # and its sources rise on Metal4 verticals to a Metal4 and Metal5 strap
+    # at the lower head that runs on into Ctank's lower plate.
     set rtank [dict get $params rtank]
     lassign [dict get $leads ltank_b] lx1 ly lx2 -
-    set tank_x [expr {($lx1 + $lx2) / 2.0 - [dict get $rtank w] / 2.0}]
-    set tank_r [rppd [dict get $rtank w] [dict get $rtank l] $tank_x 196]
+    set lead_x [expr {($lx1 + $lx2) / 2.0}]
+    set tank_x [expr {$lead_x - [dict get $rtank w] / 2.0}]
+    set tank_r [rppd [dict get $rtank w] [dict get $rtank l] $tank_x 196.5]
     set tank_right [expr {$tank_x + [dict get $rtank w]}]
+    lassign [switch_span $params $lead_x] array_x1 array_x2
     set pad [head [dict get $tank_r B] 3.8]
     lassign $pad px1 py1 px2 py2
     stack 2 3 [expr {$px1 + 0.3}] [expr {$py2 - 1.5}] [expr {$px2 - 0.3}] $py2
-    set tank_strap [list 118 [expr {$py2 - 1.7}] $tank_right [expr {$py2 + 3.3}]]
+    set tank_strap [list $array_x1 [expr {$py2 - 1.7}] $array_x2 [expr {$py2 + 3.3}]]
     rect metal3 {*}$tank_strap
-    stack 3 6 [expr {$lx1 + 0.4}] [expr {$py2 + 0.6}] [expr {$lx2 - 0.4}] [expr {$py2 + 3.0}]
+    stack 3 6 [expr {$array_x1 + 0.4}] [expr {$py2 + 0.6}] [expr {$array_x2 - 0.4}] [expr {$py2 + 3.0}]
     rect metal6 $lx1 [expr {$py2 + 0.25}] $lx2 [expr {$ly + 0.5}]
     label tank metal6 $lx1 [expr {$ly - 4}] $lx2 [expr {$ly - 2}]
     set pad [head [dict get $tank_r A] -2.5]
     lassign $pad px1 py1 px2 py2
-    stack 2 4 [expr {$px1 + 0.3}] $py1 [expr {$px2 - 0.3}] [expr {$py1 + 1.5}]
-    set supply_strap [list 118 $py1 181.0 [expr {$py1 + 5.0}]]
-    rect metal4 {*}$supply_strap
 
-    # Ctank on the drain route, its VDD plate on the supply strap, and the
-    # strap to the bypass plates on TopMetal1
+    # Ctank east of M3 under the drain lead, its VDD plate on the supply
+    # strap, its drain plate up through a TopVia2 field into the lead
     set ctank [dict get $params ctank]
-    lassign [mim [dict get $ctank side] 1 1 182 194] tx1 ty1 tx2 ty2
-    rect metal6 184 [expr {$ty2 - 1}] 189 208.5
-    stack 6 7 184 205.5 189 208.5
-    rect metal7 184 205.5 [expr {$run_x1 + 1.0}] 208.5
-    stack 4 5 178.0 [expr {$py1 + 0.5}] 181.0 [expr {$py1 + 4.5}]
-    rect metal5 178.0 [expr {$py1 + 0.5}] [expr {$tx1 - 0.5}] [expr {$py1 + 4.5}]
+    set ctank_x [expr {$array_x2 + 2.8}]
+    lassign [mim [dict get $ctank side] 1 1 $ctank_x 194] tx1 ty1 tx2 ty2
+    stack 2 4 [expr {$px1 + 0.3}] $py1 [expr {$px2 - 0.3}] [expr {$py1 + 1.5}]
+    set supply_strap [list $array_x1 $py1 [expr {$tx1 + 1.0}] [expr {$py1 + 5.0}]]
+    rect metal4 {*}$supply_strap
+    stack 4 5 [expr {$array_x1 + 0.3}] [expr {$py1 + 0.3}] [expr {$tx1 + 1.0}] [expr {$py1 + 4.7}]
+    rect metal6 $tx1 [expr {$ty2 - 1}] $tx2 212.0
+    stack 6 7 $tx1 205.0 $tx2 212.0
+    rect metal7 $tx1 205.0 [expr {$run_x1 + 1.0}] 212.0
+
+    # the strap to the bypass plates on TopMetal1
     stack 4 6 171.0 [expr {$py1 + 0.5}] 176.0 [expr {$py1 + 4.5}]
     rect metal6 170.65 [expr {$by2 - 2}] 176.35 [expr {$py1 + 4.85}]
 
-    switch_device $params $tank_strap $supply_strap
+    switch_device $params $array_x1 $tank_strap $supply_strap [list $tank_x $tank_right]
 }
 
-# M3 in rows across Rtank, its gate fed from WIDE through Rswitch.
-proc lna10g::switch_device {params tank_strap supply_strap} {
+# M3's rows: their finger counts, and the x span of an array centred on
+# centre.
+proc lna10g::switch_rows {params} {
     lassign [device $params m3] fingers finger length
     set rows 11
     set counts {}
     for {set row 0} {$row < $rows} {incr row} {
         lappend counts [expr {$fingers / $rows + ($row < $fingers % $rows)}]
     }
-    set x 118
+    return $counts
+}
+
+proc lna10g::switch_span {params centre} {
+    lassign [device $params m3] - - length
+    set width [expr {[tcl::mathfunc::max {*}[switch_rows $params]] * [finger::pitch $length] + 0.92}]
+    set x1 [snap [expr {$centre - $width / 2.0}]]
+    return [list $x1 [expr {$x1 + $width}]]
+}
+
+# M3 in rows from x, its gate fed from WIDE through Rswitch. Drain and
+# source verticals alternate across the rows, each 1.7 um wide on four
+# cuts at every row, and no drain vertical passes under Rtank's heads
+# (the span keep_out), whose Metal3 pads they would short.
+proc lna10g::switch_device {params x tank_strap supply_strap keep_out} {
+    lassign [device $params m3] fingers finger length
+    set counts [switch_rows $params]
     set y 150
     set pitch [finger::pitch $length]
     set bank [pmos_rows $counts $finger $length $x $y]
+    set half 0.85
+    set period 4.4
+    set cuts {-0.675 -0.225 0.225 0.675}
     set supply {}
     set drains {}
     set first [expr {$x + 0.46}]
     set last [expr {$first + [lindex $counts end] * $pitch}]
-    for {set index 0} {$first + 4.55 + $index * 5.1 < $last - 0.3} {incr index} {
-        lappend supply [snap [expr {$first + 2.0 + $index * 5.1}]]
-        lappend drains [snap [expr {$first + 4.55 + $index * 5.1}]]
+    lassign $keep_out keep_x1 keep_x2
+    for {set index 0} {$first + 3.2 + $index * $period + $half < $last - 0.2} {incr index} {
+        lappend supply [snap [expr {$first + 1.0 + $index * $period}]]
+        set dx [snap [expr {$first + 3.2 + $index * $period}]]
+        if {$dx + $half < $keep_x1 - 0.6 || $dx - $half > $keep_x2 + 0.6} {
+            lappend drains $dx
+        }
     }
-    lassign [pmos_supply $bank $supply] low high
+
+    # SOURCES
+    # Each source strip and tie goes up to Metal4 on four cuts of Via2 and
+    # Via3 (the tie first on Via1 to Metal2), under a Metal4 vertical.
+    set low Inf
+    set high -Inf
+    foreach row $bank {
+        foreach key {S T} {
+            lassign [dict get $row $key] x1 y1 x2 y2
+            set middle [expr {($y1 + $y2) / 2.0}]
+            foreach sx $supply {
+                foreach cut $cuts {
+                    set cx [expr {$sx + $cut}]
+                    if {$cx < $x1 + 0.15 || $cx > $x2 - 0.15} {
+                        continue
+                    }
+                    if {$key eq "T"} {
+                        via1 $cx $middle
+                    }
+                    via2 $cx $middle
+                    via3 $cx $middle
+                }
+                if {$key eq "T"} {
+                    rect metal2 [expr {$sx - $half}] [expr {$middle - 0.15}] [expr {$sx + $half}] [expr {$middle + 0.15}]
+                }
+                rect metal3 [expr {$sx - $half}] [expr {$middle - 0.15}] [expr {$sx + $half}] [expr {$middle + 0.15}]
+            }
+            set low [expr {min($low, $middle - 0.15)}]
+            set high [expr {max($high, $middle + 0.15)}]
+        }
+    }
     lassign $supply_strap - strap_low - -
     foreach sx $supply {
-        rect metal4 [expr {$sx - 0.2}] $high [expr {$sx + 0.2}] [expr {$strap_low + 0.5}]
+        rect metal4 [expr {$sx - $half}] $low [expr {$sx + $half}] [expr {$strap_low + 0.5}]
     }
+
+    # DRAINS
     lassign $tank_strap - - - tank_top
     foreach dx $drains {
         foreach row $bank {
             lassign [dict get $row D] x1 y1 x2 y2
-            via2 $dx [expr {($y1 + $y2) / 2.0}]
+            set middle [expr {($y1 + $y2) / 2.0}]
+            foreach cut $cuts {
+                via2 [expr {$dx + $cut}] [expr {$middle - 0.21}]
+                via2 [expr {$dx + $cut}] [expr {$middle + 0.21}]
+            }
         }
         lassign [dict get [lindex $bank 0] D] - y1 - -
-        rect metal3 [expr {$dx - 0.2}] $y1 [expr {$dx + 0.2}] $tank_top
+        rect metal3 [expr {$dx - $half}] $y1 [expr {$dx + $half}] $tank_top
     }
 
     # gate3
-    set gate_x 116.5
+    set gate_x [expr {$x - 1.5}]
     foreach row $bank {
         lassign [dict get $row G] x1 y1 x2 y2
         rect metal2 [expr {$gate_x - 0.3}] $y1 [expr {$x1 + 0.04}] $y2
@@ -655,7 +722,7 @@ proc lna10g::switch_device {params tank_strap supply_strap} {
     lassign [dict get [lindex $bank end] G] - - - gtop
     lassign [dict get [lindex $bank 0] G] - gbottom - -
     set rswitch [dict get $params rswitch]
-    set switch_r [rppd [dict get $rswitch w] [dict get $rswitch l] 112 150]
+    set switch_r [rppd [dict get $rswitch w] [dict get $rswitch l] [expr {$x - 6.0}] 150]
     set pad [head [dict get $switch_r B] 1.0]
     lassign $pad px1 py1 px2 py2
     via2 [expr {($px1 + $px2) / 2.0}] [expr {$py2 - 0.3}]
