@@ -228,6 +228,65 @@ def pieces(folder, top):
     return found
 
 
+def weights(folder, top):
+    """{piece: its share of its net's capacitance} from the node capacitance that extresist wrote for each piece."""
+    path = Path(folder) / f"{top}_flat.res.ext"
+    if not path.is_file():
+        raise ExtractionError(f"Magic wrote no wire pieces for {top} ({path.name})")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] == "rnode":
+            try:
+                found[renamed(words[1].strip('"'))] = float(words[3])
+            except (IndexError, ValueError):
+                raise ExtractionError(f"cannot read the wire piece line '{line}' of {path.name}") from None
+    totals = {}
+    for piece, value in found.items():
+        totals[base(piece)] = totals.get(base(piece), 0.0) + value
+    return {piece: value / totals[base(piece)] if totals[base(piece)] > 0 else 0.0 for piece, value in found.items()}
+
+
+# CAPACITANCE ON WIRE PIECES
+# extresist writes each piece's share of its net's whole capacitance to the
+# substrate, although ext2spice still writes the coupling capacitors too:
+# tank's pieces held 409 fF to VSS where the plain extraction has 22 fF to
+# VSS and 314 fF to VDD. So the capacitors come from Magic's extraction
+# without resistance, and each one on a net with pieces is spread over them
+# by their shares. A capacitor between two such nets goes from each piece
+# of the net with fewer pieces to the nearest piece of the other.
+
+def spread(capacitors, found, shares):
+    """Capacitor lines of the plain extraction spread over the wire pieces of the nets that have them."""
+    pieces_of = {}
+    for net, held in found.items():
+        pieces_of[renamed(net)] = [(renamed(piece), x, y) for piece, x, y in held]
+    for net, held in pieces_of.items():
+        if sum(shares.get(piece, 0.0) for piece, _, _ in held) <= 0:
+            raise ExtractionError(f"extresist gave the pieces of {net} no capacitance to share")
+    written = []
+    for line in capacitors:
+        words = line.split()
+        first, second, value = words[1], words[2], number(words[3])
+        ends = [end for end in (first, second) if end in pieces_of]
+        if not ends:
+            written.append(line)
+            continue
+        if len(ends) == 2:
+            ends.sort(key=lambda net: (len(pieces_of[net]), net))
+        spread_net = ends[0]
+        other = second if spread_net == first else first
+        for piece, x, y in pieces_of[spread_net]:
+            share = shares.get(piece, 0.0)
+            if share <= 0:
+                continue
+            partner = other
+            if other in pieces_of:
+                partner = min(pieces_of[other], key=lambda held: (held[1] - x) ** 2 + (held[2] - y) ** 2)[0]
+            written.append(f"{words[0]}_{piece} {piece} {partner} {value * share:.6g}")
+    return written
+
+
 def nearest(net, point, found):
     """The piece of net closest to point, or the net itself where extresist left it whole."""
     if net not in found:
@@ -735,6 +794,11 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
     whole = [net for net in resistance if net not in found]
     if whole:
         raise ExtractionError(f"Magic left {' '.join(whole)} without wire pieces, so no wire resistance was extracted there")
+    plain = None
+    if resistance:
+        plain = folder / "capacitance"
+        plain.mkdir()
+        magic("stub_nets.tcl", plain, GDS=Path(stub_gds).resolve(), TOP=cell, PINS=pins, RC=0)
     ground = substrate(folder, cell)
     bare = folder / "coils.gds"
     layout = db.Layout()
@@ -746,6 +810,15 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
     magic("coil_cap.tcl", folder, GDS=bare, COILS=" ".join(sorted({coil["cell"] for coil in coils})))
 
     lines = [renamed(line) for line in elements(folder / f"{cell}.stub.spice")]
+    if plain:
+        kept = [line for line in lines if line[0] not in "Cc"]
+        held = {word for line in lines for word in line.split()[1:]} | {renamed(net) for net in found}
+        capacitors = [line for line in elements(plain / f"{cell}.stub.spice") if line[0] in "Cc"]
+        strange = sorted({net for line in capacitors for net in line.split()[1:3] if net not in held})
+        if strange:
+            raise ExtractionError(f"the extraction without resistance has nets that the one with it lacks: "
+                                  f"{' '.join(strange[:5])}")
+        lines = kept + spread(capacitors, found, weights(folder, cell))
     for coil in coils:
         metal = sum(number(line.split()[3]) for line in elements(folder / f"{coil['cell']}.coil.spice")
                     if line[0] in "Cc")

@@ -577,14 +577,16 @@ proc lna10g::core {params} {
     # M3 and Ctank to the drain lead stays short. M3's drains rise on wide
     # Metal3 verticals to a Metal3 strap at Rtank's upper head, which a via
     # stack along its whole length joins to a TopMetal1 plate on the lead,
-    # and its sources rise on Metal4 verticals to a Metal4 and Metal5 strap
-    # at the lower head that runs on into Ctank's lower plate.
+    # and its sources rise on Metal4 verticals to a strap of Metal4, Metal5
+    # and TopMetal1 that runs on into Ctank's lower plate. Rtank's lower
+    # head reaches down on Metal2 to the ties of M3's top row, so that no
+    # Metal3 of its own stands in the way of the drain verticals.
     set rtank [dict get $params rtank]
     lassign [dict get $leads ltank_b] lx1 ly lx2 -
     set lead_x [expr {($lx1 + $lx2) / 2.0}]
     set tank_x [expr {$lead_x - [dict get $rtank w] / 2.0}]
-    set tank_r [rppd [dict get $rtank w] [dict get $rtank l] $tank_x 196.5]
-    set tank_right [expr {$tank_x + [dict get $rtank w]}]
+    set tank_y 196.5
+    set tank_r [rppd [dict get $rtank w] [dict get $rtank l] $tank_x $tank_y]
     lassign [switch_span $params $lead_x] array_x1 array_x2
     set pad [head [dict get $tank_r B] 3.8]
     lassign $pad px1 py1 px2 py2
@@ -594,27 +596,27 @@ proc lna10g::core {params} {
     stack 3 6 [expr {$array_x1 + 0.4}] [expr {$py2 + 0.6}] [expr {$array_x2 - 0.4}] [expr {$py2 + 3.0}]
     rect metal6 $lx1 [expr {$py2 + 0.25}] $lx2 [expr {$ly + 0.5}]
     label tank metal6 $lx1 [expr {$ly - 4}] $lx2 [expr {$ly - 2}]
-    set pad [head [dict get $tank_r A] -2.5]
-    lassign $pad px1 py1 px2 py2
 
     # Ctank east of M3 under the drain lead, its VDD plate on the supply
     # strap, its drain plate up through a TopVia2 field into the lead
     set ctank [dict get $params ctank]
     set ctank_x [expr {$array_x2 + 2.8}]
     lassign [mim [dict get $ctank side] 1 1 $ctank_x 194] tx1 ty1 tx2 ty2
-    stack 2 4 [expr {$px1 + 0.3}] $py1 [expr {$px2 - 0.3}] [expr {$py1 + 1.5}]
-    set supply_strap [list $array_x1 $py1 [expr {$tx1 + 1.0}] [expr {$py1 + 5.0}]]
+    set strap_low [expr {$tank_y - 2.48}]
+    set supply_strap [list $array_x1 $strap_low [expr {$tx1 + 1.0}] [expr {$strap_low + 5.0}]]
     rect metal4 {*}$supply_strap
-    stack 4 5 [expr {$array_x1 + 0.3}] [expr {$py1 + 0.3}] [expr {$tx1 + 1.0}] [expr {$py1 + 4.7}]
+    stack 4 6 [expr {$array_x1 + 0.4}] [expr {$strap_low + 0.4}] [expr {$tx1 - 2.5}] [expr {$strap_low + 4.6}]
+    stack 4 5 [expr {$tx1 - 3.0}] [expr {$strap_low + 0.4}] [expr {$tx1 + 1.0}] [expr {$strap_low + 4.6}]
     rect metal6 $tx1 [expr {$ty2 - 1}] $tx2 212.0
     stack 6 7 $tx1 205.0 $tx2 212.0
     rect metal7 $tx1 205.0 [expr {$run_x1 + 1.0}] 212.0
 
     # the strap to the bypass plates on TopMetal1
-    stack 4 6 171.0 [expr {$py1 + 0.5}] 176.0 [expr {$py1 + 4.5}]
-    rect metal6 170.65 [expr {$by2 - 2}] 176.35 [expr {$py1 + 4.85}]
+    rect metal6 170.65 [expr {$by2 - 2}] 176.35 [expr {$strap_low + 4.95}]
 
-    switch_device $params $array_x1 $tank_strap $supply_strap [list $tank_x $tank_right]
+    set tie [switch_device $params $array_x1 $tank_strap $supply_strap]
+    lassign [dict get $tank_r A] ax1 ay1 ax2 ay2
+    head [dict get $tank_r A] [expr {[lindex $tie 1] - $ay1}]
 }
 
 # M3's rows: their finger counts, and the x span of an array centred on
@@ -638,9 +640,8 @@ proc lna10g::switch_span {params centre} {
 
 # M3 in rows from x, its gate fed from WIDE through Rswitch. Drain and
 # source verticals alternate across the rows, each 1.7 um wide on four
-# cuts at every row, and no drain vertical passes under Rtank's heads
-# (the span keep_out), whose Metal3 pads they would short.
-proc lna10g::switch_device {params x tank_strap supply_strap keep_out} {
+# cuts at every row. Returns the top row's tie bar.
+proc lna10g::switch_device {params x tank_strap supply_strap} {
     lassign [device $params m3] fingers finger length
     set counts [switch_rows $params]
     set y 150
@@ -653,13 +654,9 @@ proc lna10g::switch_device {params x tank_strap supply_strap keep_out} {
     set drains {}
     set first [expr {$x + 0.46}]
     set last [expr {$first + [lindex $counts end] * $pitch}]
-    lassign $keep_out keep_x1 keep_x2
     for {set index 0} {$first + 3.2 + $index * $period + $half < $last - 0.2} {incr index} {
         lappend supply [snap [expr {$first + 1.0 + $index * $period}]]
-        set dx [snap [expr {$first + 3.2 + $index * $period}]]
-        if {$dx + $half < $keep_x1 - 0.6 || $dx - $half > $keep_x2 + 0.6} {
-            lappend drains $dx
-        }
+        lappend drains [snap [expr {$first + 3.2 + $index * $period}]]
     }
 
     # SOURCES
@@ -731,6 +728,7 @@ proc lna10g::switch_device {params x tank_strap supply_strap keep_out} {
     label gate3 metal3 [expr {$gate_x - 0.2}] 170 [expr {$gate_x + 0.2}] 171
     set pad [head [dict get $switch_r A] -1.5]
     label WIDE metal2 {*}$pad
+    return [dict get [lindex $bank end] T]
 }
 
 # A TopMetal line at 45 degrees, up and to the right: its lower edge runs
