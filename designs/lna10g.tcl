@@ -20,7 +20,7 @@ length 0.13e-6
 input_fingers 48
 cascode_fingers 48
 mirror_fingers 2
-switch_fingers 781
+switch_fingers 700
 
 # PASSIVES
 rbias 5e3
@@ -36,7 +36,10 @@ rcascode 2e3
 ccascode 2e-12
 
 # BANDWIDTH SWITCH
+# switch_wiring is the drawn wiring of M3's narrow-mode path, read off our
+# extraction with wire resistance (doc/layout.md, section Extraction).
 rswitch 10000
+switch_wiring 0.75
 
 # BIAS
 # A beta multiplier feeds Mb (studies/bias). M1's current at the sizing point
@@ -49,4 +52,4 @@ reference beta
 lgate 1.50977e-09
 lsource 2.72837e-10
 ctank 1.38325e-13
-rtank 24.7513
+rtank 21

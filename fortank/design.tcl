@@ -35,8 +35,9 @@ namespace eval design {
     # Settings with a default where the design file leaves them out
     variable optional {
         reference       text    "bias reference of M1: resistor (Rref into Mb) or beta (beta multiplier into Mb)"
+        switch_wiring   number  "wire resistance of M3's narrow-mode path as drawn, from Ltank's lead to Ctank's lower plate less M3's channel (ohm)"
     }
-    variable defaults {reference resistor}
+    variable defaults {reference resistor switch_wiring 0}
 
     # Values that `fortank refine` finds and writes into the design file. Where
     # one is set it replaces what the equations give.

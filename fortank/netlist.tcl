@@ -123,17 +123,21 @@ proc netlist::text {command design sizes coupling {estimate 0}} {
     set name [dict get $design name]
     set parts [dict get $sizes parts]
     set gate1 gate1
+    set switch_drain tank
     set heading [list \
         "* $name: tuned cascode LNA, written by `$command`" \
         "* The coupling of its spirals is in $coupling, for a deck's top level."]
     set extra {}
     if {$estimate} {
         set gate1 gate1_inner
+        if {[dict get $design switch_wiring] > 0} {
+            set switch_drain tank_switch
+        }
         set heading [list \
             "* $name: extraction estimate, written by `$command`" \
             "* The written netlist with the excess that the leaf cells' extraction" \
-            "* measured on M1, M2 and M3 and M1's gate resistance in rfmode 1. It is" \
-            "* for design only and is never signed off." \
+            "* measured on M1, M2 and M3, M1's gate resistance in rfmode 1 and the" \
+            "* drawn wiring of M3's path. It is for design only and is never signed off." \
             "* The coupling of its spirals is in $coupling, for a deck's top level."]
         set extra [excess_lines $design $sizes]
     }
@@ -167,7 +171,7 @@ proc netlist::text {command design sizes coupling {estimate 0}} {
         [spiral XLTANK drain2 tank [dict get $parts ltank]] \
         [rppd XRTANK tank VDD [dict get $parts rtank]] \
         [rppd XRSW WIDE gate3 [dict get $parts rswitch]] \
-        [mos XM3 tank gate3 VDD VDD sg13_lv_pmos [dict get $design switch_fingers] $design] \
+        [mos XM3 $switch_drain gate3 VDD VDD sg13_lv_pmos [dict get $design switch_fingers] $design] \
         [mim XCTANK drain2 VDD [dict get $parts ctank]] \
         "" \
         "* OUTPUT MATCH" \
@@ -244,7 +248,19 @@ proc netlist::excess_lines {design sizes} {
         "CXD2 drain2 gate2 [number [dict get $excess cdrain2]]" \
         "* M3's off capacitance, 0.203 of it more extracted (pmos_coff of pmos_array, 1.203 at ss)" \
         "CXM3 tank VDD [number [dict get $excess coff3]]" \
+        {*}[switch_wiring_lines $design] \
         ""]
+}
+
+# The design's switch_wiring in series with M3's drain, where it is set.
+proc netlist::switch_wiring_lines {design} {
+    set wiring [dict get $design switch_wiring]
+    if {$wiring <= 0} {
+        return {}
+    }
+    return [list \
+        "* M3's drawn wiring from Ltank's lead to Ctank's lower plate (design setting switch_wiring)" \
+        "RXW3 tank tank_switch [number $wiring]"]
 }
 
 # COUPLING

@@ -152,7 +152,8 @@ proc size::input_match {design op} {
 }
 
 # TANK AND OUTPUT MATCH
-# Narrow mode: Ltank's series R plus M3's on-resistance, and the paper's
+# Narrow mode: Ltank's series R plus M3's on-resistance and its drawn
+# wiring, and the paper's
 # parallel load Q^2 R. The output L-section (series Cm2 from the load, shunt
 # Lm) presents the tank's own parallel resistance at the drain, so that the
 # load is matched, and Cm1 is a DC block. Ctank takes what the node still
@@ -170,7 +171,7 @@ proc size::tank {design op} {
     set model [dict get $coil model]
     set inductance [dict get $coil inductance]
     lassign [synthesis::shunt $model a $frequency] c_coil g_coil
-    set r_narrow [expr {[dict get $coil resistance] + [dict get $op ron3]}]
+    set r_narrow [expr {[dict get $coil resistance] + [dict get $op ron3] + [dict get $design switch_wiring]}]
     set q_narrow [paper::tank_q $frequency $inductance $r_narrow]
     set g_tank [expr {1.0 / [paper::parallel_load $q_narrow $r_narrow] + $g_coil + [dict get $op gnode2]}]
     set r_parallel [expr {1.0 / $g_tank}]

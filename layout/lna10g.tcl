@@ -614,9 +614,11 @@ proc lna10g::core {params} {
     # the strap to the bypass plates on TopMetal1
     rect metal6 170.65 [expr {$by2 - 2}] 176.35 [expr {$strap_low + 4.95}]
 
-    set tie [switch_device $params $array_x1 $tank_strap $supply_strap]
+    lassign [switch_device $params $array_x1 $tank_strap $supply_strap] tx1 ty1 tx2 ty2
+    set middle [expr {($ty1 + $ty2) / 2.0}]
+    rect metal2 $tx1 [expr {$middle - 0.15}] $tx2 [expr {$middle + 0.15}]
     lassign [dict get $tank_r A] ax1 ay1 ax2 ay2
-    head [dict get $tank_r A] [expr {[lindex $tie 1] - $ay1}]
+    head [dict get $tank_r A] [expr {$middle - 0.15 - $ay1}]
 }
 
 # M3's rows: their finger counts, and the x span of an array centred on
