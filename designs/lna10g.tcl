@@ -36,8 +36,11 @@ rcascode 2e3
 ccascode 2e-12
 
 # BANDWIDTH SWITCH
-# switch_wiring is the drawn wiring of M3's narrow-mode path, read off our
-# extraction with wire resistance (doc/layout.md, section Extraction).
+# M3's finger count and Rtank (under REFINED) were set by the sp bench on
+# our extraction with wire resistance, where the bandwidth ratio is least at
+# ss and ff, 125 C, 1.08 V, and switch_wiring is the drawn wiring of M3's
+# narrow-mode path read off that extraction (note "Layout of LNA10G",
+# section Extraction).
 rswitch 10000
 switch_wiring 0.75
 
@@ -52,4 +55,5 @@ reference beta
 lgate 1.50977e-09
 lsource 2.72837e-10
 ctank 1.38325e-13
+# Set on our extraction (section BANDWIDTH SWITCH), not by the refinement.
 rtank 21

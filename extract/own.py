@@ -3,9 +3,10 @@
 usage: own.py [--rc | --resistance NETS] [--routes FILE] [--coupling] [--gate-resistance NETS] [--without silicon] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE
 
 Magic extracts the stub layout (each spiral reduced to its lead ends) flat
-with capacitance, and with --rc the wire resistance of the nets where it
-matters as well, each spiral then joining its net at the piece nearest its
-lead. Each spiral cell is extracted alone for its metal capacitance to
+with capacitance. With --rc it adds the wire resistance of every net, with
+--resistance that of the nets named (comma separated), whose like fingers
+are then joined in tiles and whose pieces without a terminal are taken out
+of the network; each spiral joins its net at the piece nearest its lead. Each spiral cell is extracted alone for its metal capacitance to
 substrate. Each spiral then becomes an inductor2 line with cpar = 0, sized
 from the drawn geometry as read here and valued by fortank/spiral.tcl, with
 half of its metal capacitance on each terminal, through the model's silicon
@@ -254,16 +255,27 @@ def weights(folder, top):
 # VSS and 314 fF to VDD. So the capacitors come from Magic's extraction
 # without resistance, and each one on a net with pieces is spread over them
 # by their shares. A capacitor between two such nets goes from each piece
-# of the net with fewer pieces to the nearest piece of the other.
+# of the net with fewer pieces to the nearest piece of the other. The
+# substrate's net gets no share, so its capacitors stay on its own node.
 
 def spread(capacitors, found, shares):
     """Capacitor lines of the plain extraction spread over the wire pieces of the nets that have them."""
     pieces_of = {}
     for net, held in found.items():
-        pieces_of[renamed(net)] = [(renamed(piece), x, y) for piece, x, y in held]
-    for net, held in pieces_of.items():
-        if sum(shares.get(piece, 0.0) for piece, _, _ in held) <= 0:
-            raise ExtractionError(f"extresist gave the pieces of {net} no capacitance to share")
+        held = [(renamed(piece), x, y) for piece, x, y in held]
+        if sum(shares.get(piece, 0.0) for piece, _, _ in held) > 0:
+            pieces_of[renamed(net)] = held
+    partners = {}
+
+    def nearest_pieces(spread_net, other):
+        if (spread_net, other) not in partners:
+            here = np.array([(x, y) for _, x, y in pieces_of[spread_net]])
+            there = np.array([(x, y) for _, x, y in pieces_of[other]])
+            names = [piece for piece, _, _ in pieces_of[other]]
+            closest = [int(np.argmin(((there - point) ** 2).sum(axis=1))) for point in here]
+            partners[(spread_net, other)] = [names[index] for index in closest]
+        return partners[(spread_net, other)]
+
     written = []
     for line in capacitors:
         words = line.split()
@@ -276,14 +288,12 @@ def spread(capacitors, found, shares):
             ends.sort(key=lambda net: (len(pieces_of[net]), net))
         spread_net = ends[0]
         other = second if spread_net == first else first
-        for piece, x, y in pieces_of[spread_net]:
+        held = pieces_of[spread_net]
+        chosen = nearest_pieces(spread_net, other) if other in pieces_of else [other] * len(held)
+        for (piece, _, _), partner in zip(held, chosen):
             share = shares.get(piece, 0.0)
-            if share <= 0:
-                continue
-            partner = other
-            if other in pieces_of:
-                partner = min(pieces_of[other], key=lambda held: (held[1] - x) ** 2 + (held[2] - y) ** 2)[0]
-            written.append(f"{words[0]}_{piece} {piece} {partner} {value * share:.6g}")
+            if share > 0:
+                written.append(f"{words[0]}_{piece} {piece} {partner} {value * share:.6g}")
     return written
 
 
@@ -498,7 +508,7 @@ def reduced(lines, ports, found):
         for other in range(one + 1, len(keep)):
             value = -kept_matrix[one, other]
             if value > 0:
-                written.append(f"Rw{len(written)} {names[one]} {names[other]} {1.0 / value:.6g}")
+                written.append(f"Rw{len(written)} {names[one]} {names[other]} {1.0 / value:.9g}")
 
     # each piece taken out hands its capacitors to the kept piece that sets most of its voltage
     nearest = {nodes[position]: names[int(np.argmax(transfer[row]))] for row, position in enumerate(drop)}
@@ -791,11 +801,15 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
           **settings)
     nets = dict(line.split() for line in (folder / "nets.txt").read_text().splitlines())
     found = pieces(folder, cell) if rc or resistance else {}
-    whole = [net for net in resistance if net not in found]
+    # A net named for resistance that the drawing lacks altogether (one
+    # shorted into another) is noted; one that Magic left whole is an error.
+    drawn = {base(renamed(word)) for line in elements(folder / f"{cell}.stub.spice") for word in line.split()[1:]}
+    absent = [net for net in resistance if net not in found and net not in drawn]
+    whole = [net for net in resistance if net not in found and net in drawn]
     if whole:
         raise ExtractionError(f"Magic left {' '.join(whole)} without wire pieces, so no wire resistance was extracted there")
     plain = None
-    if resistance:
+    if rc or resistance:
         plain = folder / "capacitance"
         plain.mkdir()
         magic("stub_nets.tcl", plain, GDS=Path(stub_gds).resolve(), TOP=cell, PINS=pins, RC=0)
@@ -850,10 +864,11 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
         lines, fingers, count = tiled(lines, found)
         lines, before, after = reduced(lines, names, found)
         lines = warm(lines)
-        tiles = (f"* wire resistance of {', '.join(resistance)} by Magic's extresist at the kit's typical sheet and via "
+        named = [net for net in resistance if net not in absent]
+        tiles = (f"* wire resistance of {', '.join(named)} by Magic's extresist at the kit's typical sheet and via "
                  f"resistance, with tc1 = {WIRE_TC:g}/K; {fingers} fingers on those nets joined in {count} tiles of "
                  f"{TILE[0]:g} x {TILE[1]:g} um; {before} wire pieces, of which {before - after} that hold no terminal "
-                 f"were taken out of the network")
+                 f"were taken out of the network" + (f"; no net {', '.join(absent)} in the drawing" if absent else ""))
     lines = merged(lines)
     if gates:
         lines = with_gate_resistance(lines, gates)

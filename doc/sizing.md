@@ -9,7 +9,7 @@ LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, 
 | M1, input device | XM1 | sg13_lv_nmos, w = 96 um, ng = 48, l = 0.13 um |
 | M2, cascode | XM2 | sg13_lv_nmos, w = 96 um, ng = 48, gate on VDD through Rcas |
 | Mb, bias diode | XMB | sg13_lv_nmos, w = 4 um, ng = 2 (mirror ratio 24) |
-| M3, bandwidth switch | XM3 | sg13_lv_pmos, w = 1562 um, ng = 781, across Rtank, gate on gate3 |
+| M3, bandwidth switch | XM3 | sg13_lv_pmos, w = 1400 um, ng = 700, across Rtank, gate on gate3 |
 | Rswitch | XRSW | rppd, 1 x 38.64 um (10 kohm), from WIDE to M3's gate |
 | beta multiplier | XMN1, XMN2, XMP1, XMP2, XMP3 | sg13_lv_nmos 2 um (1 finger) and 16 um (8 fingers) at 0.13 um; sg13_lv_pmos 32, 32 and 128 um at 1 um, XMP3 into Mb |
 | XRS | XRS | rppd, 1 x 10.31 um (set by simulation), in XMN2's source |
@@ -19,9 +19,9 @@ LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, 
 | Lg | XLG | spiral, w 5, s 2.1, d 81.00 um, 3 turns, 1.510 nH and Q 10.9 at 10 GHz |
 | Ls | XLS | spiral, w 5, s 2.1, d 103.64 um, 1 turn, 0.273 nH and Q 9.0 |
 | Ltank | XLTANK | spiral, w 8, s 5, d 120.47 um, 2 turns, 1.000 nH and Q 16.7 |
-| Rtank | XRTANK | rppd, 9 x 0.59 um, 24.75 ohm aimed at |
+| Rtank | XRTANK | rppd, 10 x 0.54 um, 21 ohm aimed at |
 | Ctank | XCTANK_1 | cmim, 9.55 um square, 138.3 fF, from the drain to VDD across Ltank and Rtank |
-| Cm1, Lm, Cm2 | XCM1_1, XLM, XCM2_1 | T network: 44.8 fF, spiral w 5, s 2.1, d 88.18 um, 3 turns (1.685 nH, Q 11.0) to VSS, 141.3 fF |
+| Cm1, Lm, Cm2 | XCM1_1, XLM, XCM2_1 | T network: 48.1 fF, spiral w 5, s 2.1, d 88.18 um, 3 turns (1.685 nH, Q 11.0) to VSS, 141.3 fF |
 | Rcas, Ccas | XRCAS, XCCAS_1 | 2 kohm and 2 pF on M2's gate |
 | Cbyp, Rbyp | XCBYP_1 to _6, XRBYP | 20 pF in six units in series with 2 ohm, VDD to VSS |
 
@@ -37,7 +37,7 @@ The sizing runs twice. The first pass biases M1 through Ccoup and the port alone
 
 1. The reference resistor's length is set by up to eight secant steps on the operating point at tt, 27 C and 1.2 V, until M1 draws 4.8 mA within 0.2 %.
 2. The gate capacitance is Cgs + (1 + gm1/gm2) Cgd, with Cgs = cgs + cgsol and Cgd = cgd + cgdol of M1, because PSP reports the overlap apart. The paper's equation 4 then gives Ls for a real part of 50 ohm less the series R of both spirals, and equation 3 set to zero gives Lg. Three passes settle the spirals' R.
-3. The tank's series R in narrow mode is Ltank's R plus M3's on-resistance. Equation 5 gives Q and equation 8 the parallel load Q^2 R, to which the drain node's own loss and Ltank's substrate loss are added.
+3. The tank's series R in narrow mode is Ltank's R plus M3's on-resistance and the drawn wiring of M3's path (the design setting switch_wiring). Equation 5 gives Q and equation 8 the parallel load Q^2 R, to which the drain node's own loss and Ltank's substrate loss are added.
 4. The output network presents that parallel resistance at the drain, with the shunt coil's own loss and terminal capacitance taken into it. Where a drawable coil gives the shunt inductance that an L-section from the 50 ohm load needs (series Cm2, shunt Lm), it is that L-section with Cm1 as a DC block. Otherwise it is a T: the largest coil that can be drawn is Lm, Cm2 gives the middle node the largest resistance that the load can reach through it, and Cm1 brings the drain's conductance to the tank's, at the cost of a capacitive susceptance at the drain that Ctank gives up (see "Self-resonance of the drawn coils").
 5. Ctank takes what the drain node still lacks of 1 / (w^2 Ltank) after M2's drain node, Ltank's terminal and the output network (equation 16).
 6. Rtank, seen through M3's off capacitance, lowers the tank's parallel resistance until the loaded Q in wide mode is 1.3 times lower than in narrow mode.
@@ -52,7 +52,8 @@ Capacitors become square MIM units of at most 50 um, repeated as separate instan
 | current | 4.35 mA in M1 at tt, 27 C, 1.2 V | with the beta multiplier, the most that keeps the supply current under 7.5 mA at ff, 125 C, 1.32 V (7.29 mA). The resistor reference took the plan's 4.8 mA |
 | reference | beta | the beta multiplier holds gm1 and the supply current over the corners better than Rref (section "Bias") |
 | mirror_fingers | 2 | a ratio of 24 keeps Mb's branch at 0.2 mA |
-| switch_fingers | 781 | set by the refinement, which tries 0.75, 1, 1.25 and 1.5 times the size it starts from and keeps the one that holds the bandwidth ratio with the highest least S21. 1.56 mm of M3, just over the 0.6 to 1.5 mm window of the design review, which the refinement's search over both netlists replaces. Ron is 1.27 ohm and the off capacitance 915 fF at tt |
+| switch_fingers | 700 | set by the sp bench on our extraction with wire resistance at ss and ff, 125 C, 1.08 V, where the bandwidth ratio is least. With Rtank at 18.5 ohm, 700 fingers gave 1.304 and 1.278, 781 gave 1.263 and 1.252 and 860 gave 1.231 and 1.228, for 0.04 dB less S21 at ss, 125 C, 1.08 V with 700 than with 781. With 700 fingers, Rtank at 16, 18.5 and 21 ohm gave 1.306, 1.304 and 1.295 at ss and 1.268, 1.278 and 1.282 at ff, so 21 ohm was kept. These scans ran before switch_wiring moved Cm1 from 5.41 to 5.61 um, after which the least ratio over the 27 points is 1.268 (note "Layout of LNA10G"). Ron is 1.41 ohm and the off capacitance 820 fF at tt |
+| switch_wiring | 0.75 ohm | M3's drawn wiring from Ltank's lead to Ctank's lower plate, read off our extraction by extract/wiring.py, added to the tank's series R in narrow mode and to the refinement's extraction estimate |
 | rswitch | 10 kohm | M3's gate is fed from WIDE through an rppd resistor, so that in wide mode its gate overlap capacitances sit in series across Rtank instead of to ground, with a pole near 10 to 18 MHz (note "Benches of LNA10G", section Poles) |
 | ltank | 1.0 nH | the plan's value. With 1.5 nH the output coil grows to 4.6 nH |
 | ccoup, cblock | 2 pF, held; 1 pF | Ccoup sets Lg through equation 3. 2 pF gave better S11, S21 and NF than 1 pF and the 1.267 pF that the first refinement found (section "Input Q"). cblock is Cm1 where the output network is an L-section; LNA10G's is a T, which sizes Cm1 itself |

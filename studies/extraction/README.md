@@ -4,14 +4,9 @@ Two runs, both outside CI, on our extraction of the block's layout (note "Layout
 
 ## Wire resistance
 
-`studies/extraction/run.sh` runs the sp bench at tt, 27 C, 1.2 V on our extraction with Magic's capacitance alone and on the form with Magic's wire resistance (`extract/own.py --rc`), which keeps all 1008 fingers apart and gets an hour where the project's bench has five minutes. On the tree of commit 0d50ae0 (before the silicon network, the route inductance and the gate resistance were added):
+`studies/extraction/run.sh` runs the sp bench at tt, 27 C, 1.2 V on three forms of our extraction: Magic's capacitance alone, the signed-off form with the wire resistance of tank, VDD and drain2 (fingers joined in tiles), and the wire resistance of every net with every finger apart (`extract/own.py --rc`), which is given an hour where the project's bench has five minutes. It then prints the narrow-mode loop of the two forms with resistance (`extract/wiring.py`). RESULTS
 
-| form | Idd (mA) | S21 (dB) | S11, worst 9 to 11 GHz (dB) | S22 (dB) | bandwidth ratio | least K, narrow | time of the run |
-|---|---|---|---|---|---|---|---|
-| capacitance, fingers joined | 4.666 | 2.31 | -8.49 | -3.13 | 1.424 | 4.36 | 6 s |
-| capacitance and wire resistance, fingers apart | 4.654 | -1.97 | -8.30 | -2.59 | 1.097 | 7.32 | 6 min 41 s |
-
-The wire resistance takes the bandwidth ratio from 1.424 to 1.097, so the wiring of M3 and Rtank adds resistance in series with M3 in narrow mode, which the signed-off form, with capacitance only, does not show. A conductance solve of the resistors of that netlist, with every finger terminal of M3 tied together, gives 2.21 ohm from M3's drains to Rtank's tank head and 2.39 ohm from its sources to Rtank's VDD head. That is a lower bound, and already more than M3's own on-resistance (1.84 ohm at ss, 125 C, 1.08 V in the sizing table). The straps of M3 are 5 um wide, and the vias from each row to them are single cuts.
+An earlier run of this study, on commit 0d50ae0, read a bandwidth ratio of 1.097 with the wire resistance of every net. Its capacitors were those that extresist writes, which put each piece's share of its net's whole capacitance on the substrate beside the coupling capacitors (on today's layout that method gives the tank net 409 fF to VSS, where Magic's extraction without resistance has 22 fF). That figure is void, and our extraction now takes its capacitors from Magic's extraction without resistance.
 
 ## Parasitics one at a time
 
