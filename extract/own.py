@@ -3,10 +3,11 @@
 usage: own.py [--rc | --resistance NETS] [--routes FILE] [--coupling] [--gate-resistance NETS] [--without silicon] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE
 
 Magic extracts the stub layout (each spiral reduced to its lead ends) flat
-with capacitance. With --rc it adds the wire resistance of every net, with
---resistance that of the nets named (comma separated), whose like fingers
-are then joined in tiles and whose pieces without a terminal are taken out
-of the network; each spiral joins its net at the piece nearest its lead. Each spiral cell is extracted alone for its metal capacitance to
+with capacitance. With --rc it adds the wire resistance of every net, and
+with --resistance that of the nets named (comma separated), whose like
+fingers are then joined in tiles and whose pieces without a terminal are
+taken out of the network. Each spiral joins its net at the piece nearest
+its lead. Each spiral cell is extracted alone for its metal capacitance to
 substrate. Each spiral then becomes an inductor2 line with cpar = 0, sized
 from the drawn geometry as read here and valued by fortank/spiral.tcl, with
 half of its metal capacitance on each terminal, through the model's silicon
@@ -293,7 +294,7 @@ def spread(capacitors, found, shares):
         for (piece, _, _), partner in zip(held, chosen):
             share = shares.get(piece, 0.0)
             if share > 0:
-                written.append(f"{words[0]}_{piece} {piece} {partner} {value * share:.6g}")
+                written.append(f"Cs{len(written)} {piece} {partner} {value * share:.6g}")
     return written
 
 
@@ -374,8 +375,8 @@ def merged(lines):
 
 # FINGER TILES
 # With the wire resistance of named nets (--resistance), Magic puts every
-# finger on wire pieces of its own, and M3's 781 fingers apart took the sp
-# bench minutes a point. The rows of every array in our layouts run along
+# finger on wire pieces of its own, and the block's fingers apart took the
+# sp bench minutes a point. The rows of every array in our layouts run along
 # x, so fingers of one kind whose terminals lie in one tile of 60 um along
 # the row and 1 um across it are joined at one node for each terminal. That
 # shorts only the row's own bar between the straps that feed it, each
@@ -441,10 +442,11 @@ def tiled(lines, found, tile=TILE):
 # extresist leaves thousands of pieces on a large net, and the sp bench's
 # time grows with the node count. Every piece that holds no device terminal
 # or port is taken out of the resistor network exactly (the Schur
-# complement of the network's conductance matrix). The capacitors of a piece taken out go to the kept
-# piece that sets most of its voltage. That moves nothing that matters,
-# because such a piece's own time constant (a few ohm with a few fF) is
-# three decades under 1/(2 pi 30 GHz).
+# complement of the network's conductance matrix). The capacitors of a
+# piece taken out go to the kept piece that sets most of its voltage. That
+# moves nothing that matters, because such a piece's own time constant (a
+# few ohm with a few fF) is three decades under 1/(2 pi 30 GHz).
+
 def reduced(lines, ports, found):
     """(lines with the wire pieces that hold no terminal taken out, pieces before, pieces after)."""
     places = {renamed(piece) for held in found.values() for piece, _, _ in held}
@@ -452,13 +454,13 @@ def reduced(lines, ports, found):
     for line in lines:
         words = line.split()
         kind = words[0][0].upper()
-        if kind == "R" and len(words) == 4:
+        if kind == "R" and len(words) == 4 and words[1] in places and words[2] in places:
             value = number(words[3])
             if value <= 0:
                 raise ExtractionError(f"the wire resistor '{line}' is not above zero")
             resistors.append((words[1], words[2], value))
         elif kind == "C" and len(words) == 4:
-            capacitors.append((words[1], words[2], number(words[3])))
+            capacitors.append(words)
         else:
             fixed.update(words[1:])
             others.append(line)
@@ -510,20 +512,25 @@ def reduced(lines, ports, found):
             if value > 0:
                 written.append(f"Rw{len(written)} {names[one]} {names[other]} {1.0 / value:.9g}")
 
-    # each piece taken out hands its capacitors to the kept piece that sets most of its voltage
+    # Each piece taken out hands its capacitors to the kept piece that sets
+    # most of its voltage, and these and the spread ones (Cs) are summed for
+    # each pair of nodes. Any other capacitor between kept nodes stays as it is.
     nearest = {nodes[position]: names[int(np.argmax(transfer[row]))] for row, position in enumerate(drop)}
     summed = {}
-    for first, second, value in capacitors:
+    for name, first, second, value in capacitors:
+        if first not in nearest and second not in nearest and not name.startswith("Cs"):
+            written.append(f"{name} {first} {second} {value}")
+            continue
         ends = tuple(sorted((nearest.get(first, first), nearest.get(second, second))))
         if ends[0] != ends[1]:
-            summed[ends] = summed.get(ends, 0.0) + value
+            summed[ends] = summed.get(ends, 0.0) + number(value)
     written += [f"Cw{count} {one} {other} {value:.6g}" for count, ((one, other), value) in enumerate(sorted(summed.items()))]
     return others + written, len([node for node in nodes if node in places]), len([node for node in names if node in places])
 
 
 def warm(lines):
-    """The wire resistors with the metals' temperature coefficient."""
-    return [f"{line} tc1={WIRE_TC}" if line[0] in "Rr" else line for line in lines]
+    """The wire resistors that reduced wrote, with the metals' temperature coefficient."""
+    return [f"{line} tc1={WIRE_TC}" if line.startswith("Rw") else line for line in lines]
 
 
 # FLOATING NODES
@@ -915,7 +922,7 @@ def main(argv):
             options["resistance"] = tuple(words.pop(0).split(","))
         else:
             raise SystemExit(__doc__.strip().splitlines()[2])
-    if len(words) != 5:
+    if len(words) != 5 or (options["rc"] and options["resistance"]):
         raise SystemExit(__doc__.strip().splitlines()[2])
     try:
         extract(*words, **options)

@@ -130,7 +130,7 @@ proc netlist::text {command design sizes coupling {estimate 0}} {
     set extra {}
     if {$estimate} {
         set gate1 gate1_inner
-        if {[dict get $design switch_wiring] > 0} {
+        if {[switch_wiring $design] > 0} {
             set switch_drain tank_switch
         }
         set heading [list \
@@ -252,9 +252,17 @@ proc netlist::excess_lines {design sizes} {
         ""]
 }
 
-# The design's switch_wiring in series with M3's drain, where it is set.
+# The design's switch_wiring in series with M3's drain, where it is set. A
+# design read from its file always has it (default 0); a hand-made dict may not.
+proc netlist::switch_wiring {design} {
+    if {![dict exists $design switch_wiring]} {
+        return 0
+    }
+    return [dict get $design switch_wiring]
+}
+
 proc netlist::switch_wiring_lines {design} {
-    set wiring [dict get $design switch_wiring]
+    set wiring [switch_wiring $design]
     if {$wiring <= 0} {
         return {}
     }

@@ -614,11 +614,12 @@ proc lna10g::core {params} {
     # the strap to the bypass plates on TopMetal1
     rect metal6 170.65 [expr {$by2 - 2}] 176.35 [expr {$strap_low + 4.95}]
 
-    lassign [switch_device $params $array_x1 $tank_strap $supply_strap] tx1 ty1 tx2 ty2
-    set middle [expr {($ty1 + $ty2) / 2.0}]
-    rect metal2 $tx1 [expr {$middle - 0.15}] $tx2 [expr {$middle + 0.15}]
-    lassign [dict get $tank_r A] ax1 ay1 ax2 ay2
-    head [dict get $tank_r A] [expr {$middle - 0.15 - $ay1}]
+    # Rtank's lower head down to a Metal2 strip along the top row's ties
+    lassign [switch_device $params $array_x1 $tank_strap $supply_strap] tie_x1 tie_y1 tie_x2 tie_y2
+    set tie_y [expr {($tie_y1 + $tie_y2) / 2.0}]
+    rect metal2 $tie_x1 [expr {$tie_y - 0.15}] $tie_x2 [expr {$tie_y + 0.15}]
+    lassign [dict get $tank_r A] - head_y - -
+    head [dict get $tank_r A] [expr {$tie_y - 0.15 - $head_y}]
 }
 
 # M3's rows: their finger counts, and the x span of an array centred on
@@ -665,7 +666,6 @@ proc lna10g::switch_device {params x tank_strap supply_strap} {
     # Each source strip and tie goes up to Metal4 on four cuts of Via2 and
     # Via3 (the tie first on Via1 to Metal2), under a Metal4 vertical.
     set low Inf
-    set high -Inf
     foreach row $bank {
         foreach key {S T} {
             lassign [dict get $row $key] x1 y1 x2 y2
@@ -688,7 +688,6 @@ proc lna10g::switch_device {params x tank_strap supply_strap} {
                 rect metal3 [expr {$sx - $half}] [expr {$middle - 0.15}] [expr {$sx + $half}] [expr {$middle + 0.15}]
             }
             set low [expr {min($low, $middle - 0.15)}]
-            set high [expr {max($high, $middle + 0.15)}]
         }
     }
     lassign $supply_strap - strap_low - -

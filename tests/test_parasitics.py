@@ -285,10 +285,13 @@ class Gate(unittest.TestCase):
         with self.assertRaisesRegex(own.ExtractionError, "already has rfmode"):
             own.with_gate_resistance(["X6 d gate1 s VSS sg13_lv_nmos w=2u rfmode=0"], ["gate1"])
 
+    # M1's and M2's 48 fingers each, in however many joined instances
     def test_block_signal_fingers_take_rfmode(self):
         fingers = [line for line in needed(EXTRACTED).read_text().splitlines() if own.transistor(line)]
         signal = [line for line in fingers if line.split()[2] in ("gate1", "gate2")]
-        self.assertEqual(len(signal), 4)
+        for gate in ("gate1", "gate2"):
+            count = sum(int(own.transistor(line)[3].get("m", "1")) for line in signal if line.split()[2] == gate)
+            self.assertEqual(count, 48, gate)
         self.assertFalse([line for line in signal if not line.endswith("rfmode=1")])
         self.assertFalse([line for line in fingers if line not in signal and "rfmode" in line])
 

@@ -169,8 +169,19 @@ class Reduction(unittest.TestCase):
         total = sum(own.number(line.split()[3]) for line in lines if line[0] == "C")
         self.assertAlmostEqual(total, 7e-15, delta=1e-21)
         # n1 lies nearer tank (1 ohm) than t1 (2.73 ohm), so its 2 fF goes to tank
-        caps = {tuple(line.split()[1:3]): own.number(line.split()[3]) for line in lines if line[0] == "C"}
+        caps = {}
+        for words in (line.split() for line in lines if line[0] == "C"):
+            caps[tuple(sorted(words[1:3]))] = caps.get(tuple(sorted(words[1:3])), 0.0) + own.number(words[3])
         self.assertAlmostEqual(caps[("VSS", "tank")], 6e-15, delta=1e-21)
+        self.assertIn("C3 tank VSS 4f", lines)
+
+    def test_other_lines_pass(self):
+        # the spirals' own silicon network keeps its names and values
+        lines = list(self.LADDER) + ["RLGsa LG_sa VSS 19963", "CLGa tank__t1 LG_sa 1f"]
+        lines, _, _ = own.reduced(lines, ["tank", "VDD", "VSS"], self.PLACES)
+        self.assertIn("RLGsa LG_sa VSS 19963", lines)
+        self.assertIn("CLGa tank__t1 LG_sa 1f", lines)
+        self.assertEqual(own.warm(["RLGsa LG_sa VSS 19963", "Rw0 a b 1"]), ["RLGsa LG_sa VSS 19963", f"Rw0 a b 1 tc1={own.WIRE_TC}"])
 
     def test_zero_resistor_fails(self):
         with self.assertRaisesRegex(own.ExtractionError, "not above zero"):
@@ -191,7 +202,7 @@ class Spread(unittest.TestCase):
 
     def test_one_net_with_pieces(self):
         lines = own.spread(["C1 tank VSS 4f"], self.PLACES, self.SHARES)
-        self.assertEqual(sorted(lines), ["C1_tank__t1 tank__t1 VSS 1e-15", "C1_tank__t2 tank__t2 VSS 3e-15"])
+        self.assertEqual(sorted(lines), ["Cs0 tank__t1 VSS 1e-15", "Cs1 tank__t2 VSS 3e-15"])
 
     def test_two_nets_nearest_piece(self):
         # tank has fewer pieces, so it spreads, each share to the nearest VDD piece
