@@ -3,6 +3,9 @@
 # its terminals.
 set status [catch {
     drc off
+    if {[info exists env(EXTRACT_STYLE)]} {
+        extract style $env(EXTRACT_STYLE)
+    }
     gds read $env(GDS)
     cd $env(OUT)
     foreach coil $env(COILS) {

@@ -1,6 +1,6 @@
 """Our own extraction of a cell that holds spirals, which Magic cannot extract as inductors.
 
-usage: own.py [--rc | --resistance NETS] [--routes FILE] [--coupling] [--gate-resistance NETS] [--without silicon] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE
+usage: own.py [--rc | --resistance NETS] [--style STYLE] [--routes FILE] [--coupling] [--gate-resistance NETS] [--without silicon] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE
 
 Magic extracts the stub layout (each spiral reduced to its lead ends) flat
 with capacitance. With --rc it adds the wire resistance of every net, and
@@ -790,7 +790,7 @@ def ports(schematic, cell):
 
 
 def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=(), coupling=False, gates=(),
-            resistance=()):
+            resistance=(), style=""):
     names = ports(schematic, cell)
     coils = spirals(gds, cell)
     if not coils:
@@ -803,7 +803,10 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
     pins = folder / "pins.txt"
     pins.write_text("".join(f"{coil['name']}.{key} {PIN_LAYERS[key][0]} {x:.4f} {y:.4f}\n"
                             for coil in coils for key, (x, y) in coil["terminals"].items()))
-    settings = {"RC_NETS": ",".join(resistance)} if resistance else {}
+    # One of the kit's Magic extraction styles, such as ngspice(hrhc), for
+    # the corner study; Magic's default is the typical one.
+    styled = {"EXTRACT_STYLE": style} if style else {}
+    settings = dict(styled, RC_NETS=",".join(resistance)) if resistance else dict(styled)
     magic("stub_nets.tcl", folder, GDS=Path(stub_gds).resolve(), TOP=cell, PINS=pins, RC=int(rc or bool(resistance)),
           **settings)
     nets = dict(line.split() for line in (folder / "nets.txt").read_text().splitlines())
@@ -819,7 +822,7 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
     if rc or resistance:
         plain = folder / "capacitance"
         plain.mkdir()
-        magic("stub_nets.tcl", plain, GDS=Path(stub_gds).resolve(), TOP=cell, PINS=pins, RC=0)
+        magic("stub_nets.tcl", plain, GDS=Path(stub_gds).resolve(), TOP=cell, PINS=pins, RC=0, **styled)
     ground = substrate(folder, cell)
     bare = folder / "coils.gds"
     layout = db.Layout()
@@ -828,7 +831,7 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
         if layout.get_info(index).datatype == FILL_OBSTRUCTION:
             layout.clear_layer(index)
     layout.write(str(bare))
-    magic("coil_cap.tcl", folder, GDS=bare, COILS=" ".join(sorted({coil["cell"] for coil in coils})))
+    magic("coil_cap.tcl", folder, GDS=bare, COILS=" ".join(sorted({coil["cell"] for coil in coils})), **styled)
 
     lines = [renamed(line) for line in elements(folder / f"{cell}.stub.spice")]
     if plain:
@@ -872,8 +875,8 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
         lines, before, after = reduced(lines, names, found)
         lines = warm(lines)
         named = [net for net in resistance if net not in absent]
-        tiles = (f"* wire resistance of {', '.join(named)} by Magic's extresist at the kit's typical sheet and via "
-                 f"resistance, with tc1 = {WIRE_TC:g}/K; {fingers} fingers on those nets joined in {count} tiles of "
+        where = f"in the extraction style {style}" if style else "at the kit's typical sheet and via resistance"
+        tiles = (f"* wire resistance of {', '.join(named)} by Magic's extresist {where}, with tc1 = {WIRE_TC:g}/K; {fingers} fingers on those nets joined in {count} tiles of "
                  f"{TILE[0]:g} x {TILE[1]:g} um; {before} wire pieces, of which {before - after} that hold no terminal "
                  f"were taken out of the network" + (f"; no net {', '.join(absent)} in the drawing" if absent else ""))
     lines = merged(lines)
@@ -905,7 +908,8 @@ def extract(cell, gds, stub_gds, schematic, out, rc=False, routes=None, without=
 
 def main(argv):
     words = list(argv[1:])
-    options = {"rc": False, "routes": None, "without": (), "coupling": False, "gates": (), "resistance": ()}
+    options = {"rc": False, "routes": None, "without": (), "coupling": False, "gates": (), "resistance": (),
+               "style": ""}
     while words and words[0].startswith("--"):
         flag = words.pop(0)
         if flag == "--rc":
@@ -920,6 +924,8 @@ def main(argv):
             options["gates"] = tuple(words.pop(0).split(","))
         elif flag == "--resistance" and words:
             options["resistance"] = tuple(words.pop(0).split(","))
+        elif flag == "--style" and words:
+            options["style"] = words.pop(0)
         else:
             raise SystemExit(__doc__.strip().splitlines()[2])
     if len(words) != 5 or (options["rc"] and options["resistance"]):

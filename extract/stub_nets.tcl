@@ -1,9 +1,14 @@
 # Run by Magic in batch. Extracts the stub layout of TOP (each spiral reduced
 # to its lead ends) flat with capacitance (and wire resistance where RC
 # is 1), and names the net at each spiral
-# terminal listed in PINS (lines of: key layer x y, in um).
+# terminal listed in PINS (lines of: key layer x y, in um). EXTRACT_STYLE,
+# where set, names one of the kit's extraction styles, such as
+# ngspice(hrhc) for high resistance and capacitance.
 set status [catch {
     drc off
+    if {[info exists env(EXTRACT_STYLE)]} {
+        extract style $env(EXTRACT_STYLE)
+    }
     gds read $env(GDS)
     load $env(TOP)
     flatten $env(TOP)_flat

@@ -186,7 +186,7 @@ class Netlist(unittest.TestCase):
         run = subprocess.run([PYTHON, str(ROOT / "extract" / "own.py"), "spiral_pair", str(self.gds), str(self.stub),
                               str(out)], capture_output=True, text=True, timeout=60)
         self.assertNotEqual(run.returncode, 0)
-        self.assertEqual(run.stderr.strip(), "usage: own.py [--rc | --resistance NETS] [--routes FILE] [--coupling] [--gate-resistance NETS] [--without silicon] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE")
+        self.assertEqual(run.stderr.strip(), "usage: own.py [--rc | --resistance NETS] [--style STYLE] [--routes FILE] [--coupling] [--gate-resistance NETS] [--without silicon] CELL GDS STUB_GDS SCHEMATIC OUT_SPICE")
         self.assertFalse(out.exists())
 
     def test_no_spiral(self):

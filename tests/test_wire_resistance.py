@@ -83,6 +83,12 @@ class Loop(unittest.TestCase):
         with self.assertRaisesRegex(wiring.WiringError, "no finger"):
             wiring.network(["R1 a b 1"])
 
+    def test_rc_and_resistance_refused(self):
+        run = subprocess.run([PYTHON, str(ROOT / "extract" / "own.py"), "--rc", "--resistance", "tank", "a", "b", "c", "d",
+                              "e"], capture_output=True, text=True, timeout=60)
+        self.assertNotEqual(run.returncode, 0)
+        self.assertTrue(run.stderr.startswith("usage: own.py"))
+
     def test_missing_netlist(self):
         run = subprocess.run([PYTHON, str(ROOT / "extract" / "wiring.py"), str(SCRATCH / "none.spice")],
                              capture_output=True, text=True, timeout=60)

@@ -1,6 +1,6 @@
 # Layout of LNA10G
 
-LNA10G is drawn by layout/lna10g.tcl in Magic from build/lna10g/params.tcl, which `fortank size designs/lna10g.tcl` writes with the netlist. Every device, resistor and MIM capacitor is tiled from the leaf cells of layout/leaf/, and every spiral is the spiral leaf, each signed off on its own test cell first (note "Leaf cells of LNA10G"). The figures below come from `signoff run signoff/lna10g.toml` on the tree of commit COMMIT, which ended SIGNOFF OPEN (RUNTIME on 8 cores), and from `signoff sim signoff/lna10g.toml sp noise --schematic` on the same design.
+LNA10G is drawn by layout/lna10g.tcl in Magic from build/lna10g/params.tcl, which `fortank size designs/lna10g.tcl` writes with the netlist. Every device, resistor and MIM capacitor is tiled from the leaf cells of layout/leaf/, and every spiral is the spiral leaf, each signed off on its own test cell first (note "Leaf cells of LNA10G"). The figures below come from `signoff run signoff/lna10g.toml` on the tree of commit 244990e, which ended SIGNOFF OPEN (7 min 28 s on 8 cores), and from `signoff sim signoff/lna10g.toml sp noise --schematic` on the same design.
 
 ## Floorplan
 
@@ -32,7 +32,7 @@ Inside the area the parts are placed as follows (area coordinates, um).
 | VSS | Metal1 | the strip along the south edge of the area, and the RF ground of both ports |
 | gate1, gate_in, source1, drain1, drain2, tank, gate2, gate3, match, bypass, degen, ngate, pgate, bias, sense | the net's own metal | inner nets, labelled so that the extraction names them as the schematic does and the benches can probe them |
 
-The kit's DRC deck finds nothing on the block (6 s) and its LVS deck matches 33 devices and the 5 ports (10 s), with the spirals read as inductor2 by their drawn w, s, d and turns.
+The kit's DRC deck finds nothing on the block (8 s) and its LVS deck matches 33 devices and the 5 ports (12 s), with the spirals read as inductor2 by their drawn w, s, d and turns.
 
 ## Extraction
 
@@ -79,13 +79,13 @@ At tt, 27 C and 1.2 V, narrow mode:
 | NF at 10 GHz (dB) | 2.04 | 3.30 |
 | least K, narrow mode | 4.32 | 5.65 |
 
-Over the 27 points our extraction meets the supply current (7.31 mA at worst), the bandwidth ratio (1.268 at ff, 125 C, 1.08 V, and 1.275 with the ideal supply alone), K and B1 in both modes, no right-half-plane pole, and the start-up rows (one operating point, 2.93 mA after release at worst). It misses S21 (2.23 dB at ss, 125 C, 1.08 V), S11 (-5.71 dB at ss, -40 C, 1.08 V), NF (5.20 dB at ss, 125 C, 1.08 V), and the mismatch rows at tt (5.34 dB and -6.21 dB). These stay in signoff/pending with their figures. The schematic holds every binding row at the 27 points, with a bandwidth ratio of 1.365 at its worst (ff, 125 C, 1.08 V). Its stretch row S22 misses at 3 points (-8.96 dB at ff, -40 C, 1.32 V), where the netlist of commit 9ee8545 held -10.02 dB. Cm1 (now sized with M3's drawn wiring in the tank) and M3 both changed, and which of them moves S22 was not separated.
+Over the 27 points our extraction meets the supply current (7.31 mA at worst), the bandwidth ratio (1.268 at ff, 125 C, 1.08 V, and 1.275 with the ideal supply alone), K and B1 in both modes, no right-half-plane pole, and the start-up rows (one operating point, 2.93 mA after release at worst). It misses S21 (2.18 dB at ss, 125 C, 1.08 V), S11 (-5.70 dB at ss, -40 C, 1.08 V), NF (5.22 dB at ss, 125 C, 1.08 V), and the mismatch rows at tt (5.34 dB and -6.21 dB). These stay in signoff/pending with their figures. The schematic holds every binding row at the 27 points, with a bandwidth ratio of 1.365 at its worst (ff, 125 C, 1.08 V). Its stretch row S22 misses at 3 points (-8.96 dB at ff, -40 C, 1.32 V), where the netlist of commit 9ee8545 held -10.02 dB. Cm1 (now sized with M3's drawn wiring in the tank) and M3 both changed, and which of them moves S22 was not separated.
 
 The centre has moved down by 12 %. The drain node carries the drain line, the fringe of M2's extracted fingers and the coupling inside the cascode, and the gate node the wiring and inductance of the gate line and the fringe of M1's fingers, where the extraction estimate of the refinement had 25.6 fF on the drain and 18.8 fF on the gate. The re-centring after extraction (pre-distorted Lg, Ls and Ctank) is the next work. The extraction study (studies/extraction/README.md) adds the parasitics one at a time.
 
 ## Faults
 
-Each layout fault is a patch to layout/lna10g.tcl and is caught by `signoff run signoff/lna10g.toml` in the run above (faults, 10 of 10 caught, FAULTTIME).
+Each layout fault is a patch to layout/lna10g.tcl and is caught by `signoff run signoff/lna10g.toml` in the run above (faults, 10 of 10 caught, 310 s).
 
 | fault | what is planted | caught by |
 |---|---|---|
@@ -106,7 +106,7 @@ On this machine (8 cores), in the run above and the builds before it:
 | `fortank size` (27 operating points, 8 jobs) | 25 s |
 | layout of the block | 2 s |
 | our extraction (two Magic runs, the tiles and the network) | 8 s |
-| drc, lvs and pex of the block | DRCTIME |
-| benches on our extraction (sp, noise, p1db, poles, start-up at 27 points, 30 mismatch samples) | SPECTIME |
-| faults (seven builds, three of them sizing, and ten runs) | FAULTTIME |
-| the whole `signoff run signoff/lna10g.toml` | RUNTIME |
+| drc, lvs and pex of the block | 8 s, 12 s, 2 s |
+| benches on our extraction (sp, noise, p1db, poles, start-up at 27 points, 30 mismatch samples) | 137 s |
+| faults (seven builds, three of them sizing, and ten runs) | 310 s |
+| the whole `signoff run signoff/lna10g.toml` | 7 min 28 s |
