@@ -20,7 +20,7 @@ length 0.13e-6
 input_fingers 48
 cascode_fingers 48
 mirror_fingers 2
-switch_fingers 700
+switch_fingers 600
 
 # PASSIVES
 rbias 5e3
@@ -42,7 +42,7 @@ ccascode 2e-12
 # narrow-mode path read off that extraction (note "Layout of LNA10G",
 # section Extraction).
 rswitch 10000
-switch_wiring 0.75
+switch_wiring 0.72
 
 # BIAS
 # A beta multiplier feeds Mb (studies/bias). M1's current at the sizing point

@@ -6,7 +6,7 @@ The loop runs from Ltank's tank terminal through M3 to Ctank's VDD plate.
 Its wire resistors are read from the extraction, and each of M3's finger
 instances (gate on gate3) stands in as FINGER_OHM over its m between its
 drain and source. The default is M3's on-resistance at tt, 27 C, 1.2 V
-(1.41 ohm for its 700 fingers in the sizing's table), one finger.
+(1.65 ohm for its 600 fingers in the sizing's table), one finger.
 """
 
 import re
@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 SWITCH_GATE = "gate3"
-FINGER_OHM = 1.41 * 700
+FINGER_OHM = 1.65 * 600
 UNITS = {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 

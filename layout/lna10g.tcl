@@ -353,6 +353,9 @@ proc lna10g::spiral {part} {
 # north (drain2, tank) and Lm on the east (match, VSS).
 proc lna10g::core {params} {
     set leads [lead_ends $params]
+    # The east side of the area, where Lm's leads end 1 um inside it
+    lassign [dict get $params floorplan device] area_x1 - area_x2 -
+    set east [expr {$area_x2 - $area_x1}]
 
     # CASCODE
     # M1 sits at Ls, so that the source route adds little to Ls, and M2
@@ -428,7 +431,7 @@ proc lna10g::core {params} {
     rect metal6 $lx1 [expr {$ly - 0.5}] $lx2 5.5
     stack 1 6 [expr {$lx1 + 0.5}] 2 [expr {$lx2 - 0.5}] 5
     rect metal1 [expr {$lx1 + 0.5}] 0.2 [expr {$lx2 - 0.5}] 2
-    rect metal1 [expr {$r1x2 - 0.55}] 0.2 215.5 1.2
+    rect metal1 [expr {$r1x2 - 0.55}] 0.2 [expr {$east - 1.5}] 1.2
     label VSS metal1 100 0.2 102 1.2
 
     # INPUT
@@ -554,7 +557,7 @@ proc lna10g::core {params} {
     lassign [dict get $leads lm_a] lx ly1 - ly2
     rect metal7 $match_x1 $ly1 $match_x2 [expr {$my1 + 3.2}]
     rect metal7 $match_x1 $ly1 [expr {$lx + 0.5}] $ly2
-    stack 6 7 [expr {$match_x2 + 0.5}] [expr {$ly1 + 0.3}] 214 [expr {$ly2 - 0.3}]
+    stack 6 7 [expr {$match_x2 + 0.5}] [expr {$ly1 + 0.3}] [expr {$east - 3.0}] [expr {$ly2 - 0.3}]
     label match metal7 $match_x1 60 $match_x2 62
     set match_x [expr {$match_x1 + 1.5}]
     set lead_y [expr {($ly1 + $ly2) / 2.0}]
@@ -562,14 +565,14 @@ proc lna10g::core {params} {
         [list tm2 3 $match_x [expr {$my1 + 1.7}] $match_x $lead_y] \
         [list tm2 5 $match_x $lead_y $lx $lead_y]]
     lassign [mim [dict get $cm2 side] 1 1 183 2.5] nx1 ny1 nx2 ny2
-    rect metal6 [expr {$nx2 - 1.15}] [expr {$ly1 + 0.8}] 214 [expr {$ly2 - 1.2}]
+    rect metal6 [expr {$nx2 - 1.15}] [expr {$ly1 + 0.8}] [expr {$east - 3.0}] [expr {$ly2 - 1.2}]
     rect metal5 [expr {$nx1 + 1}] 0.3 [expr {$nx1 + 7}] [expr {$ny1 - 0.6}]
     label RFOUT metal5 [expr {$nx1 + 1}] 0.3 [expr {$nx1 + 7}] 1.9
     route RFOUT RFOUT {mim match RFOUT} [list [list m5 6 [expr {$nx1 + 4}] [expr {$ny1 - 0.6}] [expr {$nx1 + 4}] 0.3]]
     lassign [dict get $leads lm_b] lx ly1 - ly2
-    rect metal6 212 $ly1 [expr {$lx + 0.5}] $ly2
-    stack 1 6 212.5 [expr {$ly1 + 0.5}] 215.5 [expr {$ly2 - 0.5}]
-    rect metal1 213 0.2 215.5 [expr {$ly1 + 0.5}]
+    rect metal6 [expr {$east - 5.0}] $ly1 [expr {$lx + 0.5}] $ly2
+    stack 1 6 [expr {$east - 4.5}] [expr {$ly1 + 0.5}] [expr {$east - 1.5}] [expr {$ly2 - 0.5}]
+    rect metal1 [expr {$east - 4.0}] 0.2 [expr {$east - 1.5}] [expr {$ly1 + 0.5}]
 
     # TANK
     # Rtank sits at the end of Ltank's tank lead, with M3 centred under it

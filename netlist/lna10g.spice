@@ -38,11 +38,11 @@ XCCAS_1 gate2 VSS cap_cmim w=36.46u l=36.46u
 XLTANK drain2 tank VSS inductor2 w=8u s=5u d=120.47u nr_r=2 lead_a=40u lead_b=61u ls=9.51379e-10 rdc=1.48291 rskin=3.49646 lskin=6.12126e-11 cp=6.08483e-15 cps=6.91762e-15 ca=4.05764e-14 cb=4.21964e-14 csa=2.08537e-15 csb=2.16863e-15 rsa=15671.2 rsb=15069.6 cga=6.12e-16 cgb=6.12e-16
 XRTANK tank VDD VSS rppd w=10u l=0.54u b=0
 XRSW WIDE gate3 VSS rppd w=1u l=38.64u b=0
-XM3 tank gate3 VDD VDD sg13_lv_pmos w=1400u l=0.13u ng=700
+XM3 tank gate3 VDD VDD sg13_lv_pmos w=1200u l=0.13u ng=600
 XCTANK_1 drain2 VDD cap_cmim w=9.55u l=9.55u
 
 * OUTPUT MATCH
-XCM1_1 drain2 match cap_cmim w=5.61u l=5.61u
+XCM1_1 drain2 match cap_cmim w=5.65u l=5.65u
 XLM match VSS VSS inductor2 w=5u s=2.1u d=88.18u nr_r=3 lead_a=40u lead_b=58.95u ls=1.53005e-09 rdc=2.69585 rskin=238.154 lskin=5.68551e-10 cp=8.19861e-15 cps=7.10996e-15 ca=3.71712e-14 cb=3.79379e-14 csa=1.56783e-15 csb=1.60017e-15 rsa=19931.2 rsb=19528.4 cga=4.735e-16 cgb=4.735e-16
 XCM2_1 match RFOUT cap_cmim w=9.65u l=9.65u
 
