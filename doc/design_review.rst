@@ -75,9 +75,9 @@ c1538dd, which caught all nine of the block's faults then (the run on
                                                                  waits for the own rule script (open)
 8   junction capacitance of repeated fingers    covered          M2's drain junction equal in both views
                                                                  (section above)
-20  bandwidth ratio under target after          covered          M3's drawn wiring cut from 2.65 to 0.75
-    extraction                                                   ohm and counted in the sizing; M3 at 700
-                                                                 fingers and Rtank at 21 ohm hold 1.268 on
+20  bandwidth ratio under target after          covered          M3's drawn wiring cut from 2.65 to 0.72
+    extraction                                                   ohm and counted in the sizing; M3 at 600
+                                                                 fingers and Rtank at 21 ohm hold 1.306 on
                                                                  our extraction with wire resistance
 ==  ==========================================  ===============  ==========================================
 

@@ -9,7 +9,7 @@ LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, 
 | M1, input device | XM1 | sg13_lv_nmos, w = 96 um, ng = 48, l = 0.13 um |
 | M2, cascode | XM2 | sg13_lv_nmos, w = 96 um, ng = 48, gate on VDD through Rcas |
 | Mb, bias diode | XMB | sg13_lv_nmos, w = 4 um, ng = 2 (mirror ratio 24) |
-| M3, bandwidth switch | XM3 | sg13_lv_pmos, w = 1400 um, ng = 700, across Rtank, gate on gate3 |
+| M3, bandwidth switch | XM3 | sg13_lv_pmos, w = 1200 um, ng = 600, across Rtank, gate on gate3 (on 7fc43c3) |
 | Rswitch | XRSW | rppd, 1 x 38.64 um (10 kohm), from WIDE to M3's gate |
 | beta multiplier | XMN1, XMN2, XMP1, XMP2, XMP3 | sg13_lv_nmos 2 um (1 finger) and 16 um (8 fingers) at 0.13 um; sg13_lv_pmos 32, 32 and 128 um at 1 um, XMP3 into Mb |
 | XRS | XRS | rppd, 1 x 10.31 um (set by simulation), in XMN2's source |
@@ -19,9 +19,9 @@ LNA10G is a single-stage inductively degenerated cascode LNA centred at 10 GHz, 
 | Lg | XLG | spiral, w 5, s 2.1, d 81.00 um, 3 turns, 1.510 nH and Q 10.9 at 10 GHz |
 | Ls | XLS | spiral, w 5, s 2.1, d 103.64 um, 1 turn, 0.273 nH and Q 9.0 |
 | Ltank | XLTANK | spiral, w 8, s 5, d 120.47 um, 2 turns, 1.000 nH and Q 16.7 |
-| Rtank | XRTANK | rppd, 10 x 0.54 um, 21 ohm aimed at |
+| Rtank | XRTANK | rppd, 10 x 0.54 um, 21 ohm aimed at (on 7fc43c3) |
 | Ctank | XCTANK_1 | cmim, 9.55 um square, 138.3 fF, from the drain to VDD across Ltank and Rtank |
-| Cm1, Lm, Cm2 | XCM1_1, XLM, XCM2_1 | T network: 48.1 fF, spiral w 5, s 2.1, d 88.18 um, 3 turns (1.685 nH, Q 11.0) to VSS, 141.3 fF |
+| Cm1, Lm, Cm2 | XCM1_1, XLM, XCM2_1 | T network: 48.8 fF (on 7fc43c3), spiral w 5, s 2.1, d 88.18 um, 3 turns (1.685 nH, Q 11.0) to VSS, 141.3 fF |
 | Rcas, Ccas | XRCAS, XCCAS_1 | 2 kohm and 2 pF on M2's gate |
 | Cbyp, Rbyp | XCBYP_1 to _6, XRBYP | 20 pF in six units in series with 2 ohm, VDD to VSS |
 
@@ -52,8 +52,8 @@ Capacitors become square MIM units of at most 50 um, repeated as separate instan
 | current | 4.35 mA in M1 at tt, 27 C, 1.2 V | with the beta multiplier, the most that keeps the supply current under 7.5 mA at ff, 125 C, 1.32 V (7.29 mA). The resistor reference took the plan's 4.8 mA |
 | reference | beta | the beta multiplier holds gm1 and the supply current over the corners better than Rref (section "Bias") |
 | mirror_fingers | 2 | a ratio of 24 keeps Mb's branch at 0.2 mA |
-| switch_fingers | 700 | set by the sp bench on our extraction with wire resistance at ss and ff, 125 C, 1.08 V, where the bandwidth ratio is least. With Rtank at 18.5 ohm, 700 fingers gave 1.304 and 1.278, 781 gave 1.263 and 1.252 and 860 gave 1.231 and 1.228 (those two on the layout before the Metal2 strip along M3's top row of ties), for 0.04 dB less S21 at ss, 125 C, 1.08 V with 700 than with 781. With 700 fingers, Rtank at 16, 18.5 and 21 ohm gave 1.306, 1.304 and 1.295 at ss and 1.268, 1.278 and 1.282 at ff, so 21 ohm was kept. These scans ran before switch_wiring moved Cm1 from 5.41 to 5.61 um, after which the least ratio over the 27 points is 1.268 (note "Layout of LNA10G"). Ron is 1.41 ohm and the off capacitance 820 fF at tt |
-| switch_wiring | 0.75 ohm | M3's drawn wiring from Ltank's lead to Ctank's lower plate, read off our extraction by extract/wiring.py, added to the tank's series R in narrow mode and to the refinement's extraction estimate |
+| switch_fingers | 600 | set by the sp bench on our extraction with wire resistance at ss and ff, 125 C, 1.08 V, where the bandwidth ratio is least, because M3's off capacitance across Rtank costs the wide mode more than its on-resistance costs the narrow one. With Rtank at 21 ohm, 700, 650 and 600 fingers gave 1.279, 1.307 and 1.337 at ss and 1.268, 1.286 and 1.305 at ff, and on the kit's matching extraction styles (ss on ngspice(hrhc), ff on ngspice(lrlc)) 1.245, 1.278 and 1.310 at ss and 1.283, 1.298 and 1.313 at ff, with S21 at ss, 125 C, 1.08 V of 2.18, 2.13 and 2.14 dB. An earlier scan with Rtank at 18.5 ohm on the layout before the Metal2 strip along M3's top row of ties gave 1.263 and 1.252 for 781 fingers and 1.231 and 1.228 for 860. With 700 fingers, Rtank at 16, 18.5 and 21 ohm gave 1.306, 1.304 and 1.295 at ss and 1.268, 1.278 and 1.282 at ff (before switch_wiring moved Cm1), so 21 ohm was kept. At 550 fingers the layout generator stopped. Ron is 1.65 ohm and the off capacitance 703 fF at tt |
+| switch_wiring | 0.72 ohm | M3's drawn wiring from Ltank's lead to Ctank's lower plate, read off our extraction by extract/wiring.py, added to the tank's series R in narrow mode and to the refinement's extraction estimate |
 | rswitch | 10 kohm | M3's gate is fed from WIDE through an rppd resistor, so that in wide mode its gate overlap capacitances sit in series across Rtank instead of to ground, with a pole near 10 to 18 MHz (note "Benches of LNA10G", section Poles) |
 | ltank | 1.0 nH | the plan's value. With 1.5 nH the output coil grows to 4.6 nH |
 | ccoup, cblock | 2 pF, held; 1 pF | Ccoup sets Lg through equation 3. 2 pF gave better S11, S21 and NF than 1 pF and the 1.267 pF that the first refinement found (section "Input Q"). cblock is Cm1 where the output network is an L-section; LNA10G's is a T, which sizes Cm1 itself |
