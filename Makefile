@@ -55,8 +55,9 @@ PARAMS := build/$(BLOCK)/params.tcl
 # Gate nets of the fingers that take the kit's gate resistance (rfmode 1).
 RF_GATES := gate1,gate2
 # Nets whose wire resistance our extraction carries: the tank's loop through
-# Ltank, M3 or Rtank, and Ctank, and the supply that M3 and Ctank share.
-RC_NETS := tank,VDD,drain2
+# Ltank, M3 or Rtank, and Ctank, the supply that M3 and Ctank share, and the
+# bypass and ground that return the supply and the spirals' ground leads.
+RC_NETS := tank,VDD,drain2,bypass,VSS
 BLOCK_LAYOUT := layout/$(BLOCK).tcl layout/build.tcl $(LEAVES) fortank/spiral.tcl fortank/floorplan.tcl
 
 block: build/extract/$(BLOCK).spice

@@ -505,14 +505,18 @@ proc lna10g::core {params} {
         stack 2 5 $x [expr {$py2 - 1.5}] [expr {$x + 2}] $py2
         rect metal5 $x $py2 [expr {$x + 2}] [expr {$by1 - 0.1}]
     }
+    # Rbyp's lower head returns to the VSS strip at the VSS label through
+    # Metal5 strips over the west end of the bias channel (each under the
+    # 30 um that Metal5 may be wide without slits), so that the
+    # bypass is damped by Rbyp and not by the strip's own wiring (a 1 um
+    # Metal1 strip from x = 198 to the label added about 33 ohm).
     set pad [head [dict get $byp_r A] -3.0]
     lassign $pad px1 py1 px2 py2
-    rect metal2 $px2 $py1 198.6 [expr {$py1 + 1.0}]
-    via2 198.0 [expr {$py1 + 0.5}]
-    rect metal3 197.5 0.3 198.5 [expr {$py1 + 1.0}]
-    via2 198.0 0.7
-    via1 198.0 0.7
-    rect metal2 197.5 0.3 198.5 1.1
+    stack 2 5 [expr {$px1 + 0.3}] $py1 [expr {$px2 - 0.3}] [expr {$py1 + 1.5}]
+    for {set x [expr {$px1 + 0.5}]} {$x < 140.0} {set x [expr {$x + 11.0}]} {
+        rect metal5 $x 0.2 [expr {min($x + 10.0, 140.0)}] [expr {$py1 + 1.5}]
+    }
+    stack 1 5 [expr {$px1 + 0.5}] 0.2 140.0 1.2
 
     # BIAS
     bias $params

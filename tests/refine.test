@@ -328,6 +328,30 @@ test refine-7.2 {the estimate moves M1's gate behind its resistance and names it
     lsearch -all -inline -regexp $text {^(RXG1|CXGS1) }
 } -result {{RXG1 gate1 gate1_inner 0.99} {CXGS1 gate1_inner source1 3.8e-14}}
 
+test refine-7.3 {the estimate puts the drawn wiring in series with M3's drain} -body {
+    set design [dict create input_fingers 96 cascode_fingers 48 switch_fingers 500 switch_wiring 0.72]
+    set text [netlist::excess_lines $design \
+        [dict create nominal tt devices [dict create switch_fingers 500] op [dict create tt [dict create coff3 600e-15]]]]
+    lsearch -all -inline -regexp $text {^RXW3 }
+} -result {{RXW3 tank tank_switch 0.72}}
+
+test refine-7.4 {no wiring resistor where the design sets none} -body {
+    set design [dict create input_fingers 96 cascode_fingers 48 switch_fingers 500 switch_wiring 0]
+    set text [netlist::excess_lines $design \
+        [dict create nominal tt devices [dict create switch_fingers 500] op [dict create tt [dict create coff3 600e-15]]]]
+    lsearch -all -inline -regexp $text {^RXW3 }
+} -result {}
+
+test refine-7.5 {the design file's switch_wiring reaches the sizing, and 0 where it is left out} -body {
+    set read [design::from_file [file join $root designs lna10g.tcl] $root]
+    set text [read [set handle [open [file join $root designs lna10g.tcl]]]][close $handle]
+    set bare [file join $scratch no_wiring.tcl]
+    set handle [open $bare w]
+    puts $handle [regsub -line {^switch_wiring .*$} $text ""]
+    close $handle
+    list [expr {[dict get $read switch_wiring] > 0}] [dict get [design::from_file $bare $root] switch_wiring]
+} -result {1 0}
+
 # SECOND SIMULATION
 # The refinement's own deck of the sp bench against signoff's run of the
 # same bench at the same point on the committed netlist.
