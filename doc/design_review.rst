@@ -77,7 +77,7 @@ c1538dd, which caught all nine of the block's faults then (the run on
                                                                  (section above)
 20  bandwidth ratio under target after          covered          M3's drawn wiring cut from 2.65 to 0.72
     extraction                                                   ohm and counted in the sizing; M3 at 600
-                                                                 fingers and Rtank at 21 ohm hold 1.306 on
+                                                                 fingers and Rtank at 21 ohm hold 1.292 on
                                                                  our extraction with wire resistance
 ==  ==========================================  ===============  ==========================================
 

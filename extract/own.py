@@ -252,8 +252,8 @@ def weights(folder, top):
 # CAPACITANCE ON WIRE PIECES
 # extresist writes each piece's share of its net's whole capacitance to the
 # substrate, although ext2spice still writes the coupling capacitors too:
-# tank's pieces held 409 fF to VSS where the plain extraction has 22 fF to
-# VSS and 314 fF to VDD. So the capacitors come from Magic's extraction
+# tank's pieces held 329 fF to VSS where the plain extraction has 18 fF to
+# VSS and 255 fF to VDD. So the capacitors come from Magic's extraction
 # without resistance, and each one on a net with pieces is spread over them
 # by their shares. A capacitor between two such nets goes from each piece
 # of the net with fewer pieces to the nearest piece of the other. The

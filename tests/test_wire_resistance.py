@@ -246,7 +246,7 @@ class Spread(unittest.TestCase):
 
 
 class Block(unittest.TestCase):
-    """The block's extraction with the wire resistance of tank, VDD and drain2."""
+    """The block's extraction with the wire resistance of the Makefile's nets."""
 
     @classmethod
     def setUpClass(cls):
@@ -256,7 +256,7 @@ class Block(unittest.TestCase):
         self.assertTrue(self.lines, f"no extraction at {BLOCK}; make block writes it")
 
     def test_header_names_the_nets(self):
-        self.assertTrue([line for line in self.lines if line.startswith("* wire resistance of tank, VDD, drain2")])
+        self.assertTrue([line for line in self.lines if line.startswith("* wire resistance of tank, VDD, drain2, bypass, VSS ")])
 
     # The tiles against every finger apart: Magic's extresist keeps the
     # fingers apart with --rc, and the loop of both forms must agree.
@@ -286,6 +286,16 @@ class Block(unittest.TestCase):
         values = [line.split("=")[1] for line in run.stdout.splitlines() if line.strip().lower().startswith(f"v({first.lower()})")]
         self.assertEqual(len(values), 1, run.stdout[-500:])
         self.assertAlmostEqual(float(values[0]), wiring.resistance(edges, first, second), delta=1e-6)
+
+    # The bypass is damped by Rbyp's 2 ohm, so its return to the VSS label
+    # must add less than that.
+    def test_bypass_returns_through_less_than_rbyp(self):
+        edges = [(words[1], words[2], own.number(words[3])) for words in (line.split() for line in self.lines)
+                 if words and words[0].startswith("Rw")]
+        heads = [words[2] for words in (line.split() for line in self.lines)
+                 if len(words) > 4 and words[4] == "rppd" and words[1].startswith("bypass")]
+        self.assertEqual(len(heads), 1)
+        self.assertLess(wiring.resistance(edges, "VSS", heads[0]), 2.0)
 
     def test_wiring_matches_the_design(self):
         figures = wiring.loop(self.lines)

@@ -1,8 +1,8 @@
 #!/bin/sh
 # The sp bench at tt, 27 C, 1.2 V on three forms of our extraction of
 # LNA10G: Magic's capacitance alone, the signed-off form with the wire
-# resistance of tank, VDD and drain2, and the wire resistance of every net
-# with every finger apart. The last is given an hour where the project's
+# resistance of the Makefile's RC_NETS, and the wire resistance of every
+# net with every finger apart. The last is given an hour where the project's
 # bench has five minutes. The narrow-mode loop resistance of each form
 # follows (extract/wiring.py).
 set -e

@@ -61,4 +61,4 @@ The spiral is an octagonal TopMetal2 winding whose turns are joined by TopMetal1
 
 ## Layout
 
-layout/lna10g.tcl draws LNA10G in Magic from build/lna10g/params.tcl. The four spirals sit where the floorplan of the sizing puts them, leads toward the device area in the middle, and the devices, resistors and MIM arrays are tiled from the leaf cells inside that area and routed from Metal1 to TopMetal2. The ports RFIN, RFOUT, WIDE, VDD and VSS and the inner nets that the benches probe are labelled on metal in the top cell. Our own extraction stands in for Magic's, because Magic sees a spiral as wire. Magic extracts the block with capacitance with each spiral reduced to its lead ends, each spiral becomes an inductor2 line valued from its drawn geometry under its schematic name with its metal capacitance on the model's silicon network, like fingers are joined into one instance with m, M1 and M2 take the kit's gate resistance (rfmode 1), and the inductance of the routes that end on a spiral, computed from the drawn centre lines that the layout writes, goes into that spiral. The coupling of the spirals is computed again from the drawing and held to the netlist's by a test. signoff takes no other inductor into our extraction, so the drain and match lines' inductance stands only in the extraction study (studies/extraction). The nets of the tank's loop and of the supply (tank, VDD and drain2, `RC_NETS` in the Makefile) carry Magic's wire resistance (extresist) at the kit's typical sheet and via resistance, with the metals' temperature coefficient. The fingers of an array row are joined in tiles, the wire pieces that hold no terminal are taken out of the resistor network exactly, and the capacitors come from Magic's extraction without resistance, spread over the pieces. `extract/own.py --rc` puts the wire resistance on every net with every finger apart, and `--style` extracts in another of the kit's Magic extraction styles, both for studies. `studies/extraction/corners.sh` runs the ss points on ngspice(hrhc) and the ff points on ngspice(lrlc), the styles that match those corners' resistance and capacitance. `extract/wiring.py` prints the resistance of the narrow-mode loop from Ltank's lead through M3 to Ctank's plate in an extracted netlist. The note "Layout of LNA10G" (under doc/) gives the floorplan, the figures of the extraction and the time of each step.
+layout/lna10g.tcl draws LNA10G in Magic from build/lna10g/params.tcl. The four spirals sit where the floorplan of the sizing puts them, leads toward the device area in the middle, and the devices, resistors and MIM arrays are tiled from the leaf cells inside that area and routed from Metal1 to TopMetal2. The ports RFIN, RFOUT, WIDE, VDD and VSS and the inner nets that the benches probe are labelled on metal in the top cell. Our own extraction stands in for Magic's, because Magic sees a spiral as wire. Magic extracts the block with capacitance with each spiral reduced to its lead ends, each spiral becomes an inductor2 line valued from its drawn geometry under its schematic name with its metal capacitance on the model's silicon network, like fingers are joined into one instance with m, M1 and M2 take the kit's gate resistance (rfmode 1), and the inductance of the routes that end on a spiral, computed from the drawn centre lines that the layout writes, goes into that spiral. The coupling of the spirals is computed again from the drawing and held to the netlist's by a test. signoff takes no other inductor into our extraction, so the drain and match lines' inductance stands only in the extraction study (studies/extraction). The nets of the tank's loop, of the supply and of the ground (tank, VDD, drain2, bypass and VSS, `RC_NETS` in the Makefile) carry Magic's wire resistance (extresist) at the kit's typical sheet and via resistance, with the metals' temperature coefficient. The fingers of an array row are joined in tiles, the wire pieces that hold no terminal are taken out of the resistor network exactly, and the capacitors come from Magic's extraction without resistance, spread over the pieces. `extract/own.py --rc` puts the wire resistance on every net with every finger apart, and `--style` extracts in another of the kit's Magic extraction styles, both for studies. `studies/extraction/corners.sh` runs the ss points on ngspice(hrhc) and the ff points on ngspice(lrlc), the styles that match those corners' resistance and capacitance. `extract/wiring.py` prints the resistance of the narrow-mode loop from Ltank's lead through M3 to Ctank's plate in an extracted netlist. The note "Layout of LNA10G" (under doc/) gives the floorplan, the figures of the extraction and the time of each step.

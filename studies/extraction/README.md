@@ -4,20 +4,20 @@ Two runs, both outside CI, on our extraction of the block's layout (note "Layout
 
 ## Wire resistance
 
-`studies/extraction/run.sh` runs the sp bench at tt, 27 C, 1.2 V on three forms of our extraction: Magic's capacitance alone, the signed-off form with the wire resistance of tank, VDD and drain2 (fingers joined in tiles), and the wire resistance of every net with every finger apart (`extract/own.py --rc`), which is given an hour where the project's bench has five minutes. It then prints the narrow-mode loop of the two forms with resistance (`extract/wiring.py`). RESULTS
+`studies/extraction/run.sh` runs the sp bench at tt, 27 C, 1.2 V on three forms of our extraction: Magic's capacitance alone, the signed-off form with the wire resistance of the Makefile's nets (fingers joined in tiles), and the wire resistance of every net with every finger apart (`extract/own.py --rc`), which is given an hour where the project's bench has five minutes. It then prints the narrow-mode loop of the two forms with resistance (`extract/wiring.py`). RESULTS
 
-An earlier run of this study, on commit 0d50ae0, read a bandwidth ratio of 1.097 with the wire resistance of every net. Its capacitors were those that extresist writes, which put each piece's share of its net's whole capacitance on the substrate beside the coupling capacitors (on today's layout that method gives the tank net 409 fF to VSS, where Magic's extraction without resistance has 22 fF). That figure is void, and our extraction now takes its capacitors from Magic's extraction without resistance.
+An earlier run of this study, on commit 0d50ae0, read a bandwidth ratio of 1.097 with the wire resistance of every net. Its capacitors were those that extresist writes, which put each piece's share of its net's whole capacitance on the substrate beside the coupling capacitors (on the layout of commit c111b9c that method gives the tank net 329 fF to VSS, where Magic's extraction without resistance has 18 fF). That figure is void, and our extraction now takes its capacitors from Magic's extraction without resistance.
 
 ## Metal corners
 
-The signed-off extraction is in Magic's default style, with the kit's typical sheet, via and contact resistance and typical capacitance, at every corner. `studies/extraction/corners.sh` extracts the block again in the kit's matching styles, ngspice(hrhc) for the ss corner (res and cap wcs) and ngspice(lrlc) for ff (res and cap bcs), and runs the sp bench at that corner's nine points. On the tree of commit 7fc43c3:
+The signed-off extraction is in Magic's default style, with the kit's typical sheet, via and contact resistance and typical capacitance, at every corner. `studies/extraction/corners.sh` extracts the block again in the kit's matching styles, ngspice(hrhc) for the ss corner (res and cap wcs) and ngspice(lrlc) for ff (res and cap bcs), with the wire resistance of the Makefile's nets, and runs the sp bench at that corner's nine points. On the tree of commit c111b9c:
 
 | corner | style | loop (ohm) | wiring (ohm) | least bandwidth ratio | least S21 (dB) |
 |---|---|---|---|---|---|
-| ss | ngspice(hrhc) | 2.658 | 1.008 | 1.311 (125 C, 1.08 V) | 1.58 (125 C, 1.08 V) |
-| ff | ngspice(lrlc) | 2.189 | 0.539 | 1.314 (125 C, 1.08 V) | 5.28 (125 C, 1.08 V) |
+| ss | ngspice(hrhc) | 2.658 | 1.008 | 1.313 (125 C, 1.08 V) | 0.41 (125 C, 1.08 V) |
+| ff | ngspice(lrlc) | 2.189 | 0.539 | 1.303 (125 C, 1.08 V) | 4.65 (125 C, 1.08 V) |
 
-The loop and wiring are read with M3's fingers at their on-resistance at tt (extract/wiring.py). The high style takes the wiring from 0.72 to 1.01 ohm, its vias rising 2.2 times (20 against 9 ohm a cut) and its metals 1.17 times, and the bandwidth ratio still holds at every ss and ff point.
+The loop and wiring are read with M3's fingers at their on-resistance at tt (extract/wiring.py). The high style takes the wiring from 0.72 to 1.01 ohm, its vias rising 2.2 times (20 against 9 ohm a cut) and its metals 1.17 times, and the bandwidth ratio still holds at every ss and ff point. S21 at ss, 125 C, 1.08 V falls from 1.36 dB in the typical style to 0.41 dB.
 
 ## Parasitics one at a time
 
