@@ -4,7 +4,15 @@ Two runs, both outside CI, on our extraction of the block's layout (note "Layout
 
 ## Wire resistance
 
-`studies/extraction/run.sh` runs the sp bench at tt, 27 C, 1.2 V on three forms of our extraction: Magic's capacitance alone, the signed-off form with the wire resistance of the Makefile's nets (fingers joined in tiles), and the wire resistance of every net with every finger apart (`extract/own.py --rc`), which is given an hour where the project's bench has five minutes. It then prints the narrow-mode loop of the two forms with resistance (`extract/wiring.py`). RESULTS
+`studies/extraction/run.sh` runs the sp bench at tt, 27 C, 1.2 V on three forms of our extraction: Magic's capacitance alone, the signed-off form with the wire resistance of the Makefile's nets (fingers joined in tiles), and the wire resistance of every net with every finger apart (`extract/own.py --rc`), which is given an hour where the project's bench has five minutes. It then prints the narrow-mode loop of the two forms with resistance (`extract/wiring.py`). On the tree of commit c111b9c (20 min 23 s in all, nearly all of it the form with every finger apart):
+
+| form | Idd (mA) | S21 (dB) | S11, worst 9 to 11 GHz (dB) | S22 (dB) | bandwidth ratio | least K, narrow | loop (ohm) |
+|---|---|---|---|---|---|---|---|
+| capacitance alone | 4.666 | 6.27 | -6.46 | -10.88 | 1.377 | 5.06 | |
+| signed-off: tank, VDD, drain2, bypass and VSS | 4.681 | 5.26 | -6.16 | -10.35 | 1.365 | 4.93 | 2.3655 |
+| every net, every finger apart | 4.650 | 4.44 | -6.29 | -10.43 | 1.364 | 5.57 | 2.3658 |
+
+Each figure is the worse of the ideal supply and 1 nH with 0.2 ohm, as the bench gives it. The signed-off form holds the bandwidth ratio of the form with every net's resistance, and the loop to 0.02 %. The nets that it leaves out (the signal and bias nets) cost another 0.8 dB of S21 at this point.
 
 An earlier run of this study, on commit 0d50ae0, read a bandwidth ratio of 1.097 with the wire resistance of every net. Its capacitors were those that extresist writes, which put each piece's share of its net's whole capacitance on the substrate beside the coupling capacitors (on the layout of commit c111b9c that method gives the tank net 329 fF to VSS, where Magic's extraction without resistance has 18 fF). That figure is void, and our extraction now takes its capacitors from Magic's extraction without resistance.
 
