@@ -9,31 +9,15 @@ drain and source. The default is M3's on-resistance at tt, 27 C, 1.2 V
 (1.65 ohm for its 600 fingers in the sizing's table), one finger.
 """
 
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from own import ExtractionError as WiringError, base, number
+
 SWITCH_GATE = "gate3"
 FINGER_OHM = 1.65 * 600
-UNITS = {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-class WiringError(Exception):
-    pass
-
-
-def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumk]?)", text.lower())
-    try:
-        return float(match[1]) * UNITS[match[2]]
-    except (TypeError, ValueError):
-        raise WiringError(f"cannot read the value '{text}'") from None
-
-
-def base(node):
-    return node.split("__")[0]
 
 
 def elements(lines):

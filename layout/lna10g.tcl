@@ -507,9 +507,8 @@ proc lna10g::core {params} {
     }
     # Rbyp's lower head returns to the VSS strip at the VSS label through
     # Metal5 strips over the west end of the bias channel (each under the
-    # 30 um that Metal5 may be wide without slits), so that the
-    # bypass is damped by Rbyp and not by the strip's own wiring (a 1 um
-    # Metal1 strip from x = 198 to the label added about 33 ohm).
+    # 30 um that Metal5 may be wide without slits), so that the bypass is
+    # damped by Rbyp and not by the thin VSS strip's own resistance.
     set pad [head [dict get $byp_r A] -3.0]
     lassign $pad px1 py1 px2 py2
     stack 2 5 [expr {$px1 + 0.3}] $py1 [expr {$px2 - 0.3}] [expr {$py1 + 1.5}]
