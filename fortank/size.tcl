@@ -153,8 +153,7 @@ proc size::input_match {design op} {
 
 # TANK AND OUTPUT MATCH
 # Narrow mode: Ltank's series R plus M3's on-resistance and its drawn
-# wiring, and the paper's
-# parallel load Q^2 R. The output L-section (series Cm2 from the load, shunt
+# wiring, and the paper's parallel load Q^2 R. The output L-section (series Cm2 from the load, shunt
 # Lm) presents the tank's own parallel resistance at the drain, so that the
 # load is matched, and Cm1 is a DC block. Ctank takes what the node still
 # lacks of 1 / (w^2 Ltank). Wide mode: Rtank, seen through M3's off

@@ -52,7 +52,7 @@ Capacitors become square MIM units of at most 50 um, repeated as separate instan
 | current | 4.35 mA in M1 at tt, 27 C, 1.2 V | with the beta multiplier, the most that keeps the supply current under 7.5 mA at ff, 125 C, 1.32 V (7.29 mA). The resistor reference took the plan's 4.8 mA |
 | reference | beta | the beta multiplier holds gm1 and the supply current over the corners better than Rref (section "Bias") |
 | mirror_fingers | 2 | a ratio of 24 keeps Mb's branch at 0.2 mA |
-| switch_fingers | 600 | set by the sp bench on our extraction with the wire resistance of tank, VDD and drain2 (before bypass and VSS were added) at ss and ff, 125 C, 1.08 V, where the bandwidth ratio is least, because M3's off capacitance across Rtank costs the wide mode more than its on-resistance costs the narrow one. With Rtank at 21 ohm, 700, 650 and 600 fingers gave 1.279, 1.307 and 1.337 at ss and 1.268, 1.286 and 1.305 at ff, and on the kit's matching extraction styles (ss on ngspice(hrhc), ff on ngspice(lrlc)) 1.245, 1.278 and 1.310 at ss and 1.283, 1.298 and 1.313 at ff, with S21 at ss, 125 C, 1.08 V of 2.18, 2.13 and 2.14 dB. An earlier scan with Rtank at 18.5 ohm on the layout before the Metal2 strip along M3's top row of ties gave 1.263 and 1.252 for 781 fingers and 1.231 and 1.228 for 860. With 700 fingers, Rtank at 16, 18.5 and 21 ohm gave 1.306, 1.304 and 1.295 at ss and 1.268, 1.278 and 1.282 at ff (before switch_wiring moved Cm1), so 21 ohm was kept. At 550 fingers the layout generator stopped. Ron is 1.65 ohm and the off capacitance 703 fF at tt |
+| switch_fingers | 600 | set by the sp bench on our extraction with the wire resistance of tank, VDD and drain2 (before bypass and VSS were added) at ss and ff, 125 C, 1.08 V, where the bandwidth ratio is least, because M3's off capacitance across Rtank costs the wide mode more than its on-resistance costs the narrow one. With Rtank at 21 ohm, 700, 650 and 600 fingers gave 1.279, 1.307 and 1.337 at ss and 1.268, 1.286 and 1.305 at ff, and on the kit's matching extraction styles (ss on ngspice(hrhc), ff on ngspice(lrlc)) 1.245, 1.278 and 1.310 at ss and 1.283, 1.298 and 1.313 at ff, with S21 at ss, 125 C, 1.08 V of 2.18, 2.13 and 2.14 dB. An earlier scan with Rtank at 18.5 ohm on the layout before the Metal2 strip along M3's top row of ties gave 1.263 and 1.252 for 781 fingers and 1.231 and 1.228 for 860. With 700 fingers, Rtank at 16, 18.5 and 21 ohm gave 1.306, 1.304 and 1.295 at ss and 1.268, 1.278 and 1.282 at ff (before switch_wiring moved Cm1), so 21 ohm was kept. These scans are `signoff sim signoff/lna10g.toml sp` at those points on working trees between commits 2c86cf2 and 7fc43c3, each sized and drawn anew, and were not committed as trees of their own. At 550 fingers the layout generator stopped. Ron is 1.65 ohm and the off capacitance 703 fF at tt |
 | switch_wiring | 0.72 ohm | M3's drawn wiring from Ltank's lead to Ctank's lower plate, read off our extraction by extract/wiring.py, added to the tank's series R in narrow mode and to the refinement's extraction estimate |
 | rswitch | 10 kohm | M3's gate is fed from WIDE through an rppd resistor, so that in wide mode its gate overlap capacitances sit in series across Rtank instead of to ground, with a pole near 10 to 18 MHz (note "Benches of LNA10G", section Poles) |
 | ltank | 1.0 nH | the plan's value. With 1.5 nH the output coil grows to 4.6 nH |
